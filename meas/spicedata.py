@@ -1,0 +1,64 @@
+"""Readers for what the benches leave behind: wrdata tables and name = number lines."""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class DataError(Exception):
+    pass
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise DataError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    if any(re.fullmatch(r"[-+0-9.eE]+", name) for name in names):
+        raise DataError(f"{path}: no header of vector names")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise DataError(f"{path}:{number}: {len(words)} columns, header has {len(names)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError as error:
+            raise DataError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise DataError(f"{path}:{number}: value not finite")
+        rows.append(row)
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_figures(path):
+    """Every name = number line of a log; a name printed twice keeps its last value."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = FIGURE.match(line)
+        if not found:
+            continue
+        try:
+            value = float(found[2])
+        except ValueError:
+            continue
+        if math.isfinite(value):
+            figures[found[1]] = value
+    return figures
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DataError("missing figures: " + ", ".join(missing))
+    return [figures[name] for name in names]
