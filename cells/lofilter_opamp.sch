@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {pmos bias: 10 uA} 260 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 0 0 0 {name=MB3
-L=1
-W=5
+L=2
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 660 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {pmos diode: 10 uA} 580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 0 0 0 {name=MT
-L=1
-W=40
+L=2
+W=80
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,9 +166,9 @@ C {devices/lab_pin.sym} 2260 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {load: 4 x cmfb diode} 2180 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=M5
-L=1
-W=70
-nf=14
+L=2
+W=130
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,11 +183,11 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l33 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l34 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {source: 14 x 10 uA} -60 265 0 0 0.2 0.2 {}
+T {source: 13 x 10 uA} -60 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 220 0 0 {name=M6
-L=1
-W=70
-nf=14
+L=2
+W=130
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 340 250 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 340 190 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 220 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {source: 14 x 10 uA} 260 265 0 0 0.2 0.2 {}
+T {source: 13 x 10 uA} 260 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 220 0 0 {name=M7
 L=0.5
 W=40
@@ -241,16 +241,16 @@ C {devices/lab_pin.sym} 940 220 0 0 {name=l46 sig_type=std_logic lab=o1n}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 220 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {gm2 for the 4 pF load} 900 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 220 0 0 {name=CC1 model=cap_mim_m3_1 W=31 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 220 0 0 {name=CC1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 190 0 0 {name=l49 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l50 sig_type=std_logic lab=outp}
 T {miller cap} 1220 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 220 0 0 {name=CC2 model=cap_mim_m3_1 W=31 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 220 0 0 {name=CC2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 190 0 0 {name=l51 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 1600 250 0 0 {name=l52 sig_type=std_logic lab=outn}
 T {miller cap} 1540 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1920 220 0 0 {name=RZ1
-L=4
+L=8
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1920 250 0 0 {name=l54 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 1900 220 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {nulling resistor} 1860 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2240 220 0 0 {name=RZ2
-L=4
+L=8
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -294,8 +294,8 @@ C {devices/lab_pin.sym} 960 410 0 0 {name=l67 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 960 470 0 0 {name=l68 sig_type=std_logic lab=mid}
 T {sense bypass} 900 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 440 0 0 {name=MC0
-L=1
-W=10
+L=2
+W=20
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

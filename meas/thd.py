@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from meas.spicedata import DataError, read_table
+from meas.spicedata import DataError, need, read_figures, read_table
 
 
 def uniform(time, value, start, stop, points):
@@ -51,16 +51,16 @@ def thd_db(time, value, frequency, periods=4, count=9, points_per_period=512, en
 
 
 def main(argv=None):
-    """Post script of the thd bench: reads thd.txt (time, vout) from the run folder."""
+    """Post script of the thd bench: reads thd.txt (time, vout) and the tone_hz figure of run.log."""
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--frequency", type=float, default=10e3)
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--file", default="thd.txt")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        (frequency,) = need(read_figures(folder / "run.log"), "tone_hz")
         table = read_table(folder / args.file)
-        thd, amplitude = thd_db(table["time"], table["vout"], args.frequency, args.periods)
+        thd, amplitude = thd_db(table["time"], table["vout"], frequency, args.periods)
     except (DataError, KeyError) as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,64 @@
+CORNER ?= tt
+VDD ?= 5.0
+TEMP ?= 27
+PASSIVE ?= typ
+VDD_DIG ?= 1.8
+AMP ?= 1.0
+FREQ ?= 10k
+PYTHON ?= python3
+
+CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias lofilter_vcm \
+        lofilter_gate_switch lofilter_level_shifter
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
+
+.PHONY: check all netlist ctrl ac thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
+
+all: netlist ctrl
+
+netlist: $(NETLISTS)
+
+cells/lofilter_rcore.sch: cells/lofilter_rcore.py
+	$(PYTHON) cells/lofilter_rcore.py > $@
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { echo "netlist of $* failed, see build/netlist/$*.log"; exit 1; }
+
+ctrl: build/ctrl.vvp
+
+build/ctrl.vvp: rtl/lofilter_ctrl.sv benches/function_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ benches/function_ctrl.sv rtl/lofilter_ctrl.sv
+
+ac: netlist
+	$(RUN) ac
+
+thd: netlist
+	$(RUN) thd --param amp_vpp=$(AMP) --param tone_hz=$(FREQ)
+
+noise opamp_pm tune_pm startup: netlist
+	$(RUN) $@
+
+function: netlist ctrl
+	$(RUN) function
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist ctrl
+	signoff run signoff/lofilter.toml
+
+layout lvs pex:
+	@echo "make $@: the drawn core does not exist yet (pending rows lofilter:spec:tracking and lofilter:spec:thd, extracted core)"; exit 1
+
+model-check:
+	@echo "make model-check: the Verilog-A model does not exist yet (pending row lofilter:spec:model_agreement)"; exit 1
+
+clean:
+	rm -rf build
+
+check: test netlist ctrl
+	signoff run signoff/lofilter.toml

@@ -1,0 +1,50 @@
+lofilter ac response at each setting
+.include spice/lofilter_caps.spice
+.include spice/lofilter_biquad.spice
+.include spice/lofilter_tuning.spice
+.include spice/lofilter_analog.spice
+.include benches/fixture.spice
+
+.param unit1=0 unit2=0 unit3=0
+vsig_p sig_p drv_p dc 0 ac 0.5
+vsig_n sig_n drv_n dc 0 ac -0.5
+ven en 0 {vdd_dig}
+vunit1 unit_en1 0 {unit1*vdd_dig}
+vunit2 unit_en2 0 {unit2*vdd_dig}
+vunit3 unit_en3 0 {unit3*vdd_dig}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach k 1 2 3 4
+  if $k = 2
+    alterparam unit1 = 1
+    reset
+  end
+  if $k = 3
+    alterparam unit2 = 1
+    reset
+  end
+  if $k = 4
+    alterparam unit3 = 1
+    reset
+  end
+  op
+  let rref = (v(xdut.xtuning.xtune.ref_top) - v(xdut.rep_bot)) / @r.xdut.xtuning.xtune.xrref.x0.rbody[i]
+  let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
+  let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]
+  let rref_kohm = rref / 1e3
+  let c_pf = sqrt(c1 * c2) * 1e12
+  let vcn = v(xdut.vcn)
+  let vcp = v(xdut.vcp)
+  echo "rref_kohm_k$k = $&rref_kohm"
+  echo "c_pf_k$k = $&c_pf"
+  echo "vcn_k$k = $&vcn"
+  echo "vcp_k$k = $&vcp"
+  ac dec 50 1k 2meg
+  let h = (v(vout_p) - v(vout_n)) / (v(vin_p) - v(vin_n))
+  wrdata ac_k$k.txt mag(h)
+  destroy all
+end
+.endc
+.end

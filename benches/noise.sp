@@ -1,0 +1,45 @@
+lofilter output noise, 100 khz setting
+.include spice/lofilter_caps.spice
+.include spice/lofilter_biquad.spice
+.include spice/lofilter_tuning.spice
+.include spice/lofilter_analog.spice
+.include benches/fixture.spice
+
+vsig_p sig_p drv_p dc 0 ac 0.5
+vsig_n sig_n drv_n dc 0 ac -0.5
+ven en 0 {vdd_dig}
+vunit1 unit_en1 0 {vdd_dig}
+vunit2 unit_en2 0 0
+vunit3 unit_en3 0 0
+
+* the kit's fully-on nfet_g5v0d10v5 gives negative channel noise, so each enabled array nmos is printed
+* with its pmos partner, whose noise reaches the output through the same two nodes
+.control
+set wr_singlescale
+set wr_vecnames
+set units = ( rin_p0 rin_p1 rq_p0 rq_p1 rfb_p0 rfb_p1 r2_p0 r2_p1 rin_n0 rin_n1 rq_n0 rq_n1 rfb_n0 rfb_n1 r2_n0 r2_n1 )
+set mn = xdut.xbiquad.xcore.xmn_
+set mp = xdut.xbiquad.xcore.xmp_
+set gds_n = .msky130_fd_pr__nfet_g5v0d10v5[gds]
+set gds_p = .msky130_fd_pr__pfet_g5v0d10v5[gds]
+set id_n = .msky130_fd_pr__nfet_g5v0d10v5.id
+set id_p = .msky130_fd_pr__pfet_g5v0d10v5.id
+op
+foreach unit $units
+  let g = @m.$mn$unit$gds_n
+  echo "gds_n_$unit = $&g"
+  let g = @m.$mp$unit$gds_p
+  echo "gds_p_$unit = $&g"
+end
+noise v(vout_p, vout_n) vsig_p dec 20 1k 100k 1
+wrdata noise.txt onoise_spectrum
+setplot noise2
+echo "onoise_total = $&onoise_total"
+foreach unit $units
+  let v = onoise_total.m.$mn$unit$id_n
+  echo "out_n_$unit = $&v"
+  let v = onoise_total.m.$mp$unit$id_p
+  echo "out_p_$unit = $&v"
+end
+.endc
+.end

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Run one bench of signoff/lofilter.toml at any process, supply and temperature, outside sign-off."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from header import header
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
+
+
+def cells_text(config):
+    library = config["library"]
+    parts = []
+    for cell in library["cells"]:
+        path = ROOT / library["schematic"].format(cell=cell)
+        if not path.is_file():
+            raise SystemExit(f"run: {path} is missing, run make netlist")
+        lines, header = [], False
+        for line in path.read_text().splitlines():
+            if line.startswith("**.subckt"):
+                line, header = line[2:], True
+            elif header and line.startswith("*+"):
+                line = line[1:]
+            else:
+                header = False
+                if line.startswith("**.ends"):
+                    line = line[2:]
+            lines.append(line)
+        parts.append("\n".join(lines))
+    return "\n".join(parts)
+
+
+def deck_text(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        found = INCLUDE.match(line)
+        if found and not found[1].startswith("/"):
+            lines.append(f".include {ROOT / found[1]}")
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--vdd", type=float, default=5.0)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--passive", default="typ")
+    parser.add_argument("--vdd-dig", type=float, default=1.8)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, a .param after the corner")
+    args = parser.parse_args(argv)
+
+    config = tomllib.loads((ROOT / "signoff/lofilter.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    if args.bench not in benches:
+        raise SystemExit(f"run: no bench {args.bench} in signoff/lofilter.toml")
+    bench = benches[args.bench]
+
+    name = f"{args.bench}-{args.process}-{args.vdd:g}V-{args.temp:g}C-{args.passive}"
+    folder = ROOT / "build/runs" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = deck_text(ROOT / bench["deck"])
+    params = [f".param {item}" for item in args.param]
+    body = deck[1:]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    # overrides follow the deck, because ngspice keeps the last .param of a name
+    text = "\n".join([deck[0], header(args.process, args.vdd, args.temp, args.passive),
+                      f".param vdd_dig={args.vdd_dig:g}", cells_text(config), *body, *params, ".end"]) + "\n"
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text(errors="replace")
+    figures = [line for line in output.splitlines() if re.match(r"^\s*\w+\s*=\s*\S+\s*$", line)]
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", output, re.M):
+        sys.stdout.write("\n".join(figures) + "\n")
+        raise SystemExit(f"run: ngspice failed, see {folder / 'run.log'}")
+    sys.stdout.write("\n".join(figures) + "\n")
+
+    if "post" in bench:
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+        post = subprocess.run(bench["post"], shell=True, cwd=ROOT, env=environment)
+        if post.returncode != 0:
+            raise SystemExit("run: the post script failed")
+    print(f"run folder: {folder.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

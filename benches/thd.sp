@@ -1,0 +1,31 @@
+lofilter thd at 1 vpp, 100 khz setting
+.include spice/lofilter_caps.spice
+.include spice/lofilter_biquad.spice
+.include spice/lofilter_tuning.spice
+.include spice/lofilter_analog.spice
+.include benches/fixture.spice
+
+* the input is raised by the source divider (1 kohm against r_in = 50 kohm) so the output reaches amp_vpp
+.param amp_vpp=1.0 tone_hz=10k
+vsig_p sig_p drv_p dc 0 sin(0 {amp_vpp / 4 * 1.02} {tone_hz})
+vsig_n sig_n drv_n dc 0 sin(0 {-amp_vpp / 4 * 1.02} {tone_hz})
+ven en 0 {vdd_dig}
+vunit1 unit_en1 0 {vdd_dig}
+vunit2 unit_en2 0 0
+vunit3 unit_en3 0 0
+
+.options reltol=1e-4
+* five periods, the first one for settling
+.tran {0.0005 / tone_hz} {5 / tone_hz} 0 {0.0005 / tone_hz}
+.control
+set wr_singlescale
+set wr_vecnames
+save vout_p vout_n
+run
+let tone_hz = 5 / time[length(time) - 1]
+echo "tone_hz = $&tone_hz"
+let vout = v(vout_p) - v(vout_n)
+linearize vout
+wrdata thd.txt vout
+.endc
+.end
