@@ -13,14 +13,17 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check all netlist ctrl ac thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
 netlist: $(NETLISTS)
 
-cells/lofilter_rcore.sch: cells/lofilter_rcore.py
-	$(PYTHON) cells/lofilter_rcore.py > $@
+# the generated schematics, written back in place; each script is committed beside its output
+schematics:
+	$(PYTHON) cells/lofilter_rcore.py
+	$(PYTHON) cells/lofilter_opamp.py cells/lofilter_opamp.sch
+	$(PYTHON) cells/tuning_cells.py cells
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

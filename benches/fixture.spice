@@ -16,5 +16,3 @@ rsrc_n sig_n vin_n 1k
 cload_p vout_p 0 2p
 cload_n vout_n 0 2p
 cvcm vcm 0 10p
-
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog

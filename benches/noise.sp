@@ -5,6 +5,8 @@ lofilter output noise, 100 khz setting
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+
 vsig_p sig_p drv_p dc 0 ac 0.5
 vsig_n sig_n drv_n dc 0 ac -0.5
 ven en 0 {vdd_dig}

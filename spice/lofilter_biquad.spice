@@ -5,14 +5,15 @@
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en vdd vss
 
+* the op-amps sense their common mode at their own outputs
 * a1 sums the input and the crossed output, damped by r_q
-xa1 x1_n x1_p a1_p a1_n vcm ib_a1 en vdd vss lofilter_opamp
+xa1 x1_n x1_p a1_p a1_n a1_p a1_n vcm ib_a1 en vdd vss lofilter_opamp
 
 * a2 integrates a1
-xa2 x2_n x2_p vout_p vout_n vcm ib_a2 en vdd vss lofilter_opamp
+xa2 x2_n x2_p vout_p vout_n vout_p vout_n vcm ib_a2 en vdd vss lofilter_opamp
 
 * integrating capacitors
-xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n lofilter_caps
+xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n vss lofilter_caps
 
 * arrays and replica
 xcore vin_p x1_p x1_p a1_p vout_n x1_p a1_p x2_p
@@ -20,16 +21,7 @@ xcore vin_p x1_p x1_p a1_p vout_n x1_p a1_p x2_p
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
 + vwell_p vwell_n vdd vss lofilter_rcore
 
-* wire load estimates until the core is drawn
-* the summing nodes run across the array and the capacitor block, about 300 um of metal 2
-cw_x1_p x1_p vss 60f
-cw_x1_n x1_n vss 60f
-cw_x2_p x2_p vss 60f
-cw_x2_n x2_n vss 60f
-cw_a1_p a1_p vss 80f
-cw_a1_n a1_n vss 80f
-cw_out_p vout_p vss 100f
-cw_out_n vout_n vss 100f
+* input wiring until the core is drawn
 cw_in_p vin_p vss 40f
 cw_in_n vin_n vss 40f
 .ends lofilter_biquad

@@ -17,7 +17,8 @@ xvcm vcm vwell_p vwell_n vdd vss lofilter_vcm
 
 * tuning loop
 xtune rep_top rep_mid rep_bot vctl vcm ib_tune en_hv vdd vss lofilter_tune
-xvcp vctl vcn vcp vcm ib_vcp en_hv vdd vss lofilter_vcp
+* the buffers sense at the far end of the gate lines
+xvcp vctl vcn vcn vcp vcp vcm ib_vcp en_hv vdd vss lofilter_vcp
 
 * column gates, column 0 follows en
 xsw_0 en_hv vcn vcp vcn_0 vcp_0 vdd vss lofilter_gate_switch

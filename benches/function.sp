@@ -1,0 +1,62 @@
+lofilter function with its control logic, power-up at k = 2, then k = 4
+.include spice/lofilter_caps.spice
+.include spice/lofilter_biquad.spice
+.include spice/lofilter_tuning.spice
+.include spice/lofilter_analog.spice
+
+* supplies ramp from zero
+vdd vdd 0 pwl(0 0 10u {vdd})
+vdd_dig vdd_dig 0 pwl(0 0 10u {vdd_dig})
+
+* host bias sink
+ibias ibias 0 10u
+rbias ibias 0 10meg
+
+* three tones about the filter's own vcm, 1 kohm a side: 20 khz in the passband and the cutoffs of k = 2 and 4
+vpass_p sig_p tone1_p dc 0 sin(0 0.075 20k)
+vpass_n sig_n tone1_n dc 0 sin(0 -0.075 20k)
+vcut2_p tone1_p tone2_p dc 0 sin(0 0.05 100k)
+vcut2_n tone1_n tone2_n dc 0 sin(0 -0.05 100k)
+vcut4_p tone2_p drv_p dc 0 sin(0 0.05 200k)
+vcut4_n tone2_n drv_n dc 0 sin(0 -0.05 200k)
+edrv_p drv_p 0 vcm 0 1
+edrv_n drv_n 0 vcm 0 1
+rsrc_p sig_p vin_p 1k
+rsrc_n sig_n vin_n 1k
+cload_p vout_p 0 2p
+cload_n vout_n 0 2p
+cvcm vcm 0 10p
+
+* host logic pins: 1 mhz clock, reset, enable, then fc_sel from 01 to 11
+vclk clk 0 pulse(0 {vdd_dig} 0.5u 5n 5n 495n 1u)
+vrst rst_n 0 pwl(0 0 20u 0 20.005u {vdd_dig})
+ven en 0 pwl(0 0 25u 0 25.005u {vdd_dig})
+vsel1 fc_sel1 0 pwl(0 0 150u 0 150.005u {vdd_dig})
+vsel0 fc_sel0 0 pwl(0 0 1u 0 1.005u {vdd_dig})
+
+* lofilter_ctrl in icarus, one input and one output vector
+abridge_in [clk rst_n en fc_sel1 fc_sel0] [clk_d rst_d en_d sel1_d sel0_d] bridge_in
+actrl [clk_d rst_d en_d sel1_d sel0_d] [ready_d analog_en_d unit3_d unit2_d unit1_d] ctrl
+abridge_out [ready_d analog_en_d unit3_d unit2_d unit1_d] [ready analog_en unit_en3 unit_en2 unit_en1] bridge_out
+.model bridge_in adc_bridge(in_low = {0.3 * vdd_dig} in_high = {0.7 * vdd_dig})
+.model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
+.model ctrl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/ctrl.vvp"]
+
+xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+
+.tran 20n 230u 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save vout_p vout_n vin_p vin_n ready xdut.xtuning.xtune.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref.x0.rbody[i]
+run
+let vout = v(vout_p) - v(vout_n)
+let vin = v(vin_p) - v(vin_n)
+let rref = (v(xdut.xtuning.xtune.ref_top) - v(xdut.rep_bot)) / @r.xdut.xtuning.xtune.xrref.x0.rbody[i]
+wrdata function.txt vout vin rref v(ready)
+let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
+let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]
+let c_pf = sqrt(c1 * c2) * 1e12
+echo "c_pf = $&c_pf"
+.endc
+.end

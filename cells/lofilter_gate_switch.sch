@@ -1,0 +1,161 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=en}
+C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=vcn}
+C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=vcp}
+C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=vcn_k}
+C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=vcp_k}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 -100 0 0 {name=MP2
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 -130 0 1 {name=l9 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 230 -100 0 0 {name=l10 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 270 -70 0 1 {name=l11 sig_type=std_logic lab=vcn_k}
+C {devices/lab_pin.sym} 270 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 0 0 0 {name=MN2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 -30 0 1 {name=l13 sig_type=std_logic lab=vcn_k}
+C {devices/lab_pin.sym} 230 0 0 0 {name=l14 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 270 30 0 1 {name=l15 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 270 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 150 0 0 {name=MN4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 120 0 1 {name=l17 sig_type=std_logic lab=vcn_k}
+C {devices/lab_pin.sym} 230 150 0 0 {name=l18 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 270 180 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 150 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -100 0 0 {name=MP3
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=l21 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l22 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l23 sig_type=std_logic lab=vcp_k}
+C {devices/lab_pin.sym} 520 -100 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=MN3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l25 sig_type=std_logic lab=vcp_k}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l26 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l27 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 150 0 0 {name=MP4
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 120 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 150 0 0 {name=l30 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 180 0 1 {name=l31 sig_type=std_logic lab=vcp_k}
+C {devices/lab_pin.sym} 520 150 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {inverter for en_b, minimum length} -40 -180 0 0 0.2 0.2 {}
+T {vcn pass: pmos carries the high range} 210 -180 0 0 0.2 0.2 {}
+T {vcp pass: nmos carries the low range} 460 -180 0 0 0.2 0.2 {}
+T {off: column gates to the rails} 210 210 0 0 0.2 0.2 {}
