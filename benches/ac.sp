@@ -18,6 +18,7 @@ vunit3 unit_en3 0 {unit3*vdd_dig}
 .control
 set wr_singlescale
 set wr_vecnames
+set ext = .txt
 foreach k 1 2 3 4
   if $k = 2
     alterparam unit1 = 1
@@ -32,7 +33,8 @@ foreach k 1 2 3 4
     reset
   end
   op
-  let rref = (v(xdut.xtuning.xtune.ref_top) - v(xdut.rep_bot)) / @r.xdut.xtuning.xtune.xrref.x0.rbody[i]
+  * r_ref is four segments from ref_top to the tuning node
+  let rref = (v(xdut.rep_bot) - v(xdut.xtuning.xtune.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
   let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
   let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]
   let rref_kohm = rref / 1e3
@@ -43,9 +45,15 @@ foreach k 1 2 3 4
   echo "c_pf_k$k = $&c_pf"
   echo "vcn_k$k = $&vcn"
   echo "vcp_k$k = $&vcp"
+  * replica chord against one signal unit's small-signal conductance at vcm, same operating point
+  let irep = abs(@m.xdut.xtuning.xtune.xm11.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let grep = irep / (v(xdut.rep_top) - v(xdut.rep_bot))
+  let gunit = @m.xdut.xbiquad.xcore.xmn_rin_p0.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.xmp_rin_p0.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let rep_unit_pct = 100 * (grep / gunit - 1)
+  echo "rep_unit_pct_k$k = $&rep_unit_pct"
   ac dec 50 1k 2meg
   let h = (v(vout_p) - v(vout_n)) / (v(vin_p) - v(vin_n))
-  wrdata ac_k$k.txt mag(h)
+  wrdata ac_k$k$ext mag(h)
   destroy all
 end
 .endc

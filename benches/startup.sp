@@ -8,6 +8,7 @@ lofilter start-up from enable
 xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
 
 * the conductance follows vcn - vcp less both thresholds, so 1% of it is 1% of that overdrive
+* the kit reports the pfet threshold as a magnitude
 * each run starts from its own trapped state: replica midpoint and op-amp nodes at a rail
 .param unit=0 mid0=0 amp0=0
 vsig_p sig_p drv_p dc 0
@@ -24,6 +25,7 @@ vunit3 unit_en3 0 {unit * vdd_dig}
 .control
 set wr_singlescale
 set wr_vecnames
+set ext = .txt
 set mn = xdut.xbiquad.xcore.xmn_rin_p
 set mp = xdut.xbiquad.xcore.xmp_rin_p
 set vth_n = .msky130_fd_pr__nfet_g5v0d10v5[vth]
@@ -63,9 +65,9 @@ foreach run 1 2 3 4
   let idd = -i(vdd)
   let vtn = @m.$mn$column$vth_n
   let vtp = @m.$mp$column$vth_p
-  let overdrive = gate[length(gate) - 1] - vtn + vtp
+  let overdrive = gate[length(gate) - 1] - vtn - vtp
   echo "overdrive_$case = $&overdrive"
-  wrdata startup_$case.txt gate v(vcm) idd v(xdut.rep_mid)
+  wrdata startup_$case$ext gate v(vcm) idd v(xdut.rep_mid)
   destroy all
 end
 .endc

@@ -50,17 +50,24 @@ def tune():
           ('p', 'M7', 2, 0.5, 'vctl', 'en', 'vdd', 'vdd', 'preset vctl to vdd')]
     # degenerated pmos mirror: reference, two i_t, servo tail
     d.append(('n', 'M8', nw, nl, 'pgate', 'ib', 'vss', 'vss', 'feeds pmos reference, 5 uA'))
-    legs = [('pgate', 'sref'), ('ref_top', 'st1'), ('rep_top', 'st2'), ('stail', 'st3')]
-    for k, (drain, src) in enumerate(legs):
-        d.append(('p', f'M{9 + k}', pw, pl, drain, 'pgate', src, 'vdd',
-                  'i_t 5 uA, 0.5 V degeneration' if k == 1 else ''))
-        d.append(('r69', f'R{1 + 2 * k}', rl, 'vdd', f'{src}a', '100 kohm in two segments' if k == 1 else ''))
-        d.append(('r69', f'R{2 + 2 * k}', rl, f'{src}a', src, ''))
+    # the i_t legs are half the reference leg, so the replica spans vcm +- 0.125 V
+    legs = [('pgate', 'sref', 1), ('ref_top', 'st1', 2), ('rep_top', 'st2', 2), ('stail', 'st3', 1)]
+    resistor = 1
+    for k, (drain, src, scale) in enumerate(legs):
+        d.append(('p', f'M{9 + k}', pw / scale, pl, drain, 'pgate', src, 'vdd',
+                  'i_t 2.5 uA, 0.5 V degeneration' if k == 1 else ''))
+        segments = 2 * scale
+        for j in range(segments):
+            top = 'vdd' if j == 0 else f'{src}{chr(96 + j)}'
+            bottom = src if j == segments - 1 else f'{src}{chr(97 + j)}'
+            note = '200 kohm in four segments' if k == 1 and j == 0 else ''
+            d.append(('r69', f'R{resistor}', rl, top, bottom, note))
+            resistor += 1
     # reference resistor
     for k in range(4):
         top = 'ref_top' if k == 0 else f'rr{k}'
         bot = 'rep_bot' if k == 3 else f'rr{k + 1}'
-        d.append(('r69', f'R{9 + k}', 52, top, bot, 'r_ref 100 kohm, 4 segments' if k == 0 else ''))
+        d.append(('r69', f'RREF{k}', 52, top, bot, 'r_ref 100 kohm, 4 segments' if k == 0 else ''))
     # tuning ota
     d += [('n', 'M13', P['ota_w'], P['ota_l'], 'oa', 'rep_top', 'otail', 'vss', 'input pair, weak inversion'),
           ('n', 'M14', P['ota_w'], P['ota_l'], 'vctl', 'ref_top', 'otail', 'vss', ''),
@@ -73,8 +80,8 @@ def tune():
           ('p', 'M19', P['sv_w'], P['sv_l'], 'sd2', 'rep_mid', 'stail', 'vdd', ''),
           ('n', 'M20', nw, nl, 'sd1', 'sd1', 'vss', 'vss', 'sink mirror input'),
           ('n', 'M21', nw, nl, 'sd2', 'sd2', 'vss', 'vss', 'balances the pair')]
-    for k in range(4):
-        d.append(('n', f'M{22 + k}', nw, nl, 'rep_bot', 'sd1', 'vss', 'vss', 'sink 4 x 2.5 uA' if k == 0 else ''))
+    for k in range(2):
+        d.append(('n', f'M{22 + k}', nw, nl, 'rep_bot', 'sd1', 'vss', 'vss', 'sink 2 x 2.5 uA' if k == 0 else ''))
     if P['rep_c'] > 0:
         d.append(('c', 'C2', P['rep_c'], P['rep_c'], 'rep_bot', 'vss', 'servo pole'))
     ports = [('rep_top', 'iopin'), ('rep_mid', 'ipin'), ('rep_bot', 'iopin'), ('vctl', 'opin'), ('vcm', 'ipin'),

@@ -1,0 +1,109 @@
+lofilter op-amp loops in their integrators, k = 1 and 4
+.include spice/lofilter_caps.spice
+.include spice/lofilter_tuning.spice
+.include benches/fixture.spice
+
+.param unit=0
+vsig_p sig_p drv_p dc 0
+vsig_n sig_n drv_n dc 0
+ven en 0 {vdd_dig}
+vunit1 unit_en1 0 {unit * vdd_dig}
+vunit2 unit_en2 0 {unit * vdd_dig}
+vunit3 unit_en3 0 {unit * vdd_dig}
+
+xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
++ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
++ ib_a1 ib_a2 en_hv vdd vdd_dig 0 lofilter_tuning
+
+* the biquad of lofilter_biquad, with each op-amp's outputs opened ahead of its loads and sense
+xa1 x1_n x1_p d1_p d1_n a1_p a1_n vcm ib_a1 en_hv vdd 0 lofilter_opamp
+xa2 x2_n x2_p d2_p d2_n vout_p vout_n vcm ib_a2 en_hv vdd 0 lofilter_opamp
+xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n 0 lofilter_caps
+xcore vin_p x1_p x1_p a1_p vout_n x1_p a1_p x2_p
++ vin_n x1_n x1_n a1_n vout_p x1_n a1_n x2_n
++ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
++ vwell_p vwell_n vdd 0 lofilter_rcore
+cw_in_p vin_p 0 40f
+cw_in_n vin_n 0 40f
+
+* middlebrook injection at each break, voltage in series and current into the load side
+vb1p a1_p d1_p dc 0 ac 0
+vb1n a1_n d1_n dc 0 ac 0
+ib1p 0 a1_p dc 0 ac 0
+ib1n 0 a1_n dc 0 ac 0
+vb2p vout_p d2_p dc 0 ac 0
+vb2n vout_n d2_n dc 0 ac 0
+ib2p 0 vout_p dc 0 ac 0
+ib2n 0 vout_n dc 0 ac 0
+
+.control
+set tv = .tv
+foreach k 1 4
+  if $k = 4
+    alterparam unit = 1
+    reset
+  end
+  op
+  * sign -1 opens the differential loop, +1 the common-mode loop
+  foreach amp 1 2
+    foreach sign -1 1
+      if $sign < 0
+        set phase = 180
+      else
+        set phase = 0
+      end
+      if $amp = 1
+        alter vb1p acmag = 1
+        alter vb1n acmag = 1
+        alter vb1n acphase = $phase
+        ac dec 20 1k 1g
+        let tv = -(v(d1_p) + $sign * v(d1_n)) / (v(a1_p) + $sign * v(a1_n))
+        set voltage_plot = $curplot
+        alter vb1p acmag = 0
+        alter vb1n acmag = 0
+        alter ib1p acmag = 1
+        alter ib1n acmag = 1
+        alter ib1n acphase = $phase
+        ac dec 20 1k 1g
+        let returned = i(vb1p) + $sign * i(vb1n)
+        alter ib1p acmag = 0
+        alter ib1n acmag = 0
+      else
+        alter vb2p acmag = 1
+        alter vb2n acmag = 1
+        alter vb2n acphase = $phase
+        ac dec 20 1k 1g
+        let tv = -(v(d2_p) + $sign * v(d2_n)) / (v(vout_p) + $sign * v(vout_n))
+        set voltage_plot = $curplot
+        alter vb2p acmag = 0
+        alter vb2n acmag = 0
+        alter ib2p acmag = 1
+        alter ib2n acmag = 1
+        alter ib2n acphase = $phase
+        ac dec 20 1k 1g
+        let returned = i(vb2p) + $sign * i(vb2n)
+        alter ib2p acmag = 0
+        alter ib2n acmag = 0
+      end
+      let ti = returned / (2 - returned)
+      let tv = $voltage_plot$tv
+      let t = (tv * ti - 1) / (tv + ti + 2)
+      let t_db = db(t)
+      let t_deg = 180 / pi * cph(t)
+      meas ac crossover when t_db = 0 fall = 1
+      meas ac phase find t_deg at = crossover
+      let margin = 180 + phase - 360 * floor((phase + 180) / 360)
+      let crossover_mhz = crossover / 1e6
+      if $sign < 0
+        echo "dm_deg = $&margin"
+        echo "dm_crossover_mhz = $&crossover_mhz"
+      else
+        echo "cm_deg = $&margin"
+        echo "cm_crossover_mhz = $&crossover_mhz"
+      end
+      destroy $voltage_plot
+    end
+  end
+end
+.endc
+.end
