@@ -27,10 +27,10 @@ cload_p vout_p 0 2p
 cload_n vout_n 0 2p
 cvcm vcm 0 10p
 
-* host logic pins: 1 mhz clock, reset, enable, then fc_sel from 01 to 11
+* host logic pins: 1 mhz clock, en and fc_sel = 01 already applied when reset is released, then fc_sel to 11
 vclk clk 0 pulse(0 {vdd_dig} 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 20u 0 20.005u {vdd_dig})
-ven en 0 pwl(0 0 25u 0 25.005u {vdd_dig})
+ven en 0 pwl(0 0 15u 0 15.005u {vdd_dig})
 vsel1 fc_sel1 0 pwl(0 0 150u 0 150.005u {vdd_dig})
 vsel0 fc_sel0 0 pwl(0 0 1u 0 1.005u {vdd_dig})
 

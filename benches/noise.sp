@@ -34,6 +34,7 @@ foreach unit $units
   echo "gds_p_$unit = $&g"
 end
 noise v(vout_p, vout_n) vsig_p dec 20 1k 100k 1
+setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
 echo "onoise_total = $&onoise_total"

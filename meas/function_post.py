@@ -41,6 +41,9 @@ def main(argv=None):
     try:
         (c_pf,) = need(read_figures(folder / "run.log"), "c_pf")
         table = read_table(folder / "function.txt")
+        ready = table["v(ready)"] > 0.5 * table["v(ready)"].max()
+        if ready.any():
+            print(f"ready_rise_us = {table['time'][np.argmax(ready)] * 1e6:.2f}")
         for k, frequency, cutoff, error in gain_errors_db(table, c_pf * 1e-12):
             print(f"target_khz_k{k} = {cutoff / 1e3:.3f}")
             print(f"gain_error_db_k{k}_{frequency / 1e3:.0f}k = {error:.4f}")

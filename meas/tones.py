@@ -9,7 +9,7 @@ def tone_amplitudes(time, value, frequencies, start, stop, points=4096):
     """Amplitude of each frequency over start to stop, with an offset fitted alongside."""
     if not frequencies:
         raise DataError("no tone to fit")
-    if any(frequency * (stop - start) < 1 for frequency in frequencies):
+    if any(frequency * (stop - start) < 1 - 1e-6 for frequency in frequencies):
         raise DataError("the window must hold a whole period of every tone")
     grid, samples = uniform(time, value, start, stop, points)
     columns = [np.ones_like(grid)]

@@ -1,0 +1,55 @@
+"""Post script of the noise bench: integrated output noise with the array nmos noise put back at 4kT g_ds."""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from meas.noise import integrate_rms
+from meas.spicedata import DataError, need, read_figures, read_table
+
+LOW_HZ, HIGH_HZ = 1e3, 100e3
+AGREEMENT = 0.02
+
+
+def corrected_power(figures):
+    """Output noise power with each array nmos's kit noise replaced by its pmos partner's scaled by g_ds."""
+    units = sorted(name[len("gds_n_"):] for name in figures if name.startswith("gds_n_"))
+    if not units:
+        raise DataError("no array unit printed")
+    (total,) = need(figures, "onoise_total")
+    power = total**2
+    ratios = []
+    for unit in units:
+        gds_n, gds_p, out_n, out_p = need(figures, f"gds_n_{unit}", f"gds_p_{unit}", f"out_n_{unit}", f"out_p_{unit}")
+        if gds_n <= 0 or gds_p <= 0 or out_p <= 0:
+            raise DataError(f"{unit}: g_ds and the pmos noise must be positive")
+        expected = out_p**2 * gds_n / gds_p
+        ratios.append(out_n**2 / expected)
+        power += expected - out_n**2
+    return power, total, min(ratios), max(ratios)
+
+
+def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = read_figures(folder / "run.log")
+        power, total, low, high = corrected_power(figures)
+        table = read_table(folder / "noise.txt")
+        spectrum = integrate_rms(table["frequency"], table["onoise_spectrum"], LOW_HZ, HIGH_HZ)
+        if abs(spectrum / total - 1) > AGREEMENT:
+            raise DataError(f"the spectrum integrates to {spectrum:g} V, ngspice's own total is {total:g} V")
+    except (DataError, KeyError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print("note: out_uvrms is an estimate from .noise, with each enabled array nmos's channel noise set to 4kT g_ds "
+          "through the transfer of its pmos partner")
+    print(f"kit_uvrms = {spectrum * 1e6:.3f}")
+    print(f"nmos_noise_ratio_min = {low:.4f}")
+    print(f"nmos_noise_ratio_max = {high:.4f}")
+    print(f"out_uvrms = {math.sqrt(power) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
