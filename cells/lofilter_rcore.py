@@ -10,8 +10,9 @@ PORTS = (
 ).split()
 
 # unit geometry in um
-NMOS_W, NMOS_L = 1.04, 11.8
-PMOS_W, PMOS_L = 3.27, 11.8
+# the narrowest unit that keeps vcn 0.25 V below vdd at the slow corner, for the most overdrive at fast
+NMOS_W, NMOS_L = 0.94, 11.8
+PMOS_W, PMOS_L = 2.95, 11.8
 
 ARRAYS = ("rin", "rq", "rfb", "r2")
 COLUMNS = 4
@@ -78,8 +79,8 @@ def schematic():
                 lines += unit(f"{array}_{side}{column}", column * PITCH_X, y,
                               f"{array}_{side}1", f"{array}_{side}2", f"vcn_{column}", f"vcp_{column}")
             row += 1
-    lines.append(text("nmos 1.04/11.8: r_u 100k at vcn 4.14 v", -20, -120, 0.2))
-    lines.append(text("pmos 3.27/11.8: kp ratio 3.14 at unit bias", PITCH_X // 2 - 20, -90, 0.2))
+    lines.append(text("nmos 0.94/11.8: slow corner vcn at vdd - 0.25 v", -20, -120, 0.2))
+    lines.append(text("pmos 2.95/11.8: kp ratio 3.14 at unit bias", PITCH_X // 2 - 20, -90, 0.2))
 
     # replica strings of four, midpoints joined
     for string in range(STRINGS):
