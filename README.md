@@ -1,0 +1,95 @@
+# lofilter
+
+lofilter is a tunable, fully differential MOSFET-C low-pass filter for the anti-alias stage ahead of the ADC of a wearable bio-impedance and respiration chip on SKY130.
+It is a second-order Butterworth biquad of two integrators, and its cutoff is k/(2π·R_ref·C) for k = 1 to 4 (50, 100, 150 and 200 kHz).
+Its resistors are the two-transistor linear bilateral CMOS resistor: an nfet_g5v0d10v5 and a pfet_g5v0d10v5 in parallel, the PMOS sized by the KP ratio so that the square-law terms cancel, with gates driven mirror-symmetric about the signal common mode (V_cp = 2·V_cm − V_cn).
+A replica of sixteen such units is servoed to a res_high_po reference resistor, so that the cutoff follows the on-chip RC product without trim.
+
+```
+            ibias   en  unit_en[3:1]                    clk rst_n en fc_sel[1:0]
+              |      |      |                                  |
+         +----+------+------+-----------------------+   +------+--------+
+         | lofilter_bias   level shifters            |<--| lofilter_ctrl |--> ready
+         | lofilter_vcm --> vcm, vwell_p, vwell_n    |   +---------------+
+         | lofilter_tune: I_t into R_ref and replica |
+         |   OTA --> vctl --> lofilter_vcp --> V_cn, V_cp
+         | lofilter_gate_switch x4 --> vcn_k, vcp_k  |
+         +-------------------+-----------------------+
+                             |
+  vin_p/n --R_in--+--[A1]--+--R_2--[A2]--+--> vout_p/n
+                  |  C1,R_Q|        C2   |
+                  +----------R_fb (crossed)----+
+              (R_in, R_Q, R_2, R_fb: lofilter_rcore arrays of four units, k enabled)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | domain | description |
+|---|---|---|---|
+| vdd | supply | 4.5 to 5.5 V | analog rail |
+| vdd_dig | supply | 1.62 to 1.98 V | logic and level-shifter inputs |
+| vss | ground | | |
+| vin_p, vin_n | input | vdd | signal about vcm, 1 Vpp differential full scale |
+| vout_p, vout_n | output | vdd | filtered signal, to an ADC input of 2 pF on each side |
+| vcm | output | vdd | vdd/2 for decoupling and for the driver's common mode; no DC load, at most 10 pF |
+| ibias | input | vdd | 10 µA sunk by a current source in the host chip |
+| clk | input | vdd_dig | control clock, 1 MHz nominal |
+| rst_n | input | vdd_dig | asynchronous reset, active low |
+| en | input | vdd_dig | filter enable |
+| fc_sel[1:0] | input | vdd_dig | cutoff setting, k = fc_sel + 1 |
+| ready | output | vdd_dig | high once the cutoff has settled |
+
+The vcm pin comes straight from a res_high_po divider with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF.
+The analog blocks are enabled on the first clock after en is synchronised, which must come at least 12 µs after vdd is within 1% of its final value, so that vcm and the well biases have settled.
+ready rises 64 clocks after enable and 16 clocks after the last change of fc_sel, whichever is later, and it clears at once when en falls.
+While en is low the filter draws about 20 µA, mostly in the vcm divider and the V_cp stage's resistors.
+
+## Setting up and running
+
+The project needs ngspice, xschem, Icarus Verilog and the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace.
+On a fresh clone, these two commands set up and run everything:
+
+```
+bash .ci/run
+make ac
+```
+
+`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function bench and runs `signoff run signoff/lofilter.toml`.
+Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row that is missed or not built yet with its best figure and reason.
+
+| command | what it does |
+|---|---|
+| `make ac CORNER=ss VDD=4.5 TEMP=-40` | cutoff, tracking error and passband gain at each setting, at any process, supply and temperature (PASSIVE=low or high for the passive corner) |
+| `make thd AMP=1.0 FREQ=10k` | THD from a transient FFT at the 100 kHz setting |
+| `make noise` | integrated output noise from 1 to 100 kHz, an estimate from .noise |
+| `make opamp_pm`, `make tune_pm`, `make startup`, `make function` | the other benches at the same settings |
+| `make test` | pytest cases of the measurements |
+| `make schematics` | types out the generated schematics again from their scripts |
+| `make layout lvs pex`, `make model-check` | not built yet; they exit with an error naming the pending row |
+
+Every run leaves its deck, log and data in build/runs/.
+
+## Design
+
+| folder | contents |
+|---|---|
+| cells/ | xschem leaf schematics. lofilter_rcore is typed out by lofilter_rcore.py, lofilter_opamp by lofilter_opamp.py, and lofilter_bias, lofilter_tune and lofilter_vcp by tuning_cells.py with the writer in schematic.py; lofilter_vcm, lofilter_gate_switch and lofilter_level_shifter are kept as schematics |
+| spice/ | the SPICE levels above the leaves: lofilter_caps, lofilter_biquad, lofilter_tuning and lofilter_analog, with estimated wire capacitance on their nets |
+| rtl/ | lofilter_ctrl.sv, the control logic |
+| benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, and the corner header and run scripts behind the make targets |
+| meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain) and the post scripts of the benches |
+| signoff/ | lofilter.toml, the copied limits and the pending list |
+| tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
+| doc/ | the design review table and one note for each design failure |
+
+The unit is an nfet_g5v0d10v5 of 0.94/11.8 µm in parallel with a pfet_g5v0d10v5 of 2.95/11.8 µm (KP ratio 3.14 at the unit's own bias), 100 kΩ at V_cn ≈ 4.1 V at tt, with 46 µm² of gate.
+The array NMOS sit in isolated p-wells at vwell_n = 3/8·vdd and the PMOS in n-wells at vwell_p = 5/8·vdd.
+The replica is sixteen units, four in series by four in parallel, fed with I_t = 2.5 µA, so that it spans vcm ± 0.125 V, and the midpoint servo holds its centre at vcm.
+The op-amp is a two-stage Miller fully differential amplifier with a PMOS input pair, resistive-sense CMFB and a start-up path, at about 400 µA.
+
+C1 = 22.51 pF and C2 = 45.02 pF on each side are four and eight cap_mim_m3_1 squares of 52.9 µm.
