@@ -77,3 +77,44 @@ def test_function_fails_when_not_ready():
     table, c_farad = function_run(1.0, ready_low_at=120e-6)
     with pytest.raises(DataError):
         list(function_post.gain_errors_db(table, c_farad))
+
+
+def test_thd_post_needs_the_tone(tmp_path, monkeypatch):
+    from meas import thd
+
+    time = np.linspace(0, 500e-6, 20001)
+    vout = 0.5 * np.sin(2 * np.pi * 10e3 * time) + 1e-3 * np.sin(2 * np.pi * 30e3 * time)
+    np.savetxt(tmp_path / "thd.txt", np.column_stack([time, vout]), header="time vout", comments="")
+    (tmp_path / "run.log").write_text("note: no tone printed\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert thd.main([]) == 1
+    (tmp_path / "run.log").write_text("tone_hz = 10000\n")
+    assert thd.main([]) == 0
+
+
+def test_startup_post_reports_settling(tmp_path, monkeypatch, capsys):
+    from meas import startup_post
+
+    time = np.linspace(0, 61e-6, 6101)
+    lines = []
+    for number, case in enumerate(startup_post.CASES):
+        tau = (2 + number) * 1e-6
+        gate = 3.3 - 1.0 * np.exp(-np.clip(time - 1e-6, 0, None) / tau)
+        table = np.column_stack([time, gate, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)])
+        np.savetxt(tmp_path / f"startup_{case}.txt", table, header="time gate v(vcm) idd v(xdut.rep_mid)", comments="")
+        lines.append(f"overdrive_{case} = 1.0")
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main([]) == 0
+    settled = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+               if line.startswith("settle_us =")]
+    expected = [(2 + number) * np.log(100) for number in range(4)]
+    assert settled == pytest.approx(expected, rel=2e-3)
+
+
+def test_startup_post_fails_without_overdrive(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    (tmp_path / "run.log").write_text("overdrive_k1_low = -0.1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main([]) == 1

@@ -24,7 +24,42 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it.
+Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
+Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM) and fast (ff, 5.5 V, −40 °C, high poly and MIM).
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| tracking, k = 1 to 4 | ±4% | −0.59 to −0.08% | −1.72 to −1.14% | −0.67 to −0.26% | met on the schematic |
+| tracking, 20 mismatch samples | ±4% | −2.36 to +1.60% | | −2.18 to +1.35% | met on the schematic |
+| THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −62.0 dB | −69.1 dB | −50.7 dB | missed at fast, pending |
+| THD, stretch | ≤ −65 dB | −62.0 dB | −69.1 dB | −50.7 dB | missed at tt and fast |
+| output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.8 µVrms | 31.6 µVrms | 25.7 µVrms | met |
+| op-amp phase margin, differential | ≥ 55° | 87.4° | 73.7° | 85.5° | met |
+| op-amp phase margin, common mode | ≥ 55° | 73.5° | 67.1° | 80.6° | met |
+| tuning loop phase margin, V_cp stage included | ≥ 45° | 89.7° | 93.3° | 84.5° | met |
+| local loops: V_cn buffer, V_cp stage, servo | ≥ 45° | 81.0° | 81.5° | 80.3° | met |
+| start-up to 1% of the unit conductance | ≤ 50 µs | 15.3 µs | 18.0 µs | 13.5 µs | met |
+| supply current, all units on | ≤ 1.2 mA | 0.933 mA | | | met |
+| function, gain error with the logic in the loop | ±0.5 dB | 0.039 dB | −0.039 dB | 0.070 dB | met |
+| model against transistors | ±3 dB | | | | not built yet |
+| logic bench and reset test | 0 | | | | not built yet |
+| flow violations and slack | 0, ≥ 0 ns | | | | not built yet |
+
+The crossings that the corners leave out were run once outside CI with the make targets, on the schematic.
+
+| run | tracking, k = 1 to 4 | THD | start-up |
+|---|---|---|---|
+| ss, 4.5 V, −40 °C | −1.28 to −0.75% | −57.4 dB | 24.0 to 25.5 µs, op-amps started at both rails |
+| ff, 4.5 V, 105 °C | −0.86 to −0.40% | −64.4 dB | |
+| sf, 5.5 V, −40 °C, high poly | −1.04 to −0.63% | −48.4 dB, pending | |
+| fs, 5.5 V, −40 °C, high poly | −0.65 to −0.22% | −52.7 dB, pending | |
+| tt, low poly | −0.62 to −0.03% | −68.6 dB | |
+| tt, high poly | −0.72 to −0.28% | −56.9 dB | |
+
+THD at fast and at the two skewed crossings is the filter's open problem.
+There the loop leaves each unit with under 0.1 V of overdrive at the swing peaks, because the unit cannot be made narrower without losing the gate headroom at slow.
+The design failure notes in doc/ record this and the three attempts made on it.
 
 ## Ports
 
@@ -46,7 +81,7 @@ RESULTS_TABLE
 The vcm pin comes straight from a res_high_po divider with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF.
 The analog blocks are enabled on the first clock after en is synchronised, which must come at least 12 µs after vdd is within 1% of its final value, so that vcm and the well biases have settled.
 ready rises 64 clocks after enable and 16 clocks after the last change of fc_sel, whichever is later, and it clears at once when en falls.
-While en is low the filter draws about 20 µA, mostly in the vcm divider and the V_cp stage's resistors.
+While en is low the filter draws about 20 µA at tt (an operating point of the ac deck with en low), mostly in the vcm divider and the V_cp stage's resistors.
 
 ## Setting up and running
 
