@@ -38,7 +38,8 @@ vsel0 fc_sel0 0 pwl(0 0 1u 0 1.005u {vdd_dig})
 abridge_in [clk rst_n en fc_sel1 fc_sel0] [clk_d rst_d en_d sel1_d sel0_d] bridge_in
 actrl [clk_d rst_d en_d sel1_d sel0_d] [ready_d analog_en_d unit3_d unit2_d unit1_d] ctrl
 abridge_out [ready_d analog_en_d unit3_d unit2_d unit1_d] [ready analog_en unit_en3 unit_en2 unit_en1] bridge_out
-.model bridge_in adc_bridge(in_low = {0.3 * vdd_dig} in_high = {0.7 * vdd_dig})
+* one threshold, because a bridge output passing through x gives icarus two rising clock edges
+.model bridge_in adc_bridge(in_low = {0.5 * vdd_dig} in_high = {0.5 * vdd_dig})
 .model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
 .model ctrl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/ctrl.vvp"]
 
