@@ -55,10 +55,10 @@ signoff: netlist ctrl
 	signoff run signoff/lofilter.toml
 
 layout lvs pex:
-	@echo "make $@: the drawn core does not exist yet (pending rows lofilter:spec:tracking and lofilter:spec:thd, extracted core)"; exit 1
+	@echo "make $@: the drawn core is not built yet (pending row lofilter_rcore_layout)"; exit 1
 
 model-check:
-	@echo "make model-check: the Verilog-A model does not exist yet (pending row lofilter:spec:model_agreement)"; exit 1
+	@echo "make model-check: the Verilog-A model is not built yet (pending rows lofilter_model and lofilter:spec:model_agreement)"; exit 1
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ Three attempts were made on THD at fast, each simulated on the schematic with `m
    * - 1, sized with 70 mV of slow headroom to spare
      - NMOS 1.04/11.8, PMOS 3.27/11.8
      - −47.0 dB
-     - 0.32 V
+     - 0.36 V
    * - 2, narrowed to the 0.25 V headroom limit
      - NMOS 0.94/11.8, PMOS 2.95/11.8
      - −50.7 dB

@@ -122,7 +122,7 @@ Every run leaves its deck, log and data in build/runs/.
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
 | doc/ | the design review table and one note for each design failure |
 
-The unit is an nfet_g5v0d10v5 of 0.94/11.8 µm in parallel with a pfet_g5v0d10v5 of 2.95/11.8 µm (KP ratio 3.14 at the unit's own bias), 100 kΩ at V_cn ≈ 4.1 V at tt, with 46 µm² of gate.
+The unit is an nfet_g5v0d10v5 of 0.94/11.8 µm in parallel with a pfet_g5v0d10v5 of 2.95/11.8 µm (KP ratio 3.14 at the unit's own bias), 100 kΩ at V_cn ≈ 4.2 V at tt, with 46 µm² of gate.
 The array NMOS sit in isolated p-wells at vwell_n = 3/8·vdd and the PMOS in n-wells at vwell_p = 5/8·vdd.
 The replica is sixteen units, four in series by four in parallel, fed with I_t = 2.5 µA, so that it spans vcm ± 0.125 V, and the midpoint servo holds its centre at vcm.
 The op-amp is a two-stage Miller fully differential amplifier with a PMOS input pair, resistive-sense CMFB and a start-up path, at about 400 µA.
