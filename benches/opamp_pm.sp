@@ -1,5 +1,6 @@
 lofilter op-amp loops in their integrators, k = 1 and 4
 .include spice/lofilter_caps.spice
+.include spice/lofilter_biquad.spice
 .include spice/lofilter_tuning.spice
 .include benches/fixture.spice
 
@@ -13,18 +14,12 @@ vunit3 unit_en3 0 {unit * vdd_dig}
 
 xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ ib_a1 ib_a2 en_hv vdd vdd_dig 0 lofilter_tuning
++ ib_a1 ib_a2 en_hv vctl vctl rep_mid vcn vcp vdd vdd_dig 0 lofilter_tuning
 
-* the biquad of lofilter_biquad, with each op-amp's outputs opened ahead of its loads and sense
-xa1 x1_n x1_p d1_p d1_n a1_p a1_n vcm ib_a1 en_hv vdd 0 lofilter_opamp
-xa2 x2_n x2_p d2_p d2_n vout_p vout_n vcm ib_a2 en_hv vdd 0 lofilter_opamp
-xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n 0 lofilter_caps
-xcore vin_p x1_p x1_p a1_p vout_n x1_p a1_p x2_p
-+ vin_n x1_n x1_n a1_n vout_p x1_n a1_n x2_n
+* each op-amp's outputs opened ahead of its loads and its common-mode sense
+xbiquad vin_p vin_n vout_p vout_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ vwell_p vwell_n vdd 0 lofilter_rcore
-cw_in_p vin_p 0 40f
-cw_in_n vin_n 0 40f
++ vcm vwell_p vwell_n ib_a1 ib_a2 en_hv d1_p d1_n a1_p a1_n d2_p d2_n vdd 0 lofilter_biquad
 
 * middlebrook injection at each break, voltage in series and current into the load side
 vb1p a1_p d1_p dc 0 ac 0

@@ -18,7 +18,7 @@ vunit1 unit_en1 0 {unit * vdd_dig}
 vunit2 unit_en2 0 {unit * vdd_dig}
 vunit3 unit_en3 0 {unit * vdd_dig}
 .ic v(xdut.rep_mid)={mid0 * vdd}
-.ic v(xdut.xbiquad.a1_p)={amp0 * vdd} v(xdut.xbiquad.a1_n)={amp0 * vdd} v(vout_p)={amp0 * vdd} v(vout_n)={amp0 * vdd}
+.ic v(xdut.a1_p)={amp0 * vdd} v(xdut.a1_n)={amp0 * vdd} v(vout_p)={amp0 * vdd} v(vout_n)={amp0 * vdd}
 .ic v(xdut.xbiquad.x1_p)={amp0 * vdd} v(xdut.xbiquad.x1_n)={amp0 * vdd} v(xdut.xbiquad.x2_p)={amp0 * vdd} v(xdut.xbiquad.x2_n)={amp0 * vdd}
 
 .tran 20n 61u 0 20n

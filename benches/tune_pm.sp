@@ -1,6 +1,7 @@
 lofilter tuning loop and its local loops
 .include spice/lofilter_caps.spice
 .include spice/lofilter_biquad.spice
+.include spice/lofilter_tuning.spice
 .include benches/fixture.spice
 
 vsig_p sig_p drv_p dc 0
@@ -10,36 +11,20 @@ vunit1 unit_en1 0 {vdd_dig}
 vunit2 unit_en2 0 {vdd_dig}
 vunit3 unit_en3 0 {vdd_dig}
 
-* the tuning level of lofilter_analog, opened at its four loops
-xls_en en en_hv vdd_dig vdd 0 lofilter_level_shifter
-xls_1 unit_en1 unit_en1_hv vdd_dig vdd 0 lofilter_level_shifter
-xls_2 unit_en2 unit_en2_hv vdd_dig vdd 0 lofilter_level_shifter
-xls_3 unit_en3 unit_en3_hv vdd_dig vdd 0 lofilter_level_shifter
-xbias ibias en_hv ib_a1 ib_a2 ib_tune ib_vcp vdd 0 lofilter_bias
-xvcm vcm vwell_p vwell_n vdd 0 lofilter_vcm
-xtune rep_top mid_servo rep_bot vctl_ota vcm ib_tune en_hv vdd 0 lofilter_tune
-xvcp vctl_buf vcn vcn_sense vcp_drive vcp_sense vcm ib_vcp en_hv vdd 0 lofilter_vcp
-xsw_0 en_hv vcn vcp vcn_0 vcp_0 vdd 0 lofilter_gate_switch
-xsw_1 unit_en1_hv vcn vcp vcn_1 vcp_1 vdd 0 lofilter_gate_switch
-xsw_2 unit_en2_hv vcn vcp vcn_2 vcp_2 vdd 0 lofilter_gate_switch
-xsw_3 unit_en3_hv vcn vcp vcn_3 vcp_3 vdd 0 lofilter_gate_switch
+* the tuning level opened at its four loops
+xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
++ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
++ ib_a1 ib_a2 en_hv vctl_ota vctl_buf mid_servo vcn_sense vcp_sense vdd vdd_dig 0 lofilter_tuning
 xbiquad vin_p vin_n vout_p vout_n vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ vcm vwell_p vwell_n ib_a1 ib_a2 en_hv vdd 0 lofilter_biquad
++ vcm vwell_p vwell_n ib_a1 ib_a2 en_hv a1_p a1_n a1_p a1_n vout_p vout_n vdd 0 lofilter_biquad
 
-* breaks: the ota output, the servo input and the buffer's sense drive gates, so a voltage injection alone
+* the ota output, the servo input and the buffer's sense drive gates, so a voltage injection alone
 * is exact there; the v_cp stage senses through its feedback resistor, so it takes both injections
 vloop vctl_buf vctl_ota dc 0 ac 0
 vservo mid_servo rep_mid dc 0 ac 0
 vbuf vcn_sense vcn dc 0 ac 0
-vinv vcp vcp_drive dc 0 ac 0
-iinv 0 vcp dc 0 ac 0
-rinv_sense vcp_sense vcp 1m
-
-* wiring of the tuning level
-cw_vctl vctl_ota 0 30f
-cw_vcn vcn 0 80f
-cw_vcp vcp 0 80f
-cw_rep_mid rep_mid 0 30f
+vinv vcp_sense vcp dc 0 ac 0
+iinv 0 vcp_sense dc 0 ac 0
 
 .control
 set tv = .tv
@@ -72,7 +57,7 @@ foreach loop 1 2 3 4
   if $loop = 4
     alter vinv acmag = 1
     ac dec 20 10 100meg
-    let tv = -v(vcp_drive) / v(vcp)
+    let tv = -v(vcp) / v(vcp_sense)
     set voltage_plot = $curplot
     alter vinv acmag = 0
     alter iinv acmag = 1

@@ -37,16 +37,19 @@ def bias():
     write(f'{OUT}/lofilter_bias.sch', ports, d, source=SOURCE, columns=5)
 
 
+def bias_input(off_note):
+    nw, nl = P['tu_nw'], P['tu_nl']
+    return [('n', 'M1', nw, nl, 'ib', 'ib', 'vss', 'vss', 'diode: 2 x 5 uA units'),
+            ('n', 'M2', nw, nl, 'ib', 'ib', 'vss', 'vss', ''),
+            ('n', 'M3', 1, 0.5, 'ib', 'en_b', 'vss', 'vss', off_note),
+            ('p', 'M4', 1, 0.5, 'en_b', 'en', 'vdd', 'vdd', 'enable inverter'),
+            ('n', 'M5', 1, 0.5, 'en_b', 'en', 'vss', 'vss', '')]
+
+
 def tune():
     nw, nl, pw, pl, rl = P['tu_nw'], P['tu_nl'], P['tu_pw'], P['tu_pl'], P['tu_rdeg']
-    d = []
-    # input diode and enable
-    d += [('n', 'M1', nw, nl, 'ib', 'ib', 'vss', 'vss', 'diode: 2 x 5 uA units'),
-          ('n', 'M2', nw, nl, 'ib', 'ib', 'vss', 'vss', ''),
-          ('n', 'M3', 1, 0.5, 'ib', 'en_b', 'vss', 'vss', 'mirror off when disabled'),
-          ('p', 'M4', 1, 0.5, 'en_b', 'en', 'vdd', 'vdd', 'enable inverter'),
-          ('n', 'M5', 1, 0.5, 'en_b', 'en', 'vss', 'vss', ''),
-          ('p', 'M6', 1, 0.5, 'pgate', 'en', 'vdd', 'vdd', 'pmos mirror off when disabled'),
+    d = bias_input('mirror off when disabled')
+    d += [('p', 'M6', 1, 0.5, 'pgate', 'en', 'vdd', 'vdd', 'pmos mirror off when disabled'),
           ('p', 'M7', 2, 0.5, 'vctl', 'en', 'vdd', 'vdd', 'preset vctl to vdd')]
     # degenerated pmos mirror: reference, two i_t, servo tail
     d.append(('n', 'M8', nw, nl, 'pgate', 'ib', 'vss', 'vss', 'feeds pmos reference, 5 uA'))
@@ -91,13 +94,8 @@ def tune():
 
 def vcp():
     nw, nl = P['tu_nw'], P['tu_nl']
-    d = []
-    d += [('n', 'M1', nw, nl, 'ib', 'ib', 'vss', 'vss', 'diode: 2 x 5 uA units'),
-          ('n', 'M2', nw, nl, 'ib', 'ib', 'vss', 'vss', ''),
-          ('n', 'M3', 1, 0.5, 'ib', 'en_b', 'vss', 'vss', 'mirrors off when disabled'),
-          ('p', 'M4', 1, 0.5, 'en_b', 'en', 'vdd', 'vdd', 'enable inverter'),
-          ('n', 'M5', 1, 0.5, 'en_b', 'en', 'vss', 'vss', ''),
-          ('p', 'M6', 1, 0.5, 'pb', 'en', 'vdd', 'vdd', ''),
+    d = bias_input('mirrors off when disabled')
+    d += [('p', 'M6', 1, 0.5, 'pb', 'en', 'vdd', 'vdd', ''),
           ('p', 'M7', 4, 0.5, 'vcn', 'en', 'vdd', 'vdd', 'hold vcn at vdd'),
           ('n', 'M8', 4, 0.5, 'vcp', 'en_b', 'vss', 'vss', 'hold vcp at vss'),
           ('p', 'M9', 1, 0.5, 'b1', 'en', 'vdd', 'vdd', 'output stage off'),

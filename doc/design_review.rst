@@ -134,7 +134,7 @@ Cases found in simulation
      - None yet; vcm recovers inside the start-up time.
      - startup bench (vcm_min_v and vcm_max_v)
    * - D4
-     - The five-transistor OTA's gain is limited by the 5 V PMOS output resistance, and the loop reaches 43 dB of the planned 60 dB at tt.
+     - The five-transistor OTA's gain is limited by the 5 V PMOS output resistance, and the loop reaches 41 dB at tt and 27 dB at slow, against the planned 60 dB.
      - minor
      - None yet; the finite-gain error is inside the tracking that the ac bench prints.
      - tune_pm bench (loop_dc_db), ac bench

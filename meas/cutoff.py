@@ -1,14 +1,12 @@
 """Cutoff and passband gain of a low-pass response, and tracking against k/(2 pi R_ref C)."""
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from meas.spicedata import DataError, need, read_figures, read_table
+from meas.spicedata import DataError, need, read_figures, read_table, run_post
 
 CUTOFF_DROP_DB = 20 * math.log10(math.sqrt(2))
 
@@ -52,24 +50,22 @@ def tracking_error_pct(measured_hz, target):
     return 100 * (measured_hz / target - 1)
 
 
-def main(argv=None):
+def measure(folder):
     """Post script of the ac bench: reads ac_k1.txt to ac_k4.txt and the R_ref and C figures of run.log."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = read_figures(folder / "run.log")
-        for k in range(1, 5):
-            rref_kohm, c_pf = need(figures, f"rref_kohm_k{k}", f"c_pf_k{k}")
-            table = read_table(folder / f"ac_k{k}.txt")
-            fc, gain = cutoff(table["frequency"], table["mag(h)"], passband_hz=1e3)
-            target = target_hz(k, rref_kohm * 1e3, c_pf * 1e-12)
-            print(f"cutoff_khz_k{k} = {fc / 1e3:.4f}")
-            print(f"target_khz_k{k} = {target / 1e3:.4f}")
-            print(f"gain_db_k{k} = {gain:.4f}")
-            print(f"track_err_pct = {tracking_error_pct(fc, target):.4f}")
-    except (DataError, KeyError) as error:
-        print(f"cutoff: {error}", file=sys.stderr)
-        return 1
-    return 0
+    figures = read_figures(folder / "run.log")
+    for k in range(1, 5):
+        rref_kohm, c_pf = need(figures, f"rref_kohm_k{k}", f"c_pf_k{k}")
+        table = read_table(folder / f"ac_k{k}.txt")
+        fc, gain = cutoff(table["frequency"], table["mag(h)"], passband_hz=1e3)
+        target = target_hz(k, rref_kohm * 1e3, c_pf * 1e-12)
+        yield f"cutoff_khz_k{k} = {fc / 1e3:.4f}"
+        yield f"target_khz_k{k} = {target / 1e3:.4f}"
+        yield f"gain_db_k{k} = {gain:.4f}"
+        yield f"track_err_pct = {tracking_error_pct(fc, target):.4f}"
+
+
+def main(argv=None):
+    return run_post("cutoff", measure)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Post script of the function bench: gain of each tone against the ideal Butterworth at the on-chip target."""
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from meas.cutoff import target_hz
-from meas.spicedata import DataError, need, read_figures, read_table
+from meas.spicedata import DataError, need, read_figures, read_table, run_post
 from meas.tones import butterworth_gain, tone_amplitudes
 
 TONES_HZ = (20e3, 100e3, 200e3)
@@ -36,22 +34,20 @@ def gain_errors_db(table, c_farad):
                 yield k, frequency, cutoff, error
 
 
+def measure(folder):
+    (c_pf,) = need(read_figures(folder / "run.log"), "c_pf")
+    table = read_table(folder / "function.txt")
+    ready = table["v(ready)"] > 0.5 * table["v(ready)"].max()
+    if ready.any():
+        yield f"ready_rise_us = {table['time'][np.argmax(ready)] * 1e6:.2f}"
+    for k, frequency, cutoff, error in gain_errors_db(table, c_pf * 1e-12):
+        yield f"target_khz_k{k} = {cutoff / 1e3:.3f}"
+        yield f"gain_error_db_k{k}_{frequency / 1e3:.0f}k = {error:.4f}"
+        yield f"gain_error_db = {error:.4f}"
+
+
 def main(argv=None):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        (c_pf,) = need(read_figures(folder / "run.log"), "c_pf")
-        table = read_table(folder / "function.txt")
-        ready = table["v(ready)"] > 0.5 * table["v(ready)"].max()
-        if ready.any():
-            print(f"ready_rise_us = {table['time'][np.argmax(ready)] * 1e6:.2f}")
-        for k, frequency, cutoff, error in gain_errors_db(table, c_pf * 1e-12):
-            print(f"target_khz_k{k} = {cutoff / 1e3:.3f}")
-            print(f"gain_error_db_k{k}_{frequency / 1e3:.0f}k = {error:.4f}")
-            print(f"gain_error_db = {error:.4f}")
-    except (DataError, KeyError) as error:
-        print(f"function: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("function", measure)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,9 @@
 """Post script of the noise bench: integrated output noise with the array nmos noise put back at 4kT g_ds."""
 import math
-import os
-import re
 import sys
-from pathlib import Path
 
 from meas.noise import integrate_rms
-from meas.spicedata import DataError, need, read_figures, read_table
+from meas.spicedata import DataError, need, read_figures, read_table, run_post
 
 LOW_HZ, HIGH_HZ = 1e3, 100e3
 AGREEMENT = 0.02
@@ -30,25 +27,22 @@ def corrected_power(figures):
     return power, total, min(ratios), max(ratios)
 
 
+def measure(folder):
+    power, total, low, high = corrected_power(read_figures(folder / "run.log"))
+    table = read_table(folder / "noise.txt")
+    spectrum = integrate_rms(table["frequency"], table["onoise_spectrum"], LOW_HZ, HIGH_HZ)
+    if abs(spectrum / total - 1) > AGREEMENT:
+        raise DataError(f"the spectrum integrates to {spectrum:g} V, ngspice's own total is {total:g} V")
+    yield ("note: out_uvrms is an estimate from .noise, with each enabled array nmos's channel noise set to 4kT g_ds "
+           "through the transfer of its pmos partner")
+    yield f"kit_uvrms = {spectrum * 1e6:.3f}"
+    yield f"nmos_noise_ratio_min = {low:.4f}"
+    yield f"nmos_noise_ratio_max = {high:.4f}"
+    yield f"out_uvrms = {math.sqrt(power) * 1e6:.3f}"
+
+
 def main(argv=None):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = read_figures(folder / "run.log")
-        power, total, low, high = corrected_power(figures)
-        table = read_table(folder / "noise.txt")
-        spectrum = integrate_rms(table["frequency"], table["onoise_spectrum"], LOW_HZ, HIGH_HZ)
-        if abs(spectrum / total - 1) > AGREEMENT:
-            raise DataError(f"the spectrum integrates to {spectrum:g} V, ngspice's own total is {total:g} V")
-    except (DataError, KeyError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    print("note: out_uvrms is an estimate from .noise, with each enabled array nmos's channel noise set to 4kT g_ds "
-          "through the transfer of its pmos partner")
-    print(f"kit_uvrms = {spectrum * 1e6:.3f}")
-    print(f"nmos_noise_ratio_min = {low:.4f}")
-    print(f"nmos_noise_ratio_max = {high:.4f}")
-    print(f"out_uvrms = {math.sqrt(power) * 1e6:.3f}")
-    return 0
+    return run_post("noise", measure)
 
 
 if __name__ == "__main__":

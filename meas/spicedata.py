@@ -1,6 +1,8 @@
 """Readers for what the benches leave behind: wrdata tables and name = number lines."""
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -62,3 +64,15 @@ def need(figures, *names):
     if missing:
         raise DataError("missing figures: " + ", ".join(missing))
     return [figures[name] for name in names]
+
+
+def run_post(name, measure):
+    """Run a bench's post script: measure(folder) yields the lines to print, and any data error fails it."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        lines = list(measure(folder))
+    except (DataError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -1,45 +1,41 @@
 """Post script of the startup bench: settling of the unit conductance, vcm excursion and supply current."""
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from meas.settling import settle_time
-from meas.spicedata import DataError, need, read_figures, read_table
+from meas.spicedata import DataError, need, read_figures, read_table, run_post
 
 CASES = ("k1_low", "k1_high", "k4_low", "k4_high")
 ENABLE_S = 1e-6
 BAND = 0.01
 
 
+def measure(folder):
+    figures = read_figures(folder / "run.log")
+    for case in CASES:
+        (overdrive,) = need(figures, f"overdrive_{case}")
+        if overdrive <= 0:
+            raise DataError(f"{case}: the unit has no overdrive at the end of the run ({overdrive:g} V)")
+        table = read_table(folder / f"startup_{case}.txt")
+        time, gate = table["time"], table["gate"]
+        settled = settle_time(time, gate, ENABLE_S, gate[-1], BAND * overdrive)
+        if settled is None:
+            yield f"note: {case} is still outside 1% at the end of the run, so settle_us is the run length"
+            settled = time[-1] - ENABLE_S
+        after = time >= ENABLE_S
+        yield f"settle_us = {settled * 1e6:.2f}"
+        yield f"settle_us_{case} = {settled * 1e6:.2f}"
+        yield f"vcm_min_v_{case} = {table['v(vcm)'][after].min():.4f}"
+        yield f"vcm_max_v_{case} = {table['v(vcm)'][after].max():.4f}"
+        if case.startswith("k4"):
+            last = time >= time[-1] - 5e-6
+            current = np.trapezoid(table["idd"][last], time[last]) / (time[last][-1] - time[last][0])
+            yield f"idd_ma = {current * 1e3:.4f}"
+
+
 def main(argv=None):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = read_figures(folder / "run.log")
-        for case in CASES:
-            (overdrive,) = need(figures, f"overdrive_{case}")
-            if overdrive <= 0:
-                raise DataError(f"{case}: the unit has no overdrive at the end of the run ({overdrive:g} V)")
-            table = read_table(folder / f"startup_{case}.txt")
-            time, gate = table["time"], table["gate"]
-            settled = settle_time(time, gate, ENABLE_S, gate[-1], BAND * overdrive)
-            if settled is None:
-                print(f"note: {case} is still outside 1% at the end of the run, so settle_us is the run length")
-                settled = time[-1] - ENABLE_S
-            after = time >= ENABLE_S
-            print(f"settle_us = {settled * 1e6:.2f}")
-            print(f"settle_us_{case} = {settled * 1e6:.2f}")
-            print(f"vcm_min_v_{case} = {table['v(vcm)'][after].min():.4f}")
-            print(f"vcm_max_v_{case} = {table['v(vcm)'][after].max():.4f}")
-            if case.startswith("k4"):
-                last = time >= time[-1] - 5e-6
-                current = np.trapezoid(table["idd"][last], time[last]) / (time[last][-1] - time[last][0])
-                print(f"idd_ma = {current * 1e3:.4f}")
-    except (DataError, KeyError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("startup", measure)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 """Total harmonic distortion of a steady sine from a transient, by FFT over whole periods."""
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from meas.spicedata import DataError, need, read_figures, read_table
+from meas.spicedata import DataError, need, read_figures, read_table, run_post
 
 
 def uniform(time, value, start, stop, points):
@@ -56,17 +54,15 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--file", default="thd.txt")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+
+    def measure(folder):
         (frequency,) = need(read_figures(folder / "run.log"), "tone_hz")
         table = read_table(folder / args.file)
         thd, amplitude = thd_db(table["time"], table["vout"], frequency, args.periods)
-    except (DataError, KeyError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    print(f"out_vpp = {2 * amplitude:.4f}")
-    print(f"thd_db = {thd:.2f}")
-    return 0
+        yield f"out_vpp = {2 * amplitude:.4f}"
+        yield f"thd_db = {thd:.2f}"
+
+    return run_post("thd", measure)
 
 
 if __name__ == "__main__":

@@ -3,14 +3,14 @@
 
 .subckt lofilter_biquad vin_p vin_n vout_p vout_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ vcm vwell_p vwell_n ib_a1 ib_a2 en vdd vss
++ vcm vwell_p vwell_n ib_a1 ib_a2 en a1_drive_p a1_drive_n a1_p a1_n vout_drive_p vout_drive_n vdd vss
 
-* the op-amps sense their common mode at their own outputs
+* each op-amp drives its outputs through a pair of ports, which lofilter_analog joins to the loads
 * a1 sums the input and the crossed output, damped by r_q
-xa1 x1_n x1_p a1_p a1_n a1_p a1_n vcm ib_a1 en vdd vss lofilter_opamp
+xa1 x1_n x1_p a1_drive_p a1_drive_n a1_p a1_n vcm ib_a1 en vdd vss lofilter_opamp
 
 * a2 integrates a1
-xa2 x2_n x2_p vout_p vout_n vout_p vout_n vcm ib_a2 en vdd vss lofilter_opamp
+xa2 x2_n x2_p vout_drive_p vout_drive_n vout_p vout_n vcm ib_a2 en vdd vss lofilter_opamp
 
 * integrating capacitors
 xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n vss lofilter_caps

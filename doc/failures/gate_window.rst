@@ -30,6 +30,7 @@ Three attempts were made on THD at fast, each simulated on the schematic with `m
      - −50.6 to −54.4 dB
      - 0.12 to 0.23 V
 
-The third attempt trades the slow headroom rule away for a few decibels and still misses −55 dB, so the unit stays at attempt 2.
+The third attempt covered four sizes, and the slow corner was simulated for three of them (NMOS/PMOS 0.94/2.2, 1.04/2.4 and 1.2/2.0 µm).
+It trades the slow headroom rule away for a few decibels and still misses −55 dB, so the unit stays at attempt 2.
 Within the 5 V devices and well offsets that keep the junctions reverse-biased, this architecture leaves THD at fast unmet.
 Ways out that change the architecture are a gate drive above vdd for the slow corner (a charge pump), or a smaller signal swing across each unit.

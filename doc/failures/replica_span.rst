@@ -6,4 +6,4 @@ At fast the replica read 7% more conductive than a signal unit, and the ac bench
 The error grows with the square of the span, so both I_t legs of the tuning mirror were halved to 2.5 µA and the sink to 5 µA.
 With the same unit the ac bench then read −1.1% at fast, −1.4% at slow and −0.6% at tt for k = 1 (make ac at each corner, schematic).
 With the final unit of 0.94/2.95 µm, signoff run reads −0.67%, −1.72% and −0.59%.
-The cost is a lower loop gain (43 dB at tt in the tune_pm bench) and a doubled share of the OTA offset in the tracking budget.
+The cost is a lower loop gain (41 dB at tt and 27 dB at slow in the tune_pm bench) and a doubled share of the OTA offset in the tracking budget.
