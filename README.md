@@ -24,7 +24,7 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it.
+Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-24.
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
 Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM) and fast (ff, 5.5 V, −40 °C, high poly and MIM).
 
@@ -37,7 +37,7 @@ Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM) and 
 | output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.8 µVrms | 31.6 µVrms | 25.7 µVrms | met |
 | op-amp phase margin, differential | ≥ 55° | 87.4° | 73.7° | 85.5° | met |
 | op-amp phase margin, common mode | ≥ 55° | 73.5° | 67.1° | 80.6° | met |
-| tuning loop phase margin, V_cp stage included | ≥ 45° | 89.7° | 93.3° | 84.5° | met |
+| tuning loop phase margin, V_cp stage included | ≥ 45° | 89.6° | 93.3° | 84.4° | met |
 | local loops: V_cn buffer, V_cp stage, servo | ≥ 45° | 81.0° | 81.5° | 80.3° | met |
 | start-up to 1% of the unit conductance | ≤ 50 µs | 15.3 µs | 18.0 µs | 13.5 µs | met |
 | supply current, all units on | ≤ 1.2 mA | 0.933 mA | | | met |
