@@ -2,6 +2,8 @@
 """Type out lofilter_opamp.sch from its device table: python3 cells/lofilter_opamp.py cells/lofilter_opamp.sch"""
 import sys
 
+from schematic import cap_attrs, fet_attrs, res_attrs
+
 P = dict(
     w_in=120, nf_in=12, l_in=1,          # input pair
     w_pu=10, l_pu=2,                      # pmos unit finger (10 uA)
@@ -20,19 +22,9 @@ for arg in sys.argv[2:]:
     key, value = arg.split("=")
     P[key] = float(value)
 
-def fmt(x):
-    return f"{x:g}"
-
 out = []
 def emit(s):
     out.append(s)
-
-JUNC = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
-        'pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
-        'as="\'int((nf+2)/2) * W/nf * 0.29\'"\n'
-        'ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
-        'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'"\n'
-        'sa=0 sb=0 sd=0')
 
 pin_count = [0]
 def lab(x, y, net, right):
@@ -44,8 +36,7 @@ def text(x, y, s):
     emit(f"T {{{s}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
 def mos(kind, name, x, y, w, l, nf, d, g, s, b, note):
-    nf = int(nf)
-    emit(f"C {{sky130_fd_pr/{kind}_g5v0d10v5.sym}} {x} {y} 0 0 {{name={name}\nL={fmt(l)}\nW={fmt(w)}\nnf={nf}\nmult=1\n{JUNC}\nmodel={kind}_g5v0d10v5\nspiceprefix=X\n}}")
+    emit(f"C {{sky130_fd_pr/{kind}_g5v0d10v5.sym}} {x} {y} 0 0 {{{fet_attrs(name, kind[0], w, l, nf)}}}")
     dy = -30 if kind == "nfet" else 30
     lab(x + 20, y + dy, d, True)
     lab(x - 20, y, g, False)
@@ -54,14 +45,14 @@ def mos(kind, name, x, y, w, l, nf, d, g, s, b, note):
     text(x - 60, y + 45, note)
 
 def res(name, x, y, width, l, p, m, note):
-    emit(f"C {{sky130_fd_pr/res_high_po_{width}.sym}} {x} {y} 0 0 {{name={name}\nL={fmt(l)}\nmodel=res_high_po_{width}\nspiceprefix=X\nmult=1}}")
+    emit(f"C {{sky130_fd_pr/res_high_po_{width}.sym}} {x} {y} 0 0 {{{res_attrs(name, f'res_high_po_{width}', l)}}}")
     lab(x, y - 30, p, False)
     lab(x, y + 30, m, False)
     lab(x - 20, y, "vss", False)
     text(x - 60, y + 45, note)
 
 def cap(name, x, y, w, l, c0, c1, note):
-    emit(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={fmt(w)} L={fmt(l)} MF=1 spiceprefix=X}}")
+    emit(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{{cap_attrs(name, w, l)}}}")
     lab(x, y - 30, c0, False)
     lab(x, y + 30, c1, False)
     text(x - 60, y + 45, note)

@@ -2,6 +2,8 @@
 """Write lofilter_rcore.sch: the complementary resistor arrays, their replica and dummies."""
 from pathlib import Path
 
+from schematic import fet_attrs
+
 PORTS = (
     "rin_p1 rin_p2 rq_p1 rq_p2 rfb_p1 rfb_p2 r2_p1 r2_p2 "
     "rin_n1 rin_n2 rq_n1 rq_n2 rfb_n1 rfb_n2 r2_n1 r2_n2 "
@@ -20,14 +22,6 @@ STRINGS = 4
 DUMMIES = 8
 
 PITCH_X, PITCH_Y = 560, 220
-JUNCTIONS = (
-    "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
-    "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-    "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
-    "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-    "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-    "sa=0 sb=0 sd=0"
-)
 
 
 def label(x, y, net, left=False):
@@ -43,9 +37,7 @@ def mosfet(kind, name, x, y, drain, gate, source, body, width, length):
     # pin offsets of the kit symbols: the pfet has drain and source swapped
     top, bottom = (drain, source) if kind == "n" else (source, drain)
     return [
-        f"C {{sky130_fd_pr/{kind}fet_g5v0d10v5.sym}} {x} {y} 0 0 {{name={name}\n"
-        f"L={length}\nW={width}\nnf=1\nmult=1\n{JUNCTIONS}\n"
-        f"model={kind}fet_g5v0d10v5\nspiceprefix=X\n}}",
+        f"C {{sky130_fd_pr/{kind}fet_g5v0d10v5.sym}} {x} {y} 0 0 {{{fet_attrs(name, kind, width, length)}}}",
         label(x + 20, y - 30, top),
         label(x - 20, y, gate, left=True),
         label(x + 20, y + 30, bottom),

@@ -7,15 +7,26 @@ SYM = {
 }
 
 
-def fet_attrs(name, kind, w, l):
+JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
+             "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
+             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
+             "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
+             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\n")
+
+
+def fet_attrs(name, kind, w, l, nf=1):
+    """Attributes of a g5v0d10v5 device, with its junction areas and perimeters from W and nf."""
     model = 'nfet_g5v0d10v5' if kind == 'n' else 'pfet_g5v0d10v5'
-    return (f"name={name}\nL={l:g}\nW={w:g}\nnf=1\nmult=1\n"
-            "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
-            "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-            "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
-            "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-            "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\n"
-            f"model={model}\nspiceprefix=X\n")
+    return (f"name={name}\nL={l:g}\nW={w:g}\nnf={int(nf)}\nmult=1\n" + JUNCTIONS
+            + f"model={model}\nspiceprefix=X\n")
+
+
+def res_attrs(name, model, l):
+    return f'name={name}\nL={l:g}\nmodel={model}\nspiceprefix=X\nmult=1'
+
+
+def cap_attrs(name, w, l):
+    return f'name={name} model=cap_mim_m3_1 W={w:g} L={l:g} MF=1 spiceprefix=X'
 
 
 def write(path, ports, devices, columns=8, source=None):
@@ -47,11 +58,11 @@ def write(path, ports, devices, columns=8, source=None):
         elif kind.startswith('r'):
             l, p, m, note = dev[2:]
             model = {'r35': 'res_high_po_0p35', 'r69': 'res_high_po_0p69'}[kind]
-            out.append(f'C {{{sym}}} {x} {y} 0 0 {{name={name}\nL={l:g}\nmodel={model}\nspiceprefix=X\nmult=1}}')
+            out.append(f'C {{{sym}}} {x} {y} 0 0 {{{res_attrs(name, model, l)}}}')
             nets = {'P': p, 'M': m, 'B': 'vss'}
         else:
             w, l, top, bottom, note = dev[2:]
-            out.append(f'C {{{sym}}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={w:g} L={l:g} MF=1 spiceprefix=X}}')
+            out.append(f'C {{{sym}}} {x} {y} 0 0 {{{cap_attrs(name, w, l)}}}')
             nets = {'c0': top, 'c1': bottom}
         for pname, (dx, dy) in pins.items():
             label(x + dx, y + dy, nets[pname], dx > 0)
