@@ -63,5 +63,8 @@ model-check:
 clean:
 	rm -rf build
 
+# the pending list is printed whole ahead of the sign-off, whose last line stays last
 check: test netlist ctrl
+	@echo "pending (signoff/pending): every row missed or not built yet, with its reason"
+	@cat signoff/pending
 	signoff run signoff/lofilter.toml

@@ -93,7 +93,7 @@ bash .ci/run
 make ac
 ```
 
-`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function bench and runs `signoff run signoff/lofilter.toml`.
+`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function bench, prints the pending list whole and runs `signoff run signoff/lofilter.toml`.
 Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row that is missed or not built yet with its best figure and reason.
 
