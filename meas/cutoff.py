@@ -64,7 +64,7 @@ def measure(folder):
         yield f"track_err_pct = {tracking_error_pct(fc, target):.4f}"
 
 
-def main(argv=None):
+def main():
     return run_post("cutoff", measure)
 
 

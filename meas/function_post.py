@@ -46,7 +46,7 @@ def measure(folder):
         yield f"gain_error_db = {error:.4f}"
 
 
-def main(argv=None):
+def main():
     return run_post("function", measure)
 
 

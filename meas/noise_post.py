@@ -41,7 +41,7 @@ def measure(folder):
     yield f"out_uvrms = {math.sqrt(power) * 1e6:.3f}"
 
 
-def main(argv=None):
+def main():
     return run_post("noise", measure)
 
 

@@ -41,7 +41,7 @@ def read_table(path):
 
 
 def read_figures(path):
-    """Every name = number line of a log; a name printed twice keeps its last value."""
+    """Every name = number line of a log, nan and inf kept; a name printed twice keeps its last value."""
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: missing")
@@ -51,18 +51,20 @@ def read_figures(path):
         if not found:
             continue
         try:
-            value = float(found[2])
+            figures[found[1]] = float(found[2])
         except ValueError:
             continue
-        if math.isfinite(value):
-            figures[found[1]] = value
     return figures
 
 
 def need(figures, *names):
+    """The named figures; a missing or non-finite one fails."""
     missing = [name for name in names if name not in figures]
     if missing:
         raise DataError("missing figures: " + ", ".join(missing))
+    broken = [name for name in names if not math.isfinite(figures[name])]
+    if broken:
+        raise DataError("figures not finite: " + ", ".join(broken))
     return [figures[name] for name in names]
 
 

@@ -34,7 +34,7 @@ def measure(folder):
             yield f"idd_ma = {current * 1e3:.4f}"
 
 
-def main(argv=None):
+def main():
     return run_post("startup", measure)
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas import cutoff, noise, settling, thd, tones
-from meas.spicedata import DataError, read_figures, read_table
+from meas.spicedata import DataError, need, read_figures, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -75,7 +75,7 @@ def test_missing_table_fails(tmp_path):
 def test_cutoff_post_fails_on_missing_figure(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text(open(os.path.join(CASES, "run_missing_c.log")).read())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cutoff.main([]) == 1
+    assert cutoff.main() == 1
 
 
 def test_cutoff_post_prints_each_setting(tmp_path, monkeypatch, capsys):
@@ -88,7 +88,7 @@ def test_cutoff_post_prints_each_setting(tmp_path, monkeypatch, capsys):
         lines += [f"rref_kohm_k{k} = 100", f"c_pf_k{k} = 31.83"]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cutoff.main([]) == 0
+    assert cutoff.main() == 0
     errors = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
               if line.startswith("track_err_pct")]
     assert errors == pytest.approx([1, 2, 3, 4], abs=0.05)
@@ -237,4 +237,17 @@ def test_butterworth_gain_at_cutoff():
 def test_read_figures_keeps_numbers_only(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("a = 1.5\nb = nan\nc = text\nnote: d = 2 is prose\ne=3e-3\n")
-    assert read_figures(log) == {"a": 1.5, "e": 3e-3}
+    figures = read_figures(log)
+    assert sorted(figures) == ["a", "b", "e"]
+    assert figures["a"] == 1.5 and figures["e"] == 3e-3 and math.isnan(figures["b"])
+
+
+def test_need_fails_on_a_non_finite_figure_printed_last(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("a = 1.5\na = nan\ne = 2\n")
+    figures = read_figures(log)
+    assert need(figures, "e") == [2.0]
+    with pytest.raises(DataError, match="not finite"):
+        need(figures, "a")
+    with pytest.raises(DataError, match="missing"):
+        need(figures, "z")

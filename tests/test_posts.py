@@ -105,7 +105,7 @@ def test_startup_post_reports_settling(tmp_path, monkeypatch, capsys):
         lines.append(f"overdrive_{case} = 1.0")
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert startup_post.main([]) == 0
+    assert startup_post.main() == 0
     settled = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
                if line.startswith("settle_us =")]
     expected = [(2 + number) * np.log(100) for number in range(4)]
@@ -117,4 +117,4 @@ def test_startup_post_fails_without_overdrive(tmp_path, monkeypatch):
 
     (tmp_path / "run.log").write_text("overdrive_k1_low = -0.1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert startup_post.main([]) == 1
+    assert startup_post.main() == 1
