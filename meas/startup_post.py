@@ -9,6 +9,7 @@ from meas.spicedata import DataError, need, read_figures, read_table, run_post
 CASES = ("k1_low", "k1_high", "k4_low", "k4_high")
 ENABLE_S = 1e-6
 BAND = 0.01
+HOLD_S = 5e-6  # the gate must stay in the band this long before the end, so that its last value is final
 
 
 def measure(folder):
@@ -20,9 +21,9 @@ def measure(folder):
         table = read_table(folder / f"startup_{case}.txt")
         time, gate = table["time"], table["gate"]
         settled = settle_time(time, gate, ENABLE_S, gate[-1], BAND * overdrive)
-        if settled is None:
-            yield f"note: {case} is still outside 1% at the end of the run, so settle_us is the run length"
-            settled = time[-1] - ENABLE_S
+        if settled is None or ENABLE_S + settled > time[-1] - HOLD_S:
+            raise DataError(f"{case}: not inside 1% of its last value for the last {HOLD_S * 1e6:g} us of the run, "
+                            "so the run is too short to show a final value")
         after = time >= ENABLE_S
         yield f"settle_us = {settled * 1e6:.2f}"
         yield f"settle_us_{case} = {settled * 1e6:.2f}"

@@ -112,6 +112,21 @@ def test_startup_post_reports_settling(tmp_path, monkeypatch, capsys):
     assert settled == pytest.approx(expected, rel=2e-3)
 
 
+def test_startup_post_fails_when_the_run_ends_before_the_gate_settles(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    time = np.linspace(0, 61e-6, 6101)
+    lines = []
+    for case in startup_post.CASES:
+        gate = 2.3 + 1.0 * time / time[-1]  # still ramping at the end of the run
+        table = np.column_stack([time, gate, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)])
+        np.savetxt(tmp_path / f"startup_{case}.txt", table, header="time gate v(vcm) idd v(xdut.rep_mid)", comments="")
+        lines.append(f"overdrive_{case} = 1.0")
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 1
+
+
 def test_startup_post_fails_without_overdrive(tmp_path, monkeypatch):
     from meas import startup_post
 
