@@ -16,13 +16,18 @@ WINDOWS = (
 )
 
 
+def ready_high(table):
+    """ready above half the logic supply, sample by sample."""
+    return table["v(ready)"] > 0.5 * table["v(vdd_dig)"]
+
+
 def gain_errors_db(table, c_farad):
     time = table["time"]
     for k, start, stop, judged in WINDOWS:
         inside = (time >= start) & (time <= stop)
         if not inside.any() or time[-1] < stop:
             raise DataError(f"the run ends before the k = {k} window")
-        if table["v(ready)"][inside].min() < 0.5 * table["v(ready)"].max():
+        if not ready_high(table)[inside].all():
             raise DataError(f"ready is low inside the k = {k} window")
         rref = float(np.mean(table["rref"][inside]))
         cutoff = target_hz(k, rref, c_farad)
@@ -37,7 +42,7 @@ def gain_errors_db(table, c_farad):
 def measure(folder):
     (c_pf,) = need(read_figures(folder / "run.log"), "c_pf")
     table = read_table(folder / "function.txt")
-    ready = table["v(ready)"] > 0.5 * table["v(ready)"].max()
+    ready = ready_high(table)
     if ready.any():
         yield f"ready_rise_us = {table['time'][np.argmax(ready)] * 1e6:.2f}"
     for k, frequency, cutoff, error in gain_errors_db(table, c_pf * 1e-12):

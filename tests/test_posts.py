@@ -55,7 +55,8 @@ def function_run(cutoff_scale, ready_low_at=None):
     ready = np.full_like(time, 1.8)
     if ready_low_at is not None:
         ready[(time > ready_low_at) & (time < ready_low_at + 2e-6)] = 0
-    return {"time": time, "vin": vin, "vout": vout, "rref": np.full_like(time, rref), "v(ready)": ready}, c_farad
+    return {"time": time, "vin": vin, "vout": vout, "rref": np.full_like(time, rref), "v(ready)": ready,
+            "v(vdd_dig)": np.full_like(time, 1.8)}, c_farad
 
 
 def test_function_gain_error_is_zero_on_target():
@@ -76,6 +77,13 @@ def test_function_gain_error_sign_at_cutoff():
 def test_function_fails_when_not_ready():
     table, c_farad = function_run(1.0, ready_low_at=120e-6)
     with pytest.raises(DataError):
+        list(function_post.gain_errors_db(table, c_farad))
+
+
+def test_function_fails_when_ready_never_rises():
+    table, c_farad = function_run(1.0)
+    table["v(ready)"] = np.zeros_like(table["time"])
+    with pytest.raises(DataError, match="ready is low"):
         list(function_post.gain_errors_db(table, c_farad))
 
 
