@@ -19,11 +19,9 @@ all: netlist ctrl
 
 netlist: $(NETLISTS)
 
-# the generated schematics, written back in place; each script is committed beside its output
+# the resistor array is the one typed-out schematic; its script is committed beside it
 schematics:
 	$(PYTHON) cells/lofilter_rcore.py
-	$(PYTHON) cells/lofilter_opamp.py cells/lofilter_opamp.sch
-	$(PYTHON) cells/tuning_cells.py cells
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -104,7 +104,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make noise` | integrated output noise from 1 to 100 kHz, an estimate from .noise |
 | `make opamp_pm`, `make tune_pm`, `make startup`, `make function` | the other benches at the same settings |
 | `make test` | pytest cases of the measurements |
-| `make schematics` | types out the generated schematics again from their scripts |
+| `make schematics` | types out lofilter_rcore.sch again from its script |
 | `make layout lvs pex`, `make model-check` | not built yet; they exit with an error naming the pending row |
 
 Every run leaves its deck, log and data in build/runs/.
@@ -113,7 +113,7 @@ Every run leaves its deck, log and data in build/runs/.
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf schematics. lofilter_rcore is typed out by lofilter_rcore.py, lofilter_opamp by lofilter_opamp.py, and lofilter_bias, lofilter_tune and lofilter_vcp by tuning_cells.py with the writer in schematic.py; lofilter_vcm, lofilter_gate_switch and lofilter_level_shifter are kept as schematics |
+| cells/ | xschem leaf schematics, the source of each block. lofilter_rcore, a regular array, is typed out by lofilter_rcore.py beside it |
 | spice/ | the SPICE levels above the leaves: lofilter_caps, lofilter_biquad, lofilter_tuning and lofilter_analog, with estimated wire capacitance on their nets. lofilter_biquad and lofilter_tuning bring each feedback loop out as a pair of ports, which lofilter_analog joins, so that opamp_pm and tune_pm open the loops in the same netlists |
 | rtl/ | lofilter_ctrl.sv, the control logic |
 | benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, and the corner header and run scripts behind the make targets |
