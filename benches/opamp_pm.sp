@@ -19,7 +19,15 @@ xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
 * each op-amp's outputs opened ahead of its loads and its common-mode sense
 xbiquad vin_p vin_n vout_p vout_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ vcm vwell_p vwell_n ib_a1 ib_a2 en_hv d1_p d1_n a1_p a1_n d2_p d2_n vdd 0 lofilter_biquad
++ vcm vwell_p vwell_n ib_a1 ib_a2 en_hv d1_p d1_n a1_p a1_n d2_p d2_n fb_p fb_n vdd 0 lofilter_biquad
+
+* the outer loop is opened for ac at the far ends of r_fb, closed at dc, so each op-amp is judged
+* in its own integrator; through a1's output the outer loop sees a2 open at dc and would turn
+* the return ratio negative there
+lfb_p vout_p fb_p 1g
+lfb_n vout_n fb_n 1g
+cfb_p fb_p 0 1
+cfb_n fb_n 0 1
 
 * middlebrook injection at each break, voltage in series and current into the load side
 vb1p a1_p d1_p dc 0 ac 0
@@ -32,6 +40,8 @@ ib2p 0 vout_p dc 0 ac 0
 ib2n 0 vout_n dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 set tv = .tv
 foreach k 1 4
   if $k = 4
@@ -51,7 +61,7 @@ foreach k 1 4
         alter vb1p acmag = 1
         alter vb1n acmag = 1
         alter vb1n acphase = $phase
-        ac dec 20 1k 1g
+        ac dec 20 1 1g
         let tv = -(v(d1_p) + $sign * v(d1_n)) / (v(a1_p) + $sign * v(a1_n))
         set voltage_plot = $curplot
         alter vb1p acmag = 0
@@ -59,7 +69,7 @@ foreach k 1 4
         alter ib1p acmag = 1
         alter ib1n acmag = 1
         alter ib1n acphase = $phase
-        ac dec 20 1k 1g
+        ac dec 20 1 1g
         let returned = i(vb1p) + $sign * i(vb1n)
         alter ib1p acmag = 0
         alter ib1n acmag = 0
@@ -67,7 +77,7 @@ foreach k 1 4
         alter vb2p acmag = 1
         alter vb2n acmag = 1
         alter vb2n acphase = $phase
-        ac dec 20 1k 1g
+        ac dec 20 1 1g
         let tv = -(v(d2_p) + $sign * v(d2_n)) / (v(vout_p) + $sign * v(vout_n))
         set voltage_plot = $curplot
         alter vb2p acmag = 0
@@ -75,7 +85,7 @@ foreach k 1 4
         alter ib2p acmag = 1
         alter ib2n acmag = 1
         alter ib2n acphase = $phase
-        ac dec 20 1k 1g
+        ac dec 20 1 1g
         let returned = i(vb2p) + $sign * i(vb2n)
         alter ib2p acmag = 0
         alter ib2n acmag = 0
@@ -83,19 +93,14 @@ foreach k 1 4
       let ti = returned / (2 - returned)
       let tv = $voltage_plot$tv
       let t = (tv * ti - 1) / (tv + ti + 2)
-      let t_db = db(t)
-      let t_deg = 180 / pi * cph(t)
-      meas ac crossover when t_db = 0 fall = 1
-      meas ac phase find t_deg at = crossover
-      let margin = 180 + phase - 360 * floor((phase + 180) / 360)
-      let crossover_mhz = crossover / 1e6
       if $sign < 0
-        echo "dm_deg = $&margin"
-        echo "dm_crossover_mhz = $&crossover_mhz"
+        set mode = dm
       else
-        echo "cm_deg = $&margin"
-        echo "cm_crossover_mhz = $&crossover_mhz"
+        set mode = cm
       end
+      let t_re = real(t)
+      let t_im = imag(t)
+      wrdata opamp_pm_k{$k}_a{$amp}_{$mode}.txt t_re t_im
       destroy $voltage_plot
     end
   end

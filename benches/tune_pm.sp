@@ -16,17 +16,25 @@ xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
 + ib_a1 ib_a2 en_hv vctl_ota vctl_buf mid_servo vcn_sense vcp_sense vdd vdd_dig 0 lofilter_tuning
 xbiquad vin_p vin_n vout_p vout_n vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ vcm vwell_p vwell_n ib_a1 ib_a2 en_hv a1_p a1_n a1_p a1_n vout_p vout_n vdd 0 lofilter_biquad
++ vcm vwell_p vwell_n ib_a1 ib_a2 en_hv a1_p a1_n a1_p a1_n vout_p vout_n vout_p vout_n vdd 0 lofilter_biquad
 
 * the ota output, the servo input and the buffer's sense drive gates, so a voltage injection alone
 * is exact there; the v_cp stage senses through its feedback resistor, so it takes both injections
-vloop vctl_buf vctl_ota dc 0 ac 0
+vloop vctl_buf vctl_open dc 0 ac 0
+
+* the outer loop is opened for ac at the buffer input while a local loop is measured, and shorted
+* for its own measurement; inside the closed outer loop a local return ratio has the outer loop's
+* poles as zeros and no clean sign at dc
+lopen vctl_open vctl_ota 1e-12
+copen vctl_buf 0 1e-18
 vservo mid_servo rep_mid dc 0 ac 0
 vbuf vcn_sense vcn dc 0 ac 0
 vinv vcp_sense vcp dc 0 ac 0
 iinv 0 vcp_sense dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 set tv = .tv
 op
 let vcn_v = v(vcn)
@@ -38,51 +46,50 @@ echo "vcp_v = $&vcp_v"
 foreach loop 1 2 3 4
   if $loop = 1
     alter vloop acmag = 1
-    ac dec 20 10 100meg
+    ac dec 20 0.1 100meg
     let t = -v(vctl_ota) / v(vctl_buf)
     alter vloop acmag = 0
   end
   if $loop = 2
+    alter lopen = 1g
+    alter copen = 1
     alter vservo acmag = 1
-    ac dec 20 10 100meg
+    ac dec 20 0.1 100meg
     let t = -v(rep_mid) / v(mid_servo)
     alter vservo acmag = 0
   end
   if $loop = 3
     alter vbuf acmag = 1
-    ac dec 20 10 100meg
+    ac dec 20 0.1 100meg
     let t = -v(vcn) / v(vcn_sense)
     alter vbuf acmag = 0
   end
   if $loop = 4
     alter vinv acmag = 1
-    ac dec 20 10 100meg
+    ac dec 20 0.1 100meg
     let tv = -v(vcp) / v(vcp_sense)
     set voltage_plot = $curplot
     alter vinv acmag = 0
     alter iinv acmag = 1
-    ac dec 20 10 100meg
+    ac dec 20 0.1 100meg
     let ti = i(vinv) / (1 - i(vinv))
     let tv = $voltage_plot$tv
     let t = (tv * ti - 1) / (tv + ti + 2)
     alter iinv acmag = 0
   end
-  let t_db = db(t)
-  let t_deg = 180 / pi * cph(t)
-  meas ac crossover when t_db = 0 fall = 1
-  meas ac phase find t_deg at = crossover
-  * the closed outer loop can leave the local phase a turn away at dc
-  let margin = 180 + phase - 360 * floor((phase + 180) / 360)
-  let crossover_khz = crossover / 1e3
-  let dc_db = t_db[0]
+  let t_re = real(t)
+  let t_im = imag(t)
   if $loop = 1
-    echo "loop_deg = $&margin"
-    echo "loop_crossover_khz = $&crossover_khz"
-    echo "loop_dc_db = $&dc_db"
-  else
-    echo "local_deg = $&margin"
-    echo "local_deg_$loop = $&margin"
-    echo "local_crossover_khz_$loop = $&crossover_khz"
+    wrdata tune_pm_loop.txt t_re t_im
+  end
+  if $loop = 2
+    wrdata tune_pm_servo.txt t_re t_im
+  end
+  if $loop = 3
+    wrdata tune_pm_buffer.txt t_re t_im
+  end
+  if $loop = 4
+    wrdata tune_pm_vcp.txt t_re t_im
   end
 end
 .endc

@@ -3,9 +3,10 @@
 
 .subckt lofilter_biquad vin_p vin_n vout_p vout_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ vcm vwell_p vwell_n ib_a1 ib_a2 en a1_drive_p a1_drive_n a1_p a1_n vout_drive_p vout_drive_n vdd vss
++ vcm vwell_p vwell_n ib_a1 ib_a2 en a1_drive_p a1_drive_n a1_p a1_n vout_drive_p vout_drive_n fb_p fb_n vdd vss
 
-* each op-amp drives its outputs through a pair of ports, which lofilter_analog joins to the loads
+* each op-amp drives its outputs through a pair of ports, which lofilter_analog joins to the loads,
+* and the far ends of r_fb are a pair of their own, so a bench can open the outer loop
 * a1 sums the input and the crossed output, damped by r_q
 xa1 x1_n x1_p a1_drive_p a1_drive_n a1_p a1_n vcm ib_a1 en vdd vss lofilter_opamp
 
@@ -16,8 +17,8 @@ xa2 x2_n x2_p vout_drive_p vout_drive_n vout_p vout_n vcm ib_a2 en vdd vss lofil
 xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n vss lofilter_caps
 
 * arrays and replica
-xcore vin_p x1_p x1_p a1_p vout_n x1_p a1_p x2_p
-+ vin_n x1_n x1_n a1_n vout_p x1_n a1_n x2_n
+xcore vin_p x1_p x1_p a1_p fb_n x1_p a1_p x2_p
++ vin_n x1_n x1_n a1_n fb_p x1_n a1_n x2_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
 + vwell_p vwell_n vdd vss lofilter_rcore
 
