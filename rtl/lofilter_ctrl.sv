@@ -2,39 +2,64 @@
 
 module lofilter_ctrl #(
     parameter int START_CYCLES = 64,
-    parameter int CHANGE_CYCLES = 16
+    parameter int CHANGE_CYCLES = 16,
+    parameter int PERSIST_CYCLES = 4,
+    parameter int RANGE_HOLD_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic [1:0] fc_sel,
+    input  logic       ceiling,
+    input  logic       floor,
+    input  logic       loop_settled,
+    input  logic       bias_good,
     output logic       ready,
     output logic       analog_en,
-    output logic [3:1] unit_en
+    output logic [3:1] unit_en,
+    output logic       narrow
 );
 
     localparam int COUNT_BITS = $clog2(START_CYCLES + 1);
+    localparam int PERSIST_BITS = $clog2(PERSIST_CYCLES + 1);
+    localparam int HOLD_BITS = $clog2(RANGE_HOLD_CYCLES + 1);
 
     logic [1:0] en_sync;
     logic [1:0] sel_meta;
     logic [1:0] sel_sync;
     logic [1:0] sel_last;
     logic [1:0] code;
+    logic [1:0] ceiling_sync;
+    logic [1:0] floor_sync;
+    logic [1:0] settled_sync;
+    logic [1:0] bias_sync;
     logic [COUNT_BITS-1:0] wait_count;
-    logic       settled;
+    logic       done;
 
     // synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            en_sync  <= '0;
-            sel_meta <= '0;
-            sel_sync <= '0;
+            en_sync      <= '0;
+            sel_meta     <= '0;
+            sel_sync     <= '0;
+            ceiling_sync <= '0;
+            floor_sync   <= '0;
+            settled_sync <= '0;
+            bias_sync    <= '0;
         end else begin
-            en_sync  <= {en_sync[0], en};
-            sel_meta <= fc_sel;
-            sel_sync <= sel_meta;
+            en_sync      <= {en_sync[0], en};
+            sel_meta     <= fc_sel;
+            sel_sync     <= sel_meta;
+            ceiling_sync <= {ceiling_sync[0], ceiling};
+            floor_sync   <= {floor_sync[0], floor};
+            settled_sync <= {settled_sync[0], loop_settled};
+            bias_sync    <= {bias_sync[0], bias_good};
         end
     end
+
+    // the analog stays off until its supply and bias are up
+    logic active;
+    assign active = en_sync[1] && bias_sync[1];
 
     // code taken after two equal samples, so that bits skewed across the synchroniser never pass a wrong value
     always_ff @(posedge clk or negedge rst_n) begin
@@ -47,16 +72,67 @@ module lofilter_ctrl #(
         end
     end
 
-    // settling wait
-    // a setting change only ever lengthens the wait, so ready needs START_CYCLES since enable and
-    // CHANGE_CYCLES since the last change, whichever ends later
     logic change;
     assign change = (sel_sync == sel_last) && (sel_sync != code);
 
+    // range
+    // the comparator flags mean nothing while vcn slews, so they count only once the loop has settled,
+    // and only a flag held alone for PERSIST_CYCLES moves the range; both or neither hold it
+    logic [PERSIST_BITS-1:0] persist;
+    logic [HOLD_BITS-1:0]    hold;
+    logic                    range_narrow;
+    logic                    step_narrower;
+    logic                    step_wider;
+    logic                    stepping;
+
+    assign step_narrower = floor_sync[1] && !ceiling_sync[1] && !range_narrow;
+    assign step_wider    = ceiling_sync[1] && !floor_sync[1] && range_narrow;
+    assign stepping      = active && settled_sync[1] && hold == '0 && (step_narrower || step_wider);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            persist      <= '0;
+            range_narrow <= 1'b0;
+        end else if (!stepping) begin
+            persist <= '0;
+        end else if (persist == PERSIST_BITS'(PERSIST_CYCLES - 1)) begin
+            persist      <= '0;
+            range_narrow <= !range_narrow;
+        end else begin
+            persist <= persist + 1'b1;
+        end
+    end
+
+    logic range_step;
+    assign range_step = stepping && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
+
+    // after a step the old settled flag is stale until the shifters and synchroniser have passed the new range
+    logic range_wait;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hold       <= '0;
+            range_wait <= 1'b0;
+        end else if (!active) begin
+            hold       <= '0;
+            range_wait <= 1'b0;
+        end else if (range_step) begin
+            hold       <= HOLD_BITS'(RANGE_HOLD_CYCLES);
+            range_wait <= 1'b1;
+        end else if (hold != '0) begin
+            hold <= hold - 1'b1;
+        end else if (settled_sync[1]) begin
+            range_wait <= 1'b0;
+        end
+    end
+
+    // settling wait
+    // a setting change only ever lengthens the wait, so ready needs START_CYCLES since enable and
+    // CHANGE_CYCLES since the last change, whichever ends later
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             wait_count <= COUNT_BITS'(START_CYCLES);
-        end else if (!en_sync[1]) begin
+        end else if (!active) begin
             wait_count <= COUNT_BITS'(START_CYCLES);
         end else if (change && wait_count < COUNT_BITS'(CHANGE_CYCLES)) begin
             wait_count <= COUNT_BITS'(CHANGE_CYCLES);
@@ -66,17 +142,18 @@ module lofilter_ctrl #(
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) settled <= 1'b0;
-        else        settled <= en_sync[1] && wait_count == '0 && !change;
+        if (!rst_n) done <= 1'b0;
+        else        done <= active && wait_count == '0 && !change && !range_wait && !range_step;
     end
 
     // outputs
-    assign analog_en  = en_sync[1];
-    assign unit_en[1] = en_sync[1] && code >= 2'd1;
-    assign unit_en[2] = en_sync[1] && code >= 2'd2;
-    assign unit_en[3] = en_sync[1] && code == 2'd3;
+    assign analog_en  = active;
+    assign unit_en[1] = active && code >= 2'd1;
+    assign unit_en[2] = active && code >= 2'd2;
+    assign unit_en[3] = active && code == 2'd3;
+    assign narrow     = active && range_narrow;
 
     // the raw pin clears ready at once, ahead of the synchroniser
-    assign ready = settled && en;
+    assign ready = done && en;
 
 endmodule
