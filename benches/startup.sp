@@ -30,7 +30,7 @@ set mn = xdut.xbiquad.xcore.xmn_rin_p
 set mp = xdut.xbiquad.xcore.xmp_rin_p
 set vth_n = .msky130_fd_pr__nfet_g5v0d10v5[vth]
 set vth_p = .msky130_fd_pr__pfet_g5v0d10v5[vth]
-save i(vdd) xdut.vcn_0 xdut.vcp_0 xdut.vcn_3 xdut.vcp_3 vcm vout_p vout_n xdut.rep_mid
+save i(vdd) xdut.vcn_0 xdut.vcp_0 xdut.vcn_3 xdut.vcp_3 vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid
 foreach run 1 2 3 4
   if $run = 1
     set case = k1_low
@@ -67,7 +67,7 @@ foreach run 1 2 3 4
   let vtp = @m.$mp$column$vth_p
   let overdrive = gate[length(gate) - 1] - vtn - vtp
   echo "overdrive_$case = $&overdrive"
-  wrdata startup_$case$ext gate v(vcm) idd v(xdut.rep_mid)
+  wrdata startup_$case$ext gate v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n)
   destroy all
 end
 .endc

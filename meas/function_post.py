@@ -9,11 +9,13 @@ from meas.spicedata import DataError, need, read_figures, read_table, run_post
 from meas.tones import butterworth_gain, tone_amplitudes
 
 TONES_HZ = (20e3, 100e3, 200e3)
-WINDOWS = (
-    # setting, start, stop, tones judged
-    (2, 100e-6, 150e-6, (20e3, 100e3)),
-    (4, 180e-6, 230e-6, (20e3, 200e3)),
+WINDOW_S = 50e-6
+SETTINGS = (
+    # setting, tones judged
+    (2, (20e3, 100e3)),
+    (4, (20e3, 200e3)),
 )
+SUPPLY_UP = 0.9  # of the final vdd, below which ready must stay low
 
 
 def ready_high(table):
@@ -21,12 +23,39 @@ def ready_high(table):
     return table["v(ready)"] > 0.5 * table["v(vdd_dig)"]
 
 
-def gain_errors_db(table, c_farad):
+def rises(time, high):
+    """Times at which a logic trace goes from low to high."""
+    edges = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    return time[edges]
+
+
+def windows(table, change_s):
+    """One window for each setting, starting where ready rises, the second after the setting change."""
     time = table["time"]
-    for k, start, stop, judged in WINDOWS:
+    high = ready_high(table)
+    if "v(vdd)" in table:
+        ramping = table["v(vdd)"] < SUPPLY_UP * table["v(vdd)"][-1]
+        if (high & ramping).any():
+            at = time[np.argmax(high & ramping)]
+            raise DataError(f"ready is high at {at * 1e6:.1f} us while vdd is still ramping")
+    edges = rises(time, high)
+    before = edges[edges < change_s]
+    after = edges[edges >= change_s]
+    if before.size == 0:
+        raise DataError("ready is low throughout the first setting")
+    if after.size == 0:
+        raise DataError("ready is low from the setting change to the end of the run")
+    return [(before[0], before[0] + WINDOW_S), (after[0], after[0] + WINDOW_S)]
+
+
+def gain_errors_db(table, c_farad, change_s):
+    time = table["time"]
+    for (k, judged), (start, stop) in zip(SETTINGS, windows(table, change_s)):
         inside = (time >= start) & (time <= stop)
-        if not inside.any() or time[-1] < stop:
+        if time[-1] < stop:
             raise DataError(f"the run ends before the k = {k} window")
+        if k == SETTINGS[0][0] and stop > change_s:
+            raise DataError(f"ready rises at {start * 1e6:.1f} us, too late for a k = {k} window before the change")
         if not ready_high(table)[inside].all():
             raise DataError(f"ready is low inside the k = {k} window")
         rref = float(np.mean(table["rref"][inside]))
@@ -36,17 +65,19 @@ def gain_errors_db(table, c_farad):
         for frequency, out, inp in zip(TONES_HZ, outputs, inputs):
             if frequency in judged:
                 error = 20 * math.log10(out / inp / butterworth_gain(frequency, cutoff))
-                yield k, frequency, cutoff, error
+                yield k, frequency, cutoff, start, error
 
 
 def measure(folder):
-    (c_pf,) = need(read_figures(folder / "run.log"), "c_pf")
+    c_pf, change_us = need(read_figures(folder / "run.log"), "c_pf", "change_us")
     table = read_table(folder / "function.txt")
-    ready = ready_high(table)
-    if ready.any():
-        yield f"ready_rise_us = {table['time'][np.argmax(ready)] * 1e6:.2f}"
-    for k, frequency, cutoff, error in gain_errors_db(table, c_pf * 1e-12):
+    for edge in rises(table["time"], ready_high(table)):
+        yield f"ready_rise_us = {edge * 1e6:.2f}"
+    narrow = table["v(narrow)"] > 0.5 * table["v(vdd_dig)"]
+    for k, frequency, cutoff, start, error in gain_errors_db(table, c_pf * 1e-12, change_us * 1e-6):
+        index = np.searchsorted(table["time"], start)
         yield f"target_khz_k{k} = {cutoff / 1e3:.3f}"
+        yield f"narrow_k{k} = {int(narrow[index])}"
         yield f"gain_error_db_k{k}_{frequency / 1e3:.0f}k = {error:.4f}"
         yield f"gain_error_db = {error:.4f}"
 

@@ -10,10 +10,51 @@ CASES = ("k1_low", "k1_high", "k4_low", "k4_high")
 ENABLE_S = 1e-6
 BAND = 0.01
 HOLD_S = 5e-6  # the gate must stay in the band this long before the end, so that its last value is final
+OUTPUTS = (("a1", "v(xdut.a1_p)", "v(xdut.a1_n)"), ("a2", "v(vout_p)", "v(vout_n)"))
+CM_LIMIT_V = 0.05
+DIFF_LIMIT_V = 0.05
+AGREE_GATE = 2 * BAND  # of the overdrive, between runs of one setting from different trapped states
+AGREE_OUTPUT_V = 0.02
+
+
+def output_state(table, case):
+    """Each op-amp's output common mode less vcm and its differential output at the end of a run.
+
+    An op-amp latched at a rail ends far from vcm, so its state fails here even when the gate settles.
+    """
+    state = {}
+    vcm = table["v(vcm)"][-1]
+    for amp, positive, negative in OUTPUTS:
+        common = (table[positive][-1] + table[negative][-1]) / 2 - vcm
+        difference = table[positive][-1] - table[negative][-1]
+        if abs(common) > CM_LIMIT_V:
+            raise DataError(f"{case}: {amp} output common mode ends {common * 1e3:.1f} mV from vcm")
+        if abs(difference) > DIFF_LIMIT_V:
+            raise DataError(f"{case}: {amp} differential output ends at {difference * 1e3:.1f} mV with no input")
+        state[amp] = (common, difference)
+    return state
+
+
+def check_agreement(finals):
+    """Runs of one setting from opposite trapped states must end in the same state."""
+    for setting in {case.split("_")[0] for case in finals}:
+        runs = [finals[case] for case in finals if case.startswith(setting + "_")]
+        for first, second in zip(runs, runs[1:]):
+            gate_first, overdrive, outputs_first = first
+            gate_second, _, outputs_second = second
+            if abs(gate_first - gate_second) > AGREE_GATE * overdrive:
+                raise DataError(f"{setting}: runs end with gates {gate_first:.4f} and {gate_second:.4f} V")
+            for amp in outputs_first:
+                for index, name in enumerate(("common mode", "differential output")):
+                    gap = abs(outputs_first[amp][index] - outputs_second[amp][index])
+                    if gap > AGREE_OUTPUT_V:
+                        raise DataError(f"{setting}: {amp} {name} differs by {gap * 1e3:.1f} mV between runs")
 
 
 def measure(folder):
     figures = read_figures(folder / "run.log")
+    finals = {}
+    lines = []
     for case in CASES:
         (overdrive,) = need(figures, f"overdrive_{case}")
         if overdrive <= 0:
@@ -24,15 +65,22 @@ def measure(folder):
         if settled is None or ENABLE_S + settled > time[-1] - HOLD_S:
             raise DataError(f"{case}: not inside 1% of its last value for the last {HOLD_S * 1e6:g} us of the run, "
                             "so the run is too short to show a final value")
+        outputs = output_state(table, case)
+        finals[case] = (gate[-1], overdrive, outputs)
         after = time >= ENABLE_S
-        yield f"settle_us = {settled * 1e6:.2f}"
-        yield f"settle_us_{case} = {settled * 1e6:.2f}"
-        yield f"vcm_min_v_{case} = {table['v(vcm)'][after].min():.4f}"
-        yield f"vcm_max_v_{case} = {table['v(vcm)'][after].max():.4f}"
+        lines.append(f"settle_us = {settled * 1e6:.2f}")
+        lines.append(f"settle_us_{case} = {settled * 1e6:.2f}")
+        lines.append(f"vcm_min_v_{case} = {table['v(vcm)'][after].min():.4f}")
+        lines.append(f"vcm_max_v_{case} = {table['v(vcm)'][after].max():.4f}")
+        for amp, (common, difference) in outputs.items():
+            lines.append(f"{amp}_cm_mv_{case} = {common * 1e3:.2f}")
+            lines.append(f"{amp}_diff_mv_{case} = {difference * 1e3:.2f}")
         if case.startswith("k4"):
             last = time >= time[-1] - 5e-6
             current = np.trapezoid(table["idd"][last], time[last]) / (time[last][-1] - time[last][0])
-            yield f"idd_ma = {current * 1e3:.4f}"
+            lines.append(f"idd_ma = {current * 1e3:.4f}")
+    check_agreement(finals)
+    yield from lines
 
 
 def main():

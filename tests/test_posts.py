@@ -38,53 +38,79 @@ def test_noise_correction_needs_units():
         noise_post.corrected_power({"onoise_total": 1e-6})
 
 
+CHANGE_S = 150e-6
+
+
 def function_run(cutoff_scale, ready_low_at=None):
     c_farad = 31.83e-12
     rref = 100e3
-    time = np.linspace(0, 230e-6, 46001)
+    time = np.linspace(0, 240e-6, 48001)
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
     for frequency, amplitude in ((20e3, 0.15), (100e3, 0.1), (200e3, 0.1)):
         vin += amplitude * np.sin(2 * np.pi * frequency * time)
-    for k, start, stop in ((2, 0, 165e-6), (4, 165e-6, 231e-6)):
+    for k, start, stop in ((2, 0, 165e-6), (4, 165e-6, 241e-6)):
         inside = (time >= start) & (time < stop)
         cutoff = target_hz(k, rref, c_farad) * cutoff_scale
         for frequency, amplitude in ((20e3, 0.15), (100e3, 0.1), (200e3, 0.1)):
             gain = 1 / math.sqrt(1 + (frequency / cutoff) ** 4)
             vout[inside] += gain * amplitude * np.sin(2 * np.pi * frequency * time[inside])
-    ready = np.full_like(time, 1.8)
+    # ready rises after the start count, falls at the change and rises once the setting has settled
+    ready = np.where(((time > 82e-6) & (time < 152e-6)) | (time > 170e-6), 1.8, 0.0)
     if ready_low_at is not None:
         ready[(time > ready_low_at) & (time < ready_low_at + 2e-6)] = 0
     return {"time": time, "vin": vin, "vout": vout, "rref": np.full_like(time, rref), "v(ready)": ready,
-            "v(vdd_dig)": np.full_like(time, 1.8)}, c_farad
+            "v(vdd_dig)": np.full_like(time, 1.8), "v(vdd)": np.full_like(time, 5.0)}, c_farad
+
+
+def errors_of(table, c_farad):
+    return {(k, f): error for k, f, _, _, error in function_post.gain_errors_db(table, c_farad, CHANGE_S)}
 
 
 def test_function_gain_error_is_zero_on_target():
-    table, c_farad = function_run(1.0)
-    errors = [error for *_, error in function_post.gain_errors_db(table, c_farad)]
+    errors = errors_of(*function_run(1.0))
     assert len(errors) == 4
-    assert errors == pytest.approx([0, 0, 0, 0], abs=2e-3)
+    assert list(errors.values()) == pytest.approx([0, 0, 0, 0], abs=2e-3)
+
+
+def test_function_windows_start_where_ready_rises():
+    table, _ = function_run(1.0)
+    (first, _), (second, _) = function_post.windows(table, CHANGE_S)
+    assert first == pytest.approx(82e-6, abs=1e-8)
+    assert second == pytest.approx(170e-6, abs=1e-8)
 
 
 def test_function_gain_error_sign_at_cutoff():
-    table, c_farad = function_run(1.05)
-    errors = {(k, f): error for k, f, _, error in function_post.gain_errors_db(table, c_farad)}
+    errors = errors_of(*function_run(1.05))
     assert errors[(2, 100e3)] > 0.3
     assert errors[(4, 200e3)] > 0.3
     assert abs(errors[(2, 20e3)]) < 0.01
 
 
 def test_function_fails_when_not_ready():
-    table, c_farad = function_run(1.0, ready_low_at=120e-6)
     with pytest.raises(DataError):
-        list(function_post.gain_errors_db(table, c_farad))
+        errors_of(*function_run(1.0, ready_low_at=120e-6))
 
 
 def test_function_fails_when_ready_never_rises():
     table, c_farad = function_run(1.0)
     table["v(ready)"] = np.zeros_like(table["time"])
     with pytest.raises(DataError, match="ready is low"):
-        list(function_post.gain_errors_db(table, c_farad))
+        errors_of(table, c_farad)
+
+
+def test_function_fails_when_ready_never_rises_after_the_change():
+    table, c_farad = function_run(1.0)
+    table["v(ready)"][table["time"] > 152e-6] = 0
+    with pytest.raises(DataError, match="setting change"):
+        errors_of(table, c_farad)
+
+
+def test_function_fails_when_ready_rises_while_vdd_ramps():
+    table, c_farad = function_run(1.0)
+    table["v(vdd)"] = np.clip(table["time"] / 100e-6, 0, 1) * 5.0
+    with pytest.raises(DataError, match="ramping"):
+        errors_of(table, c_farad)
 
 
 def test_thd_post_needs_the_tone(tmp_path, monkeypatch):
@@ -100,6 +126,68 @@ def test_thd_post_needs_the_tone(tmp_path, monkeypatch):
     assert thd.main([]) == 0
 
 
+STARTUP_HEADER = "time gate v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n)"
+
+
+def startup_table(time, gate, outputs=(2.5, 2.5, 2.5, 2.5)):
+    columns = [time, gate, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)]
+    columns += [np.full_like(time, level) for level in outputs]
+    return np.column_stack(columns)
+
+
+def write_startup(folder, gates, outputs=None):
+    time = np.linspace(0, 61e-6, 6101)
+    lines = []
+    for number, case in enumerate(CASES_STARTUP):
+        table = startup_table(time, gates(time, number), (outputs or {}).get(case, (2.5, 2.5, 2.5, 2.5)))
+        np.savetxt(folder / f"startup_{case}.txt", table, header=STARTUP_HEADER, comments="")
+        lines.append(f"overdrive_{case} = 1.0")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def settling_gate(time, number):
+    return 3.3 - 1.0 * np.exp(-np.clip(time - 1e-6, 0, None) / ((2 + number) * 1e-6))
+
+
+CASES_STARTUP = ("k1_low", "k1_high", "k4_low", "k4_high")
+
+
+def test_startup_post_fails_on_a_latched_opamp(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    # a2 stuck with both outputs near vdd while the gate settles as usual
+    write_startup(tmp_path, settling_gate, {"k1_low": (2.5, 2.5, 4.9, 4.85)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 1
+
+
+def test_startup_post_fails_on_an_output_offset(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    write_startup(tmp_path, settling_gate, {"k4_high": (2.6, 2.4, 2.5, 2.5)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 1
+
+
+def test_startup_post_fails_when_runs_of_a_setting_disagree(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    def gates(time, number):
+        return settling_gate(time, number) + (0.1 if number == 1 else 0.0)
+
+    write_startup(tmp_path, gates)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 1
+
+
+def test_startup_post_passes_outputs_inside_the_bounds(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    write_startup(tmp_path, settling_gate, {"k1_high": (2.51, 2.505, 2.49, 2.485)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 0
+
+
 def test_startup_post_reports_settling(tmp_path, monkeypatch, capsys):
     from meas import startup_post
 
@@ -108,8 +196,8 @@ def test_startup_post_reports_settling(tmp_path, monkeypatch, capsys):
     for number, case in enumerate(startup_post.CASES):
         tau = (2 + number) * 1e-6
         gate = 3.3 - 1.0 * np.exp(-np.clip(time - 1e-6, 0, None) / tau)
-        table = np.column_stack([time, gate, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)])
-        np.savetxt(tmp_path / f"startup_{case}.txt", table, header="time gate v(vcm) idd v(xdut.rep_mid)", comments="")
+        table = startup_table(time, gate)
+        np.savetxt(tmp_path / f"startup_{case}.txt", table, header=STARTUP_HEADER, comments="")
         lines.append(f"overdrive_{case} = 1.0")
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -127,8 +215,8 @@ def test_startup_post_fails_when_the_run_ends_before_the_gate_settles(tmp_path, 
     lines = []
     for case in startup_post.CASES:
         gate = 2.3 + 1.0 * time / time[-1]  # still ramping at the end of the run
-        table = np.column_stack([time, gate, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)])
-        np.savetxt(tmp_path / f"startup_{case}.txt", table, header="time gate v(vcm) idd v(xdut.rep_mid)", comments="")
+        table = startup_table(time, gate)
+        np.savetxt(tmp_path / f"startup_{case}.txt", table, header=STARTUP_HEADER, comments="")
         lines.append(f"overdrive_{case} = 1.0")
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
