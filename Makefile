@@ -13,7 +13,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function function-late test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -28,11 +28,16 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "netlist of $* failed, see build/netlist/$*.log"; exit 1; }
 
-ctrl: build/ctrl.vvp
+ctrl: build/ctrl.so
 
-build/ctrl.vvp: rtl/lofilter_ctrl.sv benches/function_ctrl.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ benches/function_ctrl.sv rtl/lofilter_ctrl.sv
+# d_cosim takes lofilter_ctrl through verilator, because an icarus instance does not survive the
+# reset between the runs of one deck; vlnggen names its library after a .v file, so it is renamed
+build/ctrl.so: rtl/lofilter_ctrl.sv benches/function_ctrl.sv
+	@rm -rf build/vlnggen && mkdir -p build/vlnggen
+	cd build/vlnggen && ngspice vlnggen \
+	    $(CURDIR)/benches/function_ctrl.sv $(CURDIR)/rtl/lofilter_ctrl.sv > vlnggen.log 2>&1
+	@test -s build/vlnggen/.so || { echo "verilator build of lofilter_ctrl failed, see build/vlnggen/vlnggen.log"; exit 1; }
+	mv build/vlnggen/.so $@
 
 ac: netlist
 	$(RUN) ac
@@ -45,6 +50,10 @@ noise opamp_pm tune_pm startup: netlist
 
 function: netlist ctrl
 	$(RUN) function
+
+# vdd arrives 100 us after vdd_dig, clk and en and ramps over 100 us
+function-late: netlist ctrl
+	$(RUN) function --param vdd_delay=100u --param vdd_ramp=100u
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -4,8 +4,11 @@ lofilter function with its control logic, power-up at k = 2, then k = 4
 .include spice/lofilter_tuning.spice
 .include spice/lofilter_analog.spice
 
-* supplies ramp from zero
-vdd vdd 0 pwl(0 0 10u {vdd})
+* supplies ramp from zero; make function-late brings vdd in late and slowly
+.param vdd_delay=0 vdd_ramp=10u
+.param shift={vdd_delay + vdd_ramp - 10u}
+.param change={150u + shift}
+vdd vdd 0 pwl(0 0 {vdd_delay} 0 {vdd_delay + vdd_ramp} {vdd})
 vdd_dig vdd_dig 0 pwl(0 0 10u {vdd_dig})
 
 * host bias sink
@@ -31,33 +34,47 @@ cvcm vcm 0 10p
 vclk clk 0 pulse(0 {vdd_dig} 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 20u 0 20.005u {vdd_dig})
 ven en 0 pwl(0 0 15u 0 15.005u {vdd_dig})
-vsel1 fc_sel1 0 pwl(0 0 150u 0 150.005u {vdd_dig})
+vsel1 fc_sel1 0 pwl(0 0 {change} 0 {change + 5n} {vdd_dig})
 vsel0 fc_sel0 0 pwl(0 0 1u 0 1.005u {vdd_dig})
+* the change time in microseconds, for the post script
+vchange change_us 0 {change * 1e6}
 
-* lofilter_ctrl in icarus, one input and one output vector
-abridge_in [clk rst_n en fc_sel1 fc_sel0] [clk_d rst_d en_d sel1_d sel0_d] bridge_in
-actrl [clk_d rst_d en_d sel1_d sel0_d] [ready_d analog_en_d unit3_d unit2_d unit1_d] ctrl
-abridge_out [ready_d analog_en_d unit3_d unit2_d unit1_d] [ready analog_en unit_en3 unit_en2 unit_en1] bridge_out
-* one threshold, because a bridge output passing through x gives icarus two rising clock edges
+* lofilter_ctrl through verilator, one input and one output vector
+abridge_in [clk rst_n en fc_sel1 fc_sel0 ceiling floor settled bias_good]
++ [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d] bridge_in
+actrl [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d]
++ [ready_d analog_en_d narrow_d unit3_d unit2_d unit1_d] ctrl
+abridge_out [ready_d analog_en_d narrow_d unit3_d unit2_d unit1_d]
++ [ready analog_en narrow unit_en3 unit_en2 unit_en1] bridge_out
+* one threshold, because a bridge output passing through x gives the logic two rising clock edges
 .model bridge_in adc_bridge(in_low = {0.5 * vdd_dig} in_high = {0.5 * vdd_dig})
 .model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
-.model ctrl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/ctrl.vvp"]
+.model ctrl d_cosim simulation = "$ROOT/build/ctrl.so"
 
-xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+* flag inputs of the logic
+cceiling ceiling 0 5f
+cfloor floor 0 5f
+csettled settled 0 5f
+cbias_good bias_good 0 5f
 
-.tran 20n 230u 0 20n
+xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow
++ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
+
+.tran 20n {240u + shift} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
-save vout_p vout_n vin_p vin_n ready vdd_dig xdut.xtuning.xtune.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+save vout_p vout_n vin_p vin_n ready vdd_dig vdd narrow change_us xdut.xtuning.xtune.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
 run
 let vout = v(vout_p) - v(vout_n)
 let vin = v(vin_p) - v(vin_n)
 let rref = (v(xdut.rep_bot) - v(xdut.xtuning.xtune.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
-wrdata function.txt vout vin rref v(ready) v(vdd_dig)
+wrdata function.txt vout vin rref v(ready) v(vdd_dig) v(vdd) v(narrow)
 let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
 let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]
 let c_pf = sqrt(c1 * c2) * 1e12
 echo "c_pf = $&c_pf"
+let change_time = v(change_us)[0]
+echo "change_us = $&change_time"
 .endc
 .end

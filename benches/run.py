@@ -65,6 +65,7 @@ def main(argv=None):
     bench = benches[args.bench]
 
     name = f"{args.bench}-{args.process}-{args.vdd:g}V-{args.temp:g}C-{args.passive}"
+    name += "".join("-" + re.sub(r"[^\w.]", "", item) for item in args.param)
     folder = ROOT / "build/runs" / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = deck_text(ROOT / bench["deck"])
