@@ -229,3 +229,39 @@ def test_startup_post_fails_without_overdrive(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("overdrive_k1_low = -0.1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 1
+
+
+def range_run():
+    time = np.linspace(0, 300e-6, 30001)
+    ready = np.where(((time > 70e-6) & (time < 150e-6)) | (time > 175e-6), 1.8, 0.0)
+    narrow = np.where((time > 40e-6) & (time < 150e-6), 1.8, 0.0)
+    track = np.where(ready > 0, 0.5, 5.0)
+    track[(time > 100e-6) & (time < 101e-6)] = -1.2
+    return {"time": time, "v(ready)": ready, "v(narrow)": narrow, "v(vdd_dig)": np.full_like(time, 1.8),
+            "track_pct": track}
+
+
+def test_range_counts_changes_each_way_and_ready_low_time():
+    from meas import range_post
+
+    figures = range_post.range_figures(range_run())
+    assert figures["changes_narrower"] == 1
+    assert figures["changes_wider"] == 1
+    assert figures["ready_low_us"] == pytest.approx(25, abs=0.05)
+    assert figures["ready_rise_us"] == pytest.approx(70, abs=0.05)
+
+
+def test_range_tracking_only_while_ready():
+    from meas import range_post
+
+    # 5% before ready rises and while it is low, -1.2% and 0.5% while it is high
+    assert range_post.range_figures(range_run())["track_err_max_pct"] == pytest.approx(-1.2)
+
+
+def test_range_fails_when_ready_never_rises():
+    from meas import range_post
+
+    table = range_run()
+    table["v(ready)"] = np.zeros_like(table["time"])
+    with pytest.raises(DataError, match="never rises"):
+        range_post.range_figures(table)
