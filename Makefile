@@ -8,12 +8,13 @@ FREQ ?= 10k
 PYTHON ?= python3
 
 CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias lofilter_vcm \
-        lofilter_gate_switch lofilter_level_shifter
+        lofilter_gate_switch lofilter_level_shifter lofilter_flag_bias lofilter_vt_ref \
+        lofilter_ceiling_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_flag_or lofilter_level_down
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function flags test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -42,6 +43,10 @@ thd: netlist
 
 noise opamp_pm tune_pm startup: netlist
 	$(RUN) $@
+
+# outside the limits file: comparator trip points and bias-good over a supply ramp
+flags: netlist
+	$(RUN) flags
 
 function: netlist ctrl
 	$(RUN) function

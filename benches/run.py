@@ -16,8 +16,14 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 
 def cells_text(config):
     library = config["library"]
+    cells = list(library["cells"])
+
+    # cells that the make netlist target builds but the sign-off configuration does not list yet
+    extra = sorted(path.stem for path in (ROOT / "cells").glob("*.sch") if path.stem not in cells)
+    if extra:
+        print(f"run: not in signoff/lofilter.toml, taken from cells/: {' '.join(extra)}")
     parts = []
-    for cell in library["cells"]:
+    for cell in cells + extra:
         path = ROOT / library["schematic"].format(cell=cell)
         if not path.is_file():
             raise SystemExit(f"run: {path} is missing, run make netlist")
@@ -60,8 +66,12 @@ def main(argv=None):
 
     config = tomllib.loads((ROOT / "signoff/lofilter.toml").read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
+
+    # benches outside the limits file run from their deck alone
+    if args.bench not in benches and (ROOT / f"benches/{args.bench}.sp").is_file():
+        benches[args.bench] = {"name": args.bench, "deck": f"benches/{args.bench}.sp"}
     if args.bench not in benches:
-        raise SystemExit(f"run: no bench {args.bench} in signoff/lofilter.toml")
+        raise SystemExit(f"run: no bench {args.bench} in signoff/lofilter.toml or benches/")
     bench = benches[args.bench]
 
     name = f"{args.bench}-{args.process}-{args.vdd:g}V-{args.temp:g}C-{args.passive}"

@@ -193,3 +193,25 @@ T {input inverter on vdd_dig} -40 -180 0 0 0.2 0.2 {}
 T {weak latch loads, 0.42/1} 210 -180 0 0 0.2 0.2 {}
 T {pull-downs win at 1.62 v gate drive} 210 60 0 0 0.2 0.2 {}
 T {output buffer, 2x taper} 710 -180 0 0 0.2 0.2 {}
+T {vdd_dig detector: nodig rises and clears the latch while vdd_dig is absent, so out comes up low} 210 190 0 0 0.2 0.2 {}
+T {two 0.42/20 pull-ups with the gate on vdd_dig keep the static draw under 1 ua} 210 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 300 0 0 {name=MP5 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 270 270 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 230 300 0 0 {name=l42 sig_type=std_logic lab=vdd_dig}
+C {devices/lab_pin.sym} 270 330 0 1 {name=l43 sig_type=std_logic lab=weak}
+C {devices/lab_pin.sym} 270 300 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 450 0 0 {name=MP6 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 270 420 0 1 {name=l45 sig_type=std_logic lab=weak}
+C {devices/lab_pin.sym} 230 450 0 0 {name=l46 sig_type=std_logic lab=vdd_dig}
+C {devices/lab_pin.sym} 270 480 0 1 {name=l47 sig_type=std_logic lab=nodig}
+C {devices/lab_pin.sym} 270 450 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 600 0 0 {name=MN5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 270 570 0 1 {name=l49 sig_type=std_logic lab=nodig}
+C {devices/lab_pin.sym} 230 600 0 0 {name=l50 sig_type=std_logic lab=vdd_dig}
+C {devices/lab_pin.sym} 270 630 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 600 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 600 0 0 {name=MN6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l53 sig_type=std_logic lab=shift}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l54 sig_type=std_logic lab=nodig}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 600 0 1 {name=l56 sig_type=std_logic lab=vss}

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=rep_top}
 C {devices/ipin.sym} -200 20 0 0 {name=p2 lab=rep_mid}
 C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=rep_bot}
+C {devices/iopin.sym} -200 50 0 0 {name=p10 lab=ref_top}
 C {devices/opin.sym} -200 60 0 0 {name=p4 lab=vctl}
 C {devices/ipin.sym} -200 80 0 0 {name=p5 lab=vcm}
 C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=ib}

@@ -1,0 +1,187 @@
+lofilter flags: comparator trip points against a driven vcn, and bias-good over a supply ramp
+.include spice/lofilter_flags.spice
+
+* dc sweeps of vcn and of the window at a steady supply, a response run of steps, and a run that
+* ramps vdd from zero over 100 us with en already up
+.param ramp=0
+vdd vdd 0 pwl(0 {(1 - ramp) * vdd} 10u {(1 - ramp) * vdd} 110u {vdd})
+vdd_dig vdd_dig 0 {vdd_dig}
+vdd_flags vdd_flags vdd 0
+
+* host bias sink and enable, en through the up level shifter as in lofilter_tuning
+ibias ibias 0 10u
+rbias ibias 0 10meg
+ven en_src 0 {vdd_dig}
+ren en_src en 1k
+xls_en en en_hv vdd_dig vdd 0 lofilter_level_shifter
+xbias ibias en_hv ib_a1 ib_a2 ib_tune ib_vcp ib_flags bias_ok vdd 0 lofilter_bias
+xvcm vcm vwell_p vwell_n vdd 0 lofilter_vcm
+cvcm vcm 0 10p
+
+* the blocks the bias feeds, as diodes
+xd1 ib_a1 ib_a1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3 ib_tune ib_tune 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd4 ib_vcp ib_vcp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* gate lines: vcn swept at 2.5 mv/us down to lo, up to hi and back to mid, a step source in series for
+* the response run, and vcp mirrored about vcm as lofilter_vcp makes it
+.param lo={vdd / 2 + 1.0} mid={vdd - 0.6} hi={vdd - 0.05} step=0
+.param rate=2.5k down={(mid - lo) / rate} up={(hi - mid) / rate}
+.param t1={10u + down} t2={10u + 2 * down} t3={10u + 2 * down + up} t4={10u + 2 * down + 2 * up}
+vsweep sweep 0 pwl(0 {mid} 10u {mid} {t1} {lo} {t2} {mid} {t3} {hi} {t4} {mid})
+vstep steps 0 pwl(0 0 10u 0 10.01u {step * (lo + 0.3 - mid)} 30u {step * (lo + 0.3 - mid)} 30.01u 0
++ 50u 0 50.01u {step * (hi - mid)} 70u {step * (hi - mid)} 70.01u 0)
+esweep vcn_drive 0 vol='min(v(sweep) + v(steps), v(vdd) - 0.05)'
+rvcn vcn_drive vcn 1k
+evcp vcp_drive 0 vol='2 * v(vcm) - v(vcn_drive)'
+rvcp vcp_drive vcp 1k
+cvcn vcn 0 0.5p
+cvcp vcp 0 0.5p
+
+* tuning ota inputs: ref_top 0.125 v over vcm, rep_top swept 40 mv either side of it, and a step
+vref ref_top vcm 0.125
+vwin win_dc ref_top pwl(0 {-0.04 * (1 - step)} 10u {-0.04 * (1 - step)} {t2} {0.04 * (1 - step)} {t4} {-0.04 * (1 - step)})
+vwin_step rep_top win_dc pwl(0 0 10u 0 10.01u {step * 0.05} 30u {step * 0.05} 30.01u 0)
+
+xflags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
++ ceiling floor settled bias_good vdd_flags vdd_dig 0 lofilter_flags
+cl_ceiling ceiling 0 2p
+cl_floor floor 0 2p
+cl_settled settled 0 2p
+cl_bias_good bias_good 0 2p
+
+* array units at vcm for the thresholds that the floor is judged against
+xsn vcm vcn vcm vwell_n sky130_fd_pr__nfet_g5v0d10v5 L=11.8 W=0.94 nf=1 ad=0.27 as=0.27 pd=2.46 ps=2.46
+xsp vcm vcp vcm vwell_p sky130_fd_pr__pfet_g5v0d10v5 L=11.8 W=2.95 nf=1 ad=0.86 as=0.86 pd=6.48 ps=6.48
+
+* up level shifters without vdd_dig: its pin at 0 v through 1 kohm, and left floating on 1 mohm
+rdig_off dig_off 0 1k
+xls_off dig_off out_off dig_off vdd 0 lofilter_level_shifter
+rdig_float dig_float 0 1meg
+xls_float dig_float out_float dig_float vdd 0 lofilter_level_shifter
+cl_off out_off 0 50f
+cl_float out_float 0 50f
+
+.control
+set num_threads=1
+set vn = @m.xsn.msky130_fd_pr__nfet_g5v0d10v5[vth]
+set vp = @m.xsp.msky130_fd_pr__pfet_g5v0d10v5[vth]
+save vcn vcp vcm vdd vdd_dig floor ceiling settled bias_good out_off out_float i(vdd_flags) rep_top ref_top $vn $vp
+
+* sweeps: the floor trips on the way down and releases on the way up, the ceiling trips near hi and
+* releases on the way back, and rep_top crosses the window once in each direction
+tran 100n 1.4m 0 200n
+let half = v(vdd_dig)[0] / 2
+let supply = v(vdd)[0]
+let t1 = 10u + (supply / 2 - 1.6) / 2.5k
+let t2 = 10u + 2 * (supply / 2 - 1.6) / 2.5k
+let t3 = t2 + 0.55 / 2.5k
+let t4 = t2 + 2 * 0.55 / 2.5k
+let ov_n = v(vcn) - v(vcm) - $vn
+let ov_p = v(vcm) - v(vcp) - $vp
+let ov_weak = (ov_n + ov_p - abs(ov_n - ov_p)) / 2
+let headroom = v(vdd) - v(vcn)
+let window_mv = (v(rep_top) - v(ref_top)) * 1000
+foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
+  let $name = -999
+end
+meas tran t_floor_trip when v(floor)=$&half rise=1 from=10u to=$&t1
+meas tran t_floor_release when v(floor)=$&half fall=1 from=$&t1 to=$&t2
+meas tran t_ceiling_trip when v(ceiling)=$&half rise=1 from=$&t2 to=$&t3
+meas tran t_ceiling_release when v(ceiling)=$&half fall=1 from=$&t3 to=$&t4
+meas tran t_settled_low when v(settled)=$&half rise=1 from=10u to=$&t2
+meas tran t_settled_high when v(settled)=$&half fall=1 from=10u to=$&t2
+foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
+  if $name = -999
+    echo "Error: $name was not measured"
+    quit 1
+  end
+end
+meas tran floor_trip_vcn find v(vcn) at=$&t_floor_trip
+meas tran floor_trip_ov find ov_weak at=$&t_floor_trip
+meas tran floor_release_vcn find v(vcn) at=$&t_floor_release
+meas tran floor_release_ov find ov_weak at=$&t_floor_release
+meas tran ceiling_trip_vcn find v(vcn) at=$&t_ceiling_trip
+meas tran ceiling_trip_v find headroom at=$&t_ceiling_trip
+meas tran ceiling_trip_vcp find v(vcp) at=$&t_ceiling_trip
+meas tran ceiling_release_vcn find v(vcn) at=$&t_ceiling_release
+meas tran ceiling_release_v find headroom at=$&t_ceiling_release
+meas tran settled_low_mv find window_mv at=$&t_settled_low
+meas tran settled_high_mv find window_mv at=$&t_settled_high
+echo "floor_trip_vcn = $&floor_trip_vcn"
+echo "floor_trip_ov = $&floor_trip_ov"
+echo "floor_release_vcn = $&floor_release_vcn"
+echo "floor_release_ov = $&floor_release_ov"
+echo "ceiling_trip_vcn = $&ceiling_trip_vcn"
+echo "ceiling_trip_v = $&ceiling_trip_v"
+echo "ceiling_trip_vcp = $&ceiling_trip_vcp"
+echo "ceiling_release_vcn = $&ceiling_release_vcn"
+echo "ceiling_release_v = $&ceiling_release_v"
+echo "settled_low_mv = $&settled_low_mv"
+echo "settled_high_mv = $&settled_high_mv"
+destroy all
+
+* response to steps: vcn to 0.3 v over lo at 10 us and back at 30 us, to hi at 50 us and back at 70 us,
+* rep_top 50 mv off at 10 us and back at 30 us
+alterparam step = 1
+reset
+tran 20n 90u
+let half = v(vdd_dig)[0] / 2
+let floor_rise_us = -999
+let floor_fall_us = -999
+let ceiling_rise_us = -999
+let ceiling_fall_us = -999
+let settled_fall_us = -999
+let settled_rise_us = -999
+meas tran flags_ua avg i(vdd_flags) from=5u to=9u
+let flags_ua = -flags_ua * 1e6
+echo "flags_ua = $&flags_ua"
+meas tran floor_rise_us when v(floor)=$&half rise=1 from=10u
+meas tran floor_fall_us when v(floor)=$&half fall=1 from=30u
+meas tran ceiling_rise_us when v(ceiling)=$&half rise=1 from=50u
+meas tran ceiling_fall_us when v(ceiling)=$&half fall=1 from=70u
+meas tran settled_fall_us when v(settled)=$&half fall=1 from=10u
+meas tran settled_rise_us when v(settled)=$&half rise=1 from=30u
+foreach name floor_rise_us floor_fall_us ceiling_rise_us ceiling_fall_us settled_fall_us settled_rise_us
+  if $name = -999
+    echo "Error: $name was not measured"
+    quit 1
+  end
+end
+let floor_rise_us = (floor_rise_us - 10u) * 1e6
+let floor_fall_us = (floor_fall_us - 30u) * 1e6
+let ceiling_rise_us = (ceiling_rise_us - 50u) * 1e6
+let ceiling_fall_us = (ceiling_fall_us - 70u) * 1e6
+let settled_fall_us = (settled_fall_us - 10u) * 1e6
+let settled_rise_us = (settled_rise_us - 30u) * 1e6
+echo "floor_rise_us = $&floor_rise_us"
+echo "floor_fall_us = $&floor_fall_us"
+echo "ceiling_rise_us = $&ceiling_rise_us"
+echo "ceiling_fall_us = $&ceiling_fall_us"
+echo "settled_fall_us = $&settled_fall_us"
+echo "settled_rise_us = $&settled_rise_us"
+destroy all
+
+* supply ramp with en already up
+alterparam step = 0
+alterparam ramp = 1
+reset
+tran 50n 130u 0 100n
+let half = v(vdd_dig)[0] / 2
+let t_bias_good = -999
+meas tran t_bias_good when v(bias_good)=$&half rise=1
+if t_bias_good = -999
+  echo "Error: bias_good never rose"
+  quit 1
+end
+meas tran bias_good_vdd find v(vdd) at=$&t_bias_good
+meas tran shifter_off_max max v(out_off) from=50u
+meas tran shifter_float_max max v(out_float) from=50u
+let bias_good_us = t_bias_good * 1e6
+echo "bias_good_us = $&bias_good_us"
+echo "bias_good_vdd = $&bias_good_vdd"
+echo "shifter_off_max = $&shifter_off_max"
+echo "shifter_float_max = $&shifter_float_max"
+.endc
+.end

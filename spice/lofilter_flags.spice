@@ -1,0 +1,48 @@
+* lofilter_flags
+* range comparators, settled window and bias-good, level-shifted down to vdd_dig
+
+.subckt lofilter_flags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
++ ceiling floor settled bias_good vdd vdd_dig vss
+
+xbias ib_flags en_hv pb en_b vdd vss lofilter_flag_bias
+
+* floor: either array device's overdrive at vcm against the threshold reference
+xref vcm vwell_p vwell_n pb ib_flags floor_hv floor_b floor_n floor_p vdd vss lofilter_vt_ref
+xfloor_n floor_n vcn floor_a ib_flags en_hv vdd vss lofilter_comp_n
+xfloor_p vcp floor_p floor_c pb en_hv en_b vdd vss lofilter_comp_p
+xfloor_or floor_a floor_c floor_hv floor_b vdd vss lofilter_flag_or
+
+* ceiling: vcn near vdd or vcp near vss
+xceil_ref vcn pb ib_flags ceiling_hv ceiling_b vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
+xceil_n vcn_low ceil_low ceiling_a ib_flags en_hv vdd vss lofilter_comp_n
+xceil_p ceil_p vcp ceiling_c pb en_hv en_b vdd vss lofilter_comp_p
+xceil_or ceiling_a ceiling_c ceiling_hv ceiling_b vdd vss lofilter_flag_or
+
+* settled: rep_top within the window about ref_top
+xwin ref_top rep_top ib_flags ref_low ref_lower rep_low rep_lower vdd vss lofilter_window
+xwin_lo ref_lower rep_low below pb en_hv en_b vdd vss lofilter_comp_p
+xwin_hi rep_lower ref_low above pb en_hv en_b vdd vss lofilter_comp_p
+xwin_or below above outside settled_hv vdd vss lofilter_flag_or
+
+* down to vdd_dig, low while en is low
+xls_ceiling ceiling_hv en_hv ceiling vdd_dig vss lofilter_level_down
+xls_floor floor_hv en_hv floor vdd_dig vss lofilter_level_down
+xls_settled settled_hv en_hv settled vdd_dig vss lofilter_level_down
+xls_bias bias_ok en_hv bias_good vdd_dig vss lofilter_level_down
+
+* wire load estimates
+cw_pb pb vss 30f
+cw_ib ib_flags vss 30f
+cw_floor_n floor_n vss 10f
+cw_floor_p floor_p vss 10f
+cw_ceil_low ceil_low vss 10f
+cw_vcn_low vcn_low vss 10f
+cw_ceil_p ceil_p vss 10f
+cw_ref_low ref_low vss 10f
+cw_rep_low rep_low vss 10f
+cw_ref_lower ref_lower vss 10f
+cw_rep_lower rep_lower vss 10f
+cw_floor_hv floor_hv vss 10f
+cw_ceiling_hv ceiling_hv vss 10f
+cw_settled_hv settled_hv vss 10f
+.ends lofilter_flags
