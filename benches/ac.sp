@@ -1,11 +1,17 @@
 lofilter ac response at each setting
 .include spice/lofilter_caps.spice
 .include spice/lofilter_biquad.spice
+.include spice/lofilter_flags.spice
 .include spice/lofilter_tuning.spice
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3
++ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
+cl_ceiling ceiling 0 2p
+cl_floor floor 0 2p
+cl_settled settled 0 2p
+cl_bias_good bias_good 0 2p
 
 .param unit1=0 unit2=0 unit3=0
 vsig_p sig_p drv_p dc 0 ac 0.5
@@ -34,7 +40,7 @@ foreach k 1 2 3 4
   end
   op
   * r_ref is four segments from ref_top to the tuning node
-  let rref = (v(xdut.rep_bot) - v(xdut.xtuning.xtune.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+  let rref = (v(xdut.rep_bot) - v(xdut.xtuning.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
   let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
   let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]
   let rref_kohm = rref / 1e3

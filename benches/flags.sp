@@ -24,14 +24,12 @@ xd2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd
 xd3 ib_tune ib_tune 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd4 ib_vcp ib_vcp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* gate lines: vcn swept at 2.5 mv/us down to lo, up to hi and back to mid, a step source in series for
-* the response run, and vcp mirrored about vcm as lofilter_vcp makes it
-.param lo={vdd / 2 + 1.0} mid={vdd - 0.6} hi={vdd - 0.05} step=0
-.param rate=2.5k down={(mid - lo) / rate} up={(hi - mid) / rate}
-.param t1={10u + down} t2={10u + 2 * down} t3={10u + 2 * down + up} t4={10u + 2 * down + 2 * up}
-vsweep sweep 0 pwl(0 {mid} 10u {mid} {t1} {lo} {t2} {mid} {t3} {hi} {t4} {mid})
-vstep steps 0 pwl(0 0 10u 0 10.01u {step * (lo + 0.3 - mid)} 30u {step * (lo + 0.3 - mid)} 30.01u 0
-+ 50u 0 50.01u {step * (hi - mid)} 70u {step * (hi - mid)} 70.01u 0)
+* gate lines: vcn swept at 2.5 mv/us from hi down to lo and back, a step source in series for the
+* response run, and vcp mirrored about vcm as lofilter_vcp makes it
+.param lo={vdd / 2 + 1.0} hi={vdd - 0.05} step=0
+.param rate=2.5k sweep_time={(hi - lo) / rate} t1={10u + sweep_time} t2={10u + 2 * sweep_time}
+vsweep sweep 0 pwl(0 {hi - step * (hi - lo)} 10u {hi - step * (hi - lo)} {t1} {lo} {t2} {hi - step * (hi - lo)})
+vstep steps 0 pwl(0 0 10u 0 10.01u {step * (hi - lo)} 30u {step * (hi - lo)} 30.01u 0)
 esweep vcn_drive 0 vol='min(v(sweep) + v(steps), v(vdd) - 0.05)'
 rvcn vcn_drive vcn 1k
 evcp vcp_drive 0 vol='2 * v(vcm) - v(vcn_drive)'
@@ -41,7 +39,7 @@ cvcp vcp 0 0.5p
 
 * tuning ota inputs: ref_top 0.125 v over vcm, rep_top swept 40 mv either side of it, and a step
 vref ref_top vcm 0.125
-vwin win_dc ref_top pwl(0 {-0.04 * (1 - step)} 10u {-0.04 * (1 - step)} {t2} {0.04 * (1 - step)} {t4} {-0.04 * (1 - step)})
+vwin win_dc ref_top pwl(0 {-0.04 * (1 - step)} 10u {-0.04 * (1 - step)} {t1} {0.04 * (1 - step)} {t2} {-0.04 * (1 - step)})
 vwin_step rep_top win_dc pwl(0 0 10u 0 10.01u {step * 0.05} 30u {step * 0.05} 30.01u 0)
 
 xflags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
@@ -69,15 +67,13 @@ set vn = @m.xsn.msky130_fd_pr__nfet_g5v0d10v5[vth]
 set vp = @m.xsp.msky130_fd_pr__pfet_g5v0d10v5[vth]
 save vcn vcp vcm vdd vdd_dig floor ceiling settled bias_good out_off out_float i(vdd_flags) rep_top ref_top $vn $vp
 
-* sweeps: the floor trips on the way down and releases on the way up, the ceiling trips near hi and
-* releases on the way back, and rep_top crosses the window once in each direction
-tran 100n 1.4m 0 200n
+* sweeps: on the way down the ceiling releases and the floor trips, on the way up the floor releases
+* and the ceiling trips, and rep_top crosses the window once in each direction
+tran 100n 1.5m 0 200n
 let half = v(vdd_dig)[0] / 2
 let supply = v(vdd)[0]
-let t1 = 10u + (supply / 2 - 1.6) / 2.5k
-let t2 = 10u + 2 * (supply / 2 - 1.6) / 2.5k
-let t3 = t2 + 0.55 / 2.5k
-let t4 = t2 + 2 * 0.55 / 2.5k
+let t1 = 10u + (supply / 2 - 1.05) / 2.5k
+let t2 = 10u + 2 * (supply / 2 - 1.05) / 2.5k
 let ov_n = v(vcn) - v(vcm) - $vn
 let ov_p = v(vcm) - v(vcp) - $vp
 let ov_weak = (ov_n + ov_p - abs(ov_n - ov_p)) / 2
@@ -86,12 +82,12 @@ let window_mv = (v(rep_top) - v(ref_top)) * 1000
 foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
   let $name = -999
 end
+meas tran t_ceiling_release when v(ceiling)=$&half fall=1 from=10u to=$&t1
 meas tran t_floor_trip when v(floor)=$&half rise=1 from=10u to=$&t1
 meas tran t_floor_release when v(floor)=$&half fall=1 from=$&t1 to=$&t2
-meas tran t_ceiling_trip when v(ceiling)=$&half rise=1 from=$&t2 to=$&t3
-meas tran t_ceiling_release when v(ceiling)=$&half fall=1 from=$&t3 to=$&t4
-meas tran t_settled_low when v(settled)=$&half rise=1 from=10u to=$&t2
-meas tran t_settled_high when v(settled)=$&half fall=1 from=10u to=$&t2
+meas tran t_ceiling_trip when v(ceiling)=$&half rise=1 from=$&t1 to=$&t2
+meas tran t_settled_low when v(settled)=$&half rise=1 from=10u to=$&t1
+meas tran t_settled_high when v(settled)=$&half fall=1 from=10u to=$&t1
 foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
   if $name = -999
     echo "Error: $name was not measured"
@@ -122,8 +118,8 @@ echo "settled_low_mv = $&settled_low_mv"
 echo "settled_high_mv = $&settled_high_mv"
 destroy all
 
-* response to steps: vcn to 0.3 v over lo at 10 us and back at 30 us, to hi at 50 us and back at 70 us,
-* rep_top 50 mv off at 10 us and back at 30 us
+* response to steps of vcn from lo to hi at 10 us and back at 30 us, and of rep_top 50 mv off the
+* window at 10 us and back at 30 us
 alterparam step = 1
 reset
 tran 20n 90u
@@ -137,10 +133,16 @@ let settled_rise_us = -999
 meas tran flags_ua avg i(vdd_flags) from=5u to=9u
 let flags_ua = -flags_ua * 1e6
 echo "flags_ua = $&flags_ua"
-meas tran floor_rise_us when v(floor)=$&half rise=1 from=10u
-meas tran floor_fall_us when v(floor)=$&half fall=1 from=30u
-meas tran ceiling_rise_us when v(ceiling)=$&half rise=1 from=50u
-meas tran ceiling_fall_us when v(ceiling)=$&half fall=1 from=70u
+
+* the threshold reference sources and sinks its currents at vcm, so the divider shows their imbalance
+let vcm_error = v(vcm) - v(vdd) / 2
+meas tran vcm_error_mv avg vcm_error from=5u to=9u
+let vcm_error_mv = vcm_error_mv * 1000
+echo "vcm_error_mv = $&vcm_error_mv"
+meas tran floor_fall_us when v(floor)=$&half fall=1 from=10u
+meas tran ceiling_rise_us when v(ceiling)=$&half rise=1 from=10u
+meas tran ceiling_fall_us when v(ceiling)=$&half fall=1 from=30u
+meas tran floor_rise_us when v(floor)=$&half rise=1 from=30u
 meas tran settled_fall_us when v(settled)=$&half fall=1 from=10u
 meas tran settled_rise_us when v(settled)=$&half rise=1 from=30u
 foreach name floor_rise_us floor_fall_us ceiling_rise_us ceiling_fall_us settled_fall_us settled_rise_us
@@ -149,10 +151,10 @@ foreach name floor_rise_us floor_fall_us ceiling_rise_us ceiling_fall_us settled
     quit 1
   end
 end
-let floor_rise_us = (floor_rise_us - 10u) * 1e6
-let floor_fall_us = (floor_fall_us - 30u) * 1e6
-let ceiling_rise_us = (ceiling_rise_us - 50u) * 1e6
-let ceiling_fall_us = (ceiling_fall_us - 70u) * 1e6
+let floor_fall_us = (floor_fall_us - 10u) * 1e6
+let ceiling_rise_us = (ceiling_rise_us - 10u) * 1e6
+let ceiling_fall_us = (ceiling_fall_us - 30u) * 1e6
+let floor_rise_us = (floor_rise_us - 30u) * 1e6
 let settled_fall_us = (settled_fall_us - 10u) * 1e6
 let settled_rise_us = (settled_rise_us - 30u) * 1e6
 echo "floor_rise_us = $&floor_rise_us"

@@ -1,6 +1,7 @@
 lofilter function with its control logic, power-up at k = 2, then k = 4
 .include spice/lofilter_caps.spice
 .include spice/lofilter_biquad.spice
+.include spice/lofilter_flags.spice
 .include spice/lofilter_tuning.spice
 .include spice/lofilter_analog.spice
 
@@ -43,17 +44,22 @@ abridge_out [ready_d analog_en_d unit3_d unit2_d unit1_d] [ready analog_en unit_
 .model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
 .model ctrl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/ctrl.vvp"]
 
-xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3
++ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
+cl_ceiling ceiling 0 2p
+cl_floor floor 0 2p
+cl_settled settled 0 2p
+cl_bias_good bias_good 0 2p
 
 .tran 20n 230u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
-save vout_p vout_n vin_p vin_n ready vdd_dig xdut.xtuning.xtune.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+save vout_p vout_n vin_p vin_n ready vdd_dig xdut.xtuning.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
 run
 let vout = v(vout_p) - v(vout_n)
 let vin = v(vin_p) - v(vin_n)
-let rref = (v(xdut.rep_bot) - v(xdut.xtuning.xtune.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+let rref = (v(xdut.rep_bot) - v(xdut.xtuning.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
 wrdata function.txt vout vin rref v(ready) v(vdd_dig)
 let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
 let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]

@@ -1,11 +1,17 @@
 lofilter start-up from enable
 .include spice/lofilter_caps.spice
 .include spice/lofilter_biquad.spice
+.include spice/lofilter_flags.spice
 .include spice/lofilter_tuning.spice
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3
++ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
+cl_ceiling ceiling 0 2p
+cl_floor floor 0 2p
+cl_settled settled 0 2p
+cl_bias_good bias_good 0 2p
 
 * the conductance follows vcn - vcp less both thresholds, so 1% of it is 1% of that overdrive
 * the kit reports the pfet threshold as a magnitude

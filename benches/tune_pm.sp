@@ -1,6 +1,7 @@
 lofilter tuning loop and its local loops
 .include spice/lofilter_caps.spice
 .include spice/lofilter_biquad.spice
+.include spice/lofilter_flags.spice
 .include spice/lofilter_tuning.spice
 .include benches/fixture.spice
 
@@ -14,7 +15,11 @@ vunit3 unit_en3 0 {vdd_dig}
 * the tuning level opened at its four loops
 xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ ib_a1 ib_a2 en_hv vctl_ota vctl_buf mid_servo vcn_sense vcp_sense vdd vdd_dig 0 lofilter_tuning
++ ib_a1 ib_a2 en_hv vctl_ota vctl_buf mid_servo vcn_sense vcp_sense ceiling floor settled bias_good vdd vdd_dig 0 lofilter_tuning
+cl_ceiling ceiling 0 2p
+cl_floor floor 0 2p
+cl_settled settled 0 2p
+cl_bias_good bias_good 0 2p
 xbiquad vin_p vin_n vout_p vout_n vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en_hv a1_p a1_n a1_p a1_n vout_p vout_n vdd 0 lofilter_biquad
 

@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 180 1040 0 0 {name=l74 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l75 sig_type=std_logic lab=mid5}
 C {devices/lab_pin.sym} 220 1040 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {supply detector: 1 ua of ibias against half the current of a diode-resistor-diode leg from vdd} 140 950 0 0 0.2 0.2 {}
-T {det falls once vdd exceeds the two diodes and 2 ua through rd, about 3.8 v} 140 980 0 0 0.2 0.2 {}
+T {det falls once vdd exceeds the two diodes and 2 ua through rd (6 x 100 k)} 140 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 1040 0 0 {name=M22 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1010 0 1 {name=l77 sig_type=std_logic lab=mid5}
 C {devices/lab_pin.sym} 440 1040 0 0 {name=l78 sig_type=std_logic lab=pc}
@@ -367,16 +367,8 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 900 1300 0 0 {name=RD6 L=100 model=res_hig
 C {devices/lab_pin.sym} 900 1270 0 0 {name=l104 sig_type=std_logic lab=rd5}
 C {devices/lab_pin.sym} 900 1330 0 0 {name=l105 sig_type=std_logic lab=rd6}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1300 0 0 {name=RD7 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 1270 0 0 {name=l107 sig_type=std_logic lab=rd6}
-C {devices/lab_pin.sym} 1000 1330 0 0 {name=l108 sig_type=std_logic lab=rd7}
-C {devices/lab_pin.sym} 980 1300 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1300 0 0 {name=RD8 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 1270 0 0 {name=l110 sig_type=std_logic lab=rd7}
-C {devices/lab_pin.sym} 1100 1330 0 0 {name=l111 sig_type=std_logic lab=rd8}
-C {devices/lab_pin.sym} 1080 1300 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 1300 0 0 {name=M24 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 1270 0 1 {name=l113 sig_type=std_logic lab=rd8}
+C {devices/lab_pin.sym} 1260 1270 0 1 {name=l113 sig_type=std_logic lab=rd6}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l114 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1260 1330 0 1 {name=l115 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 1260 1300 0 1 {name=l116 sig_type=std_logic lab=vss}
@@ -444,3 +436,9 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1820 0 0 {name=RS5 L=200 model=res_hig
 C {devices/lab_pin.sym} 800 1790 0 0 {name=l161 sig_type=std_logic lab=rs4}
 C {devices/lab_pin.sym} 800 1850 0 0 {name=l162 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 780 1820 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1300 0 0 {name=M34 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1270 0 1 {name=l164 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 700 1300 0 0 {name=l165 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 740 1330 0 1 {name=l166 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 740 1300 0 1 {name=l167 sig_type=std_logic lab=vss}
+T {nmos beside the pmos link: cold and slow at 4.5 v the pmos link's body effect left it off and starved the bias} 660 1180 0 0 0.2 0.2 {}

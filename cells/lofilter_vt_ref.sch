@@ -18,7 +18,7 @@ C {devices/opin.sym} -300 140 0 0 {name=p8 lab=floor_n}
 C {devices/opin.sym} -300 160 0 0 {name=p9 lab=floor_p}
 C {devices/iopin.sym} -300 180 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 200 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP0 L=4 W=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP0 L=4 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=floor_n}

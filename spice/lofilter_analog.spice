@@ -1,13 +1,14 @@
 * lofilter_analog
 * the whole filter without its control logic
 
-.subckt lofilter_analog vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig vss
+.subckt lofilter_analog vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3
++ ceiling floor settled bias_good vdd vdd_dig vss
 
 * the loop-break ports of both levels are joined here: vctl, the servo input, the buffer senses
 * and each op-amp's outputs
 xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ ib_a1 ib_a2 en_hv vctl vctl rep_mid vcn vcp vdd vdd_dig vss lofilter_tuning
++ ib_a1 ib_a2 en_hv vctl vctl rep_mid vcn vcp ceiling floor settled bias_good vdd vdd_dig vss lofilter_tuning
 
 xbiquad vin_p vin_n vout_p vout_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot

@@ -4,7 +4,8 @@
 
 .subckt lofilter_tuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
 + vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
-+ ib_a1 ib_a2 en_hv vctl_ota vctl_buf servo_mid vcn_sense vcp_sense vdd vdd_dig vss
++ ib_a1 ib_a2 en_hv vctl_ota vctl_buf servo_mid vcn_sense vcp_sense ceiling floor settled bias_good
++ vdd vdd_dig vss
 
 * level shifters
 xls_en en en_hv vdd_dig vdd vss lofilter_level_shifter
@@ -13,12 +14,16 @@ xls_2 unit_en2 unit_en2_hv vdd_dig vdd vss lofilter_level_shifter
 xls_3 unit_en3 unit_en3_hv vdd_dig vdd vss lofilter_level_shifter
 
 * bias and references
-xbias ibias en_hv ib_a1 ib_a2 ib_tune ib_vcp vdd vss lofilter_bias
+xbias ibias en_hv ib_a1 ib_a2 ib_tune ib_vcp ib_flags bias_ok vdd vss lofilter_bias
 xvcm vcm vwell_p vwell_n vdd vss lofilter_vcm
 
 * tuning loop
-xtune rep_top servo_mid rep_bot vctl_ota vcm ib_tune en_hv vdd vss lofilter_tune
+xtune rep_top servo_mid rep_bot ref_top vctl_ota vcm ib_tune en_hv vdd vss lofilter_tune
 xvcp vctl_buf vcn vcn_sense vcp vcp_sense vcm ib_vcp en_hv vdd vss lofilter_vcp
+
+* range, settled and bias-good flags at vdd_dig levels
+xflags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
++ ceiling floor settled bias_good vdd vdd_dig vss lofilter_flags
 
 * column gates, column 0 follows en
 xsw_0 en_hv vcn vcp vcn_0 vcp_0 vdd vss lofilter_gate_switch
@@ -50,4 +55,6 @@ cw_en en_hv vss 50f
 cw_vctl vctl_ota vss 30f
 cw_ib_tune ib_tune vss 50f
 cw_ib_vcp ib_vcp vss 50f
+cw_ib_flags ib_flags vss 50f
+cw_ref_top ref_top vss 30f
 .ends lofilter_tuning
