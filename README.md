@@ -103,6 +103,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make thd AMP=1.0 FREQ=10k` | THD from a transient FFT at the 100 kHz setting |
 | `make noise` | integrated output noise from 1 to 100 kHz, an estimate from .noise |
 | `make opamp_pm`, `make tune_pm`, `make startup`, `make function` | the other benches at the same settings |
+| `make flags` | trip and release points of the range comparators, the settled window, flag delays and bias-good over a supply ramp, outside the limits file |
 | `make test` | pytest cases of the measurements |
 | `make schematics` | types out lofilter_rcore.sch again from its script |
 | `make layout lvs pex`, `make model-check` | not built yet; they exit with an error naming the pending row |
@@ -128,3 +129,42 @@ The replica is sixteen units, four in series by four in parallel, fed with I_t =
 The op-amp is a two-stage Miller fully differential amplifier with a PMOS input pair, resistive-sense CMFB and a start-up path, at about 400 µA.
 
 C1 = 22.51 pF and C2 = 45.02 pF on each side are four and eight cap_mim_m3_1 squares of 52.9 µm.
+
+### Flags
+
+lofilter_flags (spice/lofilter_flags.spice) tells the control logic where the tuning loop sits, at vdd_dig levels, and lofilter_analog brings its four outputs out after unit_en3.
+Every flag is held low while en is low.
+
+| flag | high when |
+|---|---|
+| floor | the weaker array device's overdrive at vcm falls below 0.40 V, until it exceeds 0.45 V again |
+| ceiling | V_cn comes within 0.30 V of vdd or V_cp within 0.30 V of vss, until both are 0.35 V away |
+| settled | rep_top is within about ±15 mV of ref_top, the tuning OTA's two inputs |
+| bias_good | en is high, the host's bias sink is met and vdd is above about 4 V |
+
+The floor is read against a threshold reference, one array NMOS and one array PMOS of the unit's size, each diode-connected from vcm at 0.2 µA in its own well, so that it follows the thresholds across process and temperature.
+The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 175 kΩ at 0.2 µA), and the hysteresis by RH.
+The ceiling levels are 6 × 79 kΩ of high-po at about 0.6 µA from each rail in lofilter_ceiling_ref, and the settled window is 24 kΩ at the same current in lofilter_window, so both move with the poly corner.
+The comparators, the reference and the window draw about 9 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
+The up level shifters clear their latch while vdd_dig is absent, so that en_hv and the column enables stay low until the logic is powered.
+
+The figures below come from `make flags` on the schematic, at tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
+The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
+
+| figure | tt | slow | fast | ff, 4.5 V, −40 °C | sf, 4.5 V, −40 °C | fs, 4.5 V, −40 °C |
+|---|---|---|---|---|---|---|
+| floor trip, overdrive | 0.398 V | 0.380 V | 0.439 V | 0.433 V | 0.464 V | 0.339 V |
+| floor release, overdrive | 0.453 V | 0.423 V | 0.510 V | 0.502 V | 0.536 V | 0.398 V |
+| floor trip, V_cn | 4.075 V | 3.684 V | 4.468 V | 3.927 V | 4.073 V | 3.800 V |
+| ceiling trip, vdd − V_cn | 0.310 V | 0.251 V | 0.385 V | 0.361 V | 0.354 V | 0.319 V |
+| ceiling release, vdd − V_cn | 0.361 V | 0.293 V | 0.449 V | 0.420 V | 0.412 V | 0.372 V |
+| settled window | −14.6 to +15.5 mV | −11.9 to +12.9 mV | −17.9 to +18.6 mV | −17.9 to +18.8 mV | −17.7 to +18.5 mV | −14.8 to +15.7 mV |
+| slowest flag edge | 0.70 µs | 0.82 µs | 0.56 µs | 0.48 µs | 0.52 µs | 0.56 µs |
+| vdd at which bias_good rises | 4.09 V | 3.96 V | 4.33 V | 4.32 V | 4.36 V | 4.40 V |
+| vcm − vdd/2 | 1.2 mV | 1.9 mV | −0.2 mV | −0.7 mV | −3.2 mV | 6.0 mV |
+
+The floor and ceiling levels spread with the poly corner and the diode's own overdrive, by about ±0.06 V about their targets.
+At sf, 4.5 V and −40 °C the floor releases at V_cn = 4.145 V and the ceiling trips at 4.146 V, so no V_cn clears both flags there with the present unit and well offsets.
+The up level shifters were shown low with vdd_dig at 0 V through 1 kΩ and floating on 1 MΩ, at most 31 µV once vdd passes 2 V.
+Below about 1.1 V of vdd their output follows vdd, because the detector's NMOS is not yet on.
+
