@@ -138,3 +138,18 @@ Cases found in simulation
      - minor
      - None yet; the finite-gain error is inside the tracking that the ac bench prints.
      - tune_pm bench (loop_dc_db), ac bench
+   * - D5
+     - The first supply detector compared two mirrored currents that are both missing while vdd ramps, so bias_good rose at 1.45 V of a 100 µs ramp with en up.
+     - serious
+     - A resistor pull-up against an NMOS on the ibias pin holds bias_good low until the host's sink is met.
+     - flags bench (bias_good_vdd) at every corner it is run
+   * - D6
+     - At sf, 4.5 V and −40 °C the PMOS link in lofilter_bias stays off through its body effect, the ibias pin sits at −0.62 V and every mirrored current is short.
+     - serious
+     - An NMOS link driven by en beside the PMOS link.
+     - flags bench at sf, 4.5 V, −40 °C (flags_ua and bias_good_vdd); the filter's own benches were not rerun there
+   * - D7
+     - The threshold reference sources and sinks its diode currents at vcm through mirrors of opposite type, so their difference pulls the 125 kΩ divider (17.6 mV in the first cut).
+     - minor
+     - Source leg narrowed to balance at tt. The error is 1.2 mV at tt and 6.0 mV at fs, 4.5 V, −40 °C.
+     - flags bench (vcm_error_mv)
