@@ -12,6 +12,7 @@ from header import header
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
+OUTSIDE_POSTS = {"range": "python3 -m meas.range_post"}
 
 
 def cells_text(config):
@@ -60,8 +61,14 @@ def main(argv=None):
 
     config = tomllib.loads((ROOT / "signoff/lofilter.toml").read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
+
+    # benches outside the limits file run from their deck, with their post script if they have one
+    if args.bench not in benches and (ROOT / f"benches/{args.bench}.sp").is_file():
+        benches[args.bench] = {"name": args.bench, "deck": f"benches/{args.bench}.sp"}
+        if args.bench in OUTSIDE_POSTS:
+            benches[args.bench]["post"] = OUTSIDE_POSTS[args.bench]
     if args.bench not in benches:
-        raise SystemExit(f"run: no bench {args.bench} in signoff/lofilter.toml")
+        raise SystemExit(f"run: no bench {args.bench} in signoff/lofilter.toml or benches/")
     bench = benches[args.bench]
 
     name = f"{args.bench}-{args.process}-{args.vdd:g}V-{args.temp:g}C-{args.passive}"

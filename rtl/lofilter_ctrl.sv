@@ -57,7 +57,8 @@ module lofilter_ctrl #(
         end
     end
 
-    // the analog stays off until its supply and bias are up
+    // the bias-good flag needs the enabled bias, so it gates the count, the range and ready but not
+    // the analog enable; until it is set, no flag or count means anything
     logic active;
     assign active = en_sync[1] && bias_sync[1];
 
@@ -147,10 +148,10 @@ module lofilter_ctrl #(
     end
 
     // outputs
-    assign analog_en  = active;
-    assign unit_en[1] = active && code >= 2'd1;
-    assign unit_en[2] = active && code >= 2'd2;
-    assign unit_en[3] = active && code == 2'd3;
+    assign analog_en  = en_sync[1];
+    assign unit_en[1] = en_sync[1] && code >= 2'd1;
+    assign unit_en[2] = en_sync[1] && code >= 2'd2;
+    assign unit_en[3] = en_sync[1] && code == 2'd3;
     assign narrow     = active && range_narrow;
 
     // the raw pin clears ready at once, ahead of the synchroniser
