@@ -5,15 +5,16 @@ PASSIVE ?= typ
 VDD_DIG ?= 1.8
 AMP ?= 1.0
 FREQ ?= 10k
+NARROW ?= 0
 PYTHON ?= python3
 
 CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias lofilter_vcm \
         lofilter_gate_switch lofilter_level_shifter
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
+RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG) --param narrow=$(NARROW)
 
-.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function window test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -45,6 +46,20 @@ noise opamp_pm tune_pm startup: netlist
 
 function: netlist ctrl
 	$(RUN) function
+
+# process, supply, temperature and passive corner of each window run
+WINDOW_CORNERS = "tt 5.0 27 typ" "ss 4.5 105 low" "ff 5.5 -40 high" \
+                 "ff 4.5 -40 high" "ss 4.5 -40 high" "sf 4.5 -40 high" "fs 4.5 -40 high" \
+                 "ff 4.5 -40 low" "ss 4.5 -40 low" "sf 4.5 -40 low" "fs 4.5 -40 low" \
+                 "sf 5.5 -40 high" "fs 5.5 -40 high" "ff 4.5 105 low"
+
+window: netlist
+	@rm -rf build/runs/window-*
+	@for corner in $(WINDOW_CORNERS); do \
+	  set -- $$corner; \
+	  $(PYTHON) benches/run.py --deck benches/window.sp --process $$1 --vdd $$2 --temp $$3 --passive $$4 > /dev/null || exit 1; \
+	done
+	$(PYTHON) -m meas.window $$(ls -d build/runs/window-*)
 
 test:
 	$(PYTHON) -m pytest -q tests

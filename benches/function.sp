@@ -34,6 +34,10 @@ ven en 0 pwl(0 0 15u 0 15.005u {vdd_dig})
 vsel1 fc_sel1 0 pwl(0 0 150u 0 150.005u {vdd_dig})
 vsel0 fc_sel0 0 pwl(0 0 1u 0 1.005u {vdd_dig})
 
+* range pin until the logic drives it
+.param narrow=0
+vnarrow narrow 0 pwl(0 0 10u {narrow * vdd_dig})
+
 * lofilter_ctrl in icarus, one input and one output vector
 abridge_in [clk rst_n en fc_sel1 fc_sel0] [clk_d rst_d en_d sel1_d sel0_d] bridge_in
 actrl [clk_d rst_d en_d sel1_d sel0_d] [ready_d analog_en_d unit3_d unit2_d unit1_d] ctrl
@@ -43,7 +47,7 @@ abridge_out [ready_d analog_en_d unit3_d unit2_d unit1_d] [ready analog_en unit_
 .model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
 .model ctrl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/ctrl.vvp"]
 
-xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow vdd vdd_dig 0 lofilter_analog
 
 .tran 20n 230u 0 20n
 .control

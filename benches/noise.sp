@@ -5,21 +5,23 @@ lofilter output noise, 100 khz setting
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow vdd vdd_dig 0 lofilter_analog
 
+.param narrow=0
 vsig_p sig_p drv_p dc 0 ac 0.5
 vsig_n sig_n drv_n dc 0 ac -0.5
 ven en 0 {vdd_dig}
 vunit1 unit_en1 0 {vdd_dig}
 vunit2 unit_en2 0 0
 vunit3 unit_en3 0 0
+vnarrow narrow 0 {narrow * vdd_dig}
 
 * the kit's fully-on nfet_g5v0d10v5 gives negative channel noise, so each enabled array nmos is printed
 * with its pmos partner, whose noise reaches the output through the same two nodes
 .control
 set wr_singlescale
 set wr_vecnames
-set units = ( rin_p0 rin_p1 rq_p0 rq_p1 rfb_p0 rfb_p1 r2_p0 r2_p1 rin_n0 rin_n1 rq_n0 rq_n1 rfb_n0 rfb_n1 r2_n0 r2_n1 )
+set units = ( rin_p0a rin_p0b rin_p1a rin_p1b rq_p0a rq_p0b rq_p1a rq_p1b rfb_p0a rfb_p0b rfb_p1a rfb_p1b r2_p0a r2_p0b r2_p1a r2_p1b rin_n0a rin_n0b rin_n1a rin_n1b rq_n0a rq_n0b rq_n1a rq_n1b rfb_n0a rfb_n0b rfb_n1a rfb_n1b r2_n0a r2_n0b r2_n1a r2_n1b )
 set mn = xdut.xbiquad.xcore.xmn_
 set mp = xdut.xbiquad.xcore.xmp_
 set gds_n = .msky130_fd_pr__nfet_g5v0d10v5[gds]

@@ -5,20 +5,24 @@ lofilter op-amp loops in their integrators, k = 1 and 4
 .include benches/fixture.spice
 
 .param unit=0
+.param narrow=0
 vsig_p sig_p drv_p dc 0
 vsig_n sig_n drv_n dc 0
 ven en 0 {vdd_dig}
 vunit1 unit_en1 0 {unit * vdd_dig}
 vunit2 unit_en2 0 {unit * vdd_dig}
 vunit3 unit_en3 0 {unit * vdd_dig}
+vnarrow narrow 0 {narrow * vdd_dig}
 
-xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
-+ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
+xtuning ibias en unit_en1 unit_en2 unit_en3 narrow vcm vwell_p vwell_n
++ vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + ib_a1 ib_a2 en_hv vctl vctl rep_mid vcn vcp vdd vdd_dig 0 lofilter_tuning
 
 * each op-amp's outputs opened ahead of its loads and its common-mode sense
 xbiquad vin_p vin_n vout_p vout_n
-+ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
++ vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en_hv d1_p d1_n a1_p a1_n d2_p d2_n vdd 0 lofilter_biquad
 
 * middlebrook injection at each break, voltage in series and current into the load side

@@ -49,7 +49,8 @@ def deck_text(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench")
+    parser.add_argument("bench", nargs="?")
+    parser.add_argument("--deck", help="a deck outside signoff/lofilter.toml, run without a post script")
     parser.add_argument("--process", default="tt")
     parser.add_argument("--vdd", type=float, default=5.0)
     parser.add_argument("--temp", type=float, default=27.0)
@@ -60,9 +61,13 @@ def main(argv=None):
 
     config = tomllib.loads((ROOT / "signoff/lofilter.toml").read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
-    if args.bench not in benches:
+    if args.deck:
+        args.bench = Path(args.deck).stem
+        bench = {"deck": args.deck}
+    elif args.bench not in benches:
         raise SystemExit(f"run: no bench {args.bench} in signoff/lofilter.toml")
-    bench = benches[args.bench]
+    else:
+        bench = benches[args.bench]
 
     name = f"{args.bench}-{args.process}-{args.vdd:g}V-{args.temp:g}C-{args.passive}"
     folder = ROOT / "build/runs" / name

@@ -5,18 +5,20 @@ lofilter start-up from enable
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig 0 lofilter_analog
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow vdd vdd_dig 0 lofilter_analog
 
 * the conductance follows vcn - vcp less both thresholds, so 1% of it is 1% of that overdrive
 * the kit reports the pfet threshold as a magnitude
 * each run starts from its own trapped state: replica midpoint and op-amp nodes at a rail
 .param unit=0 mid0=0 amp0=0
+.param narrow=0
 vsig_p sig_p drv_p dc 0
 vsig_n sig_n drv_n dc 0
 ven en 0 pwl(0 0 1u 0 1.01u {vdd_dig})
 vunit1 unit_en1 0 {unit * vdd_dig}
 vunit2 unit_en2 0 {unit * vdd_dig}
 vunit3 unit_en3 0 {unit * vdd_dig}
+vnarrow narrow 0 {narrow * vdd_dig}
 .ic v(xdut.rep_mid)={mid0 * vdd}
 .ic v(xdut.a1_p)={amp0 * vdd} v(xdut.a1_n)={amp0 * vdd} v(vout_p)={amp0 * vdd} v(vout_n)={amp0 * vdd}
 .ic v(xdut.xbiquad.x1_p)={amp0 * vdd} v(xdut.xbiquad.x1_n)={amp0 * vdd} v(xdut.xbiquad.x2_p)={amp0 * vdd} v(xdut.xbiquad.x2_n)={amp0 * vdd}
@@ -28,9 +30,11 @@ set wr_vecnames
 set ext = .txt
 set mn = xdut.xbiquad.xcore.xmn_rin_p
 set mp = xdut.xbiquad.xcore.xmp_rin_p
+* finger a conducts in both ranges
+set finger = a
 set vth_n = .msky130_fd_pr__nfet_g5v0d10v5[vth]
 set vth_p = .msky130_fd_pr__pfet_g5v0d10v5[vth]
-save i(vdd) xdut.vcn_0 xdut.vcp_0 xdut.vcn_3 xdut.vcp_3 vcm vout_p vout_n xdut.rep_mid
+save i(vdd) xdut.vcn_0a xdut.vcp_0a xdut.vcn_3a xdut.vcp_3a vcm vout_p vout_n xdut.rep_mid
 foreach run 1 2 3 4
   if $run = 1
     set case = k1_low
@@ -61,10 +65,10 @@ foreach run 1 2 3 4
   if $run = 3
     set column = 3
   end
-  let gate = v(xdut.vcn_$column) - v(xdut.vcp_$column)
+  let gate = v(xdut.vcn_$column$finger) - v(xdut.vcp_$column$finger)
   let idd = -i(vdd)
-  let vtn = @m.$mn$column$vth_n
-  let vtp = @m.$mp$column$vth_p
+  let vtn = @m.$mn$column$finger$vth_n
+  let vtp = @m.$mp$column$finger$vth_p
   let overdrive = gate[length(gate) - 1] - vtn - vtp
   echo "overdrive_$case = $&overdrive"
   wrdata startup_$case$ext gate v(vcm) idd v(xdut.rep_mid)

@@ -4,13 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=en}
-C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=vcn}
-C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=vcp}
-C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=vcn_k}
-C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=vcp_k}
-C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=en}
+C {devices/iopin.sym} -300 -280 0 0 {name=p2 lab=narrow}
+C {devices/iopin.sym} -300 -260 0 0 {name=p3 lab=vcn}
+C {devices/iopin.sym} -300 -240 0 0 {name=p4 lab=vcp}
+C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=vcn_a}
+C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=vcp_a}
+C {devices/iopin.sym} -300 -180 0 0 {name=p7 lab=vcn_b}
+C {devices/iopin.sym} -300 -160 0 0 {name=p8 lab=vcp_b}
+C {devices/iopin.sym} -300 -140 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -300 -120 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1
 L=0.5
 W=2
@@ -47,7 +50,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 -100 0 0 {name=MP2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 250 0 0 {name=MP5
 L=0.5
 W=2
 nf=1
@@ -61,47 +64,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 270 -130 0 1 {name=l9 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 230 -100 0 0 {name=l10 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 270 -70 0 1 {name=l11 sig_type=std_logic lab=vcn_k}
-C {devices/lab_pin.sym} 270 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 0 0 0 {name=MN2
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 270 -30 0 1 {name=l13 sig_type=std_logic lab=vcn_k}
-C {devices/lab_pin.sym} 230 0 0 0 {name=l14 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 270 30 0 1 {name=l15 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 270 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 150 0 0 {name=MN4
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 270 120 0 1 {name=l17 sig_type=std_logic lab=vcn_k}
-C {devices/lab_pin.sym} 230 150 0 0 {name=l18 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 270 180 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 270 150 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -100 0 0 {name=MP3
+C {devices/lab_pin.sym} 20 220 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 20 280 0 1 {name=l11 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 350 0 0 {name=MP6
 L=0.5
 W=2
 nf=1
@@ -115,11 +82,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -130 0 1 {name=l21 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l22 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 520 -70 0 1 {name=l23 sig_type=std_logic lab=vcp_k}
-C {devices/lab_pin.sym} 520 -100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=MN3
+C {devices/lab_pin.sym} 20 320 0 1 {name=l13 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l14 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 20 380 0 1 {name=l15 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 450 0 0 {name=MN5
 L=0.5
 W=1
 nf=1
@@ -133,11 +100,29 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l25 sig_type=std_logic lab=vcp_k}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l26 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l27 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 150 0 0 {name=MP4
+C {devices/lab_pin.sym} 20 420 0 1 {name=l17 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l18 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 550 0 0 {name=MN6
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l21 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l22 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 700 0 0 {name=MP7
 L=0.5
 W=2
 nf=1
@@ -151,11 +136,245 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 120 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 150 0 0 {name=l30 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 520 180 0 1 {name=l31 sig_type=std_logic lab=vcp_k}
-C {devices/lab_pin.sym} 520 150 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l26 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l27 sig_type=std_logic lab=wide_b}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=MN7
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l29 sig_type=std_logic lab=wide_b}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l30 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 -100 0 0 {name=MP10
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 -130 0 1 {name=l33 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 230 -100 0 0 {name=l34 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 270 -70 0 1 {name=l35 sig_type=std_logic lab=vcn_a}
+C {devices/lab_pin.sym} 270 -100 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 0 0 0 {name=MN10
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 -30 0 1 {name=l37 sig_type=std_logic lab=vcn_a}
+C {devices/lab_pin.sym} 230 0 0 0 {name=l38 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 270 30 0 1 {name=l39 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 270 0 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 150 0 0 {name=MN11
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 120 0 1 {name=l41 sig_type=std_logic lab=vcn_a}
+C {devices/lab_pin.sym} 230 150 0 0 {name=l42 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 270 180 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 150 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=MN12
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l45 sig_type=std_logic lab=vcp_a}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l46 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l47 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -100 0 0 {name=MP11
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=l49 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l50 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l51 sig_type=std_logic lab=vcp_a}
+C {devices/lab_pin.sym} 520 -100 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 150 0 0 {name=MP12
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 120 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 150 0 0 {name=l54 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 180 0 1 {name=l55 sig_type=std_logic lab=vcp_a}
+C {devices/lab_pin.sym} 520 150 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -100 0 0 {name=MP20
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l57 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l58 sig_type=std_logic lab=wide_b}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l59 sig_type=std_logic lab=vcn_b}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MN20
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l61 sig_type=std_logic lab=vcn_b}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l62 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l63 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 150 0 0 {name=MN21
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 120 0 1 {name=l65 sig_type=std_logic lab=vcn_b}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l66 sig_type=std_logic lab=wide_b}
+C {devices/lab_pin.sym} 1020 180 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 150 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1250 0 0 0 {name=MN22
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1270 -30 0 1 {name=l69 sig_type=std_logic lab=vcp_b}
+C {devices/lab_pin.sym} 1230 0 0 0 {name=l70 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 1270 30 0 1 {name=l71 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1270 0 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1250 -100 0 0 {name=MP21
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1270 -130 0 1 {name=l73 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1230 -100 0 0 {name=l74 sig_type=std_logic lab=wide_b}
+C {devices/lab_pin.sym} 1270 -70 0 1 {name=l75 sig_type=std_logic lab=vcp_b}
+C {devices/lab_pin.sym} 1270 -100 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1250 150 0 0 {name=MP22
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1270 120 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1230 150 0 0 {name=l78 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 1270 180 0 1 {name=l79 sig_type=std_logic lab=vcp_b}
+C {devices/lab_pin.sym} 1270 150 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {inverter for en_b, minimum length} -40 -180 0 0 0.2 0.2 {}
-T {vcn pass: pmos carries the high range} 210 -180 0 0 0.2 0.2 {}
-T {vcp pass: nmos carries the low range} 460 -180 0 0 0.2 0.2 {}
-T {off: column gates to the rails} 210 210 0 0 0.2 0.2 {}
+T {finger b on when en is high and narrow is low} -40 170 0 0 0.2 0.2 {}
+T {finger a: vcn and vcp pass gates, off to the rails} 210 -180 0 0 0.2 0.2 {}
+T {finger b: the same, driven from wide} 960 -180 0 0 0.2 0.2 {}

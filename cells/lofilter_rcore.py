@@ -5,21 +5,22 @@ from pathlib import Path
 PORTS = (
     "rin_p1 rin_p2 rq_p1 rq_p2 rfb_p1 rfb_p2 r2_p1 r2_p2 "
     "rin_n1 rin_n2 rq_n1 rq_n2 rfb_n1 rfb_n2 r2_n1 r2_n2 "
-    "vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp "
-    "rep_top rep_mid rep_bot vwell_p vwell_n vdd vss"
+    "vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a "
+    "vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b "
+    "vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot vwell_p vwell_n vdd vss"
 ).split()
 
-# unit geometry in um
-# the narrowest unit that keeps vcn 0.25 V below vdd at the slow corner, for the most overdrive at fast
-NMOS_W, NMOS_L = 0.94, 11.8
-PMOS_W, PMOS_L = 2.95, 11.8
+# finger geometry in um, pmos widths by the kp ratio 3.14
+# finger b is the narrowest 5 v nfet, and a sets the range ratio (a + b) / a = 1.59 from the unit sweeps
+LENGTH = 11.8
+FINGERS = {"a": (0.71, 2.23), "b": (0.42, 1.32)}
 
 ARRAYS = ("rin", "rq", "rfb", "r2")
 COLUMNS = 4
 STRINGS = 4
 DUMMIES = 8
 
-PITCH_X, PITCH_Y = 560, 220
+PITCH_X, PITCH_Y = 1120, 220
 
 
 JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
@@ -55,10 +56,16 @@ def mosfet(kind, name, x, y, drain, gate, source, body, width, length):
     ]
 
 
-def unit(tag, x, y, end_a, end_b, gate_n, gate_p):
-    assert max(NMOS_L, PMOS_L) <= 20, "models end at L = 20 um, split into segments"
-    return (mosfet("n", f"MN_{tag}", x, y, end_a, gate_n, end_b, "vwell_n", NMOS_W, NMOS_L)
-            + mosfet("p", f"MP_{tag}", x + PITCH_X // 2, y, end_a, gate_p, end_b, "vwell_p", PMOS_W, PMOS_L))
+def unit(tag, x, y, end_a, end_b, gates):
+    assert LENGTH <= 20, "models end at L = 20 um, split into segments"
+    lines = []
+    for offset, (finger, (nmos_w, pmos_w)) in enumerate(FINGERS.items()):
+        gate_n, gate_p = gates[finger]
+        left = x + offset * PITCH_X // 2
+        lines += mosfet("n", f"MN_{tag}{finger}", left, y, end_a, gate_n, end_b, "vwell_n", nmos_w, LENGTH)
+        lines += mosfet("p", f"MP_{tag}{finger}", left + PITCH_X // 4, y, end_a, gate_p, end_b, "vwell_p", pmos_w,
+                        LENGTH)
+    return lines
 
 
 def text(body, x, y, size=0.3):
@@ -78,11 +85,13 @@ def schematic():
         for array in ARRAYS:
             y = row * PITCH_Y
             for column in range(COLUMNS):
+                gates = {finger: (f"vcn_{column}{finger}", f"vcp_{column}{finger}") for finger in FINGERS}
                 lines += unit(f"{array}_{side}{column}", column * PITCH_X, y,
-                              f"{array}_{side}1", f"{array}_{side}2", f"vcn_{column}", f"vcp_{column}")
+                              f"{array}_{side}1", f"{array}_{side}2", gates)
             row += 1
-    lines.append(text("nmos 0.94/11.8: slow corner vcn at vdd - 0.25 v", -20, -120, 0.2))
-    lines.append(text("pmos 2.95/11.8: kp ratio 3.14 at unit bias", PITCH_X // 2 - 20, -90, 0.2))
+    lines.append(text("finger a: nmos 0.71/11.8, pmos 2.23/11.8, the narrow range", -20, -150, 0.2))
+    lines.append(text("finger b: nmos 0.42/11.8, pmos 1.32/11.8, on in the wide range only", -20, -120, 0.2))
+    lines.append(text("wide unit: vcn 0.38 v under vdd at the slow corner", -20, -90, 0.2))
 
     # replica strings of four, midpoints joined
     for string in range(STRINGS):
@@ -90,16 +99,19 @@ def schematic():
         nodes = ["rep_top", f"rep_{string}_upper", "rep_mid", f"rep_{string}_lower", "rep_bot"]
         for position in range(4):
             lines += unit(f"rep_{string}{position}", position * PITCH_X, y,
-                          nodes[position], nodes[position + 1], "vcn", "vcp")
+                          nodes[position], nodes[position + 1], {"a": ("vcn", "vcp"), "b": ("vcn_rb", "vcp_rb")})
         row += 1
 
     # dummies, each device off with its terminals on its own well
     for index in range(DUMMIES):
         x = (index % COLUMNS) * PITCH_X
         y = (row + index // COLUMNS) * PITCH_Y
-        lines += mosfet("n", f"MN_dummy{index}", x, y, "vwell_n", "vss", "vwell_n", "vwell_n", NMOS_W, NMOS_L)
-        lines += mosfet("p", f"MP_dummy{index}", x + PITCH_X // 2, y, "vwell_p", "vdd", "vwell_p", "vwell_p",
-                        PMOS_W, PMOS_L)
+        for offset, (finger, (nmos_w, pmos_w)) in enumerate(FINGERS.items()):
+            left = x + offset * PITCH_X // 2
+            lines += mosfet("n", f"MN_dummy{index}{finger}", left, y, "vwell_n", "vss", "vwell_n", "vwell_n",
+                            nmos_w, LENGTH)
+            lines += mosfet("p", f"MP_dummy{index}{finger}", left + PITCH_X // 4, y, "vwell_p", "vdd", "vwell_p",
+                            "vwell_p", pmos_w, LENGTH)
     return "\n".join(lines) + "\n"
 
 

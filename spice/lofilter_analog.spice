@@ -1,16 +1,18 @@
 * lofilter_analog
 * the whole filter without its control logic
 
-.subckt lofilter_analog vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 vdd vdd_dig vss
+.subckt lofilter_analog vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow vdd vdd_dig vss
 
 * the loop-break ports of both levels are joined here: vctl, the servo input, the buffer senses
 * and each op-amp's outputs
-xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
-+ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
+xtuning ibias en unit_en1 unit_en2 unit_en3 narrow vcm vwell_p vwell_n
++ vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + ib_a1 ib_a2 en_hv vctl vctl rep_mid vcn vcp vdd vdd_dig vss lofilter_tuning
 
 xbiquad vin_p vin_n vout_p vout_n
-+ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
++ vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en_hv a1_p a1_n a1_p a1_n vout_p vout_n vdd vss lofilter_biquad
 
 .ends lofilter_analog

@@ -2,7 +2,8 @@
 * tow-thomas biquad, fully differential, with the resistor core and its replica
 
 .subckt lofilter_biquad vin_p vin_n vout_p vout_n
-+ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
++ vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en a1_drive_p a1_drive_n a1_p a1_n vout_drive_p vout_drive_n vdd vss
 
 * each op-amp drives its outputs through a pair of ports, which lofilter_analog joins to the loads
@@ -18,7 +19,8 @@ xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n vss lofilter_caps
 * arrays and replica
 xcore vin_p x1_p x1_p a1_p vout_n x1_p a1_p x2_p
 + vin_n x1_n x1_n a1_n vout_p x1_n a1_n x2_n
-+ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
++ vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + vwell_p vwell_n vdd vss lofilter_rcore
 
 * input wiring until the core is drawn

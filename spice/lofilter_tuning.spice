@@ -2,8 +2,9 @@
 * bias, references, tuning loop and column gates
 * the four loops of the tuning path come out as pairs of ports, which lofilter_analog joins
 
-.subckt lofilter_tuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
-+ vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
+.subckt lofilter_tuning ibias en unit_en1 unit_en2 unit_en3 narrow vcm vwell_p vwell_n
++ vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + ib_a1 ib_a2 en_hv vctl_ota vctl_buf servo_mid vcn_sense vcp_sense vdd vdd_dig vss
 
 * level shifters
@@ -11,6 +12,7 @@ xls_en en en_hv vdd_dig vdd vss lofilter_level_shifter
 xls_1 unit_en1 unit_en1_hv vdd_dig vdd vss lofilter_level_shifter
 xls_2 unit_en2 unit_en2_hv vdd_dig vdd vss lofilter_level_shifter
 xls_3 unit_en3 unit_en3_hv vdd_dig vdd vss lofilter_level_shifter
+xls_narrow narrow narrow_hv vdd_dig vdd vss lofilter_level_shifter
 
 * bias and references
 xbias ibias en_hv ib_a1 ib_a2 ib_tune ib_vcp vdd vss lofilter_bias
@@ -21,23 +23,37 @@ xtune rep_top servo_mid rep_bot vctl_ota vcm ib_tune en_hv vdd vss lofilter_tune
 xvcp vctl_buf vcn vcn_sense vcp vcp_sense vcm ib_vcp en_hv vdd vss lofilter_vcp
 
 * column gates, column 0 follows en
-xsw_0 en_hv vcn vcp vcn_0 vcp_0 vdd vss lofilter_gate_switch
-xsw_1 unit_en1_hv vcn vcp vcn_1 vcp_1 vdd vss lofilter_gate_switch
-xsw_2 unit_en2_hv vcn vcp vcn_2 vcp_2 vdd vss lofilter_gate_switch
-xsw_3 unit_en3_hv vcn vcp vcn_3 vcp_3 vdd vss lofilter_gate_switch
+xsw_0 en_hv narrow_hv vcn vcp vcn_0a vcp_0a vcn_0b vcp_0b vdd vss lofilter_gate_switch
+xsw_1 unit_en1_hv narrow_hv vcn vcp vcn_1a vcp_1a vcn_1b vcp_1b vdd vss lofilter_gate_switch
+xsw_2 unit_en2_hv narrow_hv vcn vcp vcn_2a vcp_2a vcn_2b vcp_2b vdd vss lofilter_gate_switch
+xsw_3 unit_en3_hv narrow_hv vcn vcp vcn_3a vcp_3a vcn_3b vcp_3b vdd vss lofilter_gate_switch
+
+* replica finger b follows the range alone
+* its finger a pass gates are always on, so their outputs are tied back to vcn and vcp
+xsw_rep vdd narrow_hv vcn vcp vcn vcp vcn_rb vcp_rb vdd vss lofilter_gate_switch
 
 * wire load estimates until the core is drawn
 * gate lines run the length of the core, about 400 um each
 cw_vcn vcn vss 80f
 cw_vcp vcp vss 80f
-cw_vcn_0 vcn_0 vss 80f
-cw_vcn_1 vcn_1 vss 80f
-cw_vcn_2 vcn_2 vss 80f
-cw_vcn_3 vcn_3 vss 80f
-cw_vcp_0 vcp_0 vss 80f
-cw_vcp_1 vcp_1 vss 80f
-cw_vcp_2 vcp_2 vss 80f
-cw_vcp_3 vcp_3 vss 80f
+cw_vcn_0a vcn_0a vss 80f
+cw_vcn_1a vcn_1a vss 80f
+cw_vcn_2a vcn_2a vss 80f
+cw_vcn_3a vcn_3a vss 80f
+cw_vcn_0b vcn_0b vss 80f
+cw_vcn_1b vcn_1b vss 80f
+cw_vcn_2b vcn_2b vss 80f
+cw_vcn_3b vcn_3b vss 80f
+cw_vcp_0a vcp_0a vss 80f
+cw_vcp_1a vcp_1a vss 80f
+cw_vcp_2a vcp_2a vss 80f
+cw_vcp_3a vcp_3a vss 80f
+cw_vcp_0b vcp_0b vss 80f
+cw_vcp_1b vcp_1b vss 80f
+cw_vcp_2b vcp_2b vss 80f
+cw_vcp_3b vcp_3b vss 80f
+cw_vcn_rb vcn_rb vss 80f
+cw_vcp_rb vcp_rb vss 80f
 cw_rep_top rep_top vss 30f
 cw_rep_mid rep_mid vss 30f
 cw_rep_bot rep_bot vss 30f
@@ -47,6 +63,7 @@ cw_vwell_n vwell_n vss 100f
 cw_ib_a1 ib_a1 vss 50f
 cw_ib_a2 ib_a2 vss 50f
 cw_en en_hv vss 50f
+cw_narrow narrow_hv vss 50f
 cw_vctl vctl_ota vss 30f
 cw_ib_tune ib_tune vss 50f
 cw_ib_vcp ib_vcp vss 50f

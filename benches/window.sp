@@ -1,0 +1,61 @@
+lofilter gate-drive window of one unit in each range
+* the unit's conductance at vcm is set against r_ref, which is the loop's own target to within the chord error
+.param wide=1
+
+vdd vdd 0 {vdd}
+xvcm vcm vwell_p vwell_n vdd 0 lofilter_vcm
+
+* r_ref, four segments as in lofilter_tune, across vcm +- 0.125 v as the loop holds it
+vref_top ref_top vcm dc 0.125
+vref_bot vcm ref_bot dc 0.125
+xrref0 rr1 ref_top 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
+xrref1 rr2 rr1 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
+xrref2 rr3 rr2 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
+xrref3 ref_bot rr3 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
+
+* column 0 on, 1 mV across rin_p, every other end at vcm
+vunit rin_p1 vcm dc 1m
+vcn vcn 0 {vdd}
+bvcp vcp 0 v = 2 * v(vcm) - v(vcn)
+bvcn_b vcn_b 0 v = {wide} * v(vcn)
+bvcp_b vcp_b 0 v = {wide} * v(vcp) + (1 - {wide}) * v(vdd)
+xcore rin_p1 vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcn 0 0 0 vcp vdd vdd vdd vcn_b 0 0 0 vcp_b vdd vdd vdd vcn vcp vcn_b vcp_b vcm vcm vcm
++ vwell_p vwell_n vdd 0 lofilter_rcore
+
+.control
+set wr_singlescale
+set wr_vecnames
+set ext = .txt
+set vth_n = @m.xcore.xmn_rin_p0a.msky130_fd_pr__nfet_g5v0d10v5[vth]
+set vth_p = @m.xcore.xmp_rin_p0a.msky130_fd_pr__pfet_g5v0d10v5[vth]
+foreach wide 1 0
+  set range = wide
+  if $wide = 0
+    set range = narrow
+    alterparam wide = 0
+    reset
+  end
+  op
+  let rref_kohm = 0.25 / abs(i(vref_top)) / 1e3
+  let vcm_v = v(vcm)
+  let vwell_p_v = v(vwell_p)
+  let vwell_n_v = v(vwell_n)
+  let start = vcm_v + 0.3
+  let stop = v(vdd)
+  let vdd_v = v(vdd)
+  echo "vdd_v = $&vdd_v"
+  echo "rref_kohm = $&rref_kohm"
+  echo "vcm_v = $&vcm_v"
+  echo "vwell_p_v = $&vwell_p_v"
+  echo "vwell_n_v = $&vwell_n_v"
+  save vcn i(vunit) $vth_n $vth_p
+  dc vcn $&start $&stop 0.005
+  let g_us = -i(vunit) / 1m * 1e6
+  let vtn = $vth_n
+  let vtp = abs($vth_p)
+  wrdata window_$range$ext g_us vtn vtp
+  destroy all
+end
+.endc
+.end
