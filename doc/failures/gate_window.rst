@@ -34,3 +34,52 @@ The third attempt covered four sizes, and the slow corner was simulated for thre
 It trades the slow headroom rule away for a few decibels and still misses −55 dB, so the unit stays at attempt 2.
 Within the 5 V devices and well offsets that keep the junctions reverse-biased, this architecture leaves THD at fast unmet.
 Ways out that change the architecture are a gate drive above vdd for the slow corner (a charge pump), or a smaller signal swing across each unit.
+
+Coarse range
+------------
+
+The fourth attempt splits every unit into two fingers with their own gate pairs (finger A with NMOS 0.71/11.8 µm and PMOS 2.23/11.8 µm, finger B with 0.42 and 1.32 µm widths), narrows the array well offsets, and lets the control logic choose a range.
+The n-well now sits at 14/24 of vdd, 0.375 V above vcm at 4.5 V.
+A thd run at slow put the swing peaks at vcm − 0.261 V (output) and vcm + 0.249 V (input), so that offset keeps the PMOS junctions 0.126 V reverse-biased there.
+The p-well sits at 7/24 of vdd, because raising V_tn to |V_tp| moves the floor and the ceiling apart by the same amount.
+Unit sweeps over ff, ss, sf, fs and tt at 4.5 and 5.5 V, −40 to 105 °C and all three poly corners found no two-range design that keeps the 0.40 V floor with 50 mV of margin once low and typical poly are included at −40 °C and 4.5 V.
+A floor of 0.35 V keeps it at every point of that grid, with 56 mV at the worst one, and `make window` shows the same on the cells (worst legal margin 60 mV).
+
+THD was then run on the schematic with `make thd` in the range that the window table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - THD
+   * - tt, 5.0 V, 27 °C
+     - wide
+     - −54.3 dB
+   * - tt, 5.0 V, 27 °C
+     - narrow
+     - −61.7 dB
+   * - slow
+     - wide
+     - −63.3 dB
+   * - fast
+     - narrow
+     - −52.6 dB
+   * - sf, 5.5 V, −40 °C, high poly
+     - narrow
+     - −54.2 dB
+   * - fs, 5.5 V, −40 °C, high poly
+     - narrow
+     - −54.0 dB
+   * - ff, 4.5 V, −40 °C, high poly
+     - narrow
+     - −52.2 dB
+   * - sf, 4.5 V, −40 °C, high poly
+     - narrow
+     - −53.5 dB
+   * - fs, 4.5 V, −40 °C, high poly
+     - narrow
+     - −53.5 dB
+
+The coarse range gains about 2 dB at the cold corners and loses 8 dB at tt, where the logic holds the wide range.
+THD stays above −55 dB wherever the weaker device has under about 0.5 V of overdrive (see "Array distortion at 0.4 V of overdrive").

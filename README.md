@@ -99,10 +99,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 
 | command | what it does |
 |---|---|
-| `make ac CORNER=ss VDD=4.5 TEMP=-40` | cutoff, tracking error and passband gain at each setting, at any process, supply and temperature (PASSIVE=low or high for the passive corner) |
+| `make ac CORNER=ss VDD=4.5 TEMP=-40` | cutoff, tracking error and passband gain at each setting, at any process, supply and temperature (PASSIVE=low or high for the passive corner, NARROW=1 for the narrow range) |
 | `make thd AMP=1.0 FREQ=10k` | THD from a transient FFT at the 100 kHz setting |
 | `make noise` | integrated output noise from 1 to 100 kHz, an estimate from .noise |
 | `make opamp_pm`, `make tune_pm`, `make startup`, `make function` | the other benches at the same settings |
+| `make window` | gate-drive window of the resistor unit in both ranges at fourteen corners |
 | `make test` | pytest cases of the measurements |
 | `make schematics` | types out lofilter_rcore.sch again from its script |
 | `make layout lvs pex`, `make model-check` | not built yet; they exit with an error naming the pending row |
@@ -122,8 +123,17 @@ Every run leaves its deck, log and data in build/runs/.
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
 | doc/ | the design review table and one note for each design failure |
 
-The unit is an nfet_g5v0d10v5 of 0.94/11.8 µm in parallel with a pfet_g5v0d10v5 of 2.95/11.8 µm (KP ratio 3.14 at the unit's own bias), 100 kΩ at V_cn ≈ 4.2 V at tt, with 46 µm² of gate.
-The array NMOS sit in isolated p-wells at vwell_n = 3/8·vdd and the PMOS in n-wells at vwell_p = 5/8·vdd.
+Every unit, in the arrays and in the replica, is two fingers in parallel, each an nfet_g5v0d10v5 and a pfet_g5v0d10v5 with its own gate pair (KP ratio 3.14 at the unit's own bias, L = 11.8 µm).
+Finger A (NMOS 0.71 µm, PMOS 2.23 µm wide) conducts in both ranges, and finger B (0.42 µm and 1.32 µm) in the wide range only, so the narrow range needs 1.59 times the wide range's overdrive.
+The unit has 55 µm² of gate.
+The array NMOS sit in isolated p-wells at vwell_n = 7/24·vdd and the PMOS in n-wells at vwell_p = 14/24·vdd, from a divider of 24 equal res_high_po segments.
+The n-well offset is the least that keeps the PMOS junctions 0.1 V reverse-biased at the swing peaks at slow, and the p-well sits lower so that V_tn meets |V_tp| at tt and −40 °C.
+
+The narrow pin selects the range.
+`make window` sweeps one unit in each range at fourteen corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
+The flags trip at V_cn within 0.30 V of vdd (ceiling) and at 0.35 V of overdrive on the weaker device (floor), and a range counts as legal when it keeps 50 mV from both.
+Every corner of the table has a legal range, and none toggles.
+With a floor of 0.40 V, six of the fourteen corners have no range with that margin.
 The replica is sixteen units, four in series by four in parallel, fed with I_t = 2.5 µA, so that it spans vcm ± 0.125 V, and the midpoint servo holds its centre at vcm.
 The op-amp is a two-stage Miller fully differential amplifier with a PMOS input pair, resistive-sense CMFB and a start-up path, at about 400 µA.
 
