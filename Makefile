@@ -5,6 +5,7 @@ PASSIVE ?= typ
 VDD_DIG ?= 1.8
 AMP ?= 1.0
 FREQ ?= 10k
+NARROW ?= 0
 PYTHON ?= python3
 
 CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias lofilter_vcm \
@@ -12,9 +13,9 @@ CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias l
         lofilter_ceiling_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_flag_or lofilter_level_down
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
+RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG) --param narrow=$(NARROW)
 
-.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function function-late flags test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function function-late flags window range test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -59,6 +60,20 @@ function: netlist ctrl
 # vdd arrives 100 us after vdd_dig, clk and en and ramps over 100 us
 function-late: netlist ctrl
 	$(RUN) function --param vdd_delay=100u --param vdd_ramp=100u
+
+# process, supply, temperature and passive corner of each window run
+WINDOW_CORNERS = "tt 5.0 27 typ" "ss 4.5 105 low" "ff 5.5 -40 high" \
+                 "ff 4.5 -40 high" "ss 4.5 -40 high" "sf 4.5 -40 high" "fs 4.5 -40 high" \
+                 "ff 4.5 -40 low" "ss 4.5 -40 low" "sf 4.5 -40 low" "fs 4.5 -40 low" \
+                 "sf 5.5 -40 high" "fs 5.5 -40 high" "ff 4.5 105 low"
+
+window: netlist
+	@rm -rf build/runs/window-*
+	@for corner in $(WINDOW_CORNERS); do \
+	  set -- $$corner; \
+	  $(PYTHON) benches/run.py --deck benches/window.sp --process $$1 --vdd $$2 --temp $$3 --passive $$4 > /dev/null || exit 1; \
+	done
+	$(PYTHON) -m meas.window $$(ls -d build/runs/window-*)
 
 test:
 	$(PYTHON) -m pytest -q tests

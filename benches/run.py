@@ -50,7 +50,8 @@ def deck_text(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench")
+    parser.add_argument("bench", nargs="?")
+    parser.add_argument("--deck", help="a deck outside signoff/lofilter.toml, run without a post script")
     parser.add_argument("--process", default="tt")
     parser.add_argument("--vdd", type=float, default=5.0)
     parser.add_argument("--temp", type=float, default=27.0)
@@ -63,13 +64,17 @@ def main(argv=None):
     benches = {bench["name"]: bench for bench in config["bench"]}
 
     # benches outside the limits file run from their deck, with their post script if they have one
-    if args.bench not in benches and (ROOT / f"benches/{args.bench}.sp").is_file():
-        benches[args.bench] = {"name": args.bench, "deck": f"benches/{args.bench}.sp"}
+    if args.deck:
+        args.bench = Path(args.deck).stem
+        bench = {"deck": args.deck}
+    elif args.bench in benches:
+        bench = benches[args.bench]
+    elif (ROOT / f"benches/{args.bench}.sp").is_file():
+        bench = {"name": args.bench, "deck": f"benches/{args.bench}.sp"}
         if args.bench in OUTSIDE_POSTS:
-            benches[args.bench]["post"] = OUTSIDE_POSTS[args.bench]
-    if args.bench not in benches:
+            bench["post"] = OUTSIDE_POSTS[args.bench]
+    else:
         raise SystemExit(f"run: no bench {args.bench} in signoff/lofilter.toml or benches/")
-    bench = benches[args.bench]
 
     name = f"{args.bench}-{args.process}-{args.vdd:g}V-{args.temp:g}C-{args.passive}"
     name += "".join("-" + re.sub(r"[^\w.]", "", item) for item in args.param)
