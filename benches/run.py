@@ -82,12 +82,13 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     deck = deck_text(ROOT / bench["deck"])
     params = [f".param {item}" for item in args.param]
+    options = [f".option {config['spice']['options']}"] if "options" in config.get("spice", {}) else []
     body = deck[1:]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     # overrides follow the deck, because ngspice keeps the last .param of a name
     text = "\n".join([deck[0], header(args.process, args.vdd, args.temp, args.passive),
-                      f".param vdd_dig={args.vdd_dig:g}", cells_text(config), *body, *params, ".end"]) + "\n"
+                      f".param vdd_dig={args.vdd_dig:g}", *options, cells_text(config), *body, *params, ".end"]) + "\n"
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from meas.spicedata import DataError, need, read_figures, read_table, run_post
+from meas.spicedata import DataError, need, operating_point_solved, read_figures, read_table, run_post
 
 CUTOFF_DROP_DB = 20 * math.log10(math.sqrt(2))
 
@@ -52,6 +52,7 @@ def tracking_error_pct(measured_hz, target):
 
 def measure(folder):
     """Post script of the ac bench: reads ac_k1.txt to ac_k4.txt and the R_ref and C figures of run.log."""
+    operating_point_solved(folder / "run.log")
     figures = read_figures(folder / "run.log")
     for k in range(1, 5):
         rref_kohm, c_pf = need(figures, f"rref_kohm_k{k}", f"c_pf_k{k}")

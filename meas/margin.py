@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from meas.spicedata import DataError, read_table, run_post
+from meas.spicedata import DataError, operating_point_solved, read_table, run_post
 
 # a loop with positive feedback reads near 180 degrees where its gain peaks, a sound one near 0
 PEAK_PHASE_TOLERANCE_DEG = 45
@@ -65,6 +65,7 @@ OPAMP_LOOPS = [(k, amp, mode) for k in (1, 4) for amp in (1, 2) for mode in ("dm
 
 
 def measure_opamp(folder):
+    operating_point_solved(folder / "run.log")
     for k, amp, mode in OPAMP_LOOPS:
         margin, crossover = margin_of(folder / f"opamp_pm_k{k}_a{amp}_{mode}.txt")
         yield f"{mode}_deg = {margin:.2f}"
@@ -77,6 +78,7 @@ TUNE_LOOPS = ("loop", "buffer", "vcp", "servo")
 
 
 def measure_tune(folder):
+    operating_point_solved(folder / "run.log")
     for name in TUNE_LOOPS:
         margin, crossover = margin_of(folder / f"tune_pm_{name}.txt")
         if name == "loop":

@@ -3,7 +3,7 @@ import math
 import sys
 
 from meas.noise import integrate_rms
-from meas.spicedata import DataError, need, read_figures, read_table, run_post
+from meas.spicedata import DataError, need, operating_point_solved, read_figures, read_table, run_post
 
 LOW_HZ, HIGH_HZ = 1e3, 100e3
 AGREEMENT = 0.02
@@ -28,6 +28,7 @@ def corrected_power(figures):
 
 
 def measure(folder):
+    operating_point_solved(folder / "run.log")
     power, total, low, high = corrected_power(read_figures(folder / "run.log"))
     table = read_table(folder / "noise.txt")
     spectrum = integrate_rms(table["frequency"], table["onoise_spectrum"], LOW_HZ, HIGH_HZ)

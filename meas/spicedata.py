@@ -57,6 +57,15 @@ def read_figures(path):
     return figures
 
 
+def operating_point_solved(path):
+    """Fail a log in which ngspice fell back on a transient operating point, which can end unsettled."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    if "Transient op started" in path.read_text(errors="replace"):
+        raise DataError(f"{path}: the operating point fell back on a transient run")
+
+
 def need(figures, *names):
     """The named figures; a missing or non-finite one fails."""
     missing = [name for name in names if name not in figures]

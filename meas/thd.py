@@ -6,7 +6,7 @@ import sys
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from meas.spicedata import DataError, need, read_figures, read_table, run_post
+from meas.spicedata import DataError, need, operating_point_solved, read_figures, read_table, run_post
 
 
 def uniform(time, value, start, stop, points):
@@ -56,6 +56,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def measure(folder):
+        operating_point_solved(folder / "run.log")
         (frequency,) = need(read_figures(folder / "run.log"), "tone_hz")
         table = read_table(folder / args.file)
         thd, amplitude = thd_db(table["time"], table["vout"], frequency, args.periods)

@@ -75,6 +75,7 @@ def test_loop_never_above_one_fails():
 
 
 def test_post_reads_every_tuning_loop(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     for name in margin.TUNE_LOOPS:
         write_loop(tmp_path / f"tune_pm_{name}.txt", poles(1e3, 10, 1e6))
     lines = list(margin.measure_tune(tmp_path))
@@ -82,13 +83,23 @@ def test_post_reads_every_tuning_loop(tmp_path):
     assert sum(line.startswith("local_deg = ") for line in lines) == 3
 
 
+def test_post_fails_on_a_transient_operating_point(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    for name in margin.TUNE_LOOPS:
+        write_loop(tmp_path / f"tune_pm_{name}.txt", poles(1e3, 10, 1e6))
+    with pytest.raises(DataError, match="transient"):
+        list(margin.measure_tune(tmp_path))
+
+
 def test_post_fails_on_a_missing_loop(tmp_path):
+    (tmp_path / "run.log").write_text("\n")
     write_loop(tmp_path / "tune_pm_loop.txt", poles(1e3, 10, 1e6))
     with pytest.raises(DataError, match="missing"):
         list(margin.measure_tune(tmp_path))
 
 
 def test_post_fails_on_a_garbled_table(tmp_path):
+    (tmp_path / "run.log").write_text("\n")
     for name in margin.TUNE_LOOPS:
         write_loop(tmp_path / f"tune_pm_{name}.txt", poles(1e3, 10, 1e6))
     (tmp_path / "tune_pm_vcp.txt").write_text("frequency t_re t_im\n1 2\n3 4 5\n")
