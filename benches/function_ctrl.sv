@@ -3,7 +3,7 @@
 // d_cosim wants one input and one output vector
 module function_ctrl (
     input  logic [8:0] pins_in,
-    output logic [5:0] pins_out
+    output logic [6:0] pins_out
 );
 
     lofilter_ctrl ctrl (
@@ -15,9 +15,10 @@ module function_ctrl (
         .floor       (pins_in[2]),
         .loop_settled(pins_in[1]),
         .bias_good   (pins_in[0]),
-        .ready       (pins_out[5]),
-        .analog_en   (pins_out[4]),
-        .narrow      (pins_out[3]),
+        .ready       (pins_out[6]),
+        .analog_en   (pins_out[5]),
+        .narrow      (pins_out[4]),
+        .narrowest   (pins_out[3]),
         .unit_en     (pins_out[2:0])
     );
 

@@ -17,7 +17,8 @@ module lofilter_ctrl #(
     output logic       ready,
     output logic       analog_en,
     output logic [3:1] unit_en,
-    output logic       narrow
+    output logic       narrow,
+    output logic       narrowest
 );
 
     localparam int COUNT_BITS = $clog2(START_CYCLES + 1);
@@ -77,35 +78,48 @@ module lofilter_ctrl #(
     assign change = (sel_sync == sel_last) && (sel_sync != code);
 
     // range
-    // the comparator flags mean nothing while vcn slews, so they count only once the loop has settled,
-    // and only a flag held alone for PERSIST_CYCLES moves the range; both or neither hold it
+    // every enable starts in the narrowest range, for the most overdrive, and steps wider while the
+    // ceiling flag holds; the analog masks that flag while vcn slews down from its preset, so it
+    // counts unsettled too, because a range that is too narrow never settles. the floor flag counts
+    // only once the loop has settled, and both flags together hold the range
+    localparam logic [1:0] WIDE = 2'd0, NARROW = 2'd1, NARROWEST = 2'd2;
+
+    logic [1:0]              range_q;
     logic [PERSIST_BITS-1:0] persist;
     logic [HOLD_BITS-1:0]    hold;
-    logic                    range_narrow;
-    logic                    step_narrower;
-    logic                    step_wider;
-    logic                    stepping;
+    logic                    want_wider;
+    logic                    want_narrower;
+    logic                    wanted_wider;
 
-    assign step_narrower = floor_sync[1] && !ceiling_sync[1] && !range_narrow;
-    assign step_wider    = ceiling_sync[1] && !floor_sync[1] && range_narrow;
-    assign stepping      = active && settled_sync[1] && hold == '0 && (step_narrower || step_wider);
+    assign want_wider    = active && hold == '0 && ceiling_sync[1] && !floor_sync[1] && range_q != WIDE;
+    assign want_narrower = active && hold == '0 && floor_sync[1] && !ceiling_sync[1] && settled_sync[1]
+                           && range_q != NARROWEST;
+
+    logic range_step;
+    assign range_step = (want_wider || want_narrower) && wanted_wider == want_wider
+                        && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             persist      <= '0;
-            range_narrow <= 1'b0;
-        end else if (!stepping) begin
-            persist <= '0;
-        end else if (persist == PERSIST_BITS'(PERSIST_CYCLES - 1)) begin
+            wanted_wider <= 1'b0;
+            range_q      <= NARROWEST;
+        end else if (!active) begin
             persist      <= '0;
-            range_narrow <= !range_narrow;
+            wanted_wider <= 1'b0;
+            range_q      <= NARROWEST;
+        end else if (!(want_wider || want_narrower)) begin
+            persist <= '0;
+        end else if (wanted_wider != want_wider) begin
+            persist      <= PERSIST_BITS'(1);
+            wanted_wider <= want_wider;
+        end else if (range_step) begin
+            persist <= '0;
+            range_q <= want_wider ? range_q - 1'b1 : range_q + 1'b1;
         end else begin
             persist <= persist + 1'b1;
         end
     end
-
-    logic range_step;
-    assign range_step = stepping && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
 
     // after a step the old settled flag is stale until the shifters and synchroniser have passed the new range
     logic range_wait;
@@ -152,7 +166,8 @@ module lofilter_ctrl #(
     assign unit_en[1] = en_sync[1] && code >= 2'd1;
     assign unit_en[2] = en_sync[1] && code >= 2'd2;
     assign unit_en[3] = en_sync[1] && code == 2'd3;
-    assign narrow     = active && range_narrow;
+    assign narrow     = en_sync[1] && range_q == NARROW;
+    assign narrowest  = en_sync[1] && range_q == NARROWEST;
 
     // the raw pin clears ready at once, ahead of the synchroniser
     assign ready = done && en;
