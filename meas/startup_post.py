@@ -4,16 +4,16 @@ import sys
 import numpy as np
 
 from meas.settling import settle_time
-from meas.spicedata import DataError, need, read_figures, read_table, run_post
+from meas.spicedata import DataError, read_table, run_post
 
 CASES = ("k1_low", "k1_high", "k4_low", "k4_high")
 ENABLE_S = 1e-6
 BAND = 0.01
-HOLD_S = 5e-6  # the gate must stay in the band this long before the end, so that its last value is final
+HOLD_S = 5e-6  # the conductance must stay in the band this long before the end, so that its last value is final
 OUTPUTS = (("a1", "v(xdut.a1_p)", "v(xdut.a1_n)"), ("a2", "v(vout_p)", "v(vout_n)"))
 CM_LIMIT_V = 0.05
 DIFF_LIMIT_V = 0.05
-AGREE_GATE = 2 * BAND  # of the overdrive, between runs of one setting from different trapped states
+AGREE_CONDUCTANCE = 2 * BAND  # between runs of one setting from different trapped states
 AGREE_OUTPUT_V = 0.02
 
 
@@ -40,10 +40,13 @@ def check_agreement(finals):
     for setting in {case.split("_")[0] for case in finals}:
         runs = [finals[case] for case in finals if case.startswith(setting + "_")]
         for first, second in zip(runs, runs[1:]):
-            gate_first, overdrive, outputs_first = first
-            gate_second, _, outputs_second = second
-            if abs(gate_first - gate_second) > AGREE_GATE * overdrive:
-                raise DataError(f"{setting}: runs end with gates {gate_first:.4f} and {gate_second:.4f} V")
+            conductance_first, range_first, outputs_first = first
+            conductance_second, range_second, outputs_second = second
+            if range_first != range_second:
+                raise DataError(f"{setting}: runs end in ranges {range_first} and {range_second}")
+            if abs(conductance_first / conductance_second - 1) > AGREE_CONDUCTANCE:
+                raise DataError(f"{setting}: runs end with unit conductances {conductance_first * 1e6:.3f} "
+                                f"and {conductance_second * 1e6:.3f} uS")
             for amp in outputs_first:
                 for index, name in enumerate(("common mode", "differential output")):
                     gap = abs(outputs_first[amp][index] - outputs_second[amp][index])
@@ -51,25 +54,32 @@ def check_agreement(finals):
                         raise DataError(f"{setting}: {amp} {name} differs by {gap * 1e3:.1f} mV between runs")
 
 
+def range_at_end(table):
+    """0 for wide, 1 for narrow, 2 for narrowest, from the logic's range pins at the end of a run."""
+    half = 0.5 * table["v(vdd_dig)"][-1]
+    if table["v(narrowest)"][-1] > half:
+        return 2
+    return 1 if table["v(narrow)"][-1] > half else 0
+
+
 def measure(folder):
-    figures = read_figures(folder / "run.log")
     finals = {}
     lines = []
     for case in CASES:
-        (overdrive,) = need(figures, f"overdrive_{case}")
-        if overdrive <= 0:
-            raise DataError(f"{case}: the unit has no overdrive at the end of the run ({overdrive:g} V)")
         table = read_table(folder / f"startup_{case}.txt")
-        time, gate = table["time"], table["gate"]
-        settled = settle_time(time, gate, ENABLE_S, gate[-1], BAND * overdrive)
+        time, conductance = table["time"], table["g_unit"]
+        if conductance[-1] <= 0:
+            raise DataError(f"{case}: the unit does not conduct at the end of the run")
+        settled = settle_time(time, conductance, ENABLE_S, conductance[-1], BAND * conductance[-1])
         if settled is None or ENABLE_S + settled > time[-1] - HOLD_S:
             raise DataError(f"{case}: not inside 1% of its last value for the last {HOLD_S * 1e6:g} us of the run, "
                             "so the run is too short to show a final value")
         outputs = output_state(table, case)
-        finals[case] = (gate[-1], overdrive, outputs)
+        finals[case] = (conductance[-1], range_at_end(table), outputs)
         after = time >= ENABLE_S
         lines.append(f"settle_us = {settled * 1e6:.2f}")
         lines.append(f"settle_us_{case} = {settled * 1e6:.2f}")
+        lines.append(f"range_{case} = {finals[case][1]}")
         lines.append(f"vcm_min_v_{case} = {table['v(vcm)'][after].min():.4f}")
         lines.append(f"vcm_max_v_{case} = {table['v(vcm)'][after].max():.4f}")
         for amp, (common, difference) in outputs.items():

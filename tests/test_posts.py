@@ -126,37 +126,36 @@ def test_thd_post_needs_the_tone(tmp_path, monkeypatch):
     assert thd.main([]) == 0
 
 
-STARTUP_HEADER = "time gate v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n)"
+STARTUP_HEADER = ("time g_unit v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n) "
+                  "v(narrow) v(narrowest) v(vdd_dig)")
+CASES_STARTUP = ("k1_low", "k1_high", "k4_low", "k4_high")
 
 
-def startup_table(time, gate, outputs=(2.5, 2.5, 2.5, 2.5)):
-    columns = [time, gate, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)]
+def startup_table(time, conductance, outputs=(2.5, 2.5, 2.5, 2.5), narrowest=1.8):
+    columns = [time, conductance, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)]
     columns += [np.full_like(time, level) for level in outputs]
+    columns += [np.zeros_like(time), np.full_like(time, narrowest), np.full_like(time, 1.8)]
     return np.column_stack(columns)
 
 
-def write_startup(folder, gates, outputs=None):
+def write_startup(folder, conductances, outputs=None, narrowest=None):
     time = np.linspace(0, 61e-6, 6101)
-    lines = []
     for number, case in enumerate(CASES_STARTUP):
-        table = startup_table(time, gates(time, number), (outputs or {}).get(case, (2.5, 2.5, 2.5, 2.5)))
+        table = startup_table(time, conductances(time, number), (outputs or {}).get(case, (2.5, 2.5, 2.5, 2.5)),
+                              (narrowest or {}).get(case, 1.8))
         np.savetxt(folder / f"startup_{case}.txt", table, header=STARTUP_HEADER, comments="")
-        lines.append(f"overdrive_{case} = 1.0")
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def settling_gate(time, number):
-    return 3.3 - 1.0 * np.exp(-np.clip(time - 1e-6, 0, None) / ((2 + number) * 1e-6))
-
-
-CASES_STARTUP = ("k1_low", "k1_high", "k4_low", "k4_high")
+def settling_conductance(time, number):
+    """10 uS less an exponential tail whose time constant grows with the case."""
+    return 10e-6 - 3e-6 * np.exp(-np.clip(time - 1e-6, 0, None) / ((2 + number) * 1e-6))
 
 
 def test_startup_post_fails_on_a_latched_opamp(tmp_path, monkeypatch):
     from meas import startup_post
 
-    # a2 stuck with both outputs near vdd while the gate settles as usual
-    write_startup(tmp_path, settling_gate, {"k1_low": (2.5, 2.5, 4.9, 4.85)})
+    # a2 stuck with both outputs near vdd while the unit settles as usual
+    write_startup(tmp_path, settling_conductance, {"k1_low": (2.5, 2.5, 4.9, 4.85)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 1
 
@@ -164,7 +163,7 @@ def test_startup_post_fails_on_a_latched_opamp(tmp_path, monkeypatch):
 def test_startup_post_fails_on_an_output_offset(tmp_path, monkeypatch):
     from meas import startup_post
 
-    write_startup(tmp_path, settling_gate, {"k4_high": (2.6, 2.4, 2.5, 2.5)})
+    write_startup(tmp_path, settling_conductance, {"k4_high": (2.6, 2.4, 2.5, 2.5)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 1
 
@@ -172,10 +171,18 @@ def test_startup_post_fails_on_an_output_offset(tmp_path, monkeypatch):
 def test_startup_post_fails_when_runs_of_a_setting_disagree(tmp_path, monkeypatch):
     from meas import startup_post
 
-    def gates(time, number):
-        return settling_gate(time, number) + (0.1 if number == 1 else 0.0)
+    def conductances(time, number):
+        return settling_conductance(time, number) * (1.05 if number == 1 else 1.0)
 
-    write_startup(tmp_path, gates)
+    write_startup(tmp_path, conductances)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 1
+
+
+def test_startup_post_fails_when_runs_of_a_setting_end_in_different_ranges(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    write_startup(tmp_path, settling_conductance, narrowest={"k4_low": 0.0})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 1
 
@@ -183,50 +190,46 @@ def test_startup_post_fails_when_runs_of_a_setting_disagree(tmp_path, monkeypatc
 def test_startup_post_passes_outputs_inside_the_bounds(tmp_path, monkeypatch):
     from meas import startup_post
 
-    write_startup(tmp_path, settling_gate, {"k1_high": (2.51, 2.505, 2.49, 2.485)})
+    write_startup(tmp_path, settling_conductance, {"k1_high": (2.51, 2.505, 2.49, 2.485)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 0
 
 
-def test_startup_post_reports_settling(tmp_path, monkeypatch, capsys):
+def test_startup_post_reports_settling_and_range(tmp_path, monkeypatch, capsys):
     from meas import startup_post
 
-    time = np.linspace(0, 61e-6, 6101)
-    lines = []
-    for number, case in enumerate(startup_post.CASES):
-        tau = (2 + number) * 1e-6
-        gate = 3.3 - 1.0 * np.exp(-np.clip(time - 1e-6, 0, None) / tau)
-        table = startup_table(time, gate)
-        np.savetxt(tmp_path / f"startup_{case}.txt", table, header=STARTUP_HEADER, comments="")
-        lines.append(f"overdrive_{case} = 1.0")
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    write_startup(tmp_path, settling_conductance)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 0
-    settled = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
-               if line.startswith("settle_us =")]
-    expected = [(2 + number) * np.log(100) for number in range(4)]
+    out = capsys.readouterr().out.splitlines()
+    settled = [float(line.split("=")[1]) for line in out if line.startswith("settle_us =")]
+    # 3 uS of tail falls to 1% of 10 uS after ln(30) time constants
+    expected = [(2 + number) * np.log(30) for number in range(4)]
     assert settled == pytest.approx(expected, rel=2e-3)
+    assert "range_k1_low = 2" in out
 
 
-def test_startup_post_fails_when_the_run_ends_before_the_gate_settles(tmp_path, monkeypatch):
+def test_startup_post_fails_when_the_run_ends_before_the_unit_settles(tmp_path, monkeypatch):
     from meas import startup_post
 
-    time = np.linspace(0, 61e-6, 6101)
-    lines = []
-    for case in startup_post.CASES:
-        gate = 2.3 + 1.0 * time / time[-1]  # still ramping at the end of the run
-        table = startup_table(time, gate)
-        np.savetxt(tmp_path / f"startup_{case}.txt", table, header=STARTUP_HEADER, comments="")
-        lines.append(f"overdrive_{case} = 1.0")
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    write_startup(tmp_path, lambda time, number: 7e-6 + 3e-6 * time / time[-1])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 1
 
 
-def test_startup_post_fails_without_overdrive(tmp_path, monkeypatch):
+def test_startup_post_fails_without_conduction(tmp_path, monkeypatch):
     from meas import startup_post
 
-    (tmp_path / "run.log").write_text("overdrive_k1_low = -0.1\n")
+    write_startup(tmp_path, lambda time, number: np.zeros_like(time))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 1
+
+
+def test_startup_post_fails_on_a_missing_run(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    write_startup(tmp_path, settling_conductance)
+    (tmp_path / "startup_k4_high.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 1
 
