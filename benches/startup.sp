@@ -1,4 +1,4 @@
-lofilter start-up from enable
+lofilter start-up from enable, with its control logic
 .include spice/lofilter_caps.spice
 .include spice/lofilter_biquad.spice
 .include spice/lofilter_flags.spice
@@ -6,25 +6,38 @@ lofilter start-up from enable
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow
-+ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
-cl_ceiling ceiling 0 2p
-cl_floor floor 0 2p
-cl_settled settled 0 2p
-cl_bias_good bias_good 0 2p
-
-* the conductance follows vcn - vcp less both thresholds, so 1% of it is 1% of that overdrive
-* the kit reports the pfet threshold as a magnitude
 * each run starts from its own trapped state: replica midpoint and op-amp nodes at a rail
-.param unit=0 mid0=0 amp0=0
-.param narrow=0
+.param fc=0 mid0=0 amp0=0
 vsig_p sig_p drv_p dc 0
 vsig_n sig_n drv_n dc 0
-ven en 0 pwl(0 0 1u 0 1.01u {vdd_dig})
-vunit1 unit_en1 0 {unit * vdd_dig}
-vunit2 unit_en2 0 {unit * vdd_dig}
-vunit3 unit_en3 0 {unit * vdd_dig}
-vnarrow narrow 0 {narrow * vdd_dig}
+
+* host logic pins: reset released and fc_sel set ahead of en at 1 us
+vclk clk 0 pulse(0 {vdd_dig} 0.5u 5n 5n 495n 1u)
+vrst rst_n 0 pwl(0 0 0.2u 0 0.205u {vdd_dig})
+ven en 0 pwl(0 0 1u 0 1.005u {vdd_dig})
+vsel1 fc_sel1 0 {fc * vdd_dig}
+vsel0 fc_sel0 0 {fc * vdd_dig}
+
+* lofilter_ctrl through verilator, one input and one output vector
+abridge_in [clk rst_n en fc_sel1 fc_sel0 ceiling floor settled bias_good]
++ [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d] bridge_in
+actrl [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d]
++ [ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d] ctrl
+abridge_out [ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d]
++ [ready analog_en narrow narrowest unit_en3 unit_en2 unit_en1] bridge_out
+.model bridge_in adc_bridge(in_low = {0.5 * vdd_dig} in_high = {0.5 * vdd_dig})
+.model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
+.model ctrl d_cosim simulation = "$ROOT/build/ctrl.so"
+
+* flag inputs of the logic
+cceiling ceiling 0 5f
+cfloor floor 0 5f
+csettled settled 0 5f
+cbias_good bias_good 0 5f
+
+xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow narrowest
++ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
+
 .ic v(xdut.rep_mid)={mid0 * vdd}
 .ic v(xdut.a1_p)={amp0 * vdd} v(xdut.a1_n)={amp0 * vdd} v(vout_p)={amp0 * vdd} v(vout_n)={amp0 * vdd}
 .ic v(xdut.xbiquad.x1_p)={amp0 * vdd} v(xdut.xbiquad.x1_n)={amp0 * vdd} v(xdut.xbiquad.x2_p)={amp0 * vdd} v(xdut.xbiquad.x2_n)={amp0 * vdd}
@@ -34,16 +47,14 @@ vnarrow narrow 0 {narrow * vdd_dig}
 set wr_singlescale
 set wr_vecnames
 set ext = .txt
-set mn = xdut.xbiquad.xcore.xmn_rin_p
-set mp = xdut.xbiquad.xcore.xmp_rin_p
-* finger a conducts in both ranges
-set finger = a
-set vth_n = .msky130_fd_pr__nfet_g5v0d10v5[vth]
-set vth_p = .msky130_fd_pr__pfet_g5v0d10v5[vth]
-save i(vdd) xdut.vcn_0a xdut.vcp_0a xdut.vcn_3a xdut.vcp_3a vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid
+set core = xdut.xbiquad.xcore
+set n = .msky130_fd_pr__nfet_g5v0d10v5[gds]
+set p = .msky130_fd_pr__pfet_g5v0d10v5[gds]
 foreach run 1 2 3 4
   if $run = 1
     set case = k1_low
+    set column = 0
+    alterparam fc = 0
     alterparam mid0 = 0
     alterparam amp0 = 1
   end
@@ -54,7 +65,8 @@ foreach run 1 2 3 4
   end
   if $run = 3
     set case = k4_low
-    alterparam unit = 1
+    set column = 3
+    alterparam fc = 1
     alterparam mid0 = 0
     alterparam amp0 = 0
   end
@@ -64,20 +76,17 @@ foreach run 1 2 3 4
     alterparam amp0 = 1
   end
   reset
+  * the enabled unit of rin_p in the column that the setting turns on, all three fingers
+  save i(vdd) vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid narrow narrowest vdd_dig
+  save @m.$core.xmn_rin_p{$column}a$n @m.$core.xmp_rin_p{$column}a$p
+  save @m.$core.xmn_rin_p{$column}b$n @m.$core.xmp_rin_p{$column}b$p
+  save @m.$core.xmn_rin_p{$column}c$n @m.$core.xmp_rin_p{$column}c$p
   run
-  if $run = 1
-    set column = 0
-  end
-  if $run = 3
-    set column = 3
-  end
-  let gate = v(xdut.vcn_$column$finger) - v(xdut.vcp_$column$finger)
+  let g_unit = @m.$core.xmn_rin_p{$column}a$n + @m.$core.xmp_rin_p{$column}a$p
+  let g_unit = g_unit + @m.$core.xmn_rin_p{$column}b$n + @m.$core.xmp_rin_p{$column}b$p
+  let g_unit = g_unit + @m.$core.xmn_rin_p{$column}c$n + @m.$core.xmp_rin_p{$column}c$p
   let idd = -i(vdd)
-  let vtn = @m.$mn$column$finger$vth_n
-  let vtp = @m.$mp$column$finger$vth_p
-  let overdrive = gate[length(gate) - 1] - vtn - vtp
-  echo "overdrive_$case = $&overdrive"
-  wrdata startup_$case$ext gate v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n)
+  wrdata startup_$case$ext g_unit v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n) v(narrow) v(narrowest) v(vdd_dig)
   destroy all
 end
 .endc
