@@ -30,16 +30,17 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "netlist of $* failed, see build/netlist/$*.log"; exit 1; }
 
-ctrl: build/ctrl.so
+ctrl: build/ctrl.so build/range_ctrl.so
 
 # d_cosim takes lofilter_ctrl through verilator, because an icarus instance does not survive the
 # reset between the runs of one deck; vlnggen names its library after a .v file, so it is renamed
-build/ctrl.so: rtl/lofilter_ctrl.sv benches/function_ctrl.sv
-	@rm -rf build/vlnggen && mkdir -p build/vlnggen
-	cd build/vlnggen && ngspice vlnggen \
-	    $(CURDIR)/benches/function_ctrl.sv $(CURDIR)/rtl/lofilter_ctrl.sv > vlnggen.log 2>&1
-	@test -s build/vlnggen/.so || { echo "verilator build of lofilter_ctrl failed, see build/vlnggen/vlnggen.log"; exit 1; }
-	mv build/vlnggen/.so $@
+build/ctrl.so: benches/function_ctrl.sv rtl/lofilter_ctrl.sv
+build/range_ctrl.so: benches/range_ctrl.sv rtl/lofilter_ctrl.sv
+build/ctrl.so build/range_ctrl.so:
+	@rm -rf build/vlnggen-$(basename $(@F)) && mkdir -p build/vlnggen-$(basename $(@F))
+	cd build/vlnggen-$(basename $(@F)) && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	@test -s build/vlnggen-$(basename $(@F))/.so || { echo "verilator build of $(@F) failed, see build/vlnggen-$(basename $(@F))/vlnggen.log"; exit 1; }
+	mv build/vlnggen-$(basename $(@F))/.so $@
 
 ac: netlist
 	$(RUN) ac
@@ -56,6 +57,11 @@ flags: netlist
 
 function: netlist ctrl
 	$(RUN) function
+
+# the range bench pushes the logic one range wider and back at ss and fs, 4.5 V and -40 C
+range: netlist ctrl
+	$(PYTHON) benches/run.py range --process ss --vdd 4.5 --temp -40 --passive high --vdd-dig 1.62
+	$(PYTHON) benches/run.py range --process fs --vdd 4.5 --temp -40 --passive high --vdd-dig 1.62
 
 # vdd arrives 100 us after vdd_dig, clk and en and ramps over 100 us
 function-late: netlist ctrl

@@ -29,13 +29,14 @@ def low_spans(time, high, start):
 def range_figures(table):
     time = table["time"]
     ready = logic_high(table, "ready")
-    narrow = logic_high(table, "narrow")
+    # 0 wide, 1 narrow, 2 narrowest
+    index = np.where(logic_high(table, "narrowest"), 2, np.where(logic_high(table, "narrow"), 1, 0))
     first = rises(time, ready)
     if first.size == 0:
         raise DataError("ready never rises")
-    steps = np.diff(narrow.astype(int))
-    narrower = int(np.sum(steps > 0))
-    wider = int(np.sum(steps < 0))
+    steps = np.diff(index)
+    narrower = int(np.sum(steps[steps > 0]))
+    wider = int(-np.sum(steps[steps < 0]))
     spans = low_spans(time, ready, first[0])
     track = table["track_pct"][ready & (time >= first[0])]
     return {

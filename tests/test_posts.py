@@ -240,7 +240,8 @@ def range_run():
     narrow = np.where((time > 40e-6) & (time < 150e-6), 1.8, 0.0)
     track = np.where(ready > 0, 0.5, 5.0)
     track[(time > 100e-6) & (time < 101e-6)] = -1.2
-    return {"time": time, "v(ready)": ready, "v(narrow)": narrow, "v(vdd_dig)": np.full_like(time, 1.8),
+    return {"time": time, "v(ready)": ready, "v(narrow)": narrow, "v(narrowest)": np.zeros_like(time),
+            "v(vdd_dig)": np.full_like(time, 1.8),
             "track_pct": track}
 
 
@@ -252,6 +253,18 @@ def test_range_counts_changes_each_way_and_ready_low_time():
     assert figures["changes_wider"] == 1
     assert figures["ready_low_us"] == pytest.approx(25, abs=0.05)
     assert figures["ready_rise_us"] == pytest.approx(70, abs=0.05)
+
+
+def test_range_counts_a_step_from_narrowest_to_wide_as_two_ranges_wider():
+    from meas import range_post
+
+    table = range_run()
+    time = table["time"]
+    table["v(narrow)"] = np.zeros_like(time)
+    table["v(narrowest)"] = np.where(time < 40e-6, 1.8, 0.0)
+    figures = range_post.range_figures(table)
+    assert figures["changes_wider"] == 2
+    assert figures["changes_narrower"] == 0
 
 
 def test_range_tracking_only_while_ready():
