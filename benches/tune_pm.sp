@@ -18,11 +18,12 @@ xtuning ibias en unit_en1 unit_en2 unit_en3 vcm vwell_p vwell_n
 xbiquad vin_p vin_n vout_p vout_n vcn_0 vcn_1 vcn_2 vcn_3 vcp_0 vcp_1 vcp_2 vcp_3 vcn vcp rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en_hv a1_p a1_n a1_p a1_n vout_p vout_n vdd 0 lofilter_biquad
 
-* the ota output, the servo input and the buffer's sense drive gates, so a voltage injection alone
-* is exact there; the v_cp stage senses through its feedback resistor, so it takes both injections
+* the ota output and the servo input drive gates, so a voltage injection alone is exact there;
+* the v_cn driver and the v_cp stage sense through resistors, so they take both injections
 vloop vctl_buf vctl_ota dc 0 ac 0
 vservo mid_servo rep_mid dc 0 ac 0
 vbuf vcn_sense vcn dc 0 ac 0
+ibuf 0 vcn_sense dc 0 ac 0
 vinv vcp_sense vcp dc 0 ac 0
 iinv 0 vcp_sense dc 0 ac 0
 
@@ -34,7 +35,7 @@ let vcp_v = v(vcp)
 echo "vcn_v = $&vcn_v"
 echo "vcp_v = $&vcp_v"
 
-* loops: 1 tuning, 2 midpoint servo, 3 vcn buffer, 4 v_cp stage
+* loops: 1 tuning, 2 midpoint servo, 3 v_cn driver, 4 v_cp stage
 foreach loop 1 2 3 4
   if $loop = 1
     alter vloop acmag = 1
@@ -51,8 +52,15 @@ foreach loop 1 2 3 4
   if $loop = 3
     alter vbuf acmag = 1
     ac dec 20 10 100meg
-    let t = -v(vcn) / v(vcn_sense)
+    let tv = -v(vcn) / v(vcn_sense)
+    set voltage_plot = $curplot
     alter vbuf acmag = 0
+    alter ibuf acmag = 1
+    ac dec 20 10 100meg
+    let ti = i(vbuf) / (1 - i(vbuf))
+    let tv = $voltage_plot$tv
+    let t = (tv * ti - 1) / (tv + ti + 2)
+    alter ibuf acmag = 0
   end
   if $loop = 4
     alter vinv acmag = 1

@@ -7,12 +7,13 @@ E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=rep_top}
 C {devices/ipin.sym} -200 20 0 0 {name=p2 lab=rep_mid}
 C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=rep_bot}
-C {devices/opin.sym} -200 60 0 0 {name=p4 lab=vctl}
-C {devices/ipin.sym} -200 80 0 0 {name=p5 lab=vcm}
-C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=ib}
-C {devices/ipin.sym} -200 120 0 0 {name=p7 lab=en}
-C {devices/iopin.sym} -200 140 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -200 160 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -200 60 0 0 {name=p4 lab=ref_top}
+C {devices/opin.sym} -200 80 0 0 {name=p5 lab=vctl}
+C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=vcm}
+C {devices/iopin.sym} -200 120 0 0 {name=p7 lab=ib}
+C {devices/ipin.sym} -200 140 0 0 {name=p8 lab=en}
+C {devices/iopin.sym} -200 160 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -200 180 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M1
 L=4
 W=6
@@ -125,25 +126,6 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {pmos mirror off when disabled} 1440 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 0 0 0 {name=M7
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 30 0 1 {name=l25 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l26 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1780 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {preset vctl to vdd} 1700 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 0 0 0 {name=M8
 L=4
 W=6
@@ -164,8 +146,8 @@ C {devices/lab_pin.sym} 2040 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2040 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {feeds pmos reference, 5 uA} 1960 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 260 0 0 {name=M9
-L=6
-W=20
+L=10
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,7 +164,7 @@ C {devices/lab_pin.sym} 180 260 0 0 {name=l34 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l35 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p69.sym} 460 260 0 0 {name=R1
-L=104
+L=125
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -190,7 +172,7 @@ C {devices/lab_pin.sym} 460 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 290 0 0 {name=l38 sig_type=std_logic lab=srefa}
 C {devices/lab_pin.sym} 440 260 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 720 260 0 0 {name=R2
-L=104
+L=125
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -198,8 +180,8 @@ C {devices/lab_pin.sym} 720 230 0 0 {name=l40 sig_type=std_logic lab=srefa}
 C {devices/lab_pin.sym} 720 290 0 0 {name=l41 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 260 0 0 {name=M10
-L=6
-W=10
+L=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -215,43 +197,43 @@ C {devices/lab_pin.sym} 1000 290 0 1 {name=l43 sig_type=std_logic lab=ref_top}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l44 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l45 sig_type=std_logic lab=st1}
 C {devices/lab_pin.sym} 1000 260 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {i_t 2.5 uA, 0.5 V degeneration} 920 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1240 260 0 0 {name=R3
-L=104
-model=res_high_po_0p69
+T {i_t 2.5 uA, 0.6 V degeneration, 400 um2 for 0.1% match} 920 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1240 260 0 0 {name=R3
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1240 230 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1240 290 0 0 {name=l48 sig_type=std_logic lab=st1a}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {200 kohm in four segments} 1180 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1500 260 0 0 {name=R4
-L=104
-model=res_high_po_0p69
+T {240 kohm, wide poly for matching} 1180 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 260 0 0 {name=R4
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l50 sig_type=std_logic lab=st1a}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l51 sig_type=std_logic lab=st1b}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1760 260 0 0 {name=R5
-L=104
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_1p41.sym} 1760 260 0 0 {name=R5
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1760 230 0 0 {name=l53 sig_type=std_logic lab=st1b}
 C {devices/lab_pin.sym} 1760 290 0 0 {name=l54 sig_type=std_logic lab=st1c}
 C {devices/lab_pin.sym} 1740 260 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2020 260 0 0 {name=R6
-L=104
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_1p41.sym} 2020 260 0 0 {name=R6
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l56 sig_type=std_logic lab=st1c}
 C {devices/lab_pin.sym} 2020 290 0 0 {name=l57 sig_type=std_logic lab=st1}
 C {devices/lab_pin.sym} 2000 260 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 520 0 0 {name=M11
-L=6
-W=10
+L=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,41 +249,41 @@ C {devices/lab_pin.sym} 220 550 0 1 {name=l59 sig_type=std_logic lab=rep_top}
 C {devices/lab_pin.sym} 180 520 0 0 {name=l60 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l61 sig_type=std_logic lab=st2}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p69.sym} 460 520 0 0 {name=R7
-L=104
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_1p41.sym} 460 520 0 0 {name=R7
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 460 490 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 550 0 0 {name=l64 sig_type=std_logic lab=st2a}
 C {devices/lab_pin.sym} 440 520 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 720 520 0 0 {name=R8
-L=104
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_1p41.sym} 720 520 0 0 {name=R8
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 490 0 0 {name=l66 sig_type=std_logic lab=st2a}
 C {devices/lab_pin.sym} 720 550 0 0 {name=l67 sig_type=std_logic lab=st2b}
 C {devices/lab_pin.sym} 700 520 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 980 520 0 0 {name=R9
-L=104
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_1p41.sym} 980 520 0 0 {name=R9
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 980 490 0 0 {name=l69 sig_type=std_logic lab=st2b}
 C {devices/lab_pin.sym} 980 550 0 0 {name=l70 sig_type=std_logic lab=st2c}
 C {devices/lab_pin.sym} 960 520 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1240 520 0 0 {name=R10
-L=104
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_1p41.sym} 1240 520 0 0 {name=R10
+L=256
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1240 490 0 0 {name=l72 sig_type=std_logic lab=st2c}
 C {devices/lab_pin.sym} 1240 550 0 0 {name=l73 sig_type=std_logic lab=st2}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 520 0 0 {name=M12
-L=6
-W=20
+L=10
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,7 +300,7 @@ C {devices/lab_pin.sym} 1480 520 0 0 {name=l76 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1520 490 0 1 {name=l77 sig_type=std_logic lab=st3}
 C {devices/lab_pin.sym} 1520 520 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1760 520 0 0 {name=R11
-L=104
+L=125
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -326,7 +308,7 @@ C {devices/lab_pin.sym} 1760 490 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 550 0 0 {name=l80 sig_type=std_logic lab=st3a}
 C {devices/lab_pin.sym} 1740 520 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2020 520 0 0 {name=R12
-L=104
+L=125
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -367,8 +349,8 @@ C {devices/lab_pin.sym} 980 750 0 0 {name=l94 sig_type=std_logic lab=rr3}
 C {devices/lab_pin.sym} 980 810 0 0 {name=l95 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 960 780 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 780 0 0 {name=M13
-L=10
-W=10
+L=20
+W=100
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,10 +366,10 @@ C {devices/lab_pin.sym} 1260 750 0 1 {name=l97 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l98 sig_type=std_logic lab=rep_top}
 C {devices/lab_pin.sym} 1260 810 0 1 {name=l99 sig_type=std_logic lab=otail}
 C {devices/lab_pin.sym} 1260 780 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {input pair, weak inversion} 1180 690 0 0 0.2 0.2 {}
+T {input pair 2000 um2 each, offset 0.9 mV at 3 sigma} 1180 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 780 0 0 {name=M14
-L=10
-W=10
+L=20
+W=100
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,8 +386,8 @@ C {devices/lab_pin.sym} 1480 780 0 0 {name=l102 sig_type=std_logic lab=ref_top}
 C {devices/lab_pin.sym} 1520 810 0 1 {name=l103 sig_type=std_logic lab=otail}
 C {devices/lab_pin.sym} 1520 780 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 780 0 0 {name=M15
-L=4
-W=40
+L=20
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,10 +403,10 @@ C {devices/lab_pin.sym} 1780 810 0 1 {name=l105 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 1740 780 0 0 {name=l106 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 1780 750 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 780 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {long loads for gain} 1700 690 0 0 0.2 0.2 {}
+T {long loads, low gm for offset} 1700 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 780 0 0 {name=M16
-L=4
-W=40
+L=20
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -442,7 +424,7 @@ C {devices/lab_pin.sym} 2040 750 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2040 780 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1040 0 0 {name=M17
 L=4
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -458,14 +440,14 @@ C {devices/lab_pin.sym} 220 1010 0 1 {name=l113 sig_type=std_logic lab=otail}
 C {devices/lab_pin.sym} 180 1040 0 0 {name=l114 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 1040 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {tail 2 uA, slew 0.2 V/us} 140 950 0 0 0.2 0.2 {}
+T {tail 1 uA} 140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1040 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1010 0 0 {name=l117 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 460 1070 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {dominant pole of the loop} 400 950 0 0 0.2 0.2 {}
+T {dominant pole of the loop, 4 x 9.8 pF} 400 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 1040 0 0 {name=M18
 L=4
-W=4
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -481,10 +463,10 @@ C {devices/lab_pin.sym} 740 1070 0 1 {name=l119 sig_type=std_logic lab=sd1}
 C {devices/lab_pin.sym} 700 1040 0 0 {name=l120 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 740 1010 0 1 {name=l121 sig_type=std_logic lab=stail}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l122 sig_type=std_logic lab=vdd}
-T {servo pair, low gm} 660 950 0 0 0.2 0.2 {}
+T {servo pair, w/l 8 for tail headroom at slow} 660 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 1040 0 0 {name=M19
 L=4
-W=4
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -575,7 +557,16 @@ C {devices/lab_pin.sym} 2040 1010 0 1 {name=l139 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 2000 1040 0 0 {name=l140 sig_type=std_logic lab=sd1}
 C {devices/lab_pin.sym} 2040 1070 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2040 1040 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=C2 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1270 0 0 {name=l143 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 200 1330 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {servo pole} 140 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1270 0 0 {name=l153 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 980 1330 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=C4 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1270 0 0 {name=l155 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1240 1330 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C5 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1270 0 0 {name=l157 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1500 1330 0 0 {name=l158 sig_type=std_logic lab=vss}

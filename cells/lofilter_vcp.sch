@@ -215,10 +215,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 230 0 1 {name=l41 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=vcn_sense}
+C {devices/lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l43 sig_type=std_logic lab=btail}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {nmos pair for inputs near vdd} 660 170 0 0 0.2 0.2 {}
+T {nmos pair near 0.6 vdd} 660 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 260 0 0 {name=M12
 L=1
 W=10
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 1000 490 0 1 {name=l77 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 960 520 0 0 {name=l78 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1000 550 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1000 520 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 520 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 520 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 490 0 0 {name=l81 sig_type=std_logic lab=bz}
 C {devices/lab_pin.sym} 1240 550 0 0 {name=l82 sig_type=std_logic lab=b1}
 T {miller} 1180 430 0 0 0.2 0.2 {}
@@ -714,3 +714,112 @@ mult=1}
 C {devices/lab_pin.sym} 1500 1270 0 0 {name=l166 sig_type=std_logic lab=rf4}
 C {devices/lab_pin.sym} 1500 1330 0 0 {name=l167 sig_type=std_logic lab=vcp_sense}
 C {devices/lab_pin.sym} 1480 1300 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1560 0 0 {name=R13
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l169 sig_type=std_logic lab=vcn_sense}
+C {devices/lab_pin.sym} 200 1590 0 0 {name=l170 sig_type=std_logic lab=fa1}
+C {devices/lab_pin.sym} 180 1560 0 0 {name=l171 sig_type=std_logic lab=vss}
+T {gain 6 about 0.6 vdd: 2.4 Mohm to vcn, 0.8 Mohm to vdd, 1.2 Mohm to vss} 140 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 1560 0 0 {name=R14
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 460 1530 0 0 {name=l172 sig_type=std_logic lab=fa1}
+C {devices/lab_pin.sym} 460 1590 0 0 {name=l173 sig_type=std_logic lab=fa2}
+C {devices/lab_pin.sym} 440 1560 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1560 0 0 {name=R15
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 1530 0 0 {name=l175 sig_type=std_logic lab=fa2}
+C {devices/lab_pin.sym} 720 1590 0 0 {name=l176 sig_type=std_logic lab=fa3}
+C {devices/lab_pin.sym} 700 1560 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 1560 0 0 {name=R16
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 980 1530 0 0 {name=l178 sig_type=std_logic lab=fa3}
+C {devices/lab_pin.sym} 980 1590 0 0 {name=l179 sig_type=std_logic lab=fa4}
+C {devices/lab_pin.sym} 960 1560 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 1560 0 0 {name=R17
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1240 1530 0 0 {name=l181 sig_type=std_logic lab=fa4}
+C {devices/lab_pin.sym} 1240 1590 0 0 {name=l182 sig_type=std_logic lab=fa5}
+C {devices/lab_pin.sym} 1220 1560 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1560 0 0 {name=R18
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 1530 0 0 {name=l184 sig_type=std_logic lab=fa5}
+C {devices/lab_pin.sym} 1500 1590 0 0 {name=l185 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1480 1560 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1820 0 0 {name=R19
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 1790 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 1850 0 0 {name=l188 sig_type=std_logic lab=fu1}
+C {devices/lab_pin.sym} 180 1820 0 0 {name=l189 sig_type=std_logic lab=vss}
+T {reference half} 140 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 1820 0 0 {name=R20
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 460 1790 0 0 {name=l190 sig_type=std_logic lab=fu1}
+C {devices/lab_pin.sym} 460 1850 0 0 {name=l191 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 440 1820 0 0 {name=l192 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1820 0 0 {name=R21
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 1790 0 0 {name=l193 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 720 1850 0 0 {name=l194 sig_type=std_logic lab=fl1}
+C {devices/lab_pin.sym} 700 1820 0 0 {name=l195 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 1820 0 0 {name=R22
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 980 1790 0 0 {name=l196 sig_type=std_logic lab=fl1}
+C {devices/lab_pin.sym} 980 1850 0 0 {name=l197 sig_type=std_logic lab=fl2}
+C {devices/lab_pin.sym} 960 1820 0 0 {name=l198 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 1820 0 0 {name=R23
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1240 1790 0 0 {name=l199 sig_type=std_logic lab=fl2}
+C {devices/lab_pin.sym} 1240 1850 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1820 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1820 0 0 {name=M33
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1850 0 1 {name=l202 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1480 1820 0 0 {name=l203 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1520 1790 0 1 {name=l204 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1520 1820 0 1 {name=l205 sig_type=std_logic lab=vdd}
+T {preset vctl so that vcn starts at vdd} 1440 1730 0 0 0.2 0.2 {}

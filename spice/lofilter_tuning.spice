@@ -17,7 +17,7 @@ xbias ibias en_hv ib_a1 ib_a2 ib_tune ib_vcp vdd vss lofilter_bias
 xvcm vcm vwell_p vwell_n vdd vss lofilter_vcm
 
 * tuning loop
-xtune rep_top servo_mid rep_bot vctl_ota vcm ib_tune en_hv vdd vss lofilter_tune
+xtune rep_top servo_mid rep_bot ref_top vctl_ota vcm ib_tune en_hv vdd vss lofilter_tune
 xvcp vctl_buf vcn vcn_sense vcp vcp_sense vcm ib_vcp en_hv vdd vss lofilter_vcp
 
 * column gates, column 0 follows en
@@ -41,6 +41,7 @@ cw_vcp_3 vcp_3 vss 80f
 cw_rep_top rep_top vss 30f
 cw_rep_mid rep_mid vss 30f
 cw_rep_bot rep_bot vss 30f
+cw_ref_top ref_top vss 30f
 cw_vcm vcm vss 100f
 cw_vwell_p vwell_p vss 100f
 cw_vwell_n vwell_n vss 100f
