@@ -443,8 +443,8 @@ C {devices/lab_pin.sym} 220 1040 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {tail 1 uA} 140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1040 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1010 0 0 {name=l117 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 460 1070 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {dominant pole of the loop, 4 x 9.8 pF} 400 950 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 1070 0 0 {name=l118 sig_type=std_logic lab=vz}
+T {dominant pole of the loop, 6 x 9.8 pF} 400 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 1040 0 0 {name=M18
 L=4
 W=32
@@ -563,10 +563,25 @@ C {devices/lab_pin.sym} 200 1330 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {servo pole} 140 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1270 0 0 {name=l153 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 980 1330 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1330 0 0 {name=l154 sig_type=std_logic lab=vz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=C4 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1270 0 0 {name=l155 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 1240 1330 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 1330 0 0 {name=l156 sig_type=std_logic lab=vz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C5 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1270 0 0 {name=l157 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 1500 1330 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 1330 0 0 {name=l158 sig_type=std_logic lab=vz}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1760 1300 0 0 {name=R13
+L=14
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1760 1270 0 0 {name=l159 sig_type=std_logic lab=vz}
+C {devices/lab_pin.sym} 1760 1330 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1740 1300 0 0 {name=l161 sig_type=std_logic lab=vss}
+T {zero near the replica pole at fast} 1700 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=C6 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1270 0 0 {name=l162 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 2020 1330 0 0 {name=l163 sig_type=std_logic lab=vz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=C7 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l164 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 200 1590 0 0 {name=l165 sig_type=std_logic lab=vz}

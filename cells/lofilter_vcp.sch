@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 1000 490 0 1 {name=l77 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 960 520 0 0 {name=l78 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1000 550 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1000 520 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 520 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 520 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 490 0 0 {name=l81 sig_type=std_logic lab=bz}
 C {devices/lab_pin.sym} 1240 550 0 0 {name=l82 sig_type=std_logic lab=b1}
 T {miller} 1180 430 0 0 0.2 0.2 {}
@@ -722,7 +722,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l169 sig_type=std_logic lab=vcn_sense}
 C {devices/lab_pin.sym} 200 1590 0 0 {name=l170 sig_type=std_logic lab=fa1}
 C {devices/lab_pin.sym} 180 1560 0 0 {name=l171 sig_type=std_logic lab=vss}
-T {gain 6 about 0.6 vdd: 2.4 Mohm to vcn, 0.8 Mohm to vdd, 1.2 Mohm to vss} 140 1470 0 0 0.2 0.2 {}
+T {gain 7.7 about 0.6 vdd: 3.2 Mohm to vcn, 0.8 Mohm to vdd, 1.2 Mohm to vss} 140 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 460 1560 0 0 {name=R14
 L=400
 model=res_high_po_0p35
@@ -761,7 +761,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 1530 0 0 {name=l184 sig_type=std_logic lab=fa5}
-C {devices/lab_pin.sym} 1500 1590 0 0 {name=l185 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1500 1590 0 0 {name=l185 sig_type=std_logic lab=fa6}
 C {devices/lab_pin.sym} 1480 1560 0 0 {name=l186 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1820 0 0 {name=R19
 L=400
@@ -823,3 +823,23 @@ C {devices/lab_pin.sym} 1480 1820 0 0 {name=l203 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1520 1790 0 1 {name=l204 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1520 1820 0 1 {name=l205 sig_type=std_logic lab=vdd}
 T {preset vctl so that vcn starts at vdd} 1440 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1760 1560 0 0 {name=R24
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1760 1530 0 0 {name=l206 sig_type=std_logic lab=fa6}
+C {devices/lab_pin.sym} 1760 1590 0 0 {name=l207 sig_type=std_logic lab=fa7}
+C {devices/lab_pin.sym} 1740 1560 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 1560 0 0 {name=R25
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2020 1530 0 0 {name=l209 sig_type=std_logic lab=fa7}
+C {devices/lab_pin.sym} 2020 1590 0 0 {name=l210 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2000 1560 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1820 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1790 0 0 {name=l212 sig_type=std_logic lab=vcn_sense}
+C {devices/lab_pin.sym} 2020 1850 0 0 {name=l213 sig_type=std_logic lab=fb}
+T {cancels the divider's own pole} 1960 1730 0 0 0.2 0.2 {}
