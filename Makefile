@@ -19,13 +19,17 @@ all: netlist ctrl
 
 netlist: $(NETLISTS)
 
+# the tuning OTA is netlisted inside lofilter_tune, so that its mismatch can be switched on its own
+build/netlist/lofilter_tune.spice: cells/lofilter_tune_ota.sch cells/lofilter_tune_ota.sym
+
 # the resistor array is the one typed-out schematic; its script is committed beside it
 schematics:
 	$(PYTHON) cells/lofilter_rcore.py
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	    -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "netlist of $* failed, see build/netlist/$*.log"; exit 1; }
 
 ctrl: build/ctrl.vvp

@@ -348,99 +348,14 @@ mult=1}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l94 sig_type=std_logic lab=rr3}
 C {devices/lab_pin.sym} 980 810 0 0 {name=l95 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 960 780 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 780 0 0 {name=M13
-L=20
-W=100
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 750 0 1 {name=l97 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l98 sig_type=std_logic lab=rep_top}
-C {devices/lab_pin.sym} 1260 810 0 1 {name=l99 sig_type=std_logic lab=otail}
-C {devices/lab_pin.sym} 1260 780 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {input pair 2000 um2 each, offset 0.9 mV at 3 sigma} 1180 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 780 0 0 {name=M14
-L=20
-W=100
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 750 0 1 {name=l101 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 1480 780 0 0 {name=l102 sig_type=std_logic lab=ref_top}
-C {devices/lab_pin.sym} 1520 810 0 1 {name=l103 sig_type=std_logic lab=otail}
-C {devices/lab_pin.sym} 1520 780 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 780 0 0 {name=M15
-L=20
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 810 0 1 {name=l105 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 1740 780 0 0 {name=l106 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 1780 750 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 780 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {long loads, low gm for offset} 1700 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 780 0 0 {name=M16
-L=20
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2040 810 0 1 {name=l109 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 2000 780 0 0 {name=l110 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 2040 750 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2040 780 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1040 0 0 {name=M17
-L=4
-W=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 1010 0 1 {name=l113 sig_type=std_logic lab=otail}
-C {devices/lab_pin.sym} 180 1040 0 0 {name=l114 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 1040 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {tail 1 uA} 140 950 0 0 0.2 0.2 {}
+C {lofilter_tune_ota.sym} 1340 780 0 0 {name=xota}
+C {devices/lab_pin.sym} 1240 780 0 0 {name=l97 sig_type=std_logic lab=rep_top}
+C {devices/lab_pin.sym} 1240 800 0 0 {name=l98 sig_type=std_logic lab=ref_top}
+C {devices/lab_pin.sym} 1440 780 0 1 {name=l99 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1240 820 0 0 {name=l100 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1240 840 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1240 860 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {error amplifier, its own cell so that its mismatch can be split out} 1180 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1040 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1010 0 0 {name=l117 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 460 1070 0 0 {name=l118 sig_type=std_logic lab=vz}
