@@ -4,6 +4,7 @@ TEMP ?= 27
 PASSIVE ?= typ
 VDD_DIG ?= 1.8
 AMP ?= 1.0
+SAMPLES ?= 10
 FREQ ?= 10k
 PYTHON ?= python3
 
@@ -13,7 +14,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup function test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -40,6 +41,13 @@ build/ctrl.vvp: rtl/lofilter_ctrl.sv benches/function_ctrl.sv
 
 ac: netlist
 	$(RUN) ac
+
+# the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA,
+# V_cn driver and V_cp stage), seeds 1 to SAMPLES: each of those subckts is given its own
+# mismatch_factor parameter, which shadows the kit's global one for every device below it
+mismatch_split: netlist
+	$(PYTHON) -m meas.mismatch_split --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) \
+	    --vdd-dig $(VDD_DIG) --samples $(SAMPLES)
 
 thd: netlist
 	$(RUN) thd --param amp_vpp=$(AMP) --param tone_hz=$(FREQ)
