@@ -500,3 +500,22 @@ C {devices/lab_pin.sym} 2020 1330 0 0 {name=l163 sig_type=std_logic lab=vz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=C7 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l164 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 200 1590 0 0 {name=l165 sig_type=std_logic lab=vz}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 1560 0 0 {name=M26
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 1590 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1560 0 0 {name=l167 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 480 1530 0 1 {name=l168 sig_type=std_logic lab=rep_bot}
+C {devices/lab_pin.sym} 480 1560 0 1 {name=l169 sig_type=std_logic lab=rep_bot}
+T {clamps the tuning node near vcm + |vtp|: with the replica off the servo lets it rise, both ota inputs follow, and the loop latches with vcn low} 400 1470 0 0 0.2 0.2 {}

@@ -2,8 +2,13 @@ Tuning OTA gain below 60 dB
 ===========================
 
 The loop needs 60 dB of DC gain so that its finite gain costs under 0.1% of tracking.
-The five-transistor OTA reaches only 37 to 54 dB with a 5 µA tuning current, and after the tuning current was halved the tune_pm bench reads 41 dB at tt, 27 dB at slow and 49 dB at fast (loop_dc_db in signoff run).
-The cause is the 5 V PMOS load, whose output resistance barely grows with length in the kit's model (about 43 MΩ at 1 µA for L = 4 µm and 48 MΩ at L = 20 µm).
-This is still open.
-A cascoded load or a second gain stage would fix it, but either changes the tuning loop's architecture and its compensation.
-The tracking error that the ac bench prints includes this term, and it is within 2% at the three corners in signoff run.
+The five-transistor OTA reaches only 37 to 54 dB with a 5 µA tuning current, and after the tuning current was halved the tune_pm bench read 41 dB at tt, 27 dB at slow and 49 dB at fast.
+Two causes add up.
+The 5 V PMOS load's output resistance barely grows with length in the kit's model (about 43 MΩ at 1 µA for L = 4 µm and 48 MΩ at L = 20 µm), and the OTA's output sat at V_cn, so at slow its output device kept only 0.27 V of headroom.
+At slow the ac bench then read −1.72% at k = 1, of which about 1.6% was the 3.5 mV left between the OTA's inputs.
+
+The V_cn buffer was made a non-inverting gain stage of 7.7 about 0.6·vdd (3.2 MΩ from V_cn to its feedback node, 0.8 MΩ to vdd and 1.2 MΩ to vss).
+The OTA's output now sits between 2.9 and 3.7 V, near the balance point of its own load, and the stage supplies the missing gain.
+The tune_pm bench reads loop_dc_db = 61.6 dB at slow, 68.5 dB at tt and 75.2 dB at fast, and the input difference at slow fell to 0.35 mV.
+The ac bench reads +0.04 to +0.63% at slow, −0.04 to +0.47% at tt and −0.49 to −0.07% at fast (signoff sim with --samples 0, schematic).
+The slow corner keeps only 1.6 dB above the 60 dB line, because there the replica's conductance changes least with V_cn.
