@@ -9,5 +9,5 @@ With 39 pF it read 46° at 193 kHz (signoff sim, fast, schematic).
 The pole cannot be moved without giving up offset, because the pair's capacitance and its matching both follow its area.
 The compensation was changed to six 9.8 pF capacitors in series with 7 kΩ of res_high_po, whose zero near 400 kHz returns some of the phase.
 A larger zero resistor raised the gain above the zero and crossed the loop closer to the V_cn driver's own crossover, which cost the driver's margin (next note).
-The bench now reads 62.7° at fast (186 kHz), 77.0° at tt (76 kHz) and 84.1° at slow (32 kHz).
-The slow crossover is lower than in the first cut (37 kHz), and the startup bench at slow reads 11.8 to 18.0 µs.
+With the OTA's loads later stacked (see "Tuning OTA offset"), the bench reads 57.5° at fast (178 kHz), 73.6° at tt (75 kHz) and 82.3° at slow (32 kHz).
+The slow crossover is lower than in the first cut (37 kHz), and the startup bench at slow reads 6.5 to 25.4 µs against 18.0 µs before.

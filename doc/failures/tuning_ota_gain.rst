@@ -9,6 +9,6 @@ At slow the ac bench then read −1.72% at k = 1, of which about 1.6% was the 3.
 
 The V_cn buffer was made a non-inverting gain stage of 7.7 about 0.6·vdd (3.2 MΩ from V_cn to its feedback node, 0.8 MΩ to vdd and 1.2 MΩ to vss).
 The OTA's output now sits between 2.9 and 3.7 V, near the balance point of its own load, and the stage supplies the missing gain.
-The tune_pm bench reads loop_dc_db = 61.6 dB at slow, 68.5 dB at tt and 75.2 dB at fast, and the input difference at slow fell to 0.35 mV.
-The ac bench reads +0.04 to +0.63% at slow, −0.04 to +0.47% at tt and −0.49 to −0.07% at fast (signoff sim with --samples 0, schematic).
-The slow corner keeps only 1.6 dB above the 60 dB line, because there the replica's conductance changes least with V_cn.
+The tune_pm bench reads loop_dc_db = 64.4 dB at slow, 71.3 dB at tt and 78.0 dB at fast, and the input difference at slow fell from 3.5 mV to 0.35 mV.
+The ac bench reads −0.09 to +0.51% at slow, −0.16 to +0.35% at tt and −0.60 to −0.18% at fast (signoff sim with --samples 0, schematic).
+Slow has the least gain, because there the replica's conductance changes least with V_cn.
