@@ -4,6 +4,7 @@ TEMP ?= 27
 PASSIVE ?= typ
 VDD_DIG ?= 1.8
 AMP ?= 1.0
+SAMPLES ?= 10
 FREQ ?= 10k
 NARROW ?= 0
 PYTHON ?= python3
@@ -15,20 +16,27 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG) --param narrow=$(NARROW)
 
-.PHONY: check schematics all netlist ctrl ac thd noise opamp_pm tune_pm startup function function-late flags window range test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup function function-late flags window range test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
 netlist: $(NETLISTS)
 
+# the tuning OTA is netlisted inside lofilter_tune, so that its mismatch can be switched on its own
+build/netlist/lofilter_tune.spice: cells/lofilter_tune_ota.sch cells/lofilter_tune_ota.sym
+
 # the resistor array is the one typed-out schematic; its script is committed beside it
 schematics:
 	$(PYTHON) cells/lofilter_rcore.py
 
-build/netlist/%.spice: cells/%.sch
+# a cell's netlist takes its children from their symbols, so every symbol is a prerequisite
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	    -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "netlist of $* failed, see build/netlist/$*.log"; exit 1; }
+	@! grep -q -i missing $@ || { echo "netlist of $* has a missing symbol, see $@"; rm -f $@; exit 1; }
 
 ctrl: build/ctrl.so build/range_ctrl.so
 
@@ -44,6 +52,13 @@ build/ctrl.so build/range_ctrl.so:
 
 ac: netlist
 	$(RUN) ac
+
+# the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA,
+# V_cn driver and V_cp stage), seeds 1 to SAMPLES: each of those subckts is given its own
+# mismatch_factor parameter, which shadows the kit's global one for every device below it
+mismatch_split: netlist
+	$(PYTHON) -m meas.mismatch_split --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) \
+	    --vdd-dig $(VDD_DIG) --samples $(SAMPLES)
 
 thd: netlist
 	$(RUN) thd --param amp_vpp=$(AMP) --param tone_hz=$(FREQ)

@@ -28,8 +28,8 @@ xbiquad vin_p vin_n vout_p vout_n
 + vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en_hv a1_p a1_n a1_p a1_n vout_p vout_n vout_p vout_n vdd 0 lofilter_biquad
 
-* the ota output, the servo input and the buffer's sense drive gates, so a voltage injection alone
-* is exact there; the v_cp stage senses through its feedback resistor, so it takes both injections
+* the ota output and the servo input drive gates, so a voltage injection alone is exact there;
+* the v_cn driver and the v_cp stage sense through resistors, so they take both injections
 vloop vctl_buf vctl_open dc 0 ac 0
 
 * the outer loop is opened for ac at the buffer input while a local loop is measured, and shorted
@@ -39,6 +39,7 @@ lopen vctl_open vctl_ota 1e-12
 copen vctl_buf 0 1e-18
 vservo mid_servo rep_mid dc 0 ac 0
 vbuf vcn_sense vcn dc 0 ac 0
+ibuf 0 vcn_sense dc 0 ac 0
 vinv vcp_sense vcp dc 0 ac 0
 iinv 0 vcp_sense dc 0 ac 0
 
@@ -52,7 +53,7 @@ let vcp_v = v(vcp)
 echo "vcn_v = $&vcn_v"
 echo "vcp_v = $&vcp_v"
 
-* loops: 1 tuning, 2 midpoint servo, 3 vcn buffer, 4 v_cp stage
+* loops: 1 tuning, 2 midpoint servo, 3 v_cn driver, 4 v_cp stage
 foreach loop 1 2 3 4
   if $loop = 1
     alter vloop acmag = 1
@@ -71,8 +72,15 @@ foreach loop 1 2 3 4
   if $loop = 3
     alter vbuf acmag = 1
     ac dec 20 0.1 100meg
-    let t = -v(vcn) / v(vcn_sense)
+    let tv = -v(vcn) / v(vcn_sense)
+    set voltage_plot = $curplot
     alter vbuf acmag = 0
+    alter ibuf acmag = 1
+    ac dec 20 0.1 100meg
+    let ti = i(vbuf) / (1 - i(vbuf))
+    let tv = $voltage_plot$tv
+    let t = (tv * ti - 1) / (tv + ti + 2)
+    alter ibuf acmag = 0
   end
   if $loop = 4
     alter vinv acmag = 1

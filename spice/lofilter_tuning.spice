@@ -62,6 +62,7 @@ cw_vcp_rb vcp_rb vss 80f
 cw_rep_top rep_top vss 30f
 cw_rep_mid rep_mid vss 30f
 cw_rep_bot rep_bot vss 30f
+cw_ref_top ref_top vss 30f
 cw_vcm vcm vss 100f
 cw_vwell_p vwell_p vss 100f
 cw_vwell_n vwell_n vss 100f
