@@ -92,8 +92,12 @@ module lofilter_ctrl #(
     logic                    wanted_wider;
 
     assign want_wider    = active && hold == '0 && ceiling_sync[1] && !floor_sync[1] && range_q != WIDE;
+    // a range that has shown the ceiling is not entered again until the next enable, so that a
+    // ceiling trip in one range and a floor trip in the next cannot toggle between them
+    logic [2:0] ceiling_seen;
+
     assign want_narrower = active && hold == '0 && floor_sync[1] && !ceiling_sync[1] && settled_sync[1]
-                           && range_q != NARROWEST;
+                           && range_q != NARROWEST && !ceiling_seen[range_q + 1'b1];
 
     logic range_step;
     assign range_step = (want_wider || want_narrower) && wanted_wider == want_wider
@@ -119,6 +123,12 @@ module lofilter_ctrl #(
         end else begin
             persist <= persist + 1'b1;
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                        ceiling_seen <= '0;
+        else if (!active)                  ceiling_seen <= '0;
+        else if (range_step && want_wider) ceiling_seen[range_q] <= 1'b1;
     end
 
     // after a step the old settled flag is stale until the shifters and synchroniser have passed the new range
@@ -158,7 +168,7 @@ module lofilter_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) done <= 1'b0;
-        else        done <= active && wait_count == '0 && !change && !range_wait && !range_step;
+        else        done <= active && wait_count == '0 && !change && !range_wait && !range_step && settled_sync[1];
     end
 
     // outputs
