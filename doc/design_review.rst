@@ -153,3 +153,156 @@ Cases found in simulation
      - minor
      - Source leg narrowed to balance at tt. The error is 1.2 mV at tt and 6.0 mV at fs, 4.5 V, −40 °C.
      - flags bench (vcm_error_mv)
+
+Review of the first cut and the coarse range
+--------------------------------------------
+
+The landed first cut was reviewed by reading its netlists, benches, post scripts and sign-off logs, and the plan's coarse range was reviewed against the specification and the measured first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The stability benches folded each margin into 0 to 360°, so a loop at −200° at crossover read 340° and a loop with the wrong sign at dc read about 270°, and both passed.
+     - serious
+     - The margin is read in (−180°, 180°] from the written loop gain, and a loop whose phase is not 0 modulo 360° where its gain peaks fails. The op-amp loops are measured with the outer loop opened for ac, and the tuning path's local loops with the tuning loop opened for ac (E1).
+     - opamp_pm and tune_pm at every corner; tests/test_margin.py with a loop past −180° and a loop of the wrong sign
+   * - L2
+     - The startup bench judged only the gate line and vcm, so an op-amp latched at a rail passed and even lowered the supply current.
+     - serious
+     - The post script fails when an op-amp's output common mode ends more than 50 mV from vcm, its differential output more than 50 mV from zero, or runs of one setting end in different states or ranges.
+     - startup bench at every corner; tests/test_posts.py with a latched output
+   * - L3
+     - The mismatch run skipped slow, where the systematic error is largest and the span I_t·R_ref smallest; seed 20 gave −3.54% there.
+     - serious
+     - tracking_mismatch runs at tt, slow and fast. The tuning OTA was sized for offset and the I_t mirror degenerated (C2).
+     - tracking_mismatch row; make mismatch_split
+   * - L4
+     - The servo tail had 0.26 V against 0.33 V of saturation at slow; settling after a setting change was judged at a fixed time; two documents quoted figures that differ from their logs; with vdd up and vdd_dig down the level shifters could enable the analog; the array wells' junctions were not in the schematic.
+     - minor
+     - Servo pair at W/L 8 with 0.40 V of tail headroom at slow; the function bench judges each setting from where ready rises; the figures were taken again from the logs; the up level shifter is held low while vdd_dig is absent. The well junctions are still out: the kit's junction models have a 1 pΩ series resistance that leaves a resistive well tap singular (design failure note "Well junctions with the kit's parasitic diode models").
+     - tune_pm and startup at every corner; function bench; flags bench (level shifter with vdd_dig absent); the junctions are on the pending list
+   * - C1
+     - A range change adds the same overdrive to both devices, so two ranges leave a dead band at 4.5 V and −40 °C in which the range toggles.
+     - serious
+     - Narrower, skewed wells (14/24 and 7/24 of vdd), three ranges (ratios 1.59 and 1.25), the narrowest range first at every enable, a ceiling flag masked during the slew from the preset, both flags holding the range, and no return within one enable to a range that has shown the ceiling (V2).
+     - make window; thd at every corner and at the crossings; make range
+   * - C2
+     - −1.7% of systematic error and ±2.4% of spread gave −4.1% at slow; the spread came from the I_t mirror and the OTA offset.
+     - serious
+     - The V_cn driver became a gain stage about 0.6·vdd, so the OTA's output sits near mid-rail; 100/20 µm OTA pair with stacked loads; 0.6 V of mirror degeneration.
+     - tracking_mismatch at every corner; make mismatch_split (doc/mismatch_split.rst)
+   * - C3
+     - Synchroniser, blanking, persistence and re-settling made a range change at start-up take up to 55 µs.
+     - serious
+     - Four clocks of persistence, a ceiling flag that counts before the loop settles, and the startup bench runs the logic in d_cosim so that its steps are inside the settling time.
+     - startup bench at every corner
+   * - C4
+     - With vdd_dig, clk and en up while vdd ramps, ready rose with vdd near 2.9 V and the range logic acted on meaningless flags.
+     - serious
+     - The bias-good flag holds the start count, the range steps and ready; ready also needs the settled flag. The analog enable is not held by it (E3).
+     - function bench post script (ready must stay low while vdd is below 90% of its final value); make function-late
+   * - C5
+     - After a range change ready returned after a fixed count; the narrow range left the fast PMOS on the floor.
+     - minor
+     - ready returns once the settled flag holds after a step; the narrowest range lifts the fast corner's overdrive.
+     - startup, function and range benches
+
+Cases found while closing the corners
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Read in (−180°, 180°], A1's differential return ratio was −31,000 at dc, because with A1's output opened the outer loop runs through A2, which has only C2 around it at dc; the V_cn buffer's local loop inside the closed tuning loop peaked near 180°.
+     - minor
+     - Each op-amp is judged in its own integrator with the outer loop opened for ac at the far ends of R_fb, which lofilter_biquad brings out; the tuning path's local loops are measured with the tuning loop opened for ac.
+     - opamp_pm and tune_pm
+   * - E2
+     - An Icarus instance in d_cosim lost its inputs after the reset between the runs of one deck, and two instances crashed ngspice.
+     - minor
+     - The logic is built for d_cosim with Verilator.
+     - startup bench (four runs in one deck)
+   * - E3
+     - Holding the analog enable until bias-good deadlocks, because the bias-good flag needs the enabled bias.
+     - serious
+     - The analog enable follows the synchronised en; bias-good holds the count, the range steps and ready.
+     - function and startup benches
+   * - E4
+     - THD follows the inverse square of the weaker device's overdrive; −55 dB needs about 0.5 V, not the 0.4 V of the plan's budget, and two ranges left the fast corner at 0.44 V (−52.6 dB).
+     - serious
+     - A third, narrowest range of ratio 1.25; the narrowest range first at every enable.
+     - thd at every corner and at the crossings
+   * - E5
+     - With low and typical poly in the window, no two-range design keeps a 0.40 V floor with 50 mV of margin.
+     - minor
+     - Floor at 0.35 V.
+     - make window
+   * - E6
+     - The flag comparators' hysteresis left gmin stepping without a solution, and the transient operating point that ngspice fell back on ended at V_cn = 0.08 V.
+     - serious
+     - 1 TΩ shunts on every node for the operating point, and the small-signal and THD posts fail a run whose operating point fell back on a transient.
+     - every static bench's post script
+
+Review of the changed plan
+--------------------------
+
+The changed plan (three ranges, the narrowest first, the masked ceiling, bias-good holding the count and not the analog enable, the gain stage in the tuning loop) was reviewed by a reviewer who saw only the specification and the changed plan, and who worked the cases by hand from the unit sweep table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At 4.5 V and −40 °C the ceiling caps the PMOS at about 0.60 V of overdrive, so no range gives 0.55 V with the comparators' spread: ss with low poly lands in the wide range at 0.435 V, and the narrowest range reaches only 0.533 to 0.546 V at fs and sf.
+     - serious
+     - None in this design. A usable ceiling nearer vdd, comparators with about ±20 mV of spread and range steps of 1.1 or less would be needed.
+     - thd at the crossings; the misses are on the pending list with their figures
+   * - V2
+     - With a ceiling comparator 70 mV low and the floor near nominal, sf at 4.5 V, −40 °C and low poly toggles between narrow and wide every 25 to 40 µs.
+     - serious
+     - A range that has shown the ceiling is not entered again until the next enable.
+     - lofilter_ctrl; make range
+   * - V3
+     - The floor (0.35 V) is far below the overdrive that THD needs, so a part enabled hot and cooled to −40 °C stays in the wide range at 0.375 V.
+     - serious
+     - None in this design; the range is chosen afresh at every enable.
+     - not covered by a run; stated in the datasheet
+   * - V4
+     - With en high while vdd ramps, the loop can settle and the logic step before vdd is up; on a fast ramp the OTA winds up and ready could rise while V_cn still sits at vdd.
+     - serious
+     - The range logic stays in reset until bias-good, and ready needs the settled flag on every path. The OTA output is not clamped against windup.
+     - make function-late
+   * - V5
+     - The start-up budget at slow leaves out the OTA's windup while V_cn is held at vdd in ranges that are too narrow, up to about 59 µs by hand.
+     - serious
+     - None yet; the startup bench at slow measures it with the logic in the loop.
+     - startup bench at slow
+   * - V6
+     - −57 dB and −70 dB added as amplitudes give −55.25 dB, not −55.6 dB.
+     - minor
+     - The datasheet gives the measured THD at each corner instead of the budget line.
+     - thd bench
+   * - V7
+     - The resistor-unit text still described two fingers and a 0.3 V well reverse bias.
+     - minor
+     - The datasheet describes the three fingers and the 14/24 and 7/24 wells.
+     - README
