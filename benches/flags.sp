@@ -1,9 +1,9 @@
 lofilter flags: comparator trip points against a driven vcn, and bias-good over a supply ramp
 .include spice/lofilter_flags.spice
 
-* dc sweeps of vcn and of the window at a steady supply, a response run of steps, and a run that
-* ramps vdd from zero over 100 us with en already up
-.param ramp=0
+* dc sweeps of vcn and of the window at a steady supply, a response run of steps, a run of the
+* ceiling mask from an enable, and a run that ramps vdd from zero over 100 us with en already up
+.param ramp=0 mask=0
 vdd vdd 0 pwl(0 {(1 - ramp) * vdd} 10u {(1 - ramp) * vdd} 110u {vdd})
 vdd_dig vdd_dig 0 {vdd_dig}
 vdd_flags vdd_flags vdd 0
@@ -11,7 +11,7 @@ vdd_flags vdd_flags vdd 0
 * host bias sink and enable, en through the up level shifter as in lofilter_tuning
 ibias ibias 0 10u
 rbias ibias 0 10meg
-ven en_src 0 {vdd_dig}
+ven en_src 0 pwl(0 {(1 - mask) * vdd_dig} 2u {(1 - mask) * vdd_dig} 2.02u {vdd_dig})
 ren en_src en 1k
 xls_en en en_hv vdd_dig vdd 0 lofilter_level_shifter
 xbias ibias en_hv ib_a1 ib_a2 ib_tune ib_vcp ib_flags bias_ok vdd 0 lofilter_bias
@@ -30,17 +30,27 @@ xd4 ib_vcp ib_vcp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 
 .param rate=2.5k sweep_time={(hi - lo) / rate} t1={10u + sweep_time} t2={10u + 2 * sweep_time}
 vsweep sweep 0 pwl(0 {hi - step * (hi - lo)} 10u {hi - step * (hi - lo)} {t1} {lo} {t2} {hi - step * (hi - lo)})
 vstep steps 0 pwl(0 0 10u 0 10.01u {step * (hi - lo)} 30u {step * (hi - lo)} 30.01u 0)
-esweep vcn_drive 0 vol='min(v(sweep) + v(steps), v(vdd) - 0.05)'
+
+* mask run: from the preset at hi, a slew to a legal vcn between 10 and 20 us, hi again at 40 us as
+* in a range too narrow, and settled 0.15 v under vdd from 60 us
+.param legal={vdd - 0.8}
+vslew slew 0 pwl(0 {hi} 10u {hi} 20u {legal} 40u {legal} 40.01u {hi} 60u {hi} 60.01u {vdd - 0.15})
+esweep vcn_drive 0 vol='min((1 - mask) * (v(sweep) + v(steps)) + mask * v(slew), v(vdd) - 0.05)'
 rvcn vcn_drive vcn 1k
 evcp vcp_drive 0 vol='2 * v(vcm) - v(vcn_drive)'
 rvcp vcp_drive vcp 1k
 cvcn vcn 0 0.5p
 cvcp vcp 0 0.5p
 
-* tuning ota inputs: ref_top 0.125 v over vcm, rep_top swept 40 mv either side of it, and a step
+* tuning ota inputs: ref_top 0.125 v over vcm, rep_top swept from 60 mv over it to 60 mv under and
+* back, so that it is above the window while vcn is near the ceiling, and a step
+.param swing={0.06 * (1 - step - mask)}
 vref ref_top vcm 0.125
-vwin win_dc ref_top pwl(0 {-0.04 * (1 - step)} 10u {-0.04 * (1 - step)} {t1} {0.04 * (1 - step)} {t2} {-0.04 * (1 - step)})
-vwin_step rep_top win_dc pwl(0 0 10u 0 10.01u {step * 0.05} 30u {step * 0.05} 30.01u 0)
+vwin win_dc ref_top pwl(0 {swing} 10u {swing} {t1} {-swing} {t2} {swing})
+vwin_step win_step win_dc pwl(0 0 10u 0 10.01u {step * 0.05} 30u {step * 0.05} 30.01u 0)
+
+* mask run: 100 mv under during the slew, in the window, 60 mv over while vcn is pinned, in again
+vwin_mask rep_top win_step pwl(0 {-0.1 * mask} 10u {-0.1 * mask} 20u 0 40u 0 40.01u {0.06 * mask} 60u {0.06 * mask} 60.01u 0)
 
 xflags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
 + ceiling floor settled bias_good vdd_flags vdd_dig 0 lofilter_flags
@@ -68,7 +78,7 @@ set vp = @m.xsp.msky130_fd_pr__pfet_g5v0d10v5[vth]
 save vcn vcp vcm vdd vdd_dig floor ceiling settled bias_good out_off out_float i(vdd_flags) rep_top ref_top $vn $vp
 
 * sweeps: on the way down the ceiling releases and the floor trips, on the way up the floor releases
-* and the ceiling trips, and rep_top crosses the window once in each direction
+* and the ceiling trips, and rep_top falls through the window on the way down
 tran 100n 1.5m 0 200n
 let half = v(vdd_dig)[0] / 2
 let supply = v(vdd)[0]
@@ -86,8 +96,8 @@ meas tran t_ceiling_release when v(ceiling)=$&half fall=1 from=10u to=$&t1
 meas tran t_floor_trip when v(floor)=$&half rise=1 from=10u to=$&t1
 meas tran t_floor_release when v(floor)=$&half fall=1 from=$&t1 to=$&t2
 meas tran t_ceiling_trip when v(ceiling)=$&half rise=1 from=$&t1 to=$&t2
-meas tran t_settled_low when v(settled)=$&half rise=1 from=10u to=$&t1
-meas tran t_settled_high when v(settled)=$&half fall=1 from=10u to=$&t1
+meas tran t_settled_high when v(settled)=$&half rise=1 from=10u to=$&t1
+meas tran t_settled_low when v(settled)=$&half fall=1 from=10u to=$&t1
 foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
   if $name = -999
     echo "Error: $name was not measured"
@@ -165,8 +175,58 @@ echo "settled_fall_us = $&settled_fall_us"
 echo "settled_rise_us = $&settled_rise_us"
 destroy all
 
-* supply ramp with en already up
+* ceiling mask: en rises at 2 us with vcn at its preset and the replica more conductive than r_ref,
+* so the raw ceiling is set and the flag must stay low through the slew to a legal vcn; pinned at
+* 40 us with the replica too resistive, and settled near the ceiling at 60 us, the flag must be high
 alterparam step = 0
+alterparam mask = 1
+reset
+save ceiling settled xflags.ceiling_raw xflags.mask vdd vdd_dig vcn rep_top ref_top
+tran 20n 80u
+let half = v(vdd_dig)[0] / 2
+let raw_half = v(vdd)[0] / 2
+let raw_release = -999
+let mask_fall = -999
+let ceiling_pinned = -999
+meas tran raw_release when v(xflags.ceiling_raw)=$&raw_half fall=1 from=10u to=20u
+meas tran mask_fall when v(xflags.mask)=$&raw_half fall=1 from=10u to=40u
+meas tran ceiling_pinned when v(ceiling)=$&half rise=1 from=40u
+foreach name raw_release mask_fall ceiling_pinned
+  if $name = -999
+    echo "Error: $name was not measured"
+    quit 1
+  end
+end
+meas tran raw_preset_v find v(xflags.ceiling_raw) at=9u
+meas tran slew_ceiling_max max v(ceiling) from=2u to=40u
+meas tran near_ceiling_min min v(ceiling) from=62u to=80u
+let mask_raw_release_us = (raw_release - 10u) * 1e6
+let mask_release_us = (mask_fall - 10u) * 1e6
+let mask_pinned_rise_us = (ceiling_pinned - 40u) * 1e6
+let mask_slew_ceiling_max = slew_ceiling_max
+let mask_near_ceiling_min = near_ceiling_min
+echo "mask_raw_preset_v = $&raw_preset_v"
+echo "mask_raw_release_us = $&mask_raw_release_us"
+echo "mask_release_us = $&mask_release_us"
+echo "mask_slew_ceiling_max = $&mask_slew_ceiling_max"
+echo "mask_pinned_rise_us = $&mask_pinned_rise_us"
+echo "mask_near_ceiling_min = $&mask_near_ceiling_min"
+if raw_preset_v < raw_half
+  echo "Error: the raw ceiling was not set at the preset, so the mask was not exercised"
+  quit 1
+end
+if mask_slew_ceiling_max > half
+  echo "Error: the ceiling rose during the slew in a legal range"
+  quit 1
+end
+if mask_near_ceiling_min < half
+  echo "Error: the ceiling fell while vcn was settled near it"
+  quit 1
+end
+destroy all
+
+* supply ramp with en already up
+alterparam mask = 0
 alterparam ramp = 1
 reset
 tran 50n 130u 0 100n

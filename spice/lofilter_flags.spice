@@ -13,10 +13,18 @@ xfloor_p vcp floor_p floor_c pb en_hv en_b vdd vss lofilter_comp_p
 xfloor_or floor_a floor_c floor_hv floor_b vdd vss lofilter_flag_or
 
 * ceiling: vcn near vdd or vcp near vss
-xceil_ref vcn pb ib_flags ceiling_hv ceiling_b vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
+xceil_ref vcn pb ib_flags ceiling_raw ceiling_raw_b vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
 xceil_n vcn_low ceil_low ceiling_a ib_flags en_hv vdd vss lofilter_comp_n
 xceil_p ceil_p vcp ceiling_c pb en_hv en_b vdd vss lofilter_comp_p
-xceil_or ceiling_a ceiling_c ceiling_hv ceiling_b vdd vss lofilter_flag_or
+xceil_or ceiling_a ceiling_c ceiling_raw ceiling_raw_b vdd vss lofilter_flag_or
+
+* vcn starts at vdd after every enable, so the raw ceiling is also set while it slews down in a
+* legal range; it is masked while the replica is more conductive than r_ref. The mask comes from a
+* comparator of its own that asserts rep_top not under the window, because it is held low while en
+* is low and so masks from the enable until it has decided, which the one behind below does not
+xwin_in rep_low ref_lower not_below pb en_hv en_b vdd vss lofilter_comp_p
+xwin_inv not_below not_below not_below_buf mask vdd vss lofilter_flag_or
+xceil_mask ceiling_raw_b mask ceiling_masked ceiling_hv vdd vss lofilter_flag_or
 
 * settled: rep_top within the window about ref_top
 xwin ref_top rep_top ib_flags ref_low ref_lower rep_low rep_lower vdd vss lofilter_window
@@ -43,6 +51,8 @@ cw_rep_low rep_low vss 10f
 cw_ref_lower ref_lower vss 10f
 cw_rep_lower rep_lower vss 10f
 cw_floor_hv floor_hv vss 10f
+cw_ceiling_raw ceiling_raw vss 10f
 cw_ceiling_hv ceiling_hv vss 10f
+cw_mask mask vss 10f
 cw_settled_hv settled_hv vss 10f
 .ends lofilter_flags

@@ -147,34 +147,49 @@ Every flag is held low while en is low.
 
 | flag | high when |
 |---|---|
-| floor | the weaker array device's overdrive at vcm falls below 0.40 V, until it exceeds 0.45 V again |
-| ceiling | V_cn comes within 0.30 V of vdd or V_cp within 0.30 V of vss, until both are 0.35 V away |
+| floor | the weaker array device's overdrive at vcm falls below 0.35 V, until it exceeds 0.40 V again |
+| ceiling | V_cn comes within 0.30 V of vdd or V_cp within 0.30 V of vss, until both are 0.35 V away, and rep_top is not under the settled window |
 | settled | rep_top is within about ±15 mV of ref_top, the tuning OTA's two inputs |
 | bias_good | en is high, the host's bias sink is met and vdd is above about 4 V |
 
+The ceiling is masked while rep_top is under the settled window, which means that the replica is more conductive than R_ref and the loop wants less drive.
+That is the state of the slew from the preset at vdd after every enable in a range that fits, so the flag then stays low.
+In a range too narrow the replica stays more resistive than R_ref with V_cn pinned, and settled near the ceiling rep_top is inside the window, so in both cases the flag is set.
+The mask comes from a window comparator of its own that is held in the masking state while en is low, so that the ceiling cannot pulse before the comparator has decided after an enable.
+
 The floor is read against a threshold reference, one array NMOS and one array PMOS of the unit's size, each diode-connected from vcm at 0.2 µA in its own well, so that it follows the thresholds across process and temperature.
-The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 175 kΩ at 0.2 µA), and the hysteresis by RH.
+The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA), and the hysteresis by RH.
 The ceiling levels are 6 × 79 kΩ of high-po at about 0.6 µA from each rail in lofilter_ceiling_ref, and the settled window is 24 kΩ at the same current in lofilter_window, so both move with the poly corner.
-The comparators, the reference and the window draw about 9 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
+The comparators, the reference and the window draw about 10 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
 The up level shifters clear their latch while vdd_dig is absent, so that en_hv and the column enables stay low until the logic is powered.
 
 The figures below come from `make flags` on the schematic, at tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
-The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
+The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top 60 mV over ref_top while V_cn is near the ceiling, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
+The mask run raises en at 2 µs with V_cn at vdd − 0.05 V and rep_top 100 mV under ref_top, slews both from 10 to 20 µs to V_cn = vdd − 0.8 V and rep_top at ref_top, steps V_cn back to vdd − 0.05 V with rep_top 60 mV over at 40 µs (a range too narrow), and holds V_cn at vdd − 0.15 V with rep_top at ref_top from 60 µs.
+The run fails unless the ceiling stays low until 40 µs and high from 62 µs.
 
 | figure | tt | slow | fast | ff, 4.5 V, −40 °C | sf, 4.5 V, −40 °C | fs, 4.5 V, −40 °C |
 |---|---|---|---|---|---|---|
-| floor trip, overdrive | 0.398 V | 0.380 V | 0.439 V | 0.433 V | 0.464 V | 0.339 V |
-| floor release, overdrive | 0.453 V | 0.423 V | 0.510 V | 0.502 V | 0.536 V | 0.398 V |
-| floor trip, V_cn | 4.075 V | 3.684 V | 4.468 V | 3.927 V | 4.073 V | 3.800 V |
-| ceiling trip, vdd − V_cn | 0.310 V | 0.251 V | 0.385 V | 0.361 V | 0.354 V | 0.319 V |
-| ceiling release, vdd − V_cn | 0.361 V | 0.293 V | 0.449 V | 0.420 V | 0.412 V | 0.372 V |
-| settled window | −14.6 to +15.5 mV | −11.9 to +12.9 mV | −17.9 to +18.6 mV | −17.9 to +18.8 mV | −17.7 to +18.5 mV | −14.8 to +15.7 mV |
-| slowest flag edge | 0.70 µs | 0.82 µs | 0.56 µs | 0.48 µs | 0.52 µs | 0.56 µs |
+| floor trip, overdrive | 0.349 V | 0.368 V | 0.339 V | 0.343 V | 0.335 V | 0.309 V |
+| floor release, overdrive | 0.402 V | 0.414 V | 0.401 V | 0.407 V | 0.395 V | 0.363 V |
+| floor trip, V_cn | 4.008 V | 3.680 V | 4.333 V | 3.783 V | 3.894 V | 3.825 V |
+| ceiling trip, vdd − V_cn | 0.313 V | 0.257 V | 0.388 V | 0.364 V | 0.348 V | 0.336 V |
+| ceiling release, vdd − V_cn | 0.365 V | 0.300 V | 0.450 V | 0.422 V | 0.405 V | 0.390 V |
+| settled window | −15.6 to +14.5 mV | −13.0 to +11.8 mV | −18.7 to +17.8 mV | −18.9 to +17.8 mV | −18.7 to +17.6 mV | −15.8 to +14.7 mV |
+| slowest flag edge | 0.72 µs | 0.83 µs | 0.54 µs | 0.49 µs | 0.54 µs | 0.56 µs |
+| mask run: raw ceiling released, from the start of the slew | 4.53 µs | 3.67 µs | 5.63 µs | 5.25 µs | 5.04 µs | 4.81 µs |
+| mask run: mask released, from the start of the slew | 9.10 µs | 9.31 µs | 8.73 µs | 8.71 µs | 8.75 µs | 9.03 µs |
+| mask run: highest ceiling flag, enable and slew | 2.0 µV | 9.3 µV | 1.4 µV | 3.4 µV | 1.3 µV | 0.9 µV |
+| mask run: ceiling rise once pinned | 0.066 µs | 0.072 µs | 0.060 µs | 0.068 µs | 0.063 µs | 0.069 µs |
+| mask run: lowest ceiling flag, settled near the ceiling | 1.80 V | 1.62 V | 1.98 V | 1.80 V | 1.80 V | 1.80 V |
 | vdd at which bias_good rises | 4.09 V | 3.96 V | 4.33 V | 4.32 V | 4.36 V | 4.40 V |
-| vcm − vdd/2 | 1.2 mV | 1.9 mV | −0.2 mV | −0.7 mV | −3.2 mV | 6.0 mV |
+| vcm − vdd/2 | −1.1 mV | −1.2 mV | −0.6 mV | −1.5 mV | 0.3 mV | −2.5 mV |
+| flags supply current | 10.3 µA | 9.9 µA | 11.1 µA | 10.6 µA | 10.7 µA | 9.6 µA |
 
-The floor and ceiling levels spread with the poly corner and the diode's own overdrive, by about ±0.06 V about their targets.
-At sf, 4.5 V and −40 °C the floor releases at V_cn = 4.145 V and the ceiling trips at 4.146 V, so no V_cn clears both flags there with the present unit and well offsets.
-The up level shifters were shown low with vdd_dig at 0 V through 1 kΩ and floating on 1 MΩ, at most 31 µV once vdd passes 2 V.
+The floor trips 0.04 V under and 0.02 V over its target of 0.35 V, lowest at fs, 4.5 V and −40 °C, where the PMOS diode of the threshold reference has the least overdrive of its own.
+The ceiling levels follow the poly corner and trip 0.26 to 0.39 V under vdd.
+At sf, 4.5 V and −40 °C the floor releases at V_cn = 3.954 V and the ceiling trips at 4.152 V.
+The mask run drives V_cn and rep_top from sources, so it shows the logic of the mask and not the tuning loop's own start-up.
+The up level shifters were shown low with vdd_dig at 0 V through 1 kΩ and floating on 1 MΩ, at most 1 µV once vdd passes 2 V.
 Below about 1.1 V of vdd their output follows vdd, because the detector's NMOS is not yet on.
 
