@@ -176,8 +176,9 @@ echo "settled_rise_us = $&settled_rise_us"
 destroy all
 
 * ceiling mask: en rises at 2 us with vcn at its preset and the replica more conductive than r_ref,
-* so the raw ceiling is set and the flag must stay low through the slew to a legal vcn; pinned at
-* 40 us with the replica too resistive, and settled near the ceiling at 60 us, the flag must be high
+* so the raw ceiling is set and the flag must stay low through the slew to a legal vcn, and settled
+* low until 10 us; pinned at 40 us with the replica too resistive, and settled near the ceiling at
+* 60 us, the flag must be high
 alterparam step = 0
 alterparam mask = 1
 reset
@@ -199,24 +200,31 @@ foreach name raw_release mask_fall ceiling_pinned
 end
 meas tran raw_preset_v find v(xflags.ceiling_raw) at=9u
 meas tran slew_ceiling_max max v(ceiling) from=2u to=40u
+meas tran slew_settled_max max v(settled) from=2u to=10u
 meas tran near_ceiling_min min v(ceiling) from=62u to=80u
 let mask_raw_release_us = (raw_release - 10u) * 1e6
 let mask_release_us = (mask_fall - 10u) * 1e6
 let mask_pinned_rise_us = (ceiling_pinned - 40u) * 1e6
 let mask_slew_ceiling_max = slew_ceiling_max
 let mask_near_ceiling_min = near_ceiling_min
+let mask_settled_max = slew_settled_max
 echo "mask_raw_preset_v = $&raw_preset_v"
 echo "mask_raw_release_us = $&mask_raw_release_us"
 echo "mask_release_us = $&mask_release_us"
 echo "mask_slew_ceiling_max = $&mask_slew_ceiling_max"
 echo "mask_pinned_rise_us = $&mask_pinned_rise_us"
 echo "mask_near_ceiling_min = $&mask_near_ceiling_min"
+echo "mask_settled_max = $&mask_settled_max"
 if raw_preset_v < raw_half
   echo "Error: the raw ceiling was not set at the preset, so the mask was not exercised"
   quit 1
 end
 if mask_slew_ceiling_max > half
   echo "Error: the ceiling rose during the slew in a legal range"
+  quit 1
+end
+if mask_settled_max > half
+  echo "Error: settled rose after the enable with rep_top under the window"
   quit 1
 end
 if mask_near_ceiling_min < half

@@ -19,18 +19,18 @@ xceil_p ceil_p vcp ceiling_c pb en_hv en_b vdd vss lofilter_comp_p
 xceil_or ceiling_a ceiling_c ceiling_raw ceiling_raw_b vdd vss lofilter_flag_or
 
 * vcn starts at vdd after every enable, so the raw ceiling is also set while it slews down in a
-* legal range; it is masked while the replica is more conductive than r_ref. The mask comes from a
-* comparator of its own that asserts rep_top not under the window, because it is held low while en
-* is low and so masks from the enable until it has decided, which the one behind below does not
-xwin_in rep_low ref_lower not_below pb en_hv en_b vdd vss lofilter_comp_p
-xwin_inv not_below not_below not_below_buf mask vdd vss lofilter_flag_or
+* legal range; it is masked while the replica is more conductive than r_ref (mask)
 xceil_mask ceiling_raw_b mask ceiling_masked ceiling_hv vdd vss lofilter_flag_or
 
 * settled: rep_top within the window about ref_top
+* each comparator asserts rep_top on the inner side of its edge, because its output is held low
+* while en is low; the mask and settled then wait after an enable until both have decided
 xwin ref_top rep_top ib_flags ref_low ref_lower rep_low rep_lower vdd vss lofilter_window
-xwin_lo ref_lower rep_low below pb en_hv en_b vdd vss lofilter_comp_p
-xwin_hi rep_lower ref_low above pb en_hv en_b vdd vss lofilter_comp_p
-xwin_or below above outside settled_hv vdd vss lofilter_flag_or
+xwin_lo rep_low ref_lower inside_low pb en_hv en_b vdd vss lofilter_comp_p
+xwin_hi ref_low rep_lower inside_high pb en_hv en_b vdd vss lofilter_comp_p
+xwin_lo_inv inside_low inside_low inside_low_buf mask vdd vss lofilter_flag_or
+xwin_hi_inv inside_high inside_high inside_high_buf outside_high vdd vss lofilter_flag_or
+xwin_or mask outside_high outside settled_hv vdd vss lofilter_flag_or
 
 * down to vdd_dig, low while en is low
 xls_ceiling ceiling_hv en_hv ceiling vdd_dig vss lofilter_level_down
