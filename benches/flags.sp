@@ -24,11 +24,12 @@ xd2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd
 xd3 ib_tune ib_tune 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd4 ib_vcp ib_vcp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* gate lines: vcn swept at 2.5 mv/us from hi down to lo and back, a step source in series for the
-* response run, and vcp mirrored about vcm as lofilter_vcp makes it
+* gate lines: vcn swept at 2.5 mv/us from hi down to lo, held there while rep_top crosses the window,
+* and back, a step source in series for the response run, and vcp mirrored about vcm as
+* lofilter_vcp makes it
 .param lo={vdd / 2 + 1.0} hi={vdd - 0.05} step=0
-.param rate=2.5k sweep_time={(hi - lo) / rate} t1={10u + sweep_time} t2={10u + 2 * sweep_time}
-vsweep sweep 0 pwl(0 {hi - step * (hi - lo)} 10u {hi - step * (hi - lo)} {t1} {lo} {t2} {hi - step * (hi - lo)})
+.param rate=2.5k sweep_time={(hi - lo) / rate} t1={10u + sweep_time} t2={t1 + 620u} t3={t2 + sweep_time}
+vsweep sweep 0 pwl(0 {hi - step * (hi - lo)} 10u {hi - step * (hi - lo)} {t1} {lo} {t2} {lo} {t3} {hi - step * (hi - lo)})
 vstep steps 0 pwl(0 0 10u 0 10.01u {step * (hi - lo)} 30u {step * (hi - lo)} 30.01u 0)
 
 * mask run: from the preset at hi, a slew to a legal vcn between 10 and 20 us, hi again at 40 us as
@@ -42,11 +43,12 @@ rvcp vcp_drive vcp 1k
 cvcn vcn 0 0.5p
 cvcp vcp 0 0.5p
 
-* tuning ota inputs: ref_top 0.125 v over vcm, rep_top swept from 60 mv over it to 60 mv under and
-* back, so that it is above the window while vcn is near the ceiling, and a step
+* tuning ota inputs: ref_top 0.125 v over vcm, rep_top on it while vcn sweeps, so that the floor
+* has its hysteresis, and swept at 0.3 mv/us from 60 mv over it to 60 mv under while vcn is held at
+* lo, and a step
 .param swing={0.06 * (1 - step - mask)}
 vref ref_top vcm 0.125
-vwin win_dc ref_top pwl(0 {swing} 10u {swing} {t1} {-swing} {t2} {swing})
+vwin win_dc ref_top pwl(0 0 {t1 + 10u} 0 {t1 + 110u} {swing} {t1 + 510u} {-swing} {t2} 0)
 vwin_step win_step win_dc pwl(0 0 10u 0 10.01u {step * 0.05} 30u {step * 0.05} 30.01u 0)
 
 * mask run: 100 mv under during the slew, in the window, 60 mv over while vcn is pinned, in again
@@ -78,12 +80,15 @@ set vp = @m.xsp.msky130_fd_pr__pfet_g5v0d10v5[vth]
 save vcn vcp vcm vdd vdd_dig floor ceiling settled bias_good out_off out_float i(vdd_flags) rep_top ref_top $vn $vp
 
 * sweeps: on the way down the ceiling releases and the floor trips, on the way up the floor releases
-* and the ceiling trips, and rep_top falls through the window on the way down
-tran 100n 1.5m 0 200n
+* and the ceiling trips, and rep_top falls through the window in between
+tran 100n 2.1m 0 200n
 let half = v(vdd_dig)[0] / 2
 let supply = v(vdd)[0]
 let t1 = 10u + (supply / 2 - 1.05) / 2.5k
-let t2 = 10u + 2 * (supply / 2 - 1.05) / 2.5k
+let t2 = t1 + 620u
+let t3 = t2 + (supply / 2 - 1.05) / 2.5k
+let tw1 = t1 + 110u
+let tw2 = t1 + 510u
 let ov_n = v(vcn) - v(vcm) - $vn
 let ov_p = v(vcm) - v(vcp) - $vp
 let ov_weak = (ov_n + ov_p - abs(ov_n - ov_p)) / 2
@@ -94,10 +99,10 @@ foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_set
 end
 meas tran t_ceiling_release when v(ceiling)=$&half fall=1 from=10u to=$&t1
 meas tran t_floor_trip when v(floor)=$&half rise=1 from=10u to=$&t1
-meas tran t_floor_release when v(floor)=$&half fall=1 from=$&t1 to=$&t2
-meas tran t_ceiling_trip when v(ceiling)=$&half rise=1 from=$&t1 to=$&t2
-meas tran t_settled_high when v(settled)=$&half rise=1 from=10u to=$&t1
-meas tran t_settled_low when v(settled)=$&half fall=1 from=10u to=$&t1
+meas tran t_floor_release when v(floor)=$&half fall=1 from=$&t2 to=$&t3
+meas tran t_ceiling_trip when v(ceiling)=$&half rise=1 from=$&t2 to=$&t3
+meas tran t_settled_high when v(settled)=$&half rise=1 from=$&tw1 to=$&tw2
+meas tran t_settled_low when v(settled)=$&half fall=1 from=$&tw1 to=$&tw2
 foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
   if $name = -999
     echo "Error: $name was not measured"

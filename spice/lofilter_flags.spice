@@ -7,7 +7,10 @@
 xbias ib_flags en_hv pb en_b vdd vss lofilter_flag_bias
 
 * floor: either array device's overdrive at vcm against the threshold reference
-xref vcm vwell_p vwell_n pb ib_flags floor_hv floor_b floor_n floor_p vdd vss lofilter_vt_ref
+* its hysteresis holds only while settled, because a latch that the operating point must pass on
+* its way to a settled vcn stops gmin stepping in the static benches
+xref vcm vwell_p vwell_n pb ib_flags floor_hold floor_hold_b floor_n floor_p vdd vss lofilter_vt_ref
+xfloor_hold floor_b outside floor_hold_b floor_hold vdd vss lofilter_flag_or
 xfloor_n floor_n vcn floor_a ib_flags en_hv vdd vss lofilter_comp_n
 xfloor_p vcp floor_p floor_c pb en_hv en_b vdd vss lofilter_comp_p
 xfloor_or floor_a floor_c floor_hv floor_b vdd vss lofilter_flag_or

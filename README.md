@@ -147,7 +147,7 @@ Every flag is held low while en is low.
 
 | flag | high when |
 |---|---|
-| floor | the weaker array device's overdrive at vcm falls below 0.35 V, until it exceeds 0.40 V again |
+| floor | the weaker array device's overdrive at vcm falls below 0.35 V, until it exceeds 0.40 V again while settled is high |
 | ceiling | V_cn comes within 0.30 V of vdd or V_cp within 0.30 V of vss, until both are 0.35 V away, and rep_top is not under the settled window |
 | settled | rep_top is within about ±15 mV of ref_top, the tuning OTA's two inputs |
 | bias_good | en is high, the host's bias sink is met and vdd is above about 4 V |
@@ -158,28 +158,29 @@ In a range too narrow the replica stays more resistive than R_ref with V_cn pinn
 Each window comparator asserts that rep_top is on the inner side of its edge, and its output is held low while en is low, so that after an enable the ceiling stays masked and settled stays low until both comparators have decided.
 
 The floor is read against a threshold reference, one array NMOS and one array PMOS of the unit's size, each diode-connected from vcm at 0.2 µA in its own well, so that it follows the thresholds across process and temperature.
+The floor's hysteresis holds only while settled is high, because a latch that the operating point must pass through stopped gmin stepping in the static benches.
 The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA), and the hysteresis by RH.
 The ceiling levels are 6 × 79 kΩ of high-po at about 0.6 µA from each rail in lofilter_ceiling_ref, and the settled window is 24 kΩ at the same current in lofilter_window, so both move with the poly corner.
 The comparators, the reference and the window draw about 10 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
 The up level shifters clear their latch while vdd_dig is absent, so that en_hv and the column enables stay low until the logic is powered.
 
 The figures below come from `make flags` on the schematic, at tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
-The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top 60 mV over ref_top while V_cn is near the ceiling, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
+The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top at ref_top, and holds V_cn at its low end while rep_top crosses the window at 0.3 mV/µs, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
 The mask run raises en at 2 µs with V_cn at vdd − 0.05 V and rep_top 100 mV under ref_top, slews both from 10 to 20 µs to V_cn = vdd − 0.8 V and rep_top at ref_top, steps V_cn back to vdd − 0.05 V with rep_top 60 mV over at 40 µs (a range too narrow), and holds V_cn at vdd − 0.15 V with rep_top at ref_top from 60 µs.
 The run fails unless the ceiling stays low until 40 µs and high from 62 µs, and settled stays low until 10 µs.
 
 | figure | tt | slow | fast | ff, 4.5 V, −40 °C | sf, 4.5 V, −40 °C | fs, 4.5 V, −40 °C |
 |---|---|---|---|---|---|---|
-| floor trip, overdrive | 0.348 V | 0.368 V | 0.338 V | 0.343 V | 0.335 V | 0.309 V |
+| floor trip, overdrive | 0.349 V | 0.368 V | 0.338 V | 0.343 V | 0.335 V | 0.309 V |
 | floor release, overdrive | 0.402 V | 0.414 V | 0.401 V | 0.407 V | 0.395 V | 0.363 V |
-| floor trip, V_cn | 4.008 V | 3.680 V | 4.332 V | 3.783 V | 3.894 V | 3.825 V |
-| ceiling trip, vdd − V_cn | 0.315 V | 0.259 V | 0.389 V | 0.364 V | 0.348 V | 0.336 V |
+| floor trip, V_cn | 4.008 V | 3.680 V | 4.333 V | 3.783 V | 3.894 V | 3.826 V |
+| ceiling trip, vdd − V_cn | 0.313 V | 0.258 V | 0.389 V | 0.364 V | 0.348 V | 0.336 V |
 | ceiling release, vdd − V_cn | 0.365 V | 0.300 V | 0.450 V | 0.422 V | 0.405 V | 0.389 V |
-| settled window | −15.7 to +14.6 mV | −13.3 to +12.1 mV | −18.8 to +17.8 mV | −19.0 to +17.8 mV | −18.7 to +17.5 mV | −16.0 to +14.9 mV |
-| slowest flag edge | 0.33 µs | 0.37 µs | 0.33 µs | 0.32 µs | 0.34 µs | 0.30 µs |
+| settled window | −15.9 to +14.5 mV | −13.4 to +12.1 mV | −19.0 to +17.6 mV | −19.1 to +17.8 mV | −18.7 to +17.5 mV | −16.1 to +14.8 mV |
+| slowest flag edge | 0.33 µs | 0.36 µs | 0.33 µs | 0.32 µs | 0.34 µs | 0.30 µs |
 | mask run: raw ceiling released, from the start of the slew | 4.53 µs | 3.67 µs | 5.63 µs | 5.25 µs | 5.03 µs | 4.81 µs |
-| mask run: mask released, from the start of the slew | 9.08 µs | 9.29 µs | 8.71 µs | 8.70 µs | 8.73 µs | 9.02 µs |
-| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.3 µV | 3.4 µV | 1.3 µV | 0.9 µV |
+| mask run: mask released, from the start of the slew | 9.08 µs | 9.29 µs | 8.71 µs | 8.70 µs | 8.74 µs | 9.02 µs |
+| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.4 µV | 3.4 µV | 1.3 µV | 0.9 µV |
 | mask run: ceiling rise once pinned | 0.066 µs | 0.072 µs | 0.060 µs | 0.067 µs | 0.063 µs | 0.069 µs |
 | mask run: lowest ceiling flag, settled near the ceiling | 1.80 V | 1.62 V | 1.98 V | 1.80 V | 1.80 V | 1.80 V |
 | vdd at which bias_good rises | 4.09 V | 3.96 V | 4.33 V | 4.32 V | 4.36 V | 4.40 V |
