@@ -10,5 +10,5 @@ Their outputs are held low while en is low, so after an enable the ceiling stays
 The mask run then kept both flags under 10 µV at every corner of the bench.
 
 The mask covers the slew of V_cn, but not a late V_cp.
-In the start-up deck at slow in the wide range, from the trapped state with the op-amp nodes at vss, vcm was still 50 mV low when rep_top entered the window, and V_cp stayed within 0.3 V of vss for 1.2 µs more, so the ceiling flag was high from 5.4 to 6.6 µs after the enable.
+In the start-up deck at slow in the wide range, from the trapped state with the op-amp nodes at vss, vcm was still 50 mV low when rep_top entered the window, and V_cp stayed within 0.3 V of vss for 1.2 µs more, so the ceiling flag was high from 5.4 to 6.5 µs after the enable.
 This is still open, and the control logic's persistence on the ceiling must be longer than 1.2 µs.

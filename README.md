@@ -192,13 +192,13 @@ The ceiling levels follow the poly corner and trip 0.26 to 0.39 V under vdd.
 At sf, 4.5 V and −40 °C the floor releases at V_cn = 3.954 V and the ceiling trips at 4.152 V.
 The mask run drives V_cn and rep_top from sources, so it shows the logic of the mask and not the tuning loop's own start-up.
 The start-up deck with the flags saved, from the trapped state with the replica midpoint and the op-amp nodes at vss, was run once outside CI at tt, slow and fast in both ranges.
-In the legal cases the raw ceiling was set for the first 4.9 to 6.6 µs after the enable.
+In the legal cases the raw ceiling was set for the first 4.9 to 6.5 µs after the enable.
 
 | start-up run | V_cn at 60 µs | flags at 60 µs | ceiling flag after the enable |
 |---|---|---|---|
 | tt, wide | 4.120 V | settled | under 4 µV |
 | tt, narrow | 4.424 V | settled | under 4 µV |
-| slow, wide | 4.103 V | settled | high from 5.4 to 6.6 µs |
+| slow, wide | 4.103 V | settled | high from 5.4 to 6.5 µs |
 | slow, narrow (too narrow) | 4.445 V, pinned | ceiling | high from 1.9 µs on |
 | fast, wide | 4.255 V | settled, floor | under 9 µV |
 | fast, narrow | 4.435 V | settled | under 9 µV |
