@@ -7,22 +7,33 @@
 xbias ib_flags en_hv pb en_b vdd vss lofilter_flag_bias
 
 * floor: either array device's overdrive at vcm against the threshold reference
-xref vcm vwell_p vwell_n pb ib_flags floor_hv floor_b floor_n floor_p vdd vss lofilter_vt_ref
+* its hysteresis holds only while settled, because a latch that the operating point must pass on
+* its way to a settled vcn stops gmin stepping in the static benches
+xref vcm vwell_p vwell_n pb ib_flags floor_hold floor_hold_b floor_n floor_p vdd vss lofilter_vt_ref
+xfloor_hold floor_b outside floor_hold_b floor_hold vdd vss lofilter_flag_or
 xfloor_n floor_n vcn floor_a ib_flags en_hv vdd vss lofilter_comp_n
 xfloor_p vcp floor_p floor_c pb en_hv en_b vdd vss lofilter_comp_p
 xfloor_or floor_a floor_c floor_hv floor_b vdd vss lofilter_flag_or
 
 * ceiling: vcn near vdd or vcp near vss
-xceil_ref vcn pb ib_flags ceiling_hv ceiling_b vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
+xceil_ref vcn pb ib_flags ceiling_raw ceiling_raw_b vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
 xceil_n vcn_low ceil_low ceiling_a ib_flags en_hv vdd vss lofilter_comp_n
 xceil_p ceil_p vcp ceiling_c pb en_hv en_b vdd vss lofilter_comp_p
-xceil_or ceiling_a ceiling_c ceiling_hv ceiling_b vdd vss lofilter_flag_or
+xceil_or ceiling_a ceiling_c ceiling_raw ceiling_raw_b vdd vss lofilter_flag_or
+
+* vcn starts at vdd after every enable, so the raw ceiling is also set while it slews down in a
+* legal range; it is masked while the replica is more conductive than r_ref (mask)
+xceil_mask ceiling_raw_b mask ceiling_masked ceiling_hv vdd vss lofilter_flag_or
 
 * settled: rep_top within the window about ref_top
+* each comparator asserts rep_top on the inner side of its edge, because its output is held low
+* while en is low; the mask and settled then wait after an enable until both have decided
 xwin ref_top rep_top ib_flags ref_low ref_lower rep_low rep_lower vdd vss lofilter_window
-xwin_lo ref_lower rep_low below pb en_hv en_b vdd vss lofilter_comp_p
-xwin_hi rep_lower ref_low above pb en_hv en_b vdd vss lofilter_comp_p
-xwin_or below above outside settled_hv vdd vss lofilter_flag_or
+xwin_lo rep_low ref_lower inside_low pb en_hv en_b vdd vss lofilter_comp_p
+xwin_hi ref_low rep_lower inside_high pb en_hv en_b vdd vss lofilter_comp_p
+xwin_lo_inv inside_low inside_low inside_low_buf mask vdd vss lofilter_flag_or
+xwin_hi_inv inside_high inside_high inside_high_buf outside_high vdd vss lofilter_flag_or
+xwin_or mask outside_high outside settled_hv vdd vss lofilter_flag_or
 
 * down to vdd_dig, low while en is low
 xls_ceiling ceiling_hv en_hv ceiling vdd_dig vss lofilter_level_down
@@ -43,6 +54,8 @@ cw_rep_low rep_low vss 10f
 cw_ref_lower ref_lower vss 10f
 cw_rep_lower rep_lower vss 10f
 cw_floor_hv floor_hv vss 10f
+cw_ceiling_raw ceiling_raw vss 10f
 cw_ceiling_hv ceiling_hv vss 10f
+cw_mask mask vss 10f
 cw_settled_hv settled_hv vss 10f
 .ends lofilter_flags
