@@ -74,5 +74,4 @@ cw_vctl vctl_ota vss 30f
 cw_ib_tune ib_tune vss 50f
 cw_ib_vcp ib_vcp vss 50f
 cw_ib_flags ib_flags vss 50f
-cw_ref_top ref_top vss 30f
 .ends lofilter_tuning
