@@ -6,7 +6,7 @@ lofilter ac response at each setting
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow narrowest
 + ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
@@ -15,6 +15,7 @@ cl_bias_good bias_good 0 2p
 
 .param unit1=0 unit2=0 unit3=0
 .param narrow=0
+.param narrowest=0
 vsig_p sig_p drv_p dc 0 ac 0.5
 vsig_n sig_n drv_n dc 0 ac -0.5
 ven en 0 {vdd_dig}
@@ -22,6 +23,7 @@ vunit1 unit_en1 0 {unit1*vdd_dig}
 vunit2 unit_en2 0 {unit2*vdd_dig}
 vunit3 unit_en3 0 {unit3*vdd_dig}
 vnarrow narrow 0 {narrow * vdd_dig}
+vnarrowest narrowest 0 {narrowest * vdd_dig}
 
 .control
 set wr_singlescale
@@ -56,9 +58,10 @@ foreach k 1 2 3 4
   * replica chord against one signal unit's small-signal conductance at vcm, same operating point
   let irep = abs(@m.xdut.xtuning.xtune.xm11.msky130_fd_pr__pfet_g5v0d10v5[id])
   let grep = irep / (v(xdut.rep_top) - v(xdut.rep_bot))
-  * both fingers, an off finger adds nothing
+  * every finger, an off finger adds nothing
   let gunit = @m.xdut.xbiquad.xcore.xmn_rin_p0a.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.xmp_rin_p0a.msky130_fd_pr__pfet_g5v0d10v5[gds]
   let gunit = gunit + @m.xdut.xbiquad.xcore.xmn_rin_p0b.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.xmp_rin_p0b.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let gunit = gunit + @m.xdut.xbiquad.xcore.xmn_rin_p0c.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.xmp_rin_p0c.msky130_fd_pr__pfet_g5v0d10v5[gds]
   let rep_unit_pct = 100 * (grep / gunit - 1)
   echo "rep_unit_pct_k$k = $&rep_unit_pct"
   ac dec 50 1k 2meg

@@ -58,7 +58,10 @@ cfloor floor 0 5f
 csettled settled 0 5f
 cbias_good bias_good 0 5f
 
-xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow
+* narrowest is held low here until lofilter_ctrl drives it, so this bench runs the wide and narrow
+* ranges only
+vnarrowest narrowest 0 0
+xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow narrowest
 + ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
 
 .tran 20n {240u + shift} 0 20n

@@ -6,7 +6,7 @@ lofilter output noise, 100 khz setting
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow narrowest
 + ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
@@ -14,6 +14,7 @@ cl_settled settled 0 2p
 cl_bias_good bias_good 0 2p
 
 .param narrow=0
+.param narrowest=0
 vsig_p sig_p drv_p dc 0 ac 0.5
 vsig_n sig_n drv_n dc 0 ac -0.5
 ven en 0 {vdd_dig}
@@ -21,6 +22,7 @@ vunit1 unit_en1 0 {vdd_dig}
 vunit2 unit_en2 0 0
 vunit3 unit_en3 0 0
 vnarrow narrow 0 {narrow * vdd_dig}
+vnarrowest narrowest 0 {narrowest * vdd_dig}
 
 * the kit's fully-on nfet_g5v0d10v5 gives negative channel noise, so each enabled array nmos is printed
 * with its pmos partner, whose noise reaches the output through the same two nodes

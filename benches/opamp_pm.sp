@@ -7,6 +7,7 @@ lofilter op-amp loops in their integrators, k = 1 and 4
 
 .param unit=0
 .param narrow=0
+.param narrowest=0
 vsig_p sig_p drv_p dc 0
 vsig_n sig_n drv_n dc 0
 ven en 0 {vdd_dig}
@@ -14,10 +15,13 @@ vunit1 unit_en1 0 {unit * vdd_dig}
 vunit2 unit_en2 0 {unit * vdd_dig}
 vunit3 unit_en3 0 {unit * vdd_dig}
 vnarrow narrow 0 {narrow * vdd_dig}
+vnarrowest narrowest 0 {narrowest * vdd_dig}
 
-xtuning ibias en unit_en1 unit_en2 unit_en3 narrow vcm vwell_p vwell_n
+xtuning ibias en unit_en1 unit_en2 unit_en3 narrow narrowest vcm vwell_p vwell_n
 + vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
-+ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b
++ vcn_0c vcn_1c vcn_2c vcn_3c vcp_0c vcp_1c vcp_2c vcp_3c
++ vcn vcp vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot
 + ib_a1 ib_a2 en_hv vctl vctl rep_mid vcn vcp ceiling floor settled bias_good vdd vdd_dig 0 lofilter_tuning
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
@@ -27,7 +31,9 @@ cl_bias_good bias_good 0 2p
 * each op-amp's outputs opened ahead of its loads and its common-mode sense
 xbiquad vin_p vin_n vout_p vout_n
 + vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
-+ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b
++ vcn_0c vcn_1c vcn_2c vcn_3c vcp_0c vcp_1c vcp_2c vcp_3c
++ vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en_hv d1_p d1_n a1_p a1_n d2_p d2_n fb_p fb_n vdd 0 lofilter_biquad
 
 * the outer loop is opened for ac at the far ends of r_fb, closed at dc, so each op-amp is judged

@@ -6,7 +6,7 @@ lofilter start-up from enable
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow narrowest
 + ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
@@ -18,6 +18,7 @@ cl_bias_good bias_good 0 2p
 * each run starts from its own trapped state: replica midpoint and op-amp nodes at a rail
 .param unit=0 mid0=0 amp0=0
 .param narrow=0
+.param narrowest=0
 vsig_p sig_p drv_p dc 0
 vsig_n sig_n drv_n dc 0
 ven en 0 pwl(0 0 1u 0 1.01u {vdd_dig})
@@ -25,6 +26,7 @@ vunit1 unit_en1 0 {unit * vdd_dig}
 vunit2 unit_en2 0 {unit * vdd_dig}
 vunit3 unit_en3 0 {unit * vdd_dig}
 vnarrow narrow 0 {narrow * vdd_dig}
+vnarrowest narrowest 0 {narrowest * vdd_dig}
 .ic v(xdut.rep_mid)={mid0 * vdd}
 .ic v(xdut.a1_p)={amp0 * vdd} v(xdut.a1_n)={amp0 * vdd} v(vout_p)={amp0 * vdd} v(vout_n)={amp0 * vdd}
 .ic v(xdut.xbiquad.x1_p)={amp0 * vdd} v(xdut.xbiquad.x1_n)={amp0 * vdd} v(xdut.xbiquad.x2_p)={amp0 * vdd} v(xdut.xbiquad.x2_n)={amp0 * vdd}
@@ -36,11 +38,9 @@ set wr_vecnames
 set ext = .txt
 set mn = xdut.xbiquad.xcore.xmn_rin_p
 set mp = xdut.xbiquad.xcore.xmp_rin_p
-* finger a conducts in both ranges
-set finger = a
 set vth_n = .msky130_fd_pr__nfet_g5v0d10v5[vth]
 set vth_p = .msky130_fd_pr__pfet_g5v0d10v5[vth]
-save i(vdd) xdut.vcn_0a xdut.vcp_0a xdut.vcn_3a xdut.vcp_3a vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid
+save i(vdd) xdut.vcn_0a xdut.vcp_0a xdut.vcn_3a xdut.vcp_3a xdut.vcn_0c xdut.vcp_0c xdut.vcn_3c xdut.vcp_3c narrowest vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid
 foreach run 1 2 3 4
   if $run = 1
     set case = k1_low
@@ -65,6 +65,12 @@ foreach run 1 2 3 4
   end
   reset
   run
+  * finger a conducts in the wide and narrow ranges, finger c alone in the narrowest
+  set finger = a
+  let narrowest_v = v(narrowest)
+  if narrowest_v[0] > 0.5
+    set finger = c
+  end
   if $run = 1
     set column = 0
   end

@@ -6,7 +6,7 @@ lofilter thd at 1 vpp, 100 khz setting
 .include spice/lofilter_analog.spice
 .include benches/fixture.spice
 
-xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow
+xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow narrowest
 + ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
@@ -16,6 +16,7 @@ cl_bias_good bias_good 0 2p
 * the input is raised by the source divider (1 kohm against r_in = 50 kohm) so the output reaches amp_vpp
 .param amp_vpp=1.0 tone_hz=10k
 .param narrow=0
+.param narrowest=0
 vsig_p sig_p drv_p dc 0 sin(0 {amp_vpp / 4 * 1.02} {tone_hz})
 vsig_n sig_n drv_n dc 0 sin(0 {-amp_vpp / 4 * 1.02} {tone_hz})
 ven en 0 {vdd_dig}
@@ -23,6 +24,7 @@ vunit1 unit_en1 0 {vdd_dig}
 vunit2 unit_en2 0 0
 vunit3 unit_en3 0 0
 vnarrow narrow 0 {narrow * vdd_dig}
+vnarrowest narrowest 0 {narrowest * vdd_dig}
 
 .options reltol=1e-4
 * five periods, the first one for settling

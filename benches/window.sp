@@ -1,6 +1,7 @@
 lofilter gate-drive window of one unit in each range
 * the unit's conductance at vcm is set against r_ref, which is the loop's own target to within the chord error
-.param wide=1
+* each finger on (1) or off (0), wide range first
+.param finger_a=1 finger_b=1 finger_c=0
 
 vdd vdd 0 {vdd}
 xvcm vcm vwell_p vwell_n vdd 0 lofilter_vcm
@@ -17,23 +18,37 @@ xrref3 ref_bot rr3 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
 vunit rin_p1 vcm dc 1m
 vcn vcn 0 {vdd}
 bvcp vcp 0 v = 2 * v(vcm) - v(vcn)
-bvcn_b vcn_b 0 v = {wide} * v(vcn)
-bvcp_b vcp_b 0 v = {wide} * v(vcp) + (1 - {wide}) * v(vdd)
+bvcn_a vcn_a 0 v = {finger_a} * v(vcn)
+bvcp_a vcp_a 0 v = {finger_a} * v(vcp) + (1 - {finger_a}) * v(vdd)
+bvcn_b vcn_b 0 v = {finger_b} * v(vcn)
+bvcp_b vcp_b 0 v = {finger_b} * v(vcp) + (1 - {finger_b}) * v(vdd)
+bvcn_c vcn_c 0 v = {finger_c} * v(vcn)
+bvcp_c vcp_c 0 v = {finger_c} * v(vcp) + (1 - {finger_c}) * v(vdd)
 xcore rin_p1 vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
-+ vcn 0 0 0 vcp vdd vdd vdd vcn_b 0 0 0 vcp_b vdd vdd vdd vcn vcp vcn_b vcp_b vcm vcm vcm
++ vcn_a 0 0 0 vcp_a vdd vdd vdd vcn_b 0 0 0 vcp_b vdd vdd vdd vcn_c 0 0 0 vcp_c vdd vdd vdd
++ vcn_a vcp_a vcn_b vcp_b vcn_c vcp_c vcm vcm vcm
 + vwell_p vwell_n vdd 0 lofilter_rcore
 
 .control
 set wr_singlescale
 set wr_vecnames
 set ext = .txt
-set vth_n = @m.xcore.xmn_rin_p0a.msky130_fd_pr__nfet_g5v0d10v5[vth]
-set vth_p = @m.xcore.xmp_rin_p0a.msky130_fd_pr__pfet_g5v0d10v5[vth]
-foreach wide 1 0
+* thresholds from a conducting finger of column 0, because finger c is narrower than a
+foreach index 0 1 2
   set range = wide
-  if $wide = 0
+  set vth_n = @m.xcore.xmn_rin_p0a.msky130_fd_pr__nfet_g5v0d10v5[vth]
+  set vth_p = @m.xcore.xmp_rin_p0a.msky130_fd_pr__pfet_g5v0d10v5[vth]
+  if $index = 1
     set range = narrow
-    alterparam wide = 0
+    alterparam finger_b = 0
+    reset
+  end
+  if $index = 2
+    set range = narrowest
+    set vth_n = @m.xcore.xmn_rin_p0c.msky130_fd_pr__nfet_g5v0d10v5[vth]
+    set vth_p = @m.xcore.xmp_rin_p0c.msky130_fd_pr__pfet_g5v0d10v5[vth]
+    alterparam finger_a = 0
+    alterparam finger_c = 1
     reset
   end
   op

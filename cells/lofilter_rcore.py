@@ -7,13 +7,15 @@ PORTS = (
     "rin_n1 rin_n2 rq_n1 rq_n2 rfb_n1 rfb_n2 r2_n1 r2_n2 "
     "vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a "
     "vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b "
-    "vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot vwell_p vwell_n vdd vss"
+    "vcn_0c vcn_1c vcn_2c vcn_3c vcp_0c vcp_1c vcp_2c vcp_3c "
+    "vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot vwell_p vwell_n vdd vss"
 ).split()
 
 # finger geometry in um, pmos widths by the kp ratio 3.14
 # finger b is the narrowest 5 v nfet, and a sets the range ratio (a + b) / a = 1.59 from the unit sweeps
+# finger c conducts alone in the narrowest range, a / c = 1.25
 LENGTH = 11.8
-FINGERS = {"a": (0.71, 2.23), "b": (0.42, 1.32)}
+FINGERS = {"a": (0.71, 2.23), "b": (0.42, 1.32), "c": (0.57, 1.79)}
 
 ARRAYS = ("rin", "rq", "rfb", "r2")
 COLUMNS = 4
@@ -61,9 +63,9 @@ def unit(tag, x, y, end_a, end_b, gates):
     lines = []
     for offset, (finger, (nmos_w, pmos_w)) in enumerate(FINGERS.items()):
         gate_n, gate_p = gates[finger]
-        left = x + offset * PITCH_X // 2
+        left = x + offset * PITCH_X // 3
         lines += mosfet("n", f"MN_{tag}{finger}", left, y, end_a, gate_n, end_b, "vwell_n", nmos_w, LENGTH)
-        lines += mosfet("p", f"MP_{tag}{finger}", left + PITCH_X // 4, y, end_a, gate_p, end_b, "vwell_p", pmos_w,
+        lines += mosfet("p", f"MP_{tag}{finger}", left + PITCH_X // 6, y, end_a, gate_p, end_b, "vwell_p", pmos_w,
                         LENGTH)
     return lines
 
@@ -89,9 +91,10 @@ def schematic():
                 lines += unit(f"{array}_{side}{column}", column * PITCH_X, y,
                               f"{array}_{side}1", f"{array}_{side}2", gates)
             row += 1
-    lines.append(text("finger a: nmos 0.71/11.8, pmos 2.23/11.8, the narrow range", -20, -150, 0.2))
+    lines.append(text("finger a: nmos 0.71/11.8, pmos 2.23/11.8, the narrow range", -20, -180, 0.2))
     lines.append(text("finger b: nmos 0.42/11.8, pmos 1.32/11.8, on in the wide range only", -20, -120, 0.2))
-    lines.append(text("wide unit: vcn 0.38 v under vdd at the slow corner", -20, -90, 0.2))
+    lines.append(text("finger c: nmos 0.57/11.8, pmos 1.79/11.8, alone in the narrowest range", -20, -90, 0.2))
+    lines.append(text("wide unit: vcn 0.38 v under vdd at the slow corner", -20, -60, 0.2))
 
     # replica strings of four, midpoints joined
     for string in range(STRINGS):
@@ -99,7 +102,7 @@ def schematic():
         nodes = ["rep_top", f"rep_{string}_upper", "rep_mid", f"rep_{string}_lower", "rep_bot"]
         for position in range(4):
             lines += unit(f"rep_{string}{position}", position * PITCH_X, y,
-                          nodes[position], nodes[position + 1], {"a": ("vcn", "vcp"), "b": ("vcn_rb", "vcp_rb")})
+                          nodes[position], nodes[position + 1], {finger: (f"vcn_r{finger}", f"vcp_r{finger}") for finger in FINGERS})
         row += 1
 
     # dummies, each device off with its terminals on its own well
@@ -107,10 +110,10 @@ def schematic():
         x = (index % COLUMNS) * PITCH_X
         y = (row + index // COLUMNS) * PITCH_Y
         for offset, (finger, (nmos_w, pmos_w)) in enumerate(FINGERS.items()):
-            left = x + offset * PITCH_X // 2
+            left = x + offset * PITCH_X // 3
             lines += mosfet("n", f"MN_dummy{index}{finger}", left, y, "vwell_n", "vss", "vwell_n", "vwell_n",
                             nmos_w, LENGTH)
-            lines += mosfet("p", f"MP_dummy{index}{finger}", left + PITCH_X // 4, y, "vwell_p", "vdd", "vwell_p",
+            lines += mosfet("p", f"MP_dummy{index}{finger}", left + PITCH_X // 6, y, "vwell_p", "vdd", "vwell_p",
                             "vwell_p", pmos_w, LENGTH)
     return "\n".join(lines) + "\n"
 

@@ -7,7 +7,8 @@ import numpy as np
 
 from meas.spicedata import DataError, need, read_figures, read_table
 
-RANGES = ("wide", "narrow")
+# widest first
+RANGES = ("wide", "narrow", "narrowest")
 
 
 def operating_point(vcn, conductance, vtn, vtp, target, vcm):
@@ -41,22 +42,22 @@ def margins(point, vdd, ceiling, floor):
 
 
 def settle(flags):
-    """Range that the logic ends in from the wide range after reset, and whether it toggles.
+    """Range that the logic ends in from the narrowest range at enable, and whether it toggles.
 
-    flags maps each range to its (floor, ceiling) flags. The logic moves narrower on floor alone,
-    wider on ceiling alone, and holds when both or neither are set.
+    flags maps each range to its (floor, ceiling) flags. The logic moves wider on ceiling alone,
+    narrower on floor alone, and holds when both or neither are set.
     """
-    current, seen = "wide", []
-    while current not in seen:
-        seen.append(current)
-        floor, ceiling = flags[current]
-        if floor and not ceiling and current == "wide":
-            current = "narrow"
-        elif ceiling and not floor and current == "narrow":
-            current = "wide"
+    index, seen = len(RANGES) - 1, []
+    while index not in seen:
+        seen.append(index)
+        floor, ceiling = flags[RANGES[index]]
+        if ceiling and not floor and index > 0:
+            index -= 1
+        elif floor and not ceiling and index < len(RANGES) - 1:
+            index += 1
         else:
-            return current, False
-    return current, True
+            return RANGES[index], False
+    return RANGES[index], True
 
 
 def corner_window(folder, ceiling, floor):
@@ -80,7 +81,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     print(f"ceiling trip vdd - {args.ceiling:.2f} V, floor trip {args.floor:.2f} V, margin {args.margin * 1e3:.0f} mV")
-    print(f"{'corner':24} {'range':7} {'vcn-vcm':>8} {'od_n':>7} {'od_p':>7} {'ceiling':>8} {'floor':>8}  legal")
+    print(f"{'corner':24} {'range':9} {'vcn-vcm':>8} {'od_n':>7} {'od_p':>7} {'ceiling':>8} {'floor':>8}  legal")
     failures = []
     for folder in args.folders:
         name = folder.name.removeprefix("window-")
@@ -95,9 +96,9 @@ def main(argv=None):
             flags[range_name] = (margin["floor"] < 0, margin["ceiling"] < 0)
             legal[range_name] = margin["floor"] >= args.margin and margin["ceiling"] >= args.margin
             if point is None:
-                print(f"{name:24} {range_name:7} {'above vdd':>8}")
+                print(f"{name:24} {range_name:9} {'above vdd':>8}")
                 continue
-            print(f"{name:24} {range_name:7} {point['swing']:8.3f} {point['od_n']:7.3f} {point['od_p']:7.3f} "
+            print(f"{name:24} {range_name:9} {point['swing']:8.3f} {point['od_n']:7.3f} {point['od_p']:7.3f} "
                   f"{margin['ceiling'] * 1e3:6.0f}mV {margin['floor'] * 1e3:6.0f}mV  {'yes' if legal[range_name] else 'no'}")
         chosen, toggles = settle(flags)
         if toggles:
@@ -106,7 +107,7 @@ def main(argv=None):
             verdict = chosen
         else:
             verdict = f"{chosen}, inside the margin of a trip point"
-        print(f"{name:24} logic   {verdict}")
+        print(f"{name:24} logic     {verdict}")
         if toggles or not any(legal.values()):
             failures.append(name)
     if failures:

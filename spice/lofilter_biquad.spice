@@ -3,7 +3,9 @@
 
 .subckt lofilter_biquad vin_p vin_n vout_p vout_n
 + vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
-+ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b
++ vcn_0c vcn_1c vcn_2c vcn_3c vcp_0c vcp_1c vcp_2c vcp_3c
++ vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot
 + vcm vwell_p vwell_n ib_a1 ib_a2 en a1_drive_p a1_drive_n a1_p a1_n vout_drive_p vout_drive_n fb_p fb_n vdd vss
 
 * each op-amp drives its outputs through a pair of ports, which lofilter_analog joins to the loads,
@@ -21,7 +23,9 @@ xcaps x1_p x1_n a1_p a1_n x2_p x2_n vout_p vout_n vss lofilter_caps
 xcore vin_p x1_p x1_p a1_p fb_n x1_p a1_p x2_p
 + vin_n x1_n x1_n a1_n fb_p x1_n a1_n x2_n
 + vcn_0a vcn_1a vcn_2a vcn_3a vcp_0a vcp_1a vcp_2a vcp_3a
-+ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b vcn vcp vcn_rb vcp_rb rep_top rep_mid rep_bot
++ vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b
++ vcn_0c vcn_1c vcn_2c vcn_3c vcp_0c vcp_1c vcp_2c vcp_3c
++ vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot
 + vwell_p vwell_n vdd vss lofilter_rcore
 
 * input wiring until the core is drawn

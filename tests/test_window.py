@@ -60,24 +60,47 @@ def test_ceiling_margin_sign():
     assert window.margins(point, 4.3, 0.30, 0.35)["ceiling"] == pytest.approx(-0.10)
 
 
-def test_logic_moves_narrower_on_floor():
-    assert window.settle({"wide": (True, False), "narrow": (False, False)}) == ("narrow", False)
+def flags_of(wide, narrow, narrowest):
+    return {"wide": wide, "narrow": narrow, "narrowest": narrowest}
+
+
+CLEAR, FLOOR, CEILING, BOTH = (False, False), (True, False), (False, True), (True, True)
+
+
+def test_logic_starts_in_the_narrowest_range():
+    assert window.settle(flags_of(FLOOR, FLOOR, CLEAR)) == ("narrowest", False)
+
+
+def test_logic_moves_wider_on_ceiling():
+    assert window.settle(flags_of(FLOOR, CLEAR, CEILING)) == ("narrow", False)
+    assert window.settle(flags_of(CLEAR, CEILING, CEILING)) == ("wide", False)
+
+
+def test_floor_after_a_wider_step_toggles():
+    # a step wider needs a ceiling in the range below, so a floor above it sends the logic back
+    assert window.settle(flags_of(FLOOR, CEILING, CLEAR)) == ("narrowest", False)
+    assert window.settle(flags_of(FLOOR, CEILING, CEILING)) == ("narrow", True)
 
 
 def test_logic_holds_when_both_or_neither():
-    assert window.settle({"wide": (False, False), "narrow": (False, True)}) == ("wide", False)
-    assert window.settle({"wide": (True, True), "narrow": (False, False)}) == ("wide", False)
+    assert window.settle(flags_of(CLEAR, CLEAR, BOTH)) == ("narrowest", False)
+    assert window.settle(flags_of(CLEAR, BOTH, CEILING)) == ("narrow", False)
+
+
+def test_logic_holds_the_wide_range_on_ceiling():
+    assert window.settle(flags_of(CEILING, CEILING, CEILING)) == ("wide", False)
 
 
 def test_logic_toggle_is_caught():
-    assert window.settle({"wide": (True, False), "narrow": (False, True)})[1]
+    assert window.settle(flags_of(CLEAR, FLOOR, CEILING)) == ("narrowest", True)
+    assert not window.settle(flags_of(CLEAR, CEILING, CEILING))[1]
 
 
 def write_corner(folder, rref_kohm="100.0"):
     folder.mkdir()
     (folder / "run.log").write_text(f"rref_kohm = {rref_kohm}\nvcm_v = 2.5\nvdd_v = 5.0\n")
     vcn, conductance, vtn, vtp = sweep()
-    for name, scale in (("wide", 1.0), ("narrow", 0.5)):
+    for name, scale in (("wide", 1.0), ("narrow", 0.5), ("narrowest", 0.4)):
         rows = [" v-sweep g_us vtn vtp"] + [f" {a:.6e} {b:.6e} {c:.6e} {d:.6e}"
                                             for a, b, c, d in zip(vcn, conductance * scale, vtn, vtp)]
         (folder / f"window_{name}.txt").write_text("\n".join(rows) + "\n")
@@ -87,9 +110,11 @@ def test_main_prints_a_corner(tmp_path, capsys):
     write_corner(tmp_path / "window-tt-5V-27C-typ", rref_kohm="10.0")
     assert window.main([str(tmp_path / "window-tt-5V-27C-typ")]) == 0
     out = capsys.readouterr().out
-    # 100 uS: 1.0 V of summed overdrive wide, 2.0 V narrow
-    assert "tt-5V-27C-typ            wide       1.550   0.550   0.450" in out
-    assert "logic   wide" in out
+    # 100 uS: 1.0 V of summed overdrive wide, 2.0 V narrow, 2.5 V narrowest, which trips the ceiling
+    assert "tt-5V-27C-typ            wide         1.550   0.550   0.450" in out
+    assert "tt-5V-27C-typ            narrow       2.050   1.050   0.950" in out
+    assert "tt-5V-27C-typ            narrowest    2.300   1.300   1.200" in out
+    assert "logic     narrow" in out
 
 
 def test_main_fails_without_a_legal_range(tmp_path):

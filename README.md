@@ -99,12 +99,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 
 | command | what it does |
 |---|---|
-| `make ac CORNER=ss VDD=4.5 TEMP=-40` | cutoff, tracking error and passband gain at each setting, at any process, supply and temperature (PASSIVE=low or high for the passive corner, NARROW=1 for the narrow range) |
+| `make ac CORNER=ss VDD=4.5 TEMP=-40` | cutoff, tracking error and passband gain at each setting, at any process, supply and temperature (PASSIVE=low or high for the passive corner, NARROW=1 for the narrow range, NARROWEST=1 for the narrowest) |
 | `make thd AMP=1.0 FREQ=10k` | THD from a transient FFT at the 100 kHz setting |
 | `make noise` | integrated output noise from 1 to 100 kHz, an estimate from .noise |
 | `make opamp_pm`, `make tune_pm`, `make startup`, `make function` | the other benches at the same settings |
 | `make flags` | trip and release points of the range comparators, the settled window, flag delays and bias-good over a supply ramp, outside the limits file |
-| `make window` | gate-drive window of the resistor unit in both ranges at fourteen corners |
+| `make window` | gate-drive window of the resistor unit in each of the three ranges at fourteen corners |
 | `make test` | pytest cases of the measurements |
 | `make schematics` | types out lofilter_rcore.sch again from its script |
 | `make layout lvs pex`, `make model-check` | not built yet; they exit with an error naming the pending row |
@@ -124,13 +124,22 @@ Every run leaves its deck, log and data in build/runs/.
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
 | doc/ | the design review table and one note for each design failure |
 
-Every unit, in the arrays and in the replica, is two fingers in parallel, each an nfet_g5v0d10v5 and a pfet_g5v0d10v5 with its own gate pair (KP ratio 3.14 at the unit's own bias, L = 11.8 µm).
-Finger A (NMOS 0.71 µm, PMOS 2.23 µm wide) conducts in both ranges, and finger B (0.42 µm and 1.32 µm) in the wide range only, so the narrow range needs 1.59 times the wide range's overdrive.
-The unit has 55 µm² of gate.
+Every unit, in the arrays and in the replica, is three fingers in parallel, each an nfet_g5v0d10v5 and a pfet_g5v0d10v5 with its own gate pair (KP ratio 3.14 at the unit's own bias, L = 11.8 µm).
+
+| range | fingers on | conductance per volt of overdrive, against the wide range |
+|---|---|---|
+| wide | A and B | 1 |
+| narrow | A | 1/1.59 |
+| narrowest | C | 1/1.99 |
+
+Finger A is NMOS 0.71 µm and PMOS 2.23 µm wide, finger B 0.42 µm and 1.32 µm, and finger C 0.57 µm and 1.79 µm.
+An off finger has its NMOS gate at vss and its PMOS gate at vdd.
+The unit has 83 µm² of gate.
 The array NMOS sit in isolated p-wells at vwell_n = 7/24·vdd and the PMOS in n-wells at vwell_p = 14/24·vdd, from a divider of 24 equal res_high_po segments.
 The n-well offset is the least that keeps the PMOS junctions 0.1 V reverse-biased at the swing peaks at slow, and the p-well sits lower so that V_tn meets |V_tp| at tt and −40 °C.
 
-The narrow pin selects the range.
+The narrow and narrowest pins select the range: wide with both low, narrow with narrow alone high, and narrowest whenever narrowest is high.
+The replica's fingers follow the range with their enable tied high, so the ratio of a unit to the replica does not change with the range.
 `make window` sweeps one unit in each range at fourteen corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
 The flags trip at V_cn within 0.30 V of vdd (ceiling) and at 0.35 V of overdrive on the weaker device (floor), and a range counts as legal when it keeps 50 mV from both.
 Every corner of the table has a legal range, and none toggles.
