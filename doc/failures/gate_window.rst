@@ -83,3 +83,57 @@ THD was then run on the schematic with `make thd` in the range that the window t
 
 The coarse range gains about 2 dB at the cold corners and loses 8 dB at tt, where the logic holds the wide range.
 THD stays above −55 dB wherever the weaker device has under about 0.5 V of overdrive (see "Array distortion at 0.4 V of overdrive").
+
+Third range
+-----------
+
+The two-range design left the cold corners with 0.41 to 0.48 V on the weaker device, and THD there stayed above −55 dB.
+A third finger, C (NMOS 0.57/11.8 µm, PMOS 1.79/11.8 µm), now conducts alone in a narrowest range, with fingers A and B off, so the narrowest range needs 1.25 times the narrow range's overdrive.
+The logic starts every enable there and steps wider on the ceiling flag.
+At 5.5 V the narrow range had 0.7 to 0.9 V of ceiling margin, and the narrowest range keeps 0.57 to 0.66 V of it.
+At 4.5 V and −40 °C with high poly it keeps 0.11 to 0.20 V, except 33 mV at ss.
+
+THD was run on the schematic with `make thd` in the range that the window table gives (NARROWEST=1 for the narrowest range).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Weaker overdrive
+     - THD
+   * - tt, 5.0 V, 27 °C
+     - narrowest
+     - 0.98 V
+     - −67.9 dB
+   * - slow
+     - wide
+     - 0.79 V
+     - −63.3 dB
+   * - fast
+     - narrowest
+     - 0.55 V
+     - −57.5 dB
+   * - ff, 4.5 V, −40 °C, high poly
+     - narrowest
+     - 0.57 V
+     - −56.9 dB
+   * - sf, 4.5 V, −40 °C, high poly
+     - narrowest
+     - 0.55 V
+     - −59.2 dB
+   * - fs, 4.5 V, −40 °C, high poly
+     - narrowest
+     - 0.55 V
+     - −59.2 dB
+   * - sf, 5.5 V, −40 °C, high poly
+     - narrowest
+     - 0.56 V
+     - −59.9 dB
+   * - fs, 5.5 V, −40 °C, high poly
+     - narrowest
+     - 0.53 V
+     - −60.0 dB
+
+At fast, sf and fs at 4.5 V, and sf at 5.5 V, the operating point fell back on a transient run (see "Operating point in the narrowest range"), so the THD post refused these four runs.
+Their figures were taken with the same THD measurement from the waveform that each run wrote, whose amplitude was steady at 1.00 Vpp from the second period on.

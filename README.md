@@ -142,8 +142,32 @@ The narrow and narrowest pins select the range: wide with both low, narrow with 
 The replica's fingers follow the range with their enable tied high, so the ratio of a unit to the replica does not change with the range.
 `make window` sweeps one unit in each range at fourteen corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
 The flags trip at V_cn within 0.30 V of vdd (ceiling) and at 0.35 V of overdrive on the weaker device (floor), and a range counts as legal when it keeps 50 mV from both.
-Every corner of the table has a legal range, and none toggles.
-With a floor of 0.40 V, six of the fourteen corners have no range with that margin.
+The logic starts every enable in the narrowest range, steps one range wider while the ceiling flag holds and one range narrower while the floor flag holds once the loop has settled, so the range it settles in is the narrowest one whose V_cn stays under the ceiling.
+`make window` counts a range as toggling when a wider step lands on a floor trip or a narrower step on a ceiling trip.
+No corner toggles, and every corner has a legal range.
+The table gives the range that the logic settles in at each corner, from `make window` on the schematic.
+
+| corner | range | V_cn − vcm | NMOS overdrive | PMOS overdrive | ceiling margin | floor margin |
+|---|---|---|---|---|---|---|
+| tt, 5.0 V, 27 °C | narrowest | 2.139 V | 0.982 V | 1.036 V | 62 mV | 632 mV |
+| slow (ss, 4.5 V, 105 °C, low poly) | wide | 1.862 V | 0.793 V | 0.871 V | 88 mV | 443 mV |
+| fast (ff, 5.5 V, −40 °C, high poly) | narrowest | 1.793 V | 0.554 V | 0.592 V | 657 mV | 204 mV |
+| ff, 4.5 V, −40 °C, high poly | narrowest | 1.750 V | 0.569 V | 0.573 V | 200 mV | 219 mV |
+| ss, 4.5 V, −40 °C, high poly | narrowest | 1.917 V | 0.683 V | 0.664 V | 33 mV | 314 mV |
+| sf, 4.5 V, −40 °C, high poly | narrowest | 1.837 V | 0.695 V | 0.545 V | 113 mV | 195 mV |
+| fs, 4.5 V, −40 °C, high poly | narrowest | 1.822 V | 0.549 V | 0.684 V | 128 mV | 199 mV |
+| ff, 4.5 V, −40 °C, low poly | narrow | 1.800 V | 0.610 V | 0.616 V | 150 mV | 260 mV |
+| ss, 4.5 V, −40 °C, low poly | wide | 1.694 V | 0.454 V | 0.433 V | 256 mV | 83 mV |
+| sf, 4.5 V, −40 °C, low poly | narrow | 1.885 V | 0.731 V | 0.585 V | 65 mV | 235 mV |
+| fs, 4.5 V, −40 °C, low poly | narrow | 1.866 V | 0.589 V | 0.721 V | 85 mV | 239 mV |
+| sf, 5.5 V, −40 °C, high poly | narrowest | 1.880 V | 0.680 V | 0.563 V | 571 mV | 213 mV |
+| fs, 5.5 V, −40 °C, high poly | narrowest | 1.865 V | 0.534 V | 0.703 V | 586 mV | 184 mV |
+| ff, 4.5 V, 105 °C, low poly | wide | 1.676 V | 0.655 V | 0.762 V | 274 mV | 305 mV |
+
+Two corners sit at a ceiling trip in a range narrower than the one in the table.
+At ff, 4.5 V, −40 °C and low poly the narrowest range is 1 mV past the trip, and at ss with low poly the narrow range is 7 mV past it, so the comparator's own offset decides whether the logic steps wider there.
+Both outcomes leave the loop in a working range, because the wider range keeps at least 83 mV from the floor.
+At ss, 4.5 V, −40 °C and high poly the narrowest range keeps only 33 mV from the ceiling, and a ceiling trip there moves the logic to the narrow range, which keeps 163 mV from the floor.
 The replica is sixteen units, four in series by four in parallel, fed with I_t = 2.5 µA, so that it spans vcm ± 0.125 V, and the midpoint servo holds its centre at vcm.
 The op-amp is a two-stage Miller fully differential amplifier with a PMOS input pair, resistive-sense CMFB and a start-up path, at about 400 µA.
 
