@@ -14,4 +14,4 @@ It read −53.8 dB, within 0.5 dB of the new offsets.
 By the same square law the specification's −55 dB needs about 0.5 V of overdrive on the weaker device, and −57.6 dB with the op-amps added needs about 0.55 V.
 At 4.5 V and −40 °C, |V_tp| is up to 1.31 V (sf) and the ceiling leaves V_cn − vcm at most 1.90 V with its margin, so the PMOS can reach only about 0.59 V there in any range.
 A floor near 0.5 V therefore leaves a window of under 0.1 V at those corners, too narrow for two ranges and for three.
-This is open.
+The third range (see "Third range" under "Gate-drive window at both ends of the range") leaves 0.53 to 0.57 V on the weaker device at those corners, and THD there reads −56.9 to −60.0 dB.

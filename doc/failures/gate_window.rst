@@ -135,5 +135,12 @@ THD was run on the schematic with `make thd` in the range that the window table 
      - 0.53 V
      - −60.0 dB
 
-At fast, sf and fs at 4.5 V, and sf at 5.5 V, the operating point fell back on a transient run (see "Operating point in the narrowest range"), so the THD post refused these four runs.
-Their figures were taken with the same THD measurement from the waveform that each run wrote, whose amplitude was steady at 1.00 Vpp from the second period on.
+   * - ss, 4.5 V, −40 °C, low poly
+     - wide
+     - 0.43 V
+     - −58.0 dB
+
+At fast, at sf and fs at 4.5 V, at sf at 5.5 V and at ss with low poly, the operating point fell back on a transient run (see "Operating point with the third finger"), so the THD post refused these five runs.
+Their figures were taken with the same THD measurement from the waveform that each run wrote, whose amplitude was steady at 1.00 Vpp over the four measured periods.
+Every corner of the table meets the specification's −55 dB on the schematic, the worst by 1.9 dB at ff, 4.5 V.
+The tracking error from `make ac` is −1.15 to −0.79% at tt in the narrowest range and −1.54 to −1.11% at slow for k = 1 to 3 in the wide range, and at fast only k = 1 has a converged operating point (−0.48%).
