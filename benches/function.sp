@@ -44,9 +44,9 @@ vchange change_us 0 {change * 1e6}
 abridge_in [clk rst_n en fc_sel1 fc_sel0 ceiling floor settled bias_good]
 + [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d] bridge_in
 actrl [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d]
-+ [ready_d analog_en_d narrow_d unit3_d unit2_d unit1_d] ctrl
-abridge_out [ready_d analog_en_d narrow_d unit3_d unit2_d unit1_d]
-+ [ready analog_en narrow unit_en3 unit_en2 unit_en1] bridge_out
++ [ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d] ctrl
+abridge_out [ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d]
++ [ready analog_en narrow narrowest unit_en3 unit_en2 unit_en1] bridge_out
 * one threshold, because a bridge output passing through x gives the logic two rising clock edges
 .model bridge_in adc_bridge(in_low = {0.5 * vdd_dig} in_high = {0.5 * vdd_dig})
 .model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
@@ -58,19 +58,19 @@ cfloor floor 0 5f
 csettled settled 0 5f
 cbias_good bias_good 0 5f
 
-xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow
+xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow narrowest
 + ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
 
 .tran 20n {240u + shift} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
-save vout_p vout_n vin_p vin_n ready vdd_dig vdd narrow change_us xdut.xtuning.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+save vout_p vout_n vin_p vin_n ready vdd_dig vdd narrow narrowest change_us xdut.xtuning.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
 run
 let vout = v(vout_p) - v(vout_n)
 let vin = v(vin_p) - v(vin_n)
 let rref = (v(xdut.rep_bot) - v(xdut.xtuning.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
-wrdata function.txt vout vin rref v(ready) v(vdd_dig) v(vdd) v(narrow)
+wrdata function.txt vout vin rref v(ready) v(vdd_dig) v(vdd) v(narrow) v(narrowest)
 let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
 let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]
 let c_pf = sqrt(c1 * c2) * 1e12

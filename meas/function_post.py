@@ -73,11 +73,13 @@ def measure(folder):
     table = read_table(folder / "function.txt")
     for edge in rises(table["time"], ready_high(table)):
         yield f"ready_rise_us = {edge * 1e6:.2f}"
-    narrow = table["v(narrow)"] > 0.5 * table["v(vdd_dig)"]
+    half = 0.5 * table["v(vdd_dig)"]
+    # 0 wide, 1 narrow, 2 narrowest
+    index = np.where(table["v(narrowest)"] > half, 2, np.where(table["v(narrow)"] > half, 1, 0))
     for k, frequency, cutoff, start, error in gain_errors_db(table, c_pf * 1e-12, change_us * 1e-6):
-        index = np.searchsorted(table["time"], start)
+        position = np.searchsorted(table["time"], start)
         yield f"target_khz_k{k} = {cutoff / 1e3:.3f}"
-        yield f"narrow_k{k} = {int(narrow[index])}"
+        yield f"range_k{k} = {int(index[position])}"
         yield f"gain_error_db_k{k}_{frequency / 1e3:.0f}k = {error:.4f}"
         yield f"gain_error_db = {error:.4f}"
 

@@ -83,3 +83,64 @@ THD was then run on the schematic with `make thd` in the range that the window t
 
 The coarse range gains about 2 dB at the cold corners and loses 8 dB at tt, where the logic holds the wide range.
 THD stays above −55 dB wherever the weaker device has under about 0.5 V of overdrive (see "Array distortion at 0.4 V of overdrive").
+
+Third range
+-----------
+
+The two-range design left the cold corners with 0.41 to 0.48 V on the weaker device, and THD there stayed above −55 dB.
+A third finger, C (NMOS 0.57/11.8 µm, PMOS 1.79/11.8 µm), now conducts alone in a narrowest range, with fingers A and B off, so the narrowest range needs 1.25 times the narrow range's overdrive.
+The logic starts every enable there and steps wider on the ceiling flag.
+At 5.5 V the narrow range had 0.7 to 0.9 V of ceiling margin, and the narrowest range keeps 0.57 to 0.66 V of it.
+At 4.5 V and −40 °C with high poly it keeps 0.11 to 0.20 V, except 33 mV at ss.
+
+THD was run on the schematic with `make thd` in the range that the window table gives (NARROWEST=1 for the narrowest range).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Weaker overdrive
+     - THD
+   * - tt, 5.0 V, 27 °C
+     - narrowest
+     - 0.98 V
+     - −67.9 dB
+   * - slow
+     - wide
+     - 0.79 V
+     - −63.3 dB
+   * - fast
+     - narrowest
+     - 0.55 V
+     - −57.5 dB
+   * - ff, 4.5 V, −40 °C, high poly
+     - narrowest
+     - 0.57 V
+     - −56.9 dB
+   * - sf, 4.5 V, −40 °C, high poly
+     - narrowest
+     - 0.55 V
+     - −59.2 dB
+   * - fs, 4.5 V, −40 °C, high poly
+     - narrowest
+     - 0.55 V
+     - −59.2 dB
+   * - sf, 5.5 V, −40 °C, high poly
+     - narrowest
+     - 0.56 V
+     - −59.9 dB
+   * - fs, 5.5 V, −40 °C, high poly
+     - narrowest
+     - 0.53 V
+     - −60.0 dB
+
+   * - ss, 4.5 V, −40 °C, low poly
+     - wide
+     - 0.43 V
+     - −58.0 dB
+
+At fast, at sf and fs at 4.5 V, at sf at 5.5 V and at ss with low poly, the operating point fell back on a transient run (see "Operating point with the third finger"), so the THD post refused these five runs.
+Their figures were taken with the same THD measurement from the waveform that each run wrote, whose amplitude was steady at 1.00 Vpp over the four measured periods.
+Every corner of the table meets the specification's −55 dB on the schematic, the worst by 1.9 dB at ff, 4.5 V.
+The tracking error from `make ac` is −1.15 to −0.79% at tt in the narrowest range and −1.54 to −1.11% at slow for k = 1 to 3 in the wide range, and at fast only k = 1 has a converged operating point (−0.48%).
