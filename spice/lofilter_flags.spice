@@ -7,16 +7,20 @@
 xbias ib_flags en_hv pb en_b vdd vss lofilter_flag_bias
 
 * floor: either array device's overdrive at vcm against the threshold reference
-* its hysteresis holds only while settled, because a latch that the operating point must pass on
-* its way to a settled vcn stops gmin stepping in the static benches
-xref vcm vwell_p vwell_n pb ib_flags floor_hold floor_hold_b floor_n floor_p vdd vss lofilter_vt_ref
-xfloor_hold floor_b outside floor_hold_b floor_hold vdd vss lofilter_flag_or
+* its reference is held at the trip side, without hysteresis, because the latch stopped gmin
+* stepping in the static benches at fast; the logic counts the floor only once settled and for
+* four clocks, and never steps into a range that has shown the ceiling
+xref vcm vwell_p vwell_n pb ib_flags vss vdd floor_n floor_p vdd vss lofilter_vt_ref
 xfloor_n floor_n vcn floor_a ib_flags en_hv vdd vss lofilter_comp_n
 xfloor_p vcp floor_p floor_c pb en_hv en_b vdd vss lofilter_comp_p
 xfloor_or floor_a floor_c floor_hv floor_b vdd vss lofilter_flag_or
 
 * ceiling: vcn near vdd or vcp near vss
-xceil_ref vcn pb ib_flags ceiling_raw ceiling_raw_b vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
+* its reference is held at the trip side, without hysteresis: vcn starts at vdd after every enable,
+* so a release point below the trip kept the flag set in a range that settles between the two,
+* and the latch stopped gmin stepping in the static benches; the logic's persistence and its
+* one-way range search stand in for the hysteresis
+xceil_ref vcn pb ib_flags vss vdd vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
 xceil_n vcn_low ceil_low ceiling_a ib_flags en_hv vdd vss lofilter_comp_n
 xceil_p ceil_p vcp ceiling_c pb en_hv en_b vdd vss lofilter_comp_p
 xceil_or ceiling_a ceiling_c ceiling_raw ceiling_raw_b vdd vss lofilter_flag_or
