@@ -6,8 +6,6 @@ VDD_DIG ?= 1.8
 AMP ?= 1.0
 SAMPLES ?= 10
 FREQ ?= 10k
-NARROW ?= 0
-NARROWEST ?= 0
 PYTHON ?= python3
 
 CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias lofilter_vcm \
@@ -15,7 +13,7 @@ CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias l
         lofilter_ceiling_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_flag_or lofilter_level_down
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG) --param narrow=$(NARROW) --param narrowest=$(NARROWEST)
+RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
 .PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup function function-late flags window range test signoff layout lvs pex model-check clean
 

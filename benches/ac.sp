@@ -28,6 +28,26 @@ vnarrowest narrowest 0 {narrowest * vdd_dig}
 .control
 set wr_singlescale
 set wr_vecnames
+* range as the logic reaches it: the narrowest first, one range wider while the ceiling flag is set
+alterparam narrowest = 1
+alterparam narrow = 0
+reset
+op
+set range = 2
+if v(ceiling) > 0.5 * v(vdd_dig)
+  alterparam narrowest = 0
+  alterparam narrow = 1
+  reset
+  op
+  set range = 1
+  if v(ceiling) > 0.5 * v(vdd_dig)
+    alterparam narrow = 0
+    reset
+    op
+    set range = 0
+  end
+end
+echo "range = $range"
 set ext = .txt
 foreach k 1 2 3 4
   if $k = 2

@@ -29,7 +29,27 @@ vnarrowest narrowest 0 {narrowest * vdd_dig}
 .control
 set wr_singlescale
 set wr_vecnames
-set units = ( rin_p0a rin_p0b rin_p1a rin_p1b rq_p0a rq_p0b rq_p1a rq_p1b rfb_p0a rfb_p0b rfb_p1a rfb_p1b r2_p0a r2_p0b r2_p1a r2_p1b rin_n0a rin_n0b rin_n1a rin_n1b rq_n0a rq_n0b rq_n1a rq_n1b rfb_n0a rfb_n0b rfb_n1a rfb_n1b r2_n0a r2_n0b r2_n1a r2_n1b )
+* range as the logic reaches it: the narrowest first, one range wider while the ceiling flag is set
+alterparam narrowest = 1
+alterparam narrow = 0
+reset
+op
+set range = 2
+if v(ceiling) > 0.5 * v(vdd_dig)
+  alterparam narrowest = 0
+  alterparam narrow = 1
+  reset
+  op
+  set range = 1
+  if v(ceiling) > 0.5 * v(vdd_dig)
+    alterparam narrow = 0
+    reset
+    op
+    set range = 0
+  end
+end
+echo "range = $range"
+set units = ( rin_p0a rin_p0b rin_p0c rin_p1a rin_p1b rin_p1c rq_p0a rq_p0b rq_p0c rq_p1a rq_p1b rq_p1c rfb_p0a rfb_p0b rfb_p0c rfb_p1a rfb_p1b rfb_p1c r2_p0a r2_p0b r2_p0c r2_p1a r2_p1b r2_p1c rin_n0a rin_n0b rin_n0c rin_n1a rin_n1b rin_n1c rq_n0a rq_n0b rq_n0c rq_n1a rq_n1b rq_n1c rfb_n0a rfb_n0b rfb_n0c rfb_n1a rfb_n1b rfb_n1c r2_n0a r2_n0b r2_n0c r2_n1a r2_n1b r2_n1c )
 set mn = xdut.xbiquad.xcore.xmn_
 set mp = xdut.xbiquad.xcore.xmp_
 set gds_n = .msky130_fd_pr__nfet_g5v0d10v5[gds]
@@ -44,9 +64,11 @@ foreach unit $units
   echo "gds_p_$unit = $&g"
 end
 noise v(vout_p, vout_n) vsig_p dec 20 1k 100k 1
-setplot noise1
+* the spectrum is the plot before the integrated totals, whose names depend on the runs before
+set total_plot = $curplot
+setplot previous
 wrdata noise.txt onoise_spectrum
-setplot noise2
+setplot $total_plot
 echo "onoise_total = $&onoise_total"
 foreach unit $units
   let v = onoise_total.m.$mn$unit$id_n

@@ -52,6 +52,26 @@ iinv 0 vcp_sense dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
+* range as the logic reaches it: the narrowest first, one range wider while the ceiling flag is set
+alterparam narrowest = 1
+alterparam narrow = 0
+reset
+op
+set range = 2
+if v(ceiling) > 0.5 * v(vdd_dig)
+  alterparam narrowest = 0
+  alterparam narrow = 1
+  reset
+  op
+  set range = 1
+  if v(ceiling) > 0.5 * v(vdd_dig)
+    alterparam narrow = 0
+    reset
+    op
+    set range = 0
+  end
+end
+echo "range = $range"
 set tv = .tv
 op
 let vcn_v = v(vcn)
