@@ -78,13 +78,13 @@ foreach run 1 2 3 4
   reset
   * the enabled unit of rin_p in the column that the setting turns on, all three fingers
   save i(vdd) vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid narrow narrowest vdd_dig
-  save @m.$core.xmn_rin_p{$column}a$n @m.$core.xmp_rin_p{$column}a$p
-  save @m.$core.xmn_rin_p{$column}b$n @m.$core.xmp_rin_p{$column}b$p
-  save @m.$core.xmn_rin_p{$column}c$n @m.$core.xmp_rin_p{$column}c$p
+  save @m.{$core}.xmn_rin_p{$column}a$n @m.{$core}.xmp_rin_p{$column}a$p
+  save @m.{$core}.xmn_rin_p{$column}b$n @m.{$core}.xmp_rin_p{$column}b$p
+  save @m.{$core}.xmn_rin_p{$column}c$n @m.{$core}.xmp_rin_p{$column}c$p
   run
-  let g_unit = @m.$core.xmn_rin_p{$column}a$n + @m.$core.xmp_rin_p{$column}a$p
-  let g_unit = g_unit + @m.$core.xmn_rin_p{$column}b$n + @m.$core.xmp_rin_p{$column}b$p
-  let g_unit = g_unit + @m.$core.xmn_rin_p{$column}c$n + @m.$core.xmp_rin_p{$column}c$p
+  let g_unit = @m.{$core}.xmn_rin_p{$column}a$n + @m.{$core}.xmp_rin_p{$column}a$p
+  let g_unit = g_unit + @m.{$core}.xmn_rin_p{$column}b$n + @m.{$core}.xmp_rin_p{$column}b$p
+  let g_unit = g_unit + @m.{$core}.xmn_rin_p{$column}c$n + @m.{$core}.xmp_rin_p{$column}c$p
   let idd = -i(vdd)
   wrdata startup_$case$ext g_unit v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n) v(narrow) v(narrowest) v(vdd_dig)
   destroy all
