@@ -4,7 +4,9 @@ module lofilter_ctrl #(
     parameter int START_CYCLES = 64,
     parameter int CHANGE_CYCLES = 16,
     parameter int PERSIST_CYCLES = 4,
-    parameter int RANGE_HOLD_CYCLES = 4
+    parameter int RANGE_HOLD_CYCLES = 4,
+    parameter int STALL_CYCLES = 48,
+    parameter int PRESET_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,6 +26,7 @@ module lofilter_ctrl #(
     localparam int COUNT_BITS = $clog2(START_CYCLES + 1);
     localparam int PERSIST_BITS = $clog2(PERSIST_CYCLES + 1);
     localparam int HOLD_BITS = $clog2(RANGE_HOLD_CYCLES + 1);
+    localparam int STALL_BITS = $clog2(STALL_CYCLES + PRESET_CYCLES + 1);
 
     logic [1:0] en_sync;
     logic [1:0] sel_meta;
@@ -60,8 +63,12 @@ module lofilter_ctrl #(
 
     // the bias-good flag needs the enabled bias, so it gates the count, the range and ready but not
     // the analog enable; until it is set, no flag or count means anything
-    logic active;
-    assign active = en_sync[1] && bias_sync[1];
+    logic [STALL_BITS-1:0] stall;
+    logic                  restarting;
+    logic                  active;
+
+    assign restarting = stall >= STALL_BITS'(STALL_CYCLES);
+    assign active = en_sync[1] && bias_sync[1] && !restarting;
 
     // code taken after two equal samples, so that bits skewed across the synchroniser never pass a wrong value
     always_ff @(posedge clk or negedge rst_n) begin
@@ -172,7 +179,20 @@ module lofilter_ctrl #(
     end
 
     // outputs
-    assign analog_en  = en_sync[1];
+    // start-up watchdog
+    // with en already high while vdd ramps, the loop can start without its preset and rest with vcn
+    // low; a loop that has not settled for STALL_CYCLES since its last step is disabled for
+    // PRESET_CYCLES, which presets vcn at vdd, and started again
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                                     stall <= '0;
+        else if (!en_sync[1])                           stall <= '0;
+        else if (restarting)                            stall <= stall == STALL_BITS'(STALL_CYCLES + PRESET_CYCLES - 1)
+                                                                 ? '0 : stall + 1'b1;
+        else if (!active || settled_sync[1] || range_step) stall <= '0;
+        else                                            stall <= stall + 1'b1;
+    end
+
+    assign analog_en  = en_sync[1] && !restarting;
     assign unit_en[1] = en_sync[1] && code >= 2'd1;
     assign unit_en[2] = en_sync[1] && code >= 2'd2;
     assign unit_en[3] = en_sync[1] && code == 2'd3;
