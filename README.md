@@ -79,8 +79,10 @@ The design failure notes in doc/ record this and the three attempts made on it.
 | ready | output | vdd_dig | high once the cutoff has settled |
 
 The vcm pin comes straight from a res_high_po divider with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF.
-The analog blocks are enabled on the first clock after en is synchronised, which must come at least 12 µs after vdd is within 1% of its final value, so that vcm and the well biases have settled.
-ready rises 64 clocks after enable and 16 clocks after the last change of fc_sel, whichever is later, and it clears at once when en falls.
+The analog blocks are enabled on the first clock after en is synchronised.
+vdd and vdd_dig may come up in either order: the up level shifters hold the analog off while vdd_dig is absent, and while vdd ramps with en already high the logic holds its start count, its range steps and ready until the bias-good flag is set.
+A loop that has not settled 48 clocks after its last range step, as after a start without the preset of V_cn at vdd, is disabled for four clocks and started again.
+ready rises once the loop has settled, 64 clocks after bias-good and 16 clocks after the last change of fc_sel, whichever is later; it falls during a range step until the loop has settled again, and it clears at once when en falls.
 While en is low the filter draws about 20 µA at tt (an operating point of the ac deck with en low), mostly in the vcm divider and the V_cp stage's resistors.
 
 ## Setting up and running
@@ -99,10 +101,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 
 | command | what it does |
 |---|---|
-| `make ac CORNER=ss VDD=4.5 TEMP=-40` | cutoff, tracking error and passband gain at each setting, at any process, supply and temperature (PASSIVE=low or high for the passive corner, NARROW=1 for the narrow range, NARROWEST=1 for the narrowest) |
+| `make ac CORNER=ss VDD=4.5 TEMP=-40` | cutoff, tracking error and passband gain at each setting, at any process, supply and temperature (PASSIVE=low or high for the passive corner), in the range that the logic reaches there, which it prints |
 | `make thd AMP=1.0 FREQ=10k` | THD from a transient FFT at the 100 kHz setting |
 | `make noise` | integrated output noise from 1 to 100 kHz, an estimate from .noise |
 | `make opamp_pm`, `make tune_pm`, `make startup`, `make function` | the other benches at the same settings |
+| `make function-late` | the function bench with vdd arriving 100 µs after vdd_dig, clk and en and ramping over 100 µs |
+| `make range` | the range bench at ss and fs, 4.5 V, −40 °C: the logic pushed one range wider and back through its flags |
 | `make flags` | trip and release points of the range comparators, the settled window, flag delays and bias-good over a supply ramp, outside the limits file |
 | `make window` | gate-drive window of the resistor unit in each of the three ranges at fourteen corners |
 | `make mismatch_split SAMPLES=10` | the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA, V_cn driver and V_cp stage) at the same settings, and the spread of each |
@@ -183,8 +187,8 @@ Every flag is held low while en is low.
 
 | flag | high when |
 |---|---|
-| floor | the weaker array device's overdrive at vcm falls below 0.35 V, until it exceeds 0.40 V again while settled is high |
-| ceiling | V_cn comes within 0.30 V of vdd or V_cp within 0.30 V of vss, until both are 0.35 V away, and rep_top is not under the settled window |
+| floor | the weaker array device's overdrive at vcm is below 0.35 V |
+| ceiling | V_cn is within 0.30 V of vdd or V_cp within 0.30 V of vss, and rep_top is not under the settled window |
 | settled | rep_top is within about ±15 mV of ref_top, the tuning OTA's two inputs |
 | bias_good | en is high, the host's bias sink is met and vdd is above about 4 V |
 
@@ -194,13 +198,13 @@ In a range too narrow the replica stays more resistive than R_ref with V_cn pinn
 Each window comparator asserts that rep_top is on the inner side of its edge, and its output is held low while en is low, so that after an enable the ceiling stays masked and settled stays low until both comparators have decided.
 
 The floor is read against a threshold reference, one array NMOS and one array PMOS of the unit's size, each diode-connected from vcm at 0.2 µA in its own well, so that it follows the thresholds across process and temperature.
-The floor's hysteresis holds only while settled is high, because a latch that the operating point must pass through stopped gmin stepping in the static benches.
-The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA), and the hysteresis by RH.
+The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA).
+The hysteresis switches of lofilter_vt_ref and lofilter_ceiling_ref are held at their trip side in lofilter_flags, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, and a range that has shown the ceiling is not entered again in the same enable.
 The ceiling levels are 6 × 79 kΩ of high-po at about 0.6 µA from each rail in lofilter_ceiling_ref, and the settled window is 24 kΩ at the same current in lofilter_window, so both move with the poly corner.
 The comparators, the reference and the window draw about 10 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
 The up level shifters clear their latch while vdd_dig is absent, so that en_hv and the column enables stay low until the logic is powered.
 
-The figures below come from `make flags` on the schematic, at tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
+The figures below come from `make flags` on the schematic, run with the hysteresis still switched (the release rows no longer apply), at tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
 The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top at ref_top, and holds V_cn at its low end while rep_top crosses the window at 0.3 mV/µs, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
 The mask run raises en at 2 µs with V_cn at vdd − 0.05 V and rep_top 100 mV under ref_top, slews both from 10 to 20 µs to V_cn = vdd − 0.8 V and rep_top at ref_top, steps V_cn back to vdd − 0.05 V with rep_top 60 mV over at 40 µs (a range too narrow), and holds V_cn at vdd − 0.15 V with rep_top at ref_top from 60 µs.
 The run fails unless the ceiling stays low until 40 µs and high from 62 µs, and settled stays low until 10 µs.
