@@ -9,6 +9,9 @@ from scipy.optimize import brentq
 from meas.spicedata import DataError, need, operating_point_solved, read_figures, read_table, run_post
 
 CUTOFF_DROP_DB = 20 * math.log10(math.sqrt(2))
+# a replica more than this far from a unit's conductance means an operating point other than the
+# settled loop, such as the state with the replica off and vcn at vss
+REPLICA_UNIT_LIMIT_PCT = 25
 
 
 def passband_gain_db(freq, gain_db, passband_hz):
@@ -55,7 +58,10 @@ def measure(folder):
     operating_point_solved(folder / "run.log")
     figures = read_figures(folder / "run.log")
     for k in range(1, 5):
-        rref_kohm, c_pf = need(figures, f"rref_kohm_k{k}", f"c_pf_k{k}")
+        rref_kohm, c_pf, replica_unit = need(figures, f"rref_kohm_k{k}", f"c_pf_k{k}", f"rep_unit_pct_k{k}")
+        if abs(replica_unit) > REPLICA_UNIT_LIMIT_PCT:
+            raise DataError(f"k = {k}: replica and unit differ by {replica_unit:.3g}%, "
+                            "so the operating point is not the settled loop")
         table = read_table(folder / f"ac_k{k}.txt")
         fc, gain = cutoff(table["frequency"], table["mag(h)"], passband_hz=1e3)
         target = target_hz(k, rref_kohm * 1e3, c_pf * 1e-12)

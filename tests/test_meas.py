@@ -78,15 +78,25 @@ def test_cutoff_post_fails_on_missing_figure(tmp_path, monkeypatch):
     assert cutoff.main() == 1
 
 
-def test_cutoff_post_prints_each_setting(tmp_path, monkeypatch, capsys):
+def write_ac_run(folder, replica_unit_pct=1.5):
     freq = np.logspace(3, 6.5, 141)
     lines = []
     for k in range(1, 5):
         target = cutoff.target_hz(k, 100e3, 31.83e-12)
         table = np.column_stack([freq, lowpass(freq, target * (1 + 0.01 * k))])
-        np.savetxt(tmp_path / f"ac_k{k}.txt", table, header="frequency mag(h)", comments="")
-        lines += [f"rref_kohm_k{k} = 100", f"c_pf_k{k} = 31.83"]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+        np.savetxt(folder / f"ac_k{k}.txt", table, header="frequency mag(h)", comments="")
+        lines += [f"rref_kohm_k{k} = 100", f"c_pf_k{k} = 31.83", f"rep_unit_pct_k{k} = {replica_unit_pct}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_cutoff_post_fails_on_an_operating_point_with_the_replica_off(tmp_path, monkeypatch):
+    write_ac_run(tmp_path, replica_unit_pct=6e31)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cutoff.main() == 1
+
+
+def test_cutoff_post_prints_each_setting(tmp_path, monkeypatch, capsys):
+    write_ac_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cutoff.main() == 0
     errors = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
