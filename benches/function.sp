@@ -61,7 +61,7 @@ cbias_good bias_good 0 5f
 xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow narrowest
 + ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
 
-.tran 20n {240u + shift} 0 20n
+.tran 20n {change + 90u} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
