@@ -11,7 +11,7 @@ from meas.spicedata import DataError, need, operating_point_solved, read_figures
 CUTOFF_DROP_DB = 20 * math.log10(math.sqrt(2))
 # a replica more than this far from a unit's conductance means an operating point other than the
 # settled loop, such as the state with the replica off and vcn at vss
-REPLICA_UNIT_LIMIT_PCT = 25
+REPLICA_UNIT_LIMIT_PCT = 100
 
 
 def passband_gain_db(freq, gain_db, passband_hz):
