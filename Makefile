@@ -79,7 +79,7 @@ range: netlist ctrl
 
 # vdd arrives 100 us after vdd_dig, clk and en and ramps over 100 us
 function-late: netlist ctrl
-	$(RUN) function --param vdd_delay=100u --param vdd_ramp=100u --param change=420u
+	$(RUN) function --param vdd_delay=100u --param vdd_ramp=100u --param change=470u
 
 # process, supply, temperature and passive corner of each window run
 WINDOW_CORNERS = "tt 5.0 27 typ" "ss 4.5 105 low" "ff 5.5 -40 high" \

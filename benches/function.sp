@@ -8,7 +8,7 @@ lofilter function with its control logic, power-up at k = 2, then k = 4
 * supplies ramp from zero; make function-late brings vdd in late and slowly
 .param vdd_delay=0 vdd_ramp=10u
 .param shift={vdd_delay + vdd_ramp - 10u}
-.param change={150u + shift}
+.param change={200u + shift}
 vdd vdd 0 pwl(0 0 {vdd_delay} 0 {vdd_delay + vdd_ramp} {vdd})
 vdd_dig vdd_dig 0 pwl(0 0 10u {vdd_dig})
 
