@@ -87,7 +87,7 @@ While en is low the filter draws about 20 µA at tt (an operating point of the a
 
 ## Setting up and running
 
-The project needs ngspice, xschem, Icarus Verilog and the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace.
+The project needs ngspice, xschem, Verilator (for the control logic in d_cosim, built by ngspice's vlnggen script) and the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace.
 On a fresh clone, these two commands set up and run everything:
 
 ```
@@ -95,7 +95,7 @@ bash .ci/run
 make ac
 ```
 
-`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function bench, prints the pending list whole and runs `signoff run signoff/lofilter.toml`.
+`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function, startup and range benches, prints the pending list whole and runs `signoff run signoff/lofilter.toml`.
 Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row that is missed or not built yet with its best figure and reason.
 
