@@ -34,7 +34,8 @@ def range_figures(table):
     first = rises(time, ready)
     if first.size == 0:
         raise DataError("ready never rises")
-    steps = np.diff(index)
+    # steps from the first rise of ready on, so that the enable and the start-up search are left out
+    steps = np.diff(index[time >= first[0]])
     narrower = int(np.sum(steps[steps > 0]))
     wider = int(-np.sum(steps[steps < 0]))
     spans = low_spans(time, ready, first[0])

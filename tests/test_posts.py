@@ -237,7 +237,7 @@ def test_startup_post_fails_on_a_missing_run(tmp_path, monkeypatch):
 def range_run():
     time = np.linspace(0, 300e-6, 30001)
     ready = np.where(((time > 70e-6) & (time < 150e-6)) | (time > 175e-6), 1.8, 0.0)
-    narrow = np.where((time > 40e-6) & (time < 150e-6), 1.8, 0.0)
+    narrow = np.where((time > 100e-6) & (time < 150e-6), 1.8, 0.0)
     track = np.where(ready > 0, 0.5, 5.0)
     track[(time > 100e-6) & (time < 101e-6)] = -1.2
     return {"time": time, "v(ready)": ready, "v(narrow)": narrow, "v(narrowest)": np.zeros_like(time),
@@ -256,12 +256,13 @@ def test_range_counts_changes_each_way_and_ready_low_time():
 
 
 def test_range_counts_a_step_from_narrowest_to_wide_as_two_ranges_wider():
+    # narrowest until 120 us, well after ready rises at 70 us, then wide
     from meas import range_post
 
     table = range_run()
     time = table["time"]
     table["v(narrow)"] = np.zeros_like(time)
-    table["v(narrowest)"] = np.where(time < 40e-6, 1.8, 0.0)
+    table["v(narrowest)"] = np.where(time < 120e-6, 1.8, 0.0)
     figures = range_post.range_figures(table)
     assert figures["changes_wider"] == 2
     assert figures["changes_narrower"] == 0

@@ -24,42 +24,36 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-24.
+Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit CI_COMMIT).
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
 Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM) and fast (ff, 5.5 V, −40 °C, high poly and MIM).
+The logic reaches the narrowest range at tt and fast and the wide range at slow, and the static benches use the same ranges.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| tracking, k = 1 to 4 | ±4% | −0.59 to −0.08% | −1.72 to −1.14% | −0.67 to −0.26% | met on the schematic |
-| tracking, 20 mismatch samples | ±4% | −2.36 to +1.60% | | −2.18 to +1.35% | met on the schematic |
-| THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −62.0 dB | −69.1 dB | −50.7 dB | missed at fast, pending |
-| THD, stretch | ≤ −65 dB | −62.0 dB | −69.1 dB | −50.7 dB | missed at tt and fast |
-| output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.8 µVrms | 31.6 µVrms | 25.7 µVrms | met |
-| op-amp phase margin, differential | ≥ 55° | 87.4° | 73.7° | 85.5° | met |
-| op-amp phase margin, common mode | ≥ 55° | 73.5° | 67.1° | 80.6° | met |
-| tuning loop phase margin, V_cp stage included | ≥ 45° | 89.6° | 93.3° | 84.4° | met |
-| local loops: V_cn buffer, V_cp stage, servo | ≥ 45° | 81.0° | 81.5° | 80.3° | met |
-| start-up to 1% of the unit conductance | ≤ 50 µs | 15.3 µs | 18.0 µs | 13.5 µs | met |
-| supply current, all units on | ≤ 1.2 mA | 0.933 mA | | | met |
-| function, gain error with the logic in the loop | ±0.5 dB | 0.039 dB | −0.039 dB | 0.070 dB | met |
-| model against transistors | ±3 dB | | | | not built yet |
-| logic bench and reset test | 0 | | | | not built yet |
-| flow violations and slack | 0, ≥ 0 ns | | | | not built yet |
+RESULTS_TABLE
 
-The crossings that the corners leave out were run once outside CI with the make targets, on the schematic.
+The crossings that the corners leave out were run once outside CI with the make targets (`make ac`, `make thd`, `make startup` with CORNER, VDD, TEMP and PASSIVE), on the schematic, before the last changes to the ac post script and to the function bench's timing.
+Each bench takes the range that the logic reaches there.
 
-| run | tracking, k = 1 to 4 | THD | start-up |
-|---|---|---|---|
-| ss, 4.5 V, −40 °C | −1.28 to −0.75% | −57.4 dB | 24.0 to 25.5 µs, op-amps started at both rails |
-| ff, 4.5 V, 105 °C | −0.86 to −0.40% | −64.4 dB | |
-| sf, 5.5 V, −40 °C, high poly | −1.04 to −0.63% | −48.4 dB, pending | |
-| fs, 5.5 V, −40 °C, high poly | −0.65 to −0.22% | −52.7 dB, pending | |
-| tt, low poly | −0.62 to −0.03% | −68.6 dB | |
-| tt, high poly | −0.72 to −0.28% | −56.9 dB | |
+| run | range | tracking, k = 1 to 4 | THD | start-up |
+|---|---|---|---|---|
+| ss, 4.5 V, −40 °C, low poly | narrow (thd, startup) | not measured: the operating point at k = 1 is a false state | −66.6 dB | 17.8 to 20.8 µs |
+| ff, 4.5 V, 105 °C, low poly | wide | −0.44 to +0.19% | −59.8 dB | 26.6 to 41.3 µs |
+| ff, 4.5 V, −40 °C, high poly | narrowest | −0.36 to −0.06% | −57.0 dB | 14.3 to 17.9 µs |
+| sf, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.4 dB | missed: A1 latched from the op-amps-at-vdd state |
+| fs, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.5 dB | 15.7 to 18.8 µs |
+| sf, 5.5 V, −40 °C, high poly | narrowest | not measured: no operating point at k = 1 and 4 | −60.1 dB | 17.2 to 23.7 µs |
+| fs, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.04% at k = 1 to 3, k = 4 a false state | −60.1 dB | 16.3 to 22.3 µs |
+| tt, low poly | narrow | −0.01 to +0.48% | −67.7 dB | 21.9 to 31.0 µs |
+| tt, high poly | narrowest | −0.16 to +0.15% | −63.1 dB | 18.5 to 26.6 µs |
 
-THD at fast and at the two skewed crossings is the filter's open problem.
-There the loop leaves each unit with under 0.1 V of overdrive at the swing peaks, because the unit cannot be made narrower without losing the gate headroom at slow.
-The design failure notes in doc/ record this and the three attempts made on it.
+THD meets −55 dB at every corner and crossing that was run, with the narrowest range lifting the cold corners' weaker device to about 0.55 V of overdrive.
+Two problems stay open and are on the pending list.
+The static operating point is fragile: with the flags and the tuning loop together, ngspice can converge on a state with the replica off and V_cn near vss, or fail to converge, at some settings of some corners and mismatch samples, and the ac post refuses such a run.
+From the trapped state with both op-amps at vdd and all four units on, the op-amps stay latched at slow and at sf, 4.5 V, −40 °C, because the array well junctions lift vcm.
+
+The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en) kept ready low until 320.5 µs and then met the tones within 0.05 dB in the narrowest range.
+The range bench (`make range`) RANGE_RESULT
+The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
 ## Ports
 
