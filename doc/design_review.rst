@@ -256,6 +256,21 @@ Cases found while closing the corners
      - serious
      - 1 TΩ shunts on every node for the operating point, and the small-signal and THD posts fail a run whose operating point fell back on a transient.
      - every static bench's post script
+   * - E7
+     - Both flag comparators latched through their hysteresis, which stopped gmin stepping at fast, and the ceiling's release point below its trip kept a flag set by the preset in a range that settles between the two.
+     - serious
+     - Both references are held at their trip side; the logic's four-clock persistence and its one-way range search stand in for the hysteresis.
+     - static benches at every corner; design failure note "Flag hysteresis and the operating point"
+   * - E8
+     - At slow and at sf, 4.5 V, −40 °C, from the op-amps-at-vdd trapped state with all four units on, the array terminals forward-bias the PMOS well junctions, vcm rises to 3.3 V and both op-amps stay latched.
+     - serious
+     - None yet; a buffered well bias or an output clamp during start-up is proposed.
+     - startup bench at slow and the sf crossing; on the pending list
+   * - E9
+     - In the function bench at tt the first enable after the supply ramp rested with V_cn at 0.08 V and the replica off, the second stable state of S1, and ready never rose.
+     - serious
+     - A watchdog in lofilter_ctrl disables the analog for four clocks, which presets V_cn at vdd, when the loop has not settled 48 clocks after its last step; the run then settled 95 µs after the first enable. The cause of the first rest is open.
+     - function bench at every corner; on the pending list under the startup row
 
 Review of the changed plan
 --------------------------
