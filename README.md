@@ -52,7 +52,7 @@ The static operating point is fragile: with the flags and the tuning loop togeth
 From the trapped state with both op-amps at vdd and all four units on, the op-amps stay latched at slow and at sf, 4.5 V, −40 °C, because the array well junctions lift vcm.
 
 The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en) kept ready low until 320.5 µs and then met the tones within 0.05 dB in the narrowest range.
-The range bench (`make range`) RANGE_RESULT
+The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, ready was low for 7 µs, and the forced floor did not take it back into the range that had shown the ceiling (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.92% at ss and −1.27% at fs.
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
 ## Ports
