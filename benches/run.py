@@ -48,6 +48,25 @@ def deck_text(path):
     return lines
 
 
+def deck_parts(path):
+    """The title line of a deck and its body without the closing .end."""
+    deck = deck_text(path)
+    body = deck[1:]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    return deck[0], body
+
+
+def spice_options(config):
+    """The [spice] options of the sign-off configuration as an .option line, so that runs here match sign-off."""
+    options = config.get("spice", {}).get("options")
+    return [f".option {options}"] if options else []
+
+
+def write_spiceinit(folder):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", nargs="?")
@@ -80,17 +99,14 @@ def main(argv=None):
     name += "".join("-" + re.sub(r"[^\w.]", "", item) for item in args.param)
     folder = ROOT / "build/runs" / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = deck_text(ROOT / bench["deck"])
+    title, body = deck_parts(ROOT / bench["deck"])
     params = [f".param {item}" for item in args.param]
-    options = [f".option {config['spice']['options']}"] if "options" in config.get("spice", {}) else []
-    body = deck[1:]
-    while body and body[-1].strip().lower() in ("", ".end"):
-        body.pop()
     # overrides follow the deck, because ngspice keeps the last .param of a name
-    text = "\n".join([deck[0], header(args.process, args.vdd, args.temp, args.passive),
-                      f".param vdd_dig={args.vdd_dig:g}", *options, cells_text(config), *body, *params, ".end"]) + "\n"
+    text = "\n".join([title, header(args.process, args.vdd, args.temp, args.passive),
+                      f".param vdd_dig={args.vdd_dig:g}", *spice_options(config), cells_text(config), *body,
+                      *params, ".end"]) + "\n"
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(folder)
 
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -55,3 +55,5 @@ The runs were `make mismatch_split CORNER=ss VDD=4.5 TEMP=105 PASSIVE=low VDD_DI
 At slow the OTA's share is 0.36 mV of input offset at 1σ over the 0.22 V span of I_t·R_ref.
 The arrays dominate at fast, where the units have the least overdrive, and the mirror stays near 0.1% at both corners.
 The V_cn driver and the V_cp stage act inside the loop or on both the replica and the arrays alike, so their share is negligible.
+
+These figures were taken before the flags block, the node shunts of the sign-off configuration and finger c were added. make mismatch_split now applies the configuration's [spice] options like the other make targets; it was not run again since.

@@ -15,7 +15,7 @@ from meas.spicedata import DataError
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from header import header  # noqa: E402
-from run import cells_text, deck_text  # noqa: E402
+from run import cells_text, deck_parts, spice_options, write_spiceinit  # noqa: E402
 
 BLOCKS = {
     "arrays": ("lofilter_rcore",),
@@ -77,7 +77,7 @@ def tracking(folder):
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(folder)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text(errors="replace")
@@ -101,10 +101,8 @@ def main(argv=None):
 
     config = tomllib.loads((ROOT / "signoff/lofilter.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "ac")
-    deck = deck_text(ROOT / bench["deck"])
-    body = deck[1:]
-    while body and body[-1].strip().lower() in ("", ".end"):
-        body.pop()
+    title, body = deck_parts(ROOT / bench["deck"])
+    options = spice_options(config)
     cells = cells_text(config)
 
     name = f"mismatch_split-{args.process}-{args.vdd:g}V-{args.temp:g}C-{args.passive}"
@@ -114,8 +112,8 @@ def main(argv=None):
     def text(block, seed):
         scoped = scope(cells, block)
         corner = header(args.process, args.vdd, args.temp, args.passive, mismatch=True, seed=seed)
-        return "\n".join([deck[0], corner, ".param mismatch_factor=0", f".param vdd_dig={args.vdd_dig:g}",
-                          scoped, *body, ".end"]) + "\n"
+        return "\n".join([title, corner, ".param mismatch_factor=0", f".param vdd_dig={args.vdd_dig:g}",
+                          *options, scoped, *body, ".end"]) + "\n"
 
     runs = [(None, 1)] + [(block, seed) for block in BLOCKS for seed in range(1, args.samples + 1)]
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
