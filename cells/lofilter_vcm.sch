@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {divider: 24 x 20.7 um high-po, 10 ua at 5 v} 40 -420 0 0 0.2 0.2 {}
+T {well divider: 24 x 20.7 um high-po, 10 ua at 5 v} 40 -420 0 0 0.2 0.2 {}
 T {vwell_p at 14/24 of vdd, the least offset that keeps the pmos junctions 0.1 v reverse-biased at the slow swing peaks} 40 -390 0 0 0.2 0.2 {}
 T {vwell_n at 7/24 of vdd, lower than needed so that vtn meets vtp when cold} 40 -360 0 0 0.2 0.2 {}
+T {vcm divider: 4 x 124.2 um high-po, its own 10 ua, so that well junction current cannot lift vcm and starve the op-amp start-up path}  440 -480 0 0 0.2 0.2 {}
 T {bypass: 2 x 30x30 mim per tap} 440 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=vcm}
 C {devices/iopin.sym} -200 -380 0 0 {name=p2 lab=vwell_p}
@@ -107,14 +108,14 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 770 0 0 {name=l34 sig_type=std_logic lab=tap_13}
-C {devices/lab_pin.sym} 100 830 0 0 {name=l35 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 100 830 0 0 {name=l35 sig_type=std_logic lab=tap_12}
 C {devices/lab_pin.sym} 80 800 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 -300 0 0 {name=R13
 L=20.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 -330 0 0 {name=l37 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 300 -330 0 0 {name=l37 sig_type=std_logic lab=tap_12}
 C {devices/lab_pin.sym} 300 -270 0 0 {name=l38 sig_type=std_logic lab=tap_11}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 -200 0 0 {name=R14
@@ -223,3 +224,35 @@ C {devices/lab_pin.sym} 700 230 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l83 sig_type=std_logic lab=vwell_n}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -300 0 0 {name=RM1
+L=124.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -330 0 0 {name=l85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 -270 0 0 {name=l86 sig_type=std_logic lab=cm_hi}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -200 0 0 {name=RM2
+L=124.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -230 0 0 {name=l88 sig_type=std_logic lab=cm_hi}
+C {devices/lab_pin.sym} 500 -170 0 0 {name=l89 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -100 0 0 {name=RM3
+L=124.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -130 0 0 {name=l91 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 500 -70 0 0 {name=l92 sig_type=std_logic lab=cm_lo}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 0 0 0 {name=RM4
+L=124.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -30 0 0 {name=l94 sig_type=std_logic lab=cm_lo}
+C {devices/lab_pin.sym} 500 30 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l96 sig_type=std_logic lab=vss}

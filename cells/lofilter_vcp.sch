@@ -820,9 +820,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 1850 0 1 {name=l202 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 1480 1820 0 0 {name=l203 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1520 1790 0 1 {name=l204 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1520 1790 0 1 {name=l204 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 1520 1820 0 1 {name=l205 sig_type=std_logic lab=vdd}
-T {preset vctl so that vcn starts at vdd} 1440 1730 0 0 0.2 0.2 {}
+T {preset vctl to pre, so that vcn starts at vdd} 1440 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1760 1560 0 0 {name=R24
 L=400
 model=res_high_po_0p35
@@ -843,3 +843,39 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1820 0 0 {name=C3 model=cap_mim_m3_1 W=4 
 C {devices/lab_pin.sym} 2020 1790 0 0 {name=l212 sig_type=std_logic lab=vcn_sense}
 C {devices/lab_pin.sym} 2020 1850 0 0 {name=l213 sig_type=std_logic lab=fb}
 T {cancels the divider's own pole} 1960 1730 0 0 0.2 0.2 {}
+T {preset divider, on while disabled: the ratio of the gain stage's feedback with vcn at vdd (0.64 : 1.2 mohm) at a tenth of its resistance, so that 59 pf on vctl charges with 2.5 us in place of 25 us} 140 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 2100 0 0 {name=R26
+L=64
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2070 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 2130 0 0 {name=l215 sig_type=std_logic lab=pre}
+C {devices/lab_pin.sym} 180 2100 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 2100 0 0 {name=R27
+L=120
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 460 2070 0 0 {name=l217 sig_type=std_logic lab=pre}
+C {devices/lab_pin.sym} 460 2130 0 0 {name=l218 sig_type=std_logic lab=pdn}
+C {devices/lab_pin.sym} 440 2100 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {cuts the preset divider's 27 ua when enabled} 660 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 2100 0 0 {name=M34
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2070 0 1 {name=l220 sig_type=std_logic lab=pdn}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=l221 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 740 2130 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 2100 0 1 {name=l223 sig_type=std_logic lab=vss}

@@ -264,13 +264,18 @@ Cases found while closing the corners
    * - E8
      - At slow and at sf, 4.5 V, −40 °C, from the op-amps-at-vdd trapped state with all four units on, the array terminals forward-bias the PMOS well junctions, vcm rises to 3.3 V and both op-amps stay latched.
      - serious
-     - None yet; a buffered well bias or an output clamp during start-up is proposed.
-     - startup bench at slow and the sf crossing; on the pending list
+     - vcm has a divider of its own in lofilter_vcm, so well current lifts only the wells; design failure note "Op-amps latched through the well junctions at slow".
+     - startup bench at slow (four trapped states); startup run at sf, 4.5 V, −40 °C, high poly
    * - E9
-     - In the function bench at tt the first enable after the supply ramp rested with V_cn at 0.08 V and the replica off, the second stable state of S1, and ready never rose.
+     - In the function bench at every corner the first enable after the supply ramp rested with V_cn at 0.08 V and the replica off, and ready rose only after the watchdog restarted the analog, 121 µs after the enable.
      - serious
-     - A watchdog in lofilter_ctrl disables the analog for four clocks, which presets V_cn at vdd, when the loop has not settled 48 clocks after its last step; the run then settled 95 µs after the first enable. The cause of the first rest is open.
-     - function bench at every corner; on the pending list under the startup row
+     - The preset of vctl took 25 µs through the gain stage's 400 kΩ feedback node, and vdd was up only 11.5 µs before the analog enable. lofilter_vcp presets vctl from a divider of its own at a tenth of that resistance (2.5 µs), switched off when enabled; the watchdog stays for a supply that arrives while en is high. Design failure note "Tuning loop started with vctl low after the supply ramp".
+     - function bench at every corner (ready rose at 88.5 µs at tt); make function-late
+   * - E10
+     - At fast with mismatch (8 of 20 samples) and at three crossings, the static benches' operating point is not the settled loop: Newton from ngspice's zero start either fails gmin and source stepping, and the 10 µs transient that ngspice falls back on ends with V_cn low, or converges directly on an equilibrium with V_cn at 0.06 V, the replica off, its top at 4.49 V and the wells lifted 0.33 V. With en high from the start there is no preset to choose the basin, as there is in the circuit.
+     - serious
+     - None that passes yet. At fast, sample 1, a 150 µs transient operating point ends at V_cn = 4.5536 V, and Newton from a nodeset of all 528 nodes at that state converges at once to the same point, so the settled loop is a DC solution there; nodesets on the 71 top-level or 171 tuning-loop nodes alone still land on the false state, and neither the separate vcm divider nor a clamp on the replica top removed it. Design failure note "The static benches' operating point at fast with mismatch".
+     - tracking_mismatch at fast and three ac crossings, on the pending list
 
 Review of the changed plan
 --------------------------

@@ -57,7 +57,7 @@ Each bench takes the range that the logic reaches there.
 | ss, 4.5 V, −40 °C, low poly | narrow (thd, startup) | not measured: the operating point at k = 1 is a false state | −66.6 dB | 17.8 to 20.8 µs |
 | ff, 4.5 V, 105 °C, low poly | wide | −0.44 to +0.19% | −59.8 dB | 26.6 to 41.3 µs |
 | ff, 4.5 V, −40 °C, high poly | narrowest | −0.36 to −0.06% | −57.0 dB | 14.3 to 17.9 µs |
-| sf, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.4 dB | missed: A1 latched from the op-amps-at-vdd state |
+| sf, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.4 dB | 11.1 to 12.9 µs, run again after vcm got its own divider |
 | fs, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.5 dB | 15.7 to 18.8 µs |
 | sf, 5.5 V, −40 °C, high poly | narrowest | not measured: no operating point at k = 1 and 4 | −60.1 dB | 17.2 to 23.7 µs |
 | fs, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.04% at k = 1 to 3, k = 4 a false state | −60.1 dB | 16.3 to 22.3 µs |
@@ -65,11 +65,11 @@ Each bench takes the range that the logic reaches there.
 | tt, high poly | narrowest | −0.16 to +0.15% | −63.1 dB | 18.5 to 26.6 µs |
 
 THD meets −55 dB at every corner and crossing that was run, with the narrowest range lifting the cold corners' weaker device to about 0.55 V of overdrive.
-Two problems stay open and are on the pending list.
-The static operating point is fragile: with the flags and the tuning loop together, ngspice can converge on a state with the replica off and V_cn near vss, or fail to converge, at some settings of some corners and mismatch samples, and the ac post refuses such a run.
-From the trapped state with both op-amps at vdd and all four units on, the op-amps stay latched at slow and at sf, 4.5 V, −40 °C, because the array well junctions lift vcm.
+One problem stays open and is on the pending list.
+The static operating point is not always the settled loop: with en high and no preset, the enabled circuit has a second DC equilibrium with the replica off and V_cn near vss, and at some settings of some corners and mismatch samples ngspice converges on it or fails to converge, and the ac post refuses such a run (design failure note "The static benches' operating point at fast with mismatch").
+The op-amp latch from the trapped state with both op-amps at vdd and all four units on, at slow and at sf, 4.5 V, −40 °C, is mended: vcm now has a divider of its own, so the array well junctions lift only the wells (design failure note "Op-amps latched through the well junctions at slow").
 
-The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en) kept ready low until 320.5 µs and then met the tones within 0.05 dB in the narrowest range.
+The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en) kept ready low until 302.5 µs and then met the tones within 0.05 dB in the narrowest range; with en already high the preset of vctl does not act, and the loop starts from vctl low (design failure note "Tuning loop started with vctl low after the supply ramp").
 The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, ready was low for 7 µs, and the forced floor did not take it back into the range that had shown the ceiling (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.92% at ss and −1.27% at fs.
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
@@ -90,12 +90,13 @@ The mismatch split by block, measured before finger c was added, is in doc/misma
 | fc_sel[1:0] | input | vdd_dig | cutoff setting, k = fc_sel + 1 |
 | ready | output | vdd_dig | high once the cutoff has settled |
 
-The vcm pin comes straight from a res_high_po divider with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF.
+The vcm pin comes straight from a res_high_po divider of its own with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF; the well biases come from a second divider.
 The analog blocks are enabled on the first clock after en is synchronised.
 vdd and vdd_dig may come up in either order: the up level shifters hold the analog off while vdd_dig is absent, and while vdd ramps with en already high the logic holds its start count, its range steps and ready until the bias-good flag is set.
-A loop that has not settled 48 clocks after its last range step, as after a start without the preset of V_cn at vdd, is disabled for four clocks and started again.
+While en is low, V_cn is held at vdd and vctl is preset from a divider in lofilter_vcp with a time constant of about 2.5 µs, so en should be low for about 12 µs after vdd is up for the fastest start.
+A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for four clocks and started again.
 ready rises once the loop has settled, 64 clocks after bias-good and 16 clocks after the last change of fc_sel, whichever is later; it falls during a range step until the loop has settled again, and it clears at once when en falls.
-While en is low the filter draws about 20 µA at tt (an operating point of the ac deck with en low), mostly in the vcm divider and the V_cp stage's resistors.
+While en is low the filter draws 64 µA at tt (an operating point of the ac deck with en low, schematic), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA) and the V_cp stage's resistors.
 
 ## Setting up and running
 
