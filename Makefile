@@ -19,7 +19,12 @@ RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) -
 
 all: netlist ctrl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/seed/ac_nodesets.spice
+
+# the ac bench's nodeset on every node, listed from the assembled deck (see benches/seed_nodes.py)
+build/seed/ac_nodesets.spice build/seed/ac_seed_tran.spice &: $(NETLISTS) benches/ac.sp benches/fixture.spice \
+        $(wildcard spice/*.spice) benches/seed_nodes.py benches/run.py benches/header.py
+	$(PYTHON) benches/seed_nodes.py
 
 # the tuning OTA is netlisted inside lofilter_tune, so that its mismatch can be switched on its own
 build/netlist/lofilter_tune.spice: cells/lofilter_tune_ota.sch cells/lofilter_tune_ota.sym

@@ -272,10 +272,10 @@ Cases found while closing the corners
      - The preset of vctl took 25 µs through the gain stage's 400 kΩ feedback node, and vdd was up only 11.5 µs before the analog enable. lofilter_vcp presets vctl from a divider of its own at a tenth of that resistance (2.5 µs), switched off when enabled; the watchdog stays for a supply that arrives while en is high. Design failure note "Tuning loop started with vctl low after the supply ramp".
      - function bench at every corner (ready rose at 88.5 µs at tt); make function-late
    * - E10
-     - At fast with mismatch (8 of 20 samples) and at three crossings, the static benches' operating point is not the settled loop: Newton from ngspice's zero start either fails gmin and source stepping, and the 10 µs transient that ngspice falls back on ends with V_cn low, or converges directly on an equilibrium with V_cn at 0.06 V, the replica off, its top at 4.49 V and the wells lifted 0.33 V. With en high from the start there is no preset to choose the basin, as there is in the circuit.
+     - At fast with mismatch (8 of 20 samples) and at three crossings, the ac bench's operating point was not the settled loop: Newton from ngspice's zero start either failed gmin and source stepping, and the 10 µs transient that ngspice falls back on ended with V_cn low, or converged directly on a second equilibrium with V_cn at 0.06 V, the replica off, its top at 4.49 V and the wells lifted 0.33 V. With en high from the start there is no preset to choose the basin, as there is in the circuit.
      - serious
-     - None that passes yet. At fast, sample 1, a 150 µs transient operating point ends at V_cn = 4.5536 V, and Newton from a nodeset of all 528 nodes at that state converges at once to the same point, so the settled loop is a DC solution there; nodesets on the 71 top-level or 171 tuning-loop nodes alone still land on the false state, and neither the separate vcm divider nor a clamp on the replica top removed it. Design failure note "The static benches' operating point at fast with mismatch".
-     - tracking_mismatch at fast and three ac crossings, on the pending list
+     - The ac bench starts each range's and each setting's operating point from a 60 µs start-up transient with en low for its first 10 µs, whose last point sets a nodeset on every node through parameters; a separate vcm divider and a clamp on the replica top did not remove the second equilibrium. Design failure note "The static benches' operating point at fast with mismatch".
+     - tracking and tracking_mismatch at tt, slow and fast; the ac crossings
 
 Review of the changed plan
 --------------------------

@@ -13,13 +13,20 @@ The runs below used a deck assembled as benches/run.py assembles the ac bench, a
 * Nodesets of the 71 top-level nodes, or of those and the 100 nodes of lofilter_tune and lofilter_vcp, at the same state, land on the second equilibrium.
 * A second `op` in the same run after the 150 µs transient operating point converges directly on that second equilibrium: V_cn = 0.063 V, vctl = 1.21 V, the replica's top at 4.49 V with its bottom at 2.30 V and midpoint at 1.22 V, ref_top at 2.57 V, the tuning OTA's output below its tail node, and vwell_p 0.33 V above its divider value, which the replica PMOS junctions lift.
 
-Design attempts on the same deck:
+Attempts on the same deck before the fix:
 
 1. vcm from a divider of its own (kept, for the op-amp latch at slow): the plain operating point still fails and falls back.
 2. A PMOS clamp from the replica's top to vss with its gate at vcm, like the clamp on the tuning node (not kept): the operating point still falls back, with V_cn at 0.066 V at k = 1 to 4.
 3. Earlier, on the three-finger cells: itl1 = 1000 with 50 gmin steps, nodesets of V_cn, V_cp and the replica and reference nodes at the window's values, the same with the comparator outputs set, and nodesets of the gate switches' series nodes (design failure note "Operating point with the third finger").
 
-This is open, and tracking_mismatch at fast stays on the pending list.
-The second equilibrium is a true DC solution of the enabled circuit, which the circuit itself leaves through its preset at every enable and its watchdog.
-A bench that finds the settled loop every time would start from the circuit's own start-up: a short transient from en low, whose end state sets a nodeset on every node (through parameters and alterparam, then a reset) before each Newton operating point.
-That is not built: it adds a start-up transient to each of the 63 ac runs of the sign-off, and nodesets on fewer nodes did not hold the basin.
+Fix: the ac bench now starts every operating point from the circuit's own start-up.
+Before the operating point of each range it tries, and of each setting k = 2 to 4, it runs a transient of 60 µs with uic, with en low for the first 10 µs so that V_cn and vctl are preset as at every enable, and gives every node a nodeset at the transient's last point.
+ngspice sets nodesets only when it reads a circuit, so each of the 523 nodesets is a parameter (build/seed/ac_nodesets.spice), which the control section sets with alterparam from the transient (build/seed/ac_seed_tran.spice) before a reset.
+benches/seed_nodes.py lists the nodes from the assembled deck and writes both files as part of make netlist.
+Each setting needs its own transient, because a column switched on moves its gate lines by volts: with nodesets from the previous setting's operating point, k = 2 to 4 at ss, 4.5 V, −40 °C, low poly failed gmin stepping again.
+The Newton operating point is then solved as before, and the post still refuses a run in which ngspice fell back on a transient.
+The ranges are chosen from the ceiling flag at the end of each start-up transient, as the logic chooses them, and only the chosen range is solved at DC: at slow the narrowest range rails V_cn at the ceiling, and its operating point failed gmin stepping in 6 of 20 samples when it was solved too.
+`signoff sim signoff/lofilter.toml ac --corner tt`, `slow` and `fast` (schematic) then measured every one of the 20 samples at each corner: tracking_mismatch −0.64 to +0.82%, −0.68 to +0.86% and −1.03 to +0.88%.
+The three crossings read −0.14 to +0.34% (ss, 4.5 V, −40 °C, low poly, narrow range), −0.18 to +0.12% (sf, 5.5 V) and −0.16 to +0.14% (fs, 5.5 V).
+The thd, noise and margin benches keep the plain operating point, which their post scripts accept only when Newton converged.
+
