@@ -19,11 +19,14 @@ RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) -
 
 all: netlist ctrl
 
-netlist: $(NETLISTS) build/seed/ac_nodesets.spice
+STATIC_BENCHES = ac thd noise opamp_pm tune_pm
+SEEDS = $(foreach bench,$(STATIC_BENCHES),build/seed/$(bench)_nodesets.spice build/seed/$(bench)_range.spice build/seed/$(bench)_again.spice)
 
-# the ac bench's nodeset on every node, listed from the assembled deck (see benches/seed_nodes.py)
-build/seed/ac_nodesets.spice build/seed/ac_seed_tran.spice &: $(NETLISTS) benches/ac.sp benches/fixture.spice \
-        $(wildcard spice/*.spice) benches/seed_nodes.py benches/run.py benches/header.py
+netlist: $(NETLISTS) $(SEEDS)
+
+# each static bench's nodeset on every node and its start-up, listed from the assembled deck (see benches/seed_nodes.py)
+$(SEEDS) &: $(NETLISTS) $(STATIC_BENCHES:%=benches/%.sp) benches/fixture.spice benches/start_range.spice \
+        benches/start_again.spice $(wildcard spice/*.spice) benches/seed_nodes.py benches/run.py benches/header.py
 	$(PYTHON) benches/seed_nodes.py
 
 # the tuning OTA is netlisted inside lofilter_tune, so that its mismatch can be switched on its own

@@ -18,8 +18,10 @@ cl_bias_good bias_good 0 2p
 .param narrowest=0
 vsig_p sig_p drv_p dc 0 ac 0.5
 vsig_n sig_n drv_n dc 0 ac -0.5
-* en is high for the operating points; the start-up transients that seed them see it rise at 10 us
-ven en 0 dc {vdd_dig} pulse(0 {vdd_dig} 10u 5n 5n 1 2)
+* en is high for the operating points; in the start-up transients that seed them (start_up = 1)
+* it rises at 10 us, after the preset of V_cn and vctl
+.param start_up=0
+ven en 0 dc {vdd_dig} pulse({start_up > 0.5 ? 0 : vdd_dig} {vdd_dig} 10u 5n 5n 1 2)
 vunit1 unit_en1 0 {unit1*vdd_dig}
 vunit2 unit_en2 0 {unit2*vdd_dig}
 vunit3 unit_en3 0 {unit3*vdd_dig}
@@ -31,39 +33,7 @@ vnarrowest narrowest 0 {narrowest * vdd_dig}
 .control
 set wr_singlescale
 set wr_vecnames
-* with en high and no preset the filter has a second equilibrium with the replica off, so each
-* operating point starts from the circuit's own start-up: a transient from en low, whose last point
-* sets a nodeset on every node (build/seed/, parameters set before a reset)
-* range as the logic reaches it: the narrowest first, one range wider while the ceiling flag is set
-* at the end of the start-up; a range whose loop rails at the ceiling is not solved at DC
-alterparam narrowest = 1
-alterparam narrow = 0
-reset
-tran 200n 60u 0 200n uic
-set range = 2
-let ceiling_end = v(ceiling)[length(v(ceiling)) - 1]
-let half = 0.5 * v(vdd_dig)[length(v(vdd_dig)) - 1]
-if ceiling_end > half
-  destroy all
-  alterparam narrowest = 0
-  alterparam narrow = 1
-  reset
-  tran 200n 60u 0 200n uic
-  set range = 1
-  let ceiling_end = v(ceiling)[length(v(ceiling)) - 1]
-  let half = 0.5 * v(vdd_dig)[length(v(vdd_dig)) - 1]
-  if ceiling_end > half
-    destroy all
-    alterparam narrow = 0
-    reset
-    tran 200n 60u 0 200n uic
-    set range = 0
-  end
-end
-.include build/seed/ac_seed_tran.spice
-destroy all
-reset
-echo "range = $range"
+.include build/seed/ac_range.spice
 set ext = .txt
 foreach k 1 2 3 4
   if $k = 2
@@ -77,11 +47,7 @@ foreach k 1 2 3 4
   end
   * a column switched on moves its gate lines by volts, so each setting has its own start-up
   if $k > 1
-    reset
-    tran 200n 60u 0 200n uic
-    .include build/seed/ac_seed_tran.spice
-    destroy all
-    reset
+    .include build/seed/ac_again.spice
   end
   op
   * r_ref is four segments from ref_top to the tuning node

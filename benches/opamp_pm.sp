@@ -10,7 +10,10 @@ lofilter op-amp loops in their integrators, k = 1 and 4
 .param narrowest=0
 vsig_p sig_p drv_p dc 0
 vsig_n sig_n drv_n dc 0
-ven en 0 {vdd_dig}
+* en is high for the operating points; in the start-up transients that seed them (start_up = 1)
+* it rises at 10 us, after the preset of V_cn and vctl
+.param start_up=0
+ven en 0 dc {vdd_dig} pulse({start_up > 0.5 ? 0 : vdd_dig} {vdd_dig} 10u 5n 5n 1 2)
 vunit1 unit_en1 0 {unit * vdd_dig}
 vunit2 unit_en2 0 {unit * vdd_dig}
 vunit3 unit_en3 0 {unit * vdd_dig}
@@ -39,10 +42,12 @@ xbiquad vin_p vin_n vout_p vout_n
 * the outer loop is opened for ac at the far ends of r_fb, closed at dc, so each op-amp is judged
 * in its own integrator; through a1's output the outer loop sees a2 open at dc and would turn
 * the return ratio negative there
-lfb_p vout_p fb_p 1g
-lfb_n vout_n fb_n 1g
-cfb_p fb_p 0 1
-cfb_n fb_n 0 1
+* during the start-up transients (start_up = 1) the break is small, so that r_fb's far ends follow
+* the outputs; the DC operating point is the same either way
+lfb_p vout_p fb_p {start_up > 0.5 ? 1n : 1g}
+lfb_n vout_n fb_n {start_up > 0.5 ? 1n : 1g}
+cfb_p fb_p 0 {start_up > 0.5 ? 1f : 1}
+cfb_n fb_n 0 {start_up > 0.5 ? 1f : 1}
 
 * middlebrook injection at each break, voltage in series and current into the load side
 vb1p a1_p d1_p dc 0 ac 0
@@ -54,34 +59,17 @@ vb2n vout_n d2_n dc 0 ac 0
 ib2p 0 vout_p dc 0 ac 0
 ib2n 0 vout_n dc 0 ac 0
 
+.include build/seed/opamp_pm_nodesets.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
-* range as the logic reaches it: the narrowest first, one range wider while the ceiling flag is set
-alterparam narrowest = 1
-alterparam narrow = 0
-reset
-op
-set range = 2
-if v(ceiling) > 0.5 * v(vdd_dig)
-  alterparam narrowest = 0
-  alterparam narrow = 1
-  reset
-  op
-  set range = 1
-  if v(ceiling) > 0.5 * v(vdd_dig)
-    alterparam narrow = 0
-    reset
-    op
-    set range = 0
-  end
-end
-echo "range = $range"
+.include build/seed/opamp_pm_range.spice
 set tv = .tv
 foreach k 1 4
   if $k = 4
     alterparam unit = 1
-    reset
+    .include build/seed/opamp_pm_again.spice
   end
   op
   * sign -1 opens the differential loop, +1 the common-mode loop

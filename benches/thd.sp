@@ -19,7 +19,10 @@ cl_bias_good bias_good 0 2p
 .param narrowest=0
 vsig_p sig_p drv_p dc 0 sin(0 {amp_vpp / 4 * 1.02} {tone_hz})
 vsig_n sig_n drv_n dc 0 sin(0 {-amp_vpp / 4 * 1.02} {tone_hz})
-ven en 0 {vdd_dig}
+* en is high for the operating points; in the start-up transients that seed them (start_up = 1)
+* it rises at 10 us, after the preset of V_cn and vctl
+.param start_up=0
+ven en 0 dc {vdd_dig} pulse({start_up > 0.5 ? 0 : vdd_dig} {vdd_dig} 10u 5n 5n 1 2)
 vunit1 unit_en1 0 {vdd_dig}
 vunit2 unit_en2 0 0
 vunit3 unit_en3 0 0
@@ -29,29 +32,12 @@ vnarrowest narrowest 0 {narrowest * vdd_dig}
 .options reltol=1e-4
 * five periods, the first one for settling
 .tran {0.0005 / tone_hz} {5 / tone_hz} 0 {0.0005 / tone_hz}
+.include build/seed/thd_nodesets.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
-* range as the logic reaches it: the narrowest first, one range wider while the ceiling flag is set
-alterparam narrowest = 1
-alterparam narrow = 0
-reset
-op
-set range = 2
-if v(ceiling) > 0.5 * v(vdd_dig)
-  alterparam narrowest = 0
-  alterparam narrow = 1
-  reset
-  op
-  set range = 1
-  if v(ceiling) > 0.5 * v(vdd_dig)
-    alterparam narrow = 0
-    reset
-    op
-    set range = 0
-  end
-end
-echo "range = $range"
+.include build/seed/thd_range.spice
 save vout_p vout_n
 run
 let tone_hz = 5 / time[length(time) - 1]

@@ -9,7 +9,10 @@ lofilter tuning loop and its local loops
 .param narrowest=0
 vsig_p sig_p drv_p dc 0
 vsig_n sig_n drv_n dc 0
-ven en 0 {vdd_dig}
+* en is high for the operating points; in the start-up transients that seed them (start_up = 1)
+* it rises at 10 us, after the preset of V_cn and vctl
+.param start_up=0
+ven en 0 dc {vdd_dig} pulse({start_up > 0.5 ? 0 : vdd_dig} {vdd_dig} 10u 5n 5n 1 2)
 vunit1 unit_en1 0 {vdd_dig}
 vunit2 unit_en2 0 {vdd_dig}
 vunit3 unit_en3 0 {vdd_dig}
@@ -49,29 +52,12 @@ ibuf 0 vcn_sense dc 0 ac 0
 vinv vcp_sense vcp dc 0 ac 0
 iinv 0 vcp_sense dc 0 ac 0
 
+.include build/seed/tune_pm_nodesets.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
-* range as the logic reaches it: the narrowest first, one range wider while the ceiling flag is set
-alterparam narrowest = 1
-alterparam narrow = 0
-reset
-op
-set range = 2
-if v(ceiling) > 0.5 * v(vdd_dig)
-  alterparam narrowest = 0
-  alterparam narrow = 1
-  reset
-  op
-  set range = 1
-  if v(ceiling) > 0.5 * v(vdd_dig)
-    alterparam narrow = 0
-    reset
-    op
-    set range = 0
-  end
-end
-echo "range = $range"
+.include build/seed/tune_pm_range.spice
 set tv = .tv
 op
 let vcn_v = v(vcn)

@@ -274,8 +274,8 @@ Cases found while closing the corners
    * - E10
      - At fast with mismatch (8 of 20 samples) and at three crossings, the ac bench's operating point was not the settled loop: Newton from ngspice's zero start either failed gmin and source stepping, and the 10 µs transient that ngspice falls back on ended with V_cn low, or converged directly on a second equilibrium with V_cn at 0.06 V, the replica off, its top at 4.49 V and the wells lifted 0.33 V. With en high from the start there is no preset to choose the basin, as there is in the circuit.
      - serious
-     - The ac bench starts each range's and each setting's operating point from a 60 µs start-up transient with en low for its first 10 µs, whose last point sets a nodeset on every node through parameters; a separate vcm divider and a clamp on the replica top did not remove the second equilibrium. Design failure note "The static benches' operating point at fast with mismatch".
-     - tracking and tracking_mismatch at tt, slow and fast; the ac crossings
+     - Every static bench starts each range's and each column setting's operating point from a 60 µs start-up transient with en low for its first 10 µs, whose last point sets a nodeset on every node through parameters; a separate vcm divider and a clamp on the replica top did not remove the second equilibrium, and the separate divider made the plain operating point of thd, noise and the margin benches fall back at tt. Design failure note "The static benches' operating point at fast with mismatch".
+     - every static bench at tt, slow and fast, tracking_mismatch in all 20 samples; the ac crossings
 
 Review of the changed plan
 --------------------------

@@ -19,14 +19,17 @@ Attempts on the same deck before the fix:
 2. A PMOS clamp from the replica's top to vss with its gate at vcm, like the clamp on the tuning node (not kept): the operating point still falls back, with V_cn at 0.066 V at k = 1 to 4.
 3. Earlier, on the three-finger cells: itl1 = 1000 with 50 gmin steps, nodesets of V_cn, V_cp and the replica and reference nodes at the window's values, the same with the comparator outputs set, and nodesets of the gate switches' series nodes (design failure note "Operating point with the third finger").
 
-Fix: the ac bench now starts every operating point from the circuit's own start-up.
-Before the operating point of each range it tries, and of each setting k = 2 to 4, it runs a transient of 60 µs with uic, with en low for the first 10 µs so that V_cn and vctl are preset as at every enable, and gives every node a nodeset at the transient's last point.
-ngspice sets nodesets only when it reads a circuit, so each of the 523 nodesets is a parameter (build/seed/ac_nodesets.spice), which the control section sets with alterparam from the transient (build/seed/ac_seed_tran.spice) before a reset.
-benches/seed_nodes.py lists the nodes from the assembled deck and writes both files as part of make netlist.
-Each setting needs its own transient, because a column switched on moves its gate lines by volts: with nodesets from the previous setting's operating point, k = 2 to 4 at ss, 4.5 V, −40 °C, low poly failed gmin stepping again.
-The Newton operating point is then solved as before, and the post still refuses a run in which ngspice fell back on a transient.
+Fix: the static benches now start their operating points from the circuit's own start-up.
+Before the operating point of each range it tries, and of each setting that switches columns on, a bench runs a transient of 60 µs with uic and the parameter start_up set, in which en is low for the first 10 µs so that V_cn and vctl are preset as at every enable, and gives every node a nodeset at the transient's last point.
+ngspice sets nodesets only when it reads a circuit, so each of the 523 to 529 nodesets is a parameter (build/seed/BENCH_nodesets.spice), which the control section sets with alterparam from the transient before a reset.
+The range choice and the new start are written once, in benches/start_range.spice and benches/start_again.spice, and benches/seed_nodes.py lists each bench's nodes from its assembled deck and fills them in as part of make netlist.
+Each setting that switches columns on needs its own transient, because a column switched on moves its gate lines by volts: with nodesets from the previous setting's operating point, k = 2 to 4 at ss, 4.5 V, −40 °C, low poly failed gmin stepping again.
 The ranges are chosen from the ceiling flag at the end of each start-up transient, as the logic chooses them, and only the chosen range is solved at DC: at slow the narrowest range rails V_cn at the ceiling, and its operating point failed gmin stepping in 6 of 20 samples when it was solved too.
-`signoff sim signoff/lofilter.toml ac --corner tt`, `slow` and `fast` (schematic) then measured every one of the 20 samples at each corner: tracking_mismatch −0.64 to +0.82%, −0.68 to +0.86% and −1.03 to +0.88%.
-The three crossings read −0.14 to +0.34% (ss, 4.5 V, −40 °C, low poly, narrow range), −0.18 to +0.12% (sf, 5.5 V) and −0.16 to +0.14% (fs, 5.5 V).
-The thd, noise and margin benches keep the plain operating point, which their post scripts accept only when Newton converged.
+In opamp_pm the outer loop's break (1 GH and 1 F) is 1 nH and 1 fF during the transient, so that R_fb's far ends follow the outputs; the DC operating point is the same.
+The Newton operating point is then solved as before, and the posts still refuse a run in which ngspice fell back on a transient.
 
+The thd, noise and margin benches first kept their plain operating point, but the separate vcm divider (design failure note "Op-amps latched through the well junctions at slow") made it fall back on a transient in all of them at tt in a sign-off run on a clean clone, although it had converged before; the same decks with the shared divider converged. They now take the same start as the ac bench.
+
+With the start-up nodesets, `signoff sim signoff/lofilter.toml ac --corner tt`, `slow` and `fast` (schematic) measured every one of the 20 samples at each corner: tracking_mismatch −0.64 to +0.82%, −0.68 to +0.86% and −1.03 to +0.88%.
+The three crossings read −0.14 to +0.34% (ss, 4.5 V, −40 °C, low poly, narrow range), −0.18 to +0.12% (sf, 5.5 V) and −0.16 to +0.14% (fs, 5.5 V).
+`python3 benches/run.py` thd, noise, opamp_pm and tune_pm at tt, slow and fast converged and read the figures of the last sign-off run (THD −68.28, −63.59 and −57.60 dB).

@@ -67,7 +67,7 @@ The tracking column was run again (`make ac` at each crossing, 2026-12-25) after
 
 THD meets −55 dB at every corner and crossing that was run, with the narrowest range lifting the cold corners' weaker device to about 0.55 V of overdrive.
 Three problems of the corners were mended in the last changes.
-With en high and no preset, the enabled circuit has a second DC equilibrium with the replica off and V_cn near vss, which Newton found, or failed near, at some mismatch samples at fast and at three crossings; the ac bench now starts each operating point from a start-up transient whose last point sets a nodeset on every node (design failure note "The static benches' operating point at fast with mismatch").
+With en high and no preset, the enabled circuit has a second DC equilibrium with the replica off and V_cn near vss, which Newton found, or failed near, at some mismatch samples at fast and at three crossings; the static benches now start each operating point from a start-up transient whose last point sets a nodeset on every node (design failure note "The static benches' operating point at fast with mismatch").
 The op-amp latch from the trapped state with both op-amps at vdd and all four units on, at slow and at sf, 4.5 V, −40 °C, is gone: vcm has a divider of its own, so the array well junctions lift only the wells (design failure note "Op-amps latched through the well junctions at slow").
 After a supply ramp the loop no longer starts with vctl low, because vctl is preset from a divider of low resistance (design failure note "Tuning loop started with vctl low after the supply ramp").
 
@@ -138,7 +138,7 @@ Every run leaves its deck, log and data in build/runs/.
 | cells/ | xschem leaf schematics, the source of each block. lofilter_rcore, a regular array, is typed out by lofilter_rcore.py beside it |
 | spice/ | the SPICE levels above the leaves: lofilter_caps, lofilter_biquad, lofilter_tuning and lofilter_analog, with estimated wire capacitance on their nets. lofilter_biquad and lofilter_tuning bring each feedback loop out as a pair of ports, which lofilter_analog joins, so that opamp_pm and tune_pm open the loops in the same netlists |
 | rtl/ | lofilter_ctrl.sv, the control logic |
-| benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, the corner header and run scripts behind the make targets, and seed_nodes.py, which lists the ac deck's nodes into build/seed/ for the nodesets of its start-up |
+| benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, the corner header and run scripts behind the make targets, and the start-up of the static benches: start_range.spice and start_again.spice, which seed_nodes.py fills with each bench's nodes into build/seed/ |
 | meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain) and the post scripts of the benches |
 | signoff/ | lofilter.toml, the copied limits and the pending list |
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
