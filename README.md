@@ -24,7 +24,7 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit 50e193a).
+Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit 926fc26).
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
 Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM) and fast (ff, 5.5 V, −40 °C, high poly and MIM).
 The logic reaches the narrowest range at tt and fast and the wide range at slow, and the static benches use the same ranges.
@@ -32,22 +32,22 @@ The logic reaches the narrowest range at tt and fast and the wide range at slow,
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | tracking, k = 1 to 4 | ±4% | −0.04 to +0.32% | −0.27 to +0.40% | −0.17 to +0.12% | met |
-| tracking, 20 mismatch samples | ±4% | −0.51 to +0.95% | −1.14 to +0.76% | −0.67 to +0.93% in 12 samples; 8 without a settled operating point | open, pending |
+| tracking, 20 mismatch samples | ±4% | −0.64 to +0.82% | −0.68 to +0.86% | −1.03 to +0.88% | met |
 | THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −68.3 dB | −63.6 dB | −57.6 dB | met |
 | THD, stretch | ≤ −65 dB | −68.3 dB | −63.6 dB | −57.6 dB | met at tt only |
 | output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.9 µVrms | 31.5 µVrms | 25.8 µVrms | met |
 | op-amp phase margin, differential | ≥ 55° | 89.1° | 74.1° | 83.2° | met |
-| op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.9° | met |
+| op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.8° | met |
 | tuning loop phase margin, V_cp stage included | ≥ 45° | 80.9° | 80.6° | 70.6° | met |
-| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.7° | 78.8° | 78.1° | met |
-| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 17.3 to 28.1 µs | missed: op-amps latched from one trapped state | 15.7 to 21.9 µs | missed at slow, pending |
-| supply current, all units on | ≤ 1.2 mA | 0.964 mA | | | met |
-| function, gain error with the logic in the loop | ±0.5 dB | 0.0007 to 0.048 dB | 0.010 to 0.096 dB | −0.004 to 0.058 dB | met |
+| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 80.3° | 79.7° | 78.7° | met |
+| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 12.3 to 16.5 µs | 36.9 to 43.0 µs | 14.0 to 16.3 µs | met |
+| supply current, all units on | ≤ 1.2 mA | 0.974 mA | | | met |
+| function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.049 dB | 0.011 to 0.097 dB | −0.005 to 0.059 dB | met |
 | model against transistors | ±3 dB | | | | not built yet |
 | logic bench and reset test | 0 | | | | not built yet |
 | flow violations and slack | 0, ≥ 0 ns | | | | not built yet |
 
-The run took 37.5 minutes and ended SIGNOFF OPEN: every item that failed stands on the pending list, and both planted circuit faults (the Miller capacitors at a quarter of their area, and a replica of three units in series) were caught.
+The run took 17.5 minutes and ended SIGNOFF OPEN: every item that failed stands on the pending list (the model, logic and flow rows, which are not built yet), and both planted circuit faults (the Miller capacitors at a quarter of their area, and a replica of three units in series) were caught.
 
 The crossings that the corners leave out were run outside CI with the make targets (`make ac`, `make thd`, `make startup` with CORNER, VDD, TEMP and PASSIVE), on the schematic.
 Each bench takes the range that the logic reaches there.
