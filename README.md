@@ -49,21 +49,20 @@ The logic reaches the narrowest range at tt and fast and the wide range at slow,
 
 The run took 17.5 minutes and ended SIGNOFF OPEN: every item that failed stands on the pending list (the model, logic and flow rows, which are not built yet), and both planted circuit faults (the Miller capacitors at a quarter of their area, and a replica of three units in series) were caught.
 
-The crossings that the corners leave out were run outside CI with the make targets (`make ac`, `make thd`, `make startup` with CORNER, VDD, TEMP and PASSIVE), on the schematic.
-Each bench takes the range that the logic reaches there.
-The tracking column was run again (`make ac` at each crossing, 2026-12-25) after the ac bench took its start-up nodesets, and the start-up at sf, 4.5 V, −40 °C after vcm got its own divider; the THD column and the other start-up figures were not run again after those changes or the preset divider.
+The crossings that the corners leave out were run outside CI with the make targets (`make ac`, `make thd`, `make startup` with CORNER, VDD, TEMP and PASSIVE), on the schematic of commit 926fc26, after the CI run above.
+Each bench takes the range that the logic reaches there; the start-up column is the settling of the four trapped states.
 
 | run | range | tracking, k = 1 to 4 | THD | start-up |
 |---|---|---|---|---|
-| ss, 4.5 V, −40 °C, low poly | narrow | −0.14 to +0.34% | −66.6 dB | 17.8 to 20.8 µs |
-| ff, 4.5 V, 105 °C, low poly | wide | −0.44 to +0.19% | −59.8 dB | 26.6 to 41.3 µs |
-| ff, 4.5 V, −40 °C, high poly | narrowest | −0.36 to −0.06% | −57.0 dB | 14.3 to 17.9 µs |
+| ss, 4.5 V, −40 °C, low poly | narrow | −0.14 to +0.34% | −66.5 dB | 16.7 to 22.0 µs |
+| ff, 4.5 V, 105 °C, low poly | wide | −0.44 to +0.19% | −59.8 dB | 28.3 to 31.4 µs |
+| ff, 4.5 V, −40 °C, high poly | narrowest | −0.36 to −0.06% | −57.0 dB | 10.2 to 13.3 µs |
 | sf, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.4 dB | 11.1 to 12.9 µs |
-| fs, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.5 dB | 15.7 to 18.8 µs |
-| sf, 5.5 V, −40 °C, high poly | narrowest | −0.18 to +0.12% | −60.1 dB | 17.2 to 23.7 µs |
-| fs, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.14% | −60.1 dB | 16.3 to 22.3 µs |
-| tt, low poly | narrow | −0.01 to +0.48% | −67.7 dB | 21.9 to 31.0 µs |
-| tt, high poly | narrowest | −0.16 to +0.15% | −63.1 dB | 18.5 to 26.6 µs |
+| fs, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.5 dB | 11.9 to 13.6 µs |
+| sf, 5.5 V, −40 °C, high poly | narrowest | −0.18 to +0.12% | −60.0 dB | 13.2 to 14.0 µs |
+| fs, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.14% | −60.1 dB | 15.7 to 17.0 µs |
+| tt, low poly | narrow | −0.01 to +0.48% | −67.6 dB | 20.9 to 25.7 µs |
+| tt, high poly | narrowest | −0.16 to +0.15% | −63.1 dB | 15.6 to 16.5 µs |
 
 THD meets −55 dB at every corner and crossing that was run, with the narrowest range lifting the cold corners' weaker device to about 0.55 V of overdrive.
 Three problems of the corners were mended in the last changes.
@@ -72,7 +71,7 @@ The op-amp latch from the trapped state with both op-amps at vdd and all four un
 After a supply ramp the loop no longer starts with vctl low, because vctl is preset from a divider of low resistance (design failure note "Tuning loop started with vctl low after the supply ramp").
 
 The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en) kept ready low until 302.5 µs and then met the tones within 0.05 dB in the narrowest range; with en already high the preset of vctl does not act, and the loop starts from vctl low (design failure note "Tuning loop started with vctl low after the supply ramp").
-The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, ready was low for 7 µs, and the forced floor did not take it back into the range that had shown the ceiling (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.92% at ss and −1.27% at fs.
+The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, ready was low for 7 µs, and the forced floor did not take it back into the range that had shown the ceiling (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.42% at ss and −0.75% at fs (run on commit 926fc26; ready first rose at 69.5 µs at both).
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
 ## Ports
