@@ -27,7 +27,7 @@ netlist: $(NETLISTS) $(SEEDS)
 # each static bench's nodeset on every node and its start-up, listed from the assembled deck (see benches/seed_nodes.py)
 $(SEEDS) &: $(NETLISTS) $(STATIC_BENCHES:%=benches/%.sp) benches/fixture.spice benches/start_range.spice \
         benches/start_again.spice $(wildcard spice/*.spice) benches/seed_nodes.py benches/run.py benches/header.py
-	$(PYTHON) benches/seed_nodes.py
+	$(PYTHON) benches/seed_nodes.py $(STATIC_BENCHES)
 
 # the tuning OTA is netlisted inside lofilter_tune, so that its mismatch can be switched on its own
 build/netlist/lofilter_tune.spice: cells/lofilter_tune_ota.sch cells/lofilter_tune_ota.sym
