@@ -13,6 +13,9 @@ CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias l
         lofilter_ceiling_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_flag_or lofilter_level_down
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS = build/gds/lofilter_rcore.gds
+EXTRACTED = build/extracted/lofilter_rcore.spice
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
 .PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup function function-late flags window range test signoff layout lvs pex model-check clean
@@ -22,10 +25,16 @@ all: netlist ctrl
 STATIC_BENCHES = ac thd noise opamp_pm tune_pm
 SEEDS = $(foreach bench,$(STATIC_BENCHES),build/seed/$(bench)_nodesets.spice build/seed/$(bench)_range.spice build/seed/$(bench)_again.spice)
 
-netlist: $(NETLISTS) $(SEEDS)
+DEVICES = build/seed/core_devices.spice
+
+netlist: $(NETLISTS) $(SEEDS) $(DEVICES)
+
+# the device of each array finger in the core as simulated, for the benches that read a finger's g_ds
+$(DEVICES): $(NETLISTS) $(EXTRACTED) benches/core_devices.py benches/run.py signoff/lofilter.toml
+	$(PYTHON) benches/core_devices.py
 
 # each static bench's nodeset on every node and its start-up, listed from the assembled deck (see benches/seed_nodes.py)
-$(SEEDS) &: $(NETLISTS) $(STATIC_BENCHES:%=benches/%.sp) benches/fixture.spice benches/start_range.spice \
+$(SEEDS) &: $(NETLISTS) $(EXTRACTED) $(STATIC_BENCHES:%=benches/%.sp) benches/fixture.spice benches/start_range.spice \
         benches/start_again.spice $(wildcard spice/*.spice) benches/seed_nodes.py benches/run.py benches/header.py
 	$(PYTHON) benches/seed_nodes.py $(STATIC_BENCHES)
 
@@ -109,8 +118,24 @@ test:
 signoff: netlist ctrl
 	signoff run signoff/lofilter.toml
 
-layout lvs pex:
-	@echo "make $@: the drawn core is not built yet (pending row lofilter_rcore_layout)"; exit 1
+# the drawn core; magic's "problems occurred" is a contact or layer it could not write to gds
+layout: $(GDS)
+
+$(GDS): layout/lofilter_rcore.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lofilter_rcore.tcl < /dev/null > build/gds/lofilter_rcore.log 2>&1
+	@! grep -q -i -E '^error|problems occurred|not found|invalid' build/gds/lofilter_rcore.log || { echo "layout: magic reported an error, see build/gds/lofilter_rcore.log"; rm -f $@; exit 1; }
+	@grep -q '^lofilter_rcore: ' build/gds/lofilter_rcore.log && test -s $@ || { echo "layout: no gds written, see build/gds/lofilter_rcore.log"; rm -f $@; exit 1; }
+	@grep '^lofilter_rcore: ' build/gds/lofilter_rcore.log
+
+lvs: $(GDS) build/netlist/lofilter_rcore.spice
+	signoff run signoff/lofilter_rcore.toml --only drc,lvs
+
+pex: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) build/netlist/lofilter_rcore.spice
+	signoff extract signoff/lofilter_rcore.toml lofilter_rcore
 
 model-check:
 	@echo "make model-check: the Verilog-A model is not built yet (pending rows lofilter_model and lofilter:spec:model_agreement)"; exit 1

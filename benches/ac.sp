@@ -31,6 +31,7 @@ vnarrowest narrowest 0 {narrowest * vdd_dig}
 .include build/seed/ac_nodesets.spice
 
 .control
+.include build/seed/core_devices.spice
 set wr_singlescale
 set wr_vecnames
 .include build/seed/ac_range.spice
@@ -66,9 +67,9 @@ foreach k 1 2 3 4
   let irep = abs(@m.xdut.xtuning.xtune.xm11.msky130_fd_pr__pfet_g5v0d10v5[id])
   let grep = irep / (v(xdut.rep_top) - v(xdut.rep_bot))
   * every finger, an off finger adds nothing
-  let gunit = @m.xdut.xbiquad.xcore.xmn_rin_p0a.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.xmp_rin_p0a.msky130_fd_pr__pfet_g5v0d10v5[gds]
-  let gunit = gunit + @m.xdut.xbiquad.xcore.xmn_rin_p0b.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.xmp_rin_p0b.msky130_fd_pr__pfet_g5v0d10v5[gds]
-  let gunit = gunit + @m.xdut.xbiquad.xcore.xmn_rin_p0c.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.xmp_rin_p0c.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let gunit = @m.xdut.xbiquad.xcore.{$mn_rin_p0a}.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.{$mp_rin_p0a}.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let gunit = gunit + @m.xdut.xbiquad.xcore.{$mn_rin_p0b}.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.{$mp_rin_p0b}.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let gunit = gunit + @m.xdut.xbiquad.xcore.{$mn_rin_p0c}.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xbiquad.xcore.{$mp_rin_p0c}.msky130_fd_pr__pfet_g5v0d10v5[gds]
   let rep_unit_pct = 100 * (grep / gunit - 1)
   echo "rep_unit_pct_k$k = $&rep_unit_pct"
   ac dec 50 1k 2meg

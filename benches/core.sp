@@ -4,7 +4,11 @@ lofilter_rcore array conductance against k times the replica
 .param on_1={columns > 1 ? 1 : 0} on_2={columns > 2 ? 1 : 0} on_3={columns > 3 ? 1 : 0}
 
 vdd vdd 0 {vdd}
-xvcm vcm vwell_p vwell_n vdd 0 lofilter_vcm
+
+* vcm and the wells at the taps of lofilter_vcm's dividers, 12, 14 and 7 of 24
+vvcm vcm 0 {vdd / 2}
+vwell_p vwell_p 0 {vdd * 14 / 24}
+vwell_n vwell_n 0 {vdd * 7 / 24}
 
 * gate drive, off fingers at vss and vdd
 vcn vcn 0 dc {vdd}

@@ -35,18 +35,22 @@ vnarrowest narrowest 0 {narrowest * vdd_dig}
 set wr_singlescale
 set wr_vecnames
 .include build/seed/noise_range.spice
-set units = ( rin_p0a rin_p0b rin_p0c rin_p1a rin_p1b rin_p1c rq_p0a rq_p0b rq_p0c rq_p1a rq_p1b rq_p1c rfb_p0a rfb_p0b rfb_p0c rfb_p1a rfb_p1b rfb_p1c r2_p0a r2_p0b r2_p0c r2_p1a r2_p1b r2_p1c rin_n0a rin_n0b rin_n0c rin_n1a rin_n1b rin_n1c rq_n0a rq_n0b rq_n0c rq_n1a rq_n1b rq_n1c rfb_n0a rfb_n0b rfb_n0c rfb_n1a rfb_n1b rfb_n1c r2_n0a r2_n0b r2_n0c r2_n1a r2_n1b r2_n1c )
-set mn = xdut.xbiquad.xcore.xmn_
-set mp = xdut.xbiquad.xcore.xmp_
+.include build/seed/core_devices.spice
+set core = xdut.xbiquad.xcore
 set gds_n = .msky130_fd_pr__nfet_g5v0d10v5[gds]
 set gds_p = .msky130_fd_pr__pfet_g5v0d10v5[gds]
 set id_n = .msky130_fd_pr__nfet_g5v0d10v5.id
 set id_p = .msky130_fd_pr__pfet_g5v0d10v5.id
 op
-foreach unit $units
-  let g = @m.$mn$unit$gds_n
+* every array finger is printed, and the post script keeps those of the enabled columns
+let index = 0
+foreach unit $array_units
+  let index = index + 1
+  set device_n = $array_mn[$&index]
+  set device_p = $array_mp[$&index]
+  let g = @m.{$core}.{$device_n}$gds_n
   echo "gds_n_$unit = $&g"
-  let g = @m.$mp$unit$gds_p
+  let g = @m.{$core}.{$device_p}$gds_p
   echo "gds_p_$unit = $&g"
 end
 noise v(vout_p, vout_n) vsig_p dec 20 1k 100k 1
@@ -56,10 +60,14 @@ setplot previous
 wrdata noise.txt onoise_spectrum
 setplot $total_plot
 echo "onoise_total = $&onoise_total"
-foreach unit $units
-  let v = onoise_total.m.$mn$unit$id_n
+let index = 0
+foreach unit $array_units
+  let index = index + 1
+  set device_n = $array_mn[$&index]
+  set device_p = $array_mp[$&index]
+  let v = onoise_total.m.{$core}.{$device_n}$id_n
   echo "out_n_$unit = $&v"
-  let v = onoise_total.m.$mp$unit$id_p
+  let v = onoise_total.m.{$core}.{$device_p}$id_p
   echo "out_p_$unit = $&v"
 end
 .endc

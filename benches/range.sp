@@ -44,16 +44,17 @@ xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 na
 set wr_singlescale
 set wr_vecnames
 set core = xdut.xbiquad.xcore
+.include build/seed/core_devices.spice
 set n = .msky130_fd_pr__nfet_g5v0d10v5[gds]
 set p = .msky130_fd_pr__pfet_g5v0d10v5[gds]
 set ibody = @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
 save ready narrow narrowest vdd_dig xdut.xtuning.ref_top xdut.rep_bot $ibody
-save @m.{$core}.xmn_rin_p0a$n @m.{$core}.xmp_rin_p0a$p @m.{$core}.xmn_rin_p0b$n @m.{$core}.xmp_rin_p0b$p
-save @m.{$core}.xmn_rin_p0c$n @m.{$core}.xmp_rin_p0c$p
+save @m.{$core}.{$mn_rin_p0a}$n @m.{$core}.{$mp_rin_p0a}$p @m.{$core}.{$mn_rin_p0b}$n @m.{$core}.{$mp_rin_p0b}$p
+save @m.{$core}.{$mn_rin_p0c}$n @m.{$core}.{$mp_rin_p0c}$p
 run
 * tracking of one enabled unit against r_ref, as the unit's conductance times r_ref less one
-let g_unit = @m.{$core}.xmn_rin_p0a$n + @m.{$core}.xmp_rin_p0a$p + @m.{$core}.xmn_rin_p0b$n + @m.{$core}.xmp_rin_p0b$p
-let g_unit = g_unit + @m.{$core}.xmn_rin_p0c$n + @m.{$core}.xmp_rin_p0c$p
+let g_unit = @m.{$core}.{$mn_rin_p0a}$n + @m.{$core}.{$mp_rin_p0a}$p + @m.{$core}.{$mn_rin_p0b}$n + @m.{$core}.{$mp_rin_p0b}$p
+let g_unit = g_unit + @m.{$core}.{$mn_rin_p0c}$n + @m.{$core}.{$mp_rin_p0c}$p
 let rref = (v(xdut.rep_bot) - v(xdut.xtuning.ref_top)) / $ibody
 let track_pct = 100 * (g_unit * rref - 1)
 wrdata range.txt track_pct v(ready) v(narrow) v(narrowest) v(vdd_dig)

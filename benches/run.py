@@ -16,9 +16,17 @@ OUTSIDE_POSTS = {"range": "python3 -m meas.range_post"}
 
 
 def cells_text(config):
+    """Every cell as sign-off simulates it: a drawn cell from its extraction, the others from their schematic."""
     library = config["library"]
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
     parts = []
     for cell in library["cells"]:
+        if cell in drawn:
+            path = ROOT / f"build/extracted/{cell}.spice"
+            if not path.is_file():
+                raise SystemExit(f"run: {path} is missing, run make pex")
+            parts.append(path.read_text())
+            continue
         path = ROOT / library["schematic"].format(cell=cell)
         if not path.is_file():
             raise SystemExit(f"run: {path} is missing, run make netlist")

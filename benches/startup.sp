@@ -48,12 +48,13 @@ set wr_singlescale
 set wr_vecnames
 set ext = .txt
 set core = xdut.xbiquad.xcore
+.include build/seed/core_devices.spice
 set n = .msky130_fd_pr__nfet_g5v0d10v5[gds]
 set p = .msky130_fd_pr__pfet_g5v0d10v5[gds]
 foreach run 1 2 3 4
   if $run = 1
     set case = k1_low
-    set column = 0
+    set unit = ( $mn_rin_p0a $mp_rin_p0a $mn_rin_p0b $mp_rin_p0b $mn_rin_p0c $mp_rin_p0c )
     alterparam fc = 0
     alterparam mid0 = 0
     alterparam amp0 = 1
@@ -65,7 +66,7 @@ foreach run 1 2 3 4
   end
   if $run = 3
     set case = k4_low
-    set column = 3
+    set unit = ( $mn_rin_p3a $mp_rin_p3a $mn_rin_p3b $mp_rin_p3b $mn_rin_p3c $mp_rin_p3c )
     alterparam fc = 1
     alterparam mid0 = 0
     alterparam amp0 = 0
@@ -78,13 +79,13 @@ foreach run 1 2 3 4
   reset
   * the enabled unit of rin_p in the column that the setting turns on, all three fingers
   save i(vdd) vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid narrow narrowest vdd_dig
-  save @m.{$core}.xmn_rin_p{$column}a$n @m.{$core}.xmp_rin_p{$column}a$p
-  save @m.{$core}.xmn_rin_p{$column}b$n @m.{$core}.xmp_rin_p{$column}b$p
-  save @m.{$core}.xmn_rin_p{$column}c$n @m.{$core}.xmp_rin_p{$column}c$p
+  save @m.{$core}.{$unit[1]}$n @m.{$core}.{$unit[2]}$p
+  save @m.{$core}.{$unit[3]}$n @m.{$core}.{$unit[4]}$p
+  save @m.{$core}.{$unit[5]}$n @m.{$core}.{$unit[6]}$p
   run
-  let g_unit = @m.{$core}.xmn_rin_p{$column}a$n + @m.{$core}.xmp_rin_p{$column}a$p
-  let g_unit = g_unit + @m.{$core}.xmn_rin_p{$column}b$n + @m.{$core}.xmp_rin_p{$column}b$p
-  let g_unit = g_unit + @m.{$core}.xmn_rin_p{$column}c$n + @m.{$core}.xmp_rin_p{$column}c$p
+  let g_unit = @m.{$core}.{$unit[1]}$n + @m.{$core}.{$unit[2]}$p
+  let g_unit = g_unit + @m.{$core}.{$unit[3]}$n + @m.{$core}.{$unit[4]}$p
+  let g_unit = g_unit + @m.{$core}.{$unit[5]}$n + @m.{$core}.{$unit[6]}$p
   let idd = -i(vdd)
   wrdata startup_$case$ext g_unit v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n) v(narrow) v(narrowest) v(vdd_dig)
   destroy all

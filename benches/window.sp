@@ -30,14 +30,15 @@ xcore rin_p1 vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 + vwell_p vwell_n vdd 0 lofilter_rcore
 
 .control
+.include build/seed/core_devices.spice
 set wr_singlescale
 set wr_vecnames
 set ext = .txt
 * thresholds from a conducting finger of column 0, because finger c is narrower than a
 foreach index 0 1 2
   set range = wide
-  set vth_n = @m.xcore.xmn_rin_p0a.msky130_fd_pr__nfet_g5v0d10v5[vth]
-  set vth_p = @m.xcore.xmp_rin_p0a.msky130_fd_pr__pfet_g5v0d10v5[vth]
+  set vth_n = @m.xcore.{$mn_rin_p0a}.msky130_fd_pr__nfet_g5v0d10v5[vth]
+  set vth_p = @m.xcore.{$mp_rin_p0a}.msky130_fd_pr__pfet_g5v0d10v5[vth]
   if $index = 1
     set range = narrow
     alterparam finger_b = 0
@@ -45,8 +46,8 @@ foreach index 0 1 2
   end
   if $index = 2
     set range = narrowest
-    set vth_n = @m.xcore.xmn_rin_p0c.msky130_fd_pr__nfet_g5v0d10v5[vth]
-    set vth_p = @m.xcore.xmp_rin_p0c.msky130_fd_pr__pfet_g5v0d10v5[vth]
+    set vth_n = @m.xcore.{$mn_rin_p0c}.msky130_fd_pr__nfet_g5v0d10v5[vth]
+    set vth_p = @m.xcore.{$mp_rin_p0c}.msky130_fd_pr__pfet_g5v0d10v5[vth]
     alterparam finger_a = 0
     alterparam finger_c = 1
     reset

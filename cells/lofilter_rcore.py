@@ -20,7 +20,9 @@ FINGERS = {"a": (0.71, 2.23), "b": (0.42, 1.32), "c": (0.57, 1.79)}
 ARRAYS = ("rin", "rq", "rfb", "r2")
 COLUMNS = 4
 STRINGS = 4
-DUMMIES = 8
+# dummies of the drawn core, per device type: a row of fourteen below finger a's first row and
+# above finger c's last one, and one at each end of every finger row
+DUMMIES = {"a": 22, "b": 8, "c": 22}
 
 PITCH_X, PITCH_Y = 1120, 220
 
@@ -105,16 +107,18 @@ def schematic():
                           nodes[position], nodes[position + 1], {finger: (f"vcn_r{finger}", f"vcp_r{finger}") for finger in FINGERS})
         row += 1
 
-    # dummies, each device off with its terminals on its own well
-    for index in range(DUMMIES):
-        x = (index % COLUMNS) * PITCH_X
-        y = (row + index // COLUMNS) * PITCH_Y
-        for offset, (finger, (nmos_w, pmos_w)) in enumerate(FINGERS.items()):
-            left = x + offset * PITCH_X // 3
-            lines += mosfet("n", f"MN_dummy{index}{finger}", left, y, "vwell_n", "vss", "vwell_n", "vwell_n",
+    # dummies, gate and ends on their own well, so each device is off
+    index = 0
+    for finger, count in DUMMIES.items():
+        nmos_w, pmos_w = FINGERS[finger]
+        for copy in range(count):
+            x = (index % 12) * PITCH_X // 3
+            y = (row + index // 12) * PITCH_Y
+            lines += mosfet("n", f"MN_dummy{finger}{copy}", x, y, "vwell_n", "vwell_n", "vwell_n", "vwell_n",
                             nmos_w, LENGTH)
-            lines += mosfet("p", f"MP_dummy{index}{finger}", left + PITCH_X // 6, y, "vwell_p", "vdd", "vwell_p",
+            lines += mosfet("p", f"MP_dummy{finger}{copy}", x + PITCH_X // 6, y, "vwell_p", "vwell_p", "vwell_p",
                             "vwell_p", pmos_w, LENGTH)
+            index += 1
     return "\n".join(lines) + "\n"
 
 

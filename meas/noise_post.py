@@ -11,9 +11,11 @@ AGREEMENT = 0.02
 
 def corrected_power(figures):
     """Output noise power with each array nmos's kit noise replaced by its pmos partner's scaled by g_ds."""
-    units = sorted(name[len("gds_n_"):] for name in figures if name.startswith("gds_n_"))
-    if not units:
-        raise DataError("no array unit printed")
+    # the bench prints every array finger, and columns 0 and 1 are the ones enabled at k = 2
+    printed = [name[len("gds_n_"):] for name in figures if name.startswith("gds_n_")]
+    units = sorted(unit for unit in printed if unit[-2] in "01")
+    if len(printed) != 96 or len(units) != 48:
+        raise DataError(f"{len(printed)} array fingers printed, {len(units)} of them enabled, not 96 and 48")
     (total,) = need(figures, "onoise_total")
     power = total**2
     ratios = []

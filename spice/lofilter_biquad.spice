@@ -28,7 +28,7 @@ xcore vin_p x1_p x1_p a1_p fb_n x1_p a1_p x2_p
 + vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot
 + vwell_p vwell_n vdd vss lofilter_rcore
 
-* input wiring until the core is drawn
+* input wiring from the pins to the core's edge
 cw_in_p vin_p vss 40f
 cw_in_n vin_n vss 40f
 .ends lofilter_biquad

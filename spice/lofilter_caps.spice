@@ -30,15 +30,15 @@ xc2n_4 x2_n vout_n sky130_fd_pr__cap_mim_m3_1 w=52.9 l=52.9 mf=1
 xc2n_5 x2_n vout_n sky130_fd_pr__cap_mim_m3_1 w=52.9 l=52.9 mf=1
 xc2n_6 x2_n vout_n sky130_fd_pr__cap_mim_m3_1 w=52.9 l=52.9 mf=1
 xc2n_7 x2_n vout_n sky130_fd_pr__cap_mim_m3_1 w=52.9 l=52.9 mf=1
-* wire load estimates until the core is drawn
-* the summing nodes run across the array and the capacitor block, about 300 um of metal 2
-cw_x1_p x1_p vss 60f
-cw_x1_n x1_n vss 60f
-cw_x2_p x2_p vss 60f
-cw_x2_n x2_n vss 60f
-cw_a1_p a1_p vss 80f
-cw_a1_n a1_n vss 80f
-cw_out_p vout_p vss 100f
-cw_out_n vout_n vss 100f
+* wire load estimates outside the drawn core
+* the summing nodes run from the core's edge across the capacitor block, about 150 um of metal 2
+cw_x1_p x1_p vss 30f
+cw_x1_n x1_n vss 30f
+cw_x2_p x2_p vss 30f
+cw_x2_n x2_n vss 30f
+cw_a1_p a1_p vss 40f
+cw_a1_n a1_n vss 40f
+cw_out_p vout_p vss 50f
+cw_out_n vout_n vss 50f
 .ends lofilter_caps
 

@@ -39,40 +39,40 @@ xsw_3 unit_en3_hv narrow_hv narrowest_hv vcn vcp vcn_3a vcp_3a vcn_3b vcp_3b vcn
 * replica fingers follow the range alone
 xsw_rep vdd narrow_hv narrowest_hv vcn vcp vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc vdd vss lofilter_gate_switch
 
-* wire load estimates until the core is drawn
-* gate lines run the length of the core, about 400 um each
+* wire load estimates outside the drawn core
+* gate lines from the switches to the core's edge, about 50 um each, and vcn and vcp across the switches
 cw_vcn vcn vss 80f
 cw_vcp vcp vss 80f
-cw_vcn_0a vcn_0a vss 80f
-cw_vcn_1a vcn_1a vss 80f
-cw_vcn_2a vcn_2a vss 80f
-cw_vcn_3a vcn_3a vss 80f
-cw_vcn_0b vcn_0b vss 80f
-cw_vcn_1b vcn_1b vss 80f
-cw_vcn_2b vcn_2b vss 80f
-cw_vcn_3b vcn_3b vss 80f
-cw_vcp_0a vcp_0a vss 80f
-cw_vcp_1a vcp_1a vss 80f
-cw_vcp_2a vcp_2a vss 80f
-cw_vcp_3a vcp_3a vss 80f
-cw_vcp_0b vcp_0b vss 80f
-cw_vcp_1b vcp_1b vss 80f
-cw_vcp_2b vcp_2b vss 80f
-cw_vcp_3b vcp_3b vss 80f
-cw_vcn_0c vcn_0c vss 80f
-cw_vcn_1c vcn_1c vss 80f
-cw_vcn_2c vcn_2c vss 80f
-cw_vcn_3c vcn_3c vss 80f
-cw_vcp_0c vcp_0c vss 80f
-cw_vcp_1c vcp_1c vss 80f
-cw_vcp_2c vcp_2c vss 80f
-cw_vcp_3c vcp_3c vss 80f
-cw_vcn_ra vcn_ra vss 80f
-cw_vcp_ra vcp_ra vss 80f
-cw_vcn_rb vcn_rb vss 80f
-cw_vcp_rb vcp_rb vss 80f
-cw_vcn_rc vcn_rc vss 80f
-cw_vcp_rc vcp_rc vss 80f
+cw_vcn_0a vcn_0a vss 10f
+cw_vcn_1a vcn_1a vss 10f
+cw_vcn_2a vcn_2a vss 10f
+cw_vcn_3a vcn_3a vss 10f
+cw_vcn_0b vcn_0b vss 10f
+cw_vcn_1b vcn_1b vss 10f
+cw_vcn_2b vcn_2b vss 10f
+cw_vcn_3b vcn_3b vss 10f
+cw_vcp_0a vcp_0a vss 10f
+cw_vcp_1a vcp_1a vss 10f
+cw_vcp_2a vcp_2a vss 10f
+cw_vcp_3a vcp_3a vss 10f
+cw_vcp_0b vcp_0b vss 10f
+cw_vcp_1b vcp_1b vss 10f
+cw_vcp_2b vcp_2b vss 10f
+cw_vcp_3b vcp_3b vss 10f
+cw_vcn_0c vcn_0c vss 10f
+cw_vcn_1c vcn_1c vss 10f
+cw_vcn_2c vcn_2c vss 10f
+cw_vcn_3c vcn_3c vss 10f
+cw_vcp_0c vcp_0c vss 10f
+cw_vcp_1c vcp_1c vss 10f
+cw_vcp_2c vcp_2c vss 10f
+cw_vcp_3c vcp_3c vss 10f
+cw_vcn_ra vcn_ra vss 10f
+cw_vcp_ra vcp_ra vss 10f
+cw_vcn_rb vcn_rb vss 10f
+cw_vcp_rb vcp_rb vss 10f
+cw_vcn_rc vcn_rc vss 10f
+cw_vcp_rc vcp_rc vss 10f
 cw_rep_top rep_top vss 30f
 cw_rep_mid rep_mid vss 30f
 cw_rep_bot rep_bot vss 30f

@@ -8,14 +8,27 @@ from meas.cutoff import target_hz
 from meas.spicedata import DataError
 
 
+ENABLED = 48
+
+
 def unit_figures(out_n, out_p, gds_n=2e-6, gds_p=1e-6, total=10e-6):
-    return {"onoise_total": total, "gds_n_a": gds_n, "gds_p_a": gds_p, "out_n_a": out_n, "out_p_a": out_p}
+    """Every array finger, the disabled columns 2 and 3 with figures the correction must never use."""
+    figures = {"onoise_total": total}
+    for array in ("rin", "rq", "rfb", "r2"):
+        for side in "pn":
+            for column in "0123":
+                for finger in "abc":
+                    unit = f"{array}_{side}{column}{finger}"
+                    values = (gds_n, gds_p, out_n, out_p) if column in "01" else (0.0, 0.0, 0.0, 0.0)
+                    for name, value in zip(("gds_n", "gds_p", "out_n", "out_p"), values):
+                        figures[f"{name}_{unit}"] = value
+    return figures
 
 
 def test_noise_correction_adds_what_the_kit_leaves_out():
     power, total, low, high = noise_post.corrected_power(unit_figures(out_n=1e-6, out_p=2e-6))
     expected = 4e-12 * 2
-    assert power == pytest.approx(total**2 + expected - 1e-12)
+    assert power == pytest.approx(total**2 + ENABLED * (expected - 1e-12))
     assert low == high == pytest.approx(1e-12 / expected)
 
 
@@ -28,7 +41,7 @@ def test_noise_correction_leaves_a_right_kit_alone():
 
 def test_noise_correction_needs_every_figure():
     figures = unit_figures(out_n=1e-6, out_p=2e-6)
-    del figures["out_p_a"]
+    del figures["out_p_rq_n1b"]
     with pytest.raises(DataError):
         noise_post.corrected_power(figures)
 
@@ -36,6 +49,13 @@ def test_noise_correction_needs_every_figure():
 def test_noise_correction_needs_units():
     with pytest.raises(DataError):
         noise_post.corrected_power({"onoise_total": 1e-6})
+
+
+def test_noise_correction_needs_every_finger():
+    figures = unit_figures(out_n=1e-6, out_p=2e-6)
+    del figures["gds_n_r2_p3c"]
+    with pytest.raises(DataError):
+        noise_post.corrected_power(figures)
 
 
 CHANGE_S = 150e-6
