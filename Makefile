@@ -116,6 +116,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist ctrl
+	signoff run signoff/lofilter_rcore.toml
 	signoff run signoff/lofilter.toml
 
 # the drawn core; magic's "problems occurred" is a contact or layer it could not write to gds
@@ -143,8 +144,13 @@ model-check:
 clean:
 	rm -rf build
 
-# the pending list is printed whole ahead of the sign-off, whose last line stays last
+# the pending list is printed whole ahead of the two sign-offs, the drawn core's first, so that the
+# whole filter's verdict stays the last line; a failed core does not stop the filter's run
 check: test netlist ctrl
 	@echo "pending (signoff/pending): every row missed or not built yet, with its reason"
 	@cat signoff/pending
-	signoff run signoff/lofilter.toml
+	@status=0; start=$$(date +%s); \
+	signoff run signoff/lofilter_rcore.toml || status=1; \
+	echo "lofilter_rcore sign-off: $$(( $$(date +%s) - start )) s"; \
+	signoff run signoff/lofilter.toml || status=1; \
+	exit $$status

@@ -2,7 +2,7 @@
 """Write build/seed/core_devices.spice: the device of each array finger in the core as the benches simulate it.
 
 The extracted core numbers its devices afresh, so a bench that reads a finger's g_ds finds the device by
-this map, which is taken from the core's netlist by the finger's gate and ends. It sets mn_UNIT and mp_UNIT
+this map, which is taken from the core's netlist by the finger's gate and ends (the schematic's with --schematic). It sets mn_UNIT and mp_UNIT
 for every array finger (UNIT as rin_p0a: array, side, column and finger) and the lists array_units, array_mn
 and array_mp in one order, for the control sections of the benches.
 """
@@ -31,6 +31,11 @@ def core_lines(text):
 
 def main():
     config = tomllib.loads((ROOT / "signoff/lofilter.toml").read_text())
+    # with --schematic the map follows the core's schematic, for runs of `signoff sim --schematic`
+    if sys.argv[1:] == ["--schematic"]:
+        config.pop("cell", None)
+    elif sys.argv[1:]:
+        raise SystemExit("core_devices: the only option is --schematic")
     devices = {}
     for line in core_lines(cells_text(config)):
         found = DEVICE.match(line)

@@ -101,7 +101,7 @@ While en is low the filter draws 64 µA at tt (an operating point of the ac deck
 
 ## Setting up and running
 
-The project needs ngspice, xschem, Verilator (for the control logic in d_cosim, built by ngspice's vlnggen script) and the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace.
+The project needs ngspice, xschem, Magic and Netgen, Verilator (for the control logic in d_cosim, built by ngspice's vlnggen script) and the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace.
 On a fresh clone, these two commands set up and run everything:
 
 ```
@@ -109,7 +109,7 @@ bash .ci/run
 make ac
 ```
 
-`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function, startup and range benches, prints the pending list whole and runs `signoff run signoff/lofilter.toml`.
+`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function, startup and range benches, draws and extracts the core, prints the pending list whole and runs `signoff run signoff/lofilter_rcore.toml` and then `signoff run signoff/lofilter.toml`, whose verdict is the last line.
 Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row that is missed or not built yet with its best figure and reason.
 
@@ -126,7 +126,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make mismatch_split SAMPLES=10` | the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA, V_cn driver and V_cp stage) at the same settings, and the spread of each |
 | `make test` | pytest cases of the measurements |
 | `make schematics` | types out lofilter_rcore.sch again from its script |
-| `make layout lvs pex`, `make model-check` | not built yet; they exit with an error naming the pending row |
+| `make layout` | draws the resistor core from layout/lofilter_rcore.tcl into build/gds/lofilter_rcore.gds and prints its size |
+| `make lvs` | DRC and LVS of the drawn core, `signoff run signoff/lofilter_rcore.toml --only drc,lvs` |
+| `make pex` | the core's extracted netlist, build/extracted/lofilter_rcore.spice, which every bench and `make` target simulates |
+| `make model-check` | not built yet; it exits with an error naming the pending row |
 
 Every run leaves its deck, log and data in build/runs/.
 
@@ -139,9 +142,10 @@ Every run leaves its deck, log and data in build/runs/.
 | rtl/ | lofilter_ctrl.sv, the control logic |
 | benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, the corner header and run scripts behind the make targets, and the start-up of the static benches: start_range.spice and start_again.spice, which seed_nodes.py fills with each bench's nodes into build/seed/ |
 | meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain) and the post scripts of the benches |
-| signoff/ | lofilter.toml, the copied limits and the pending list |
+| layout/ | lofilter_rcore.tcl, the Magic script that draws the resistor core from the kit's device generators |
+| signoff/ | lofilter.toml and lofilter_rcore.toml, the copied limits and the pending list |
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
-| doc/ | the design review table and one note for each design failure |
+| doc/ | the design review table, one note for each design failure, and the layout picture with plot_layout.py, which draws it from the GDS |
 
 Every unit, in the arrays and in the replica, is three fingers in parallel, each an nfet_g5v0d10v5 and a pfet_g5v0d10v5 with its own gate pair (KP ratio 3.14 at the unit's own bias, L = 11.8 µm).
 
