@@ -326,3 +326,44 @@ The changed plan (three ranges, the narrowest first, the masked ceiling, bias-go
      - minor
      - The datasheet describes the three fingers and the 14/24 and 7/24 wells.
      - README
+
+Cases found while drawing the core
+----------------------------------
+
+The core was drawn as the plan places it: the eight arrays and the replica common-centroid in one NMOS block over deep n-well and one PMOS block, a dummy ring, and gate lines per column and finger.
+No case changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Vias painted at their cut size were dropped from the GDS with "problems occurred", while Magic's DRC of the drawing found nothing, so every gate and terminal would have been open.
+     - serious
+     - Each contact is painted at its cut plus Magic's border, and `make layout` fails on any problem reported while writing the GDS.
+     - make layout; lvs of lofilter_rcore.toml
+   * - K2
+     - With well taps only around each block, 48 places broke LU.2.1 and 192 broke LU.3, because a row of fourteen fingers spans 195 µm.
+     - serious
+     - A tap column between every two places, joined to the frame.
+     - drc of lofilter_rcore.toml (Magic's full rules)
+   * - K3
+     - The benches that read an array finger's g_ds or threshold by its schematic name were voided on the extracted core, whose devices are numbered afresh.
+     - serious
+     - benches/core_devices.py maps each finger to its extracted device by gate and ends, and the benches probe through the map.
+     - ac, noise and startup benches in lofilter.toml
+   * - K4
+     - The core bench took vcm and the wells from lofilter_vcm, which has no layout, so array_ratio was judged as a schematic figure.
+     - minor
+     - The bench drives vcm and the wells at the divider ratios of lofilter_vcm from its own sources at the core's ports.
+     - array_ratio row
+   * - K5
+     - The schematic's estimated wire loads on the gate lines (80 fF each) and on the summing nodes stood for wiring that the extraction now gives.
+     - minor
+     - Only the wiring outside the core keeps an estimate, about 50 µm to each gate line and 150 µm on each summing node.
+     - every bench of lofilter.toml

@@ -198,6 +198,35 @@ The op-amp is a two-stage Miller fully differential amplifier with a PMOS input 
 
 C1 = 22.51 pF and C2 = 45.02 pF on each side are four and eight cap_mim_m3_1 squares of 52.9 µm.
 
+### Drawn core
+
+lofilter_rcore is drawn by layout/lofilter_rcore.tcl from the kit's nfet_g5v0d10v5 and pfet_g5v0d10v5 generators, one generated cell for each finger and device type, placed as repeated instances.
+The NMOS block sits in an isolated p-well over deep n-well, whose n-well ring is tapped at vdd, and the PMOS block below it in an n-well of its own.
+Both blocks have the same places, so a unit's NMOS and PMOS fingers lie one above the other at the same place in their blocks.
+Each block has four rows of twelve places, and a row holds fingers a, b and c from the top.
+Each array's p and n sides share two places mirrored about the middle, and the four replica strings take one place each, with their four units in series down the rows.
+
+| row (column) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 (2) | rin_p | rep 0.0 | rq_p | rfb_p | rep 1.0 | r2_p | r2_n | rep 2.0 | rfb_n | rq_n | rep 3.0 | rin_n |
+| 1 (0) | rin_p | rep 0.1 | rq_p | rfb_p | rep 1.1 | r2_p | r2_n | rep 2.1 | rfb_n | rq_n | rep 3.1 | rin_n |
+| 2 (1) | rin_n | rep 0.2 | rq_n | rfb_n | rep 1.2 | r2_n | r2_p | rep 2.2 | rfb_p | rq_p | rep 3.2 | rin_p |
+| 3 (3) | rin_n | rep 0.3 | rq_n | rfb_n | rep 1.3 | r2_n | r2_p | rep 2.3 | rfb_p | rq_p | rep 3.3 | rin_p |
+
+Every array and the replica have their centroid in the middle of the block in both directions.
+The rows take unit columns 2, 0, 1 and 3 from the top, so that the two columns enabled at k = 2 also share that centroid, and column 0, which k = 1 uses alone, sits next to the middle.
+A dummy finger closes each end of every finger row, and a row of dummies runs above and below each block, with gate and ends on the block's well.
+A tap column runs between every two places, joined to a tap frame around each block, and a substrate ring at vss surrounds both blocks.
+Each finger's ends go through second metal to a third-metal trunk of their net at the same place, and fourth-metal straps join the trunks above the core (first ends, rep_top and rep_mid) and below it (second ends and rep_bot).
+Each row has a second-metal gate line for its unit column and finger across the whole row, and one for the replica finger, which a third-metal spine joins at the right.
+Every port is labelled on its metal at the core's edge.
+
+![lofilter_rcore layout](doc/lofilter_rcore_layout.png)
+
+The picture is drawn from build/gds/lofilter_rcore.gds by `$PYTHON_EXE doc/plot_layout.py`.
+The core is 213.3 × 135.3 µm (28,853 µm²).
+The extraction gives 6,968 fF of wiring capacitance in all, mostly in the wells and rings: each array end has 88 to 101 fF, the replica's nets 122 to 173 fF, a column's gate line 76 to 78 fF and a replica gate line 235 to 239 fF (`make pex`, counted from build/extracted/lofilter_rcore.spice).
+
 ### Flags
 
 lofilter_flags (spice/lofilter_flags.spice) tells the control logic where the tuning loop sits, at vdd_dig levels, and lofilter_analog brings its four outputs out after unit_en3.
