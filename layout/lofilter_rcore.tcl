@@ -1,7 +1,4 @@
-# lofilter_rcore: eight resistor arrays, their replica and dummies, drawn from the kit's generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lofilter_rcore.tcl
-
-set out [expr {[info exists env(RCORE_GDS)] ? $env(RCORE_GDS) : "build/gds/lofilter_rcore.gds"}]
 
 # finger geometry from the schematic, widths in um
 set length 11.8
@@ -44,13 +41,11 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc via_stack {x y layers} {
+proc via {layer x y} {
     # a contact in magic spans its cut and the cut's border
     array set half {via1 0.13 via2 0.14 via3 0.16}
-    foreach layer $layers {
-        rect $layer [expr {$x - $half($layer)}] [expr {$y - $half($layer)}] \
-            [expr {$x + $half($layer)}] [expr {$y + $half($layer)}]
-    }
+    rect $layer [expr {$x - $half($layer)}] [expr {$y - $half($layer)}] \
+        [expr {$x + $half($layer)}] [expr {$y + $half($layer)}]
 }
 
 # one cell per finger and type, placed as repeated instances
@@ -71,12 +66,17 @@ cellname create lofilter_rcore
 load lofilter_rcore
 snap internal
 
+# nodes of a replica string from top to bottom
+proc replica_nodes {string} {
+    return [list rep_top rep_upper$string rep_mid rep_lower$string rep_bot]
+}
+
 # net of a unit at row and place, and whether its gate is the replica's
 proc unit_nets {row place} {
     global replica_places array_place
     set string [lsearch $replica_places $place]
     if {$string >= 0} {
-        set nodes [list rep_top rep_upper$string rep_mid rep_lower$string rep_bot]
+        set nodes [replica_nodes $string]
         return [list replica [lindex $nodes $row] [lindex $nodes [expr {$row + 1}]]]
     }
     set name $array_place($place)
@@ -99,7 +99,7 @@ proc place_trunks {place} {
     global replica_places
     set string [lsearch $replica_places $place]
     if {$string >= 0} {
-        return [list rep_top rep_upper$string rep_mid rep_lower$string rep_bot]
+        return [replica_nodes $string]
     }
     set nets {}
     foreach row {0 3} {
@@ -119,15 +119,15 @@ proc dummy_ties {type finger x y} {
 }
 
 # a row of fingers of one type: units between a dummy at each end, or dummies only
-proc finger_row {type finger base row x_left tap_left tap_right gate_nets} {
-    global device bottom top pitch_x channel near far sd_x dc width row_column
+proc finger_row {type finger base row} {
+    global device bottom top pitch_x channel near far sd_x dc width
     set y [expr {$base - $bottom($type,$finger)}]
     set sd_y [expr {$y + $dc($type)}]
     set gate_y [expr {$y + $width($type,$finger) / 2.0 + ($type eq "n" ? 0.12 : 0.14)}]
     set near_y [expr {$y + $top($type,$finger) + $near}]
     set far_y [expr {$y + $top($type,$finger) + $far}]
     for {set column 0} {$column < 14} {incr column} {
-        set x [expr {$x_left + $column * $pitch_x}]
+        set x [expr {$column * $pitch_x}]
         box [snap_um $x]um [snap_um $y]um [snap_um $x]um [snap_um $y]um
         getcell $device($type,$finger) child 0 0
         set place [expr {$column - 1}]
@@ -148,20 +148,20 @@ proc finger_row {type finger base row x_left tap_left tap_right gate_nets} {
             set left [expr {min($end_x, $to_x) - 0.185}]
             set right [expr {max($end_x, $to_x) + 0.185}]
             rect metal2 $left [expr {$sd_y - 0.15}] $right [expr {$sd_y + 0.15}]
-            via_stack $end_x $sd_y via1
-            via_stack $to_x $sd_y via2
+            via via1 $end_x $sd_y
+            via via2 $to_x $sd_y
         }
 
         # gate to its track
         set track_y [expr {$kind eq "replica" ? $far_y : $near_y}]
         rect metal1 [expr {$x - 0.13}] [expr {$gate_y - 0.085}] [expr {$x + 0.13}] [expr {$track_y + 0.16}]
-        via_stack $x $track_y via1
+        via via1 $x $track_y
     }
 
     # ends of the row to the well taps
-    rect metal1 $tap_left [expr {$sd_y - 0.16}] [expr {$x_left - 6.40}] [expr {$sd_y + 0.16}]
-    set x_right [expr {$x_left + 13 * $pitch_x}]
-    rect metal1 [expr {$x_right + 6.40}] [expr {$sd_y - 0.16}] $tap_right [expr {$sd_y + 0.16}]
+    set x_right [expr {13 * $pitch_x}]
+    rect metal1 -7.25 [expr {$sd_y - 0.16}] -6.40 [expr {$sd_y + 0.16}]
+    rect metal1 [expr {$x_right + 6.40}] [expr {$sd_y - 0.16}] [expr {$x_right + 7.25}] [expr {$sd_y + 0.16}]
 
     return [list [expr {$base + $top($type,$finger) - $bottom($type,$finger) + $channel}] $near_y $far_y]
 }
@@ -188,18 +188,16 @@ proc frame {layer x1 y1 x2 y2 width} {
 proc block {type base} {
     global pitch_x row_column channel top bottom gate_lines
     set x_right [expr {13 * $pitch_x}]
-    set tap_left -7.25
-    set tap_right [expr {$x_right + 7.25}]
     set y [expr {$base + 1.7}]
     set gate [expr {$type eq "n" ? "vcn" : "vcp"}]
-    lassign [finger_row $type a $y -1 0 $tap_left $tap_right {}] y
+    lassign [finger_row $type a $y -1] y
     foreach row {3 2 1 0} {
         foreach finger {c b a} {
-            lassign [finger_row $type $finger $y $row 0 $tap_left $tap_right {}] y near_y far_y
+            lassign [finger_row $type $finger $y $row] y near_y far_y
             lappend gate_lines [list ${gate}_[lindex $row_column $row]$finger $near_y ${gate}_r$finger $far_y]
         }
     }
-    lassign [finger_row $type c $y -1 0 $tap_left $tap_right {}] y
+    lassign [finger_row $type c $y -1] y
     set tap_top [expr {$y - $channel + 1.7}]
     set well [expr {$type eq "n" ? "vwell_n" : "vwell_p"}]
     set tap [expr {$type eq "n" ? "mvpsc" : "mvnsc"}]
@@ -237,18 +235,16 @@ tap_frame mvpsc -15.1 $ring_bottom [expr {$x_right + 15.1}] $ring_top vss
 
 # gate lines in second metal: one per column and finger over the whole row, and the replica's
 # joined by a spine in third metal beyond the right end
-set spine(vcn_ra) [expr {$x_right + 9.0}]
-set spine(vcn_rb) [expr {$x_right + 10.0}]
-set spine(vcn_rc) [expr {$x_right + 11.0}]
-set spine(vcp_ra) [expr {$x_right + 9.0}]
-set spine(vcp_rb) [expr {$x_right + 10.0}]
-set spine(vcp_rc) [expr {$x_right + 11.0}]
+foreach finger {a b c} offset {9.0 10.0 11.0} {
+    set spine(vcn_r$finger) [expr {$x_right + $offset}]
+    set spine(vcp_r$finger) [expr {$x_right + $offset}]
+}
 foreach line $gate_lines {
     lassign $line column_net near_y replica_net far_y
     rect metal2 -16.0 [expr {$near_y - 0.15}] [expr {$x_right + 6.4}] [expr {$near_y + 0.15}]
     pin $column_net metal2 -16.0 [expr {$near_y - 0.15}] -15.6 [expr {$near_y + 0.15}]
     rect metal2 -6.4 [expr {$far_y - 0.15}] [expr {$spine($replica_net) + 0.285}] [expr {$far_y + 0.15}]
-    via_stack $spine($replica_net) $far_y via2
+    via via2 $spine($replica_net) $far_y
     lappend spine_y($replica_net) $far_y
 }
 foreach net [array names spine_y] {
@@ -280,7 +276,7 @@ for {set place 0} {$place < 12} {incr place} {
         set trunk [expr {$x + [trunk_of $net $place]}]
         rect metal3 [expr {$trunk - 0.2}] $trunk_bottom [expr {$trunk + 0.2}] $trunk_top
         if {[info exists strap_y($net)]} {
-            via_stack $trunk $strap_y($net) via3
+            via via3 $trunk $strap_y($net)
             lappend strap_x($net) $trunk
         }
     }
@@ -293,6 +289,6 @@ foreach net [concat $top_nets $bottom_nets] {
 
 select top cell
 puts "lofilter_rcore: [expr {[lindex [box values] 2] / 200.0 - [lindex [box values] 0] / 200.0}] x [expr {[lindex [box values] 3] / 200.0 - [lindex [box values] 1] / 200.0}] um"
-file mkdir [file dirname $out]
-gds write $out
+file mkdir build/gds
+gds write build/gds/lofilter_rcore.gds
 quit -noprompt
