@@ -367,3 +367,32 @@ No case changed the plan.
      - minor
      - Only the wiring outside the core keeps an estimate, about 50 µm to each gate line and 150 µm on each summing node.
      - every bench of lofilter.toml
+
+The drawn core is 213.3 × 135.3 µm (28,853 µm²), and its extraction holds 6,968 fF of wiring capacitance, most of it in the wells and rings (`signoff run signoff/lofilter_rcore.toml`, commit ee7bdad).
+Each array end carries 88 to 101 fF and each column gate line 76 to 78 fF.
+On the extracted core array_ratio is −1.21% at tt, −1.39% at slow and −0.99% at fast, within 0.01% of the same bench on the schematic, and its worst point is at the floor end of the window, where the replica's chord over vcm ± 0.125 V and a unit's small-signal conductance differ most.
+The table compares tracking and THD of the CI run of commit ee7bdad, extracted core, with the same decks on the schematic core (`signoff sim` with `--schematic`, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tracking, schematic
+     - Tracking, extracted
+     - THD, schematic
+     - THD, extracted
+   * - tt
+     - −0.04 to +0.32%
+     - −0.003 to +0.36%
+     - −68.3 dB
+     - −68.1 dB
+   * - slow
+     - −0.27 to +0.40%
+     - −0.23 to +0.45%
+     - −63.6 dB
+     - −63.5 dB
+   * - fast
+     - −0.17 to +0.12%
+     - −0.15 to +0.15%
+     - −57.6 dB
+     - −57.5 dB

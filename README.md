@@ -24,32 +24,46 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from the schematic (the leaf cells and SPICE levels, with estimated wire capacitance), simulated by `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit 926fc26).
+Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit ee7bdad).
+The resistor core is simulated from its extracted layout (Magic, capacitance only) in every row, and every other block from its schematic, with estimated wire capacitance on the nets outside the core.
+signoff prints these rows as met on the schematic, because the blocks around the core have no layout.
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
 Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM) and fast (ff, 5.5 V, −40 °C, high poly and MIM).
 The logic reaches the narrowest range at tt and fast and the wide range at slow, and the static benches use the same ranges.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| tracking, k = 1 to 4 | ±4% | −0.04 to +0.32% | −0.27 to +0.40% | −0.17 to +0.12% | met |
-| tracking, 20 mismatch samples | ±4% | −0.64 to +0.82% | −0.68 to +0.86% | −1.03 to +0.88% | met |
-| THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −68.3 dB | −63.6 dB | −57.6 dB | met |
-| THD, stretch | ≤ −65 dB | −68.3 dB | −63.6 dB | −57.6 dB | met at tt only |
+| tracking, k = 1 to 4 | ±4% | −0.003 to +0.36% | −0.23 to +0.45% | −0.15 to +0.15% | met |
+| tracking, 20 mismatch samples | ±4% | −0.92 to +0.86% | −0.59 to +0.94% | −1.66 to +0.95% | met |
+| THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −68.1 dB | −63.5 dB | −57.5 dB | met |
+| THD, stretch | ≤ −65 dB | −68.1 dB | −63.5 dB | −57.5 dB | met at tt only |
 | output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.9 µVrms | 31.5 µVrms | 25.8 µVrms | met |
-| op-amp phase margin, differential | ≥ 55° | 89.1° | 74.1° | 83.2° | met |
-| op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.8° | met |
-| tuning loop phase margin, V_cp stage included | ≥ 45° | 80.9° | 80.6° | 70.6° | met |
-| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 80.3° | 79.7° | 78.7° | met |
-| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 12.3 to 16.5 µs | 36.9 to 43.0 µs | 14.0 to 16.3 µs | met |
+| op-amp phase margin, differential | ≥ 55° | 88.7° | 73.8° | 95.8° | met |
+| op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.9° | met |
+| tuning loop phase margin, V_cp stage included | ≥ 45° | 80.8° | 80.6° | 70.3° | met |
+| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.8° | 79.8° | 78.1° | met |
+| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 9.8 to 16.8 µs | 36.4 to 42.9 µs | 14.0 to 16.5 µs | met |
 | supply current, all units on | ≤ 1.2 mA | 0.974 mA | | | met |
-| function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.049 dB | 0.011 to 0.097 dB | −0.005 to 0.059 dB | met |
+| function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.053 dB | 0.011 to 0.099 dB | −0.005 to 0.064 dB | met |
+| drawn core: each array against k times the replica, across the window (lofilter_rcore.toml) | ±4% | −1.21% | −1.39% | −0.99% | met |
 | model against transistors | ±3 dB | | | | not built yet |
 | logic bench and reset test | 0 | | | | not built yet |
 | flow violations and slack | 0, ≥ 0 ns | | | | not built yet |
 
-The run took 17.5 minutes and ended SIGNOFF OPEN: every item that failed stands on the pending list (the model, logic and flow rows, which are not built yet), and both planted circuit faults (the Miller capacitors at a quarter of their area, and a replica of three units in series) were caught.
+The run took 27.3 minutes: 26 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, which ended SIGNOFF OPEN.
+Every item that failed there stands on the pending list (the model, logic and flow rows, which are not built yet), and both planted circuit faults (the Miller capacitors at a quarter of their area, and a replica of three units in series, drawn as well as typed) were caught.
+The mismatch samples of the extracted core are not the schematic's samples, because the extraction numbers the devices afresh and each device takes its own draw.
 
-The crossings that the corners leave out were run outside CI with the make targets (`make ac`, `make thd`, `make startup` with CORNER, VDD, TEMP and PASSIVE), on the schematic of commit 926fc26, after the CI run above.
+The extraction moves tracking and THD little.
+The table compares the rows of this run with the same decks on the schematic core (`signoff sim signoff/lofilter.toml ac` and `thd` with `--schematic`, no mismatch, run on the same benches before the CI run).
+
+| corner | tracking, schematic | tracking, extracted | THD, schematic | THD, extracted |
+|---|---|---|---|---|
+| tt | −0.04 to +0.32% | −0.003 to +0.36% | −68.3 dB | −68.1 dB |
+| slow | −0.27 to +0.40% | −0.23 to +0.45% | −63.6 dB | −63.5 dB |
+| fast | −0.17 to +0.12% | −0.15 to +0.15% | −57.6 dB | −57.5 dB |
+
+The crossings that the corners leave out were run outside CI with the make targets (`make ac`, `make thd`, `make startup` with CORNER, VDD, TEMP and PASSIVE), on the schematic of commit 926fc26, before the core was drawn, and have not been run again on the extracted core.
 Each bench takes the range that the logic reaches there; the start-up column is the settling of the four trapped states.
 
 | run | range | tracking, k = 1 to 4 | THD | start-up |
