@@ -40,8 +40,8 @@ def list_nodes(bench, config, folder):
     result = subprocess.run(["ngspice", "-b", f"{bench}_list.sp"], cwd=folder, capture_output=True, text=True)
     log = folder / f"{bench}_list.log"
     log.write_text(result.stdout + result.stderr)
-    # device-internal nodes (name#body and the like) take no nodeset, nor do the drawn core's own nets,
-    # whose names come from the extraction that each sign-off run makes afresh
+    # device-internal nodes (name#body and the like) take no nodeset, nor do the drawn core's inner nets,
+    # so that the seeds do not depend on the names that the extraction gives them
     nodes = [found[1] for found in map(VECTOR.match, result.stdout.splitlines())
              if found and "#" not in found[1] and ".xcore." not in found[1]]
     if result.returncode != 0 or not nodes or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
