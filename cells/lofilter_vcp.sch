@@ -879,3 +879,99 @@ C {devices/lab_pin.sym} 740 2070 0 1 {name=l220 sig_type=std_logic lab=pdn}
 C {devices/lab_pin.sym} 700 2100 0 0 {name=l221 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 740 2130 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 2100 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {anti-windup: while vcn is pinned at vdd the ota keeps charging vctl, which then has to slew back for up to 14 us after a range step, so vctl is held near the edge of saturation} 140 2250 0 0 0.2 0.2 {}
+T {long copy of the output device: under 1 ua while it saturates, far over once b1 falls into triode drive} 140 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2400 0 0 {name=M35
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2370 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 2400 0 0 {name=l225 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 220 2430 0 1 {name=l226 sig_type=std_logic lab=aw}
+C {devices/lab_pin.sym} 220 2400 0 1 {name=l227 sig_type=std_logic lab=vdd}
+T {1 ua threshold} 400 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 2400 0 0 {name=M36
+L=4
+W=1.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 2370 0 1 {name=l228 sig_type=std_logic lab=aw}
+C {devices/lab_pin.sym} 440 2400 0 0 {name=l229 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 480 2430 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 2400 0 1 {name=l231 sig_type=std_logic lab=vss}
+T {clamp switch} 660 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 2400 0 0 {name=M37
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2370 0 1 {name=l232 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l233 sig_type=std_logic lab=aw}
+C {devices/lab_pin.sym} 740 2430 0 1 {name=l234 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 740 2400 0 1 {name=l235 sig_type=std_logic lab=vss}
+T {clamp limited to 2 ua, twice what the ota sources, so that vctl creeps back and never dives} 860 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 2400 0 0 {name=M38
+L=4
+W=2.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 2370 0 1 {name=l236 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 960 2400 0 0 {name=l237 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1000 2430 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 2400 0 1 {name=l239 sig_type=std_logic lab=vss}
+T {off when disabled, so that the preset holds} 1180 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 2400 0 0 {name=M39
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 2370 0 1 {name=l240 sig_type=std_logic lab=aw}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l241 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1260 2430 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 2400 0 1 {name=l243 sig_type=std_logic lab=vss}
