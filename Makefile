@@ -18,7 +18,7 @@ GDS = build/gds/lofilter_rcore.gds
 EXTRACTED = build/extracted/lofilter_rcore.spice
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup function function-late flags window range test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late flags window range test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -88,6 +88,10 @@ flags: netlist
 
 function: netlist ctrl
 	$(RUN) function
+
+# a normal enable at k = 2 through the logic, from the disabled state
+enable: netlist ctrl
+	$(RUN) enable
 
 # the range bench pushes the logic one range wider and back at ss and fs, 4.5 V and -40 C
 range: netlist ctrl

@@ -77,8 +77,10 @@ foreach run 1 2 3 4
     alterparam amp0 = 1
   end
   reset
-  * the enabled unit of rin_p in the column that the setting turns on, all three fingers
   save i(vdd) vcm vout_p vout_n xdut.a1_p xdut.a1_n xdut.rep_mid narrow narrowest vdd_dig
+  * r_ref from its own voltage and its first segment's current
+  save xdut.rep_bot xdut.xtuning.ref_top @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+  * the enabled unit of rin_p in the column that the setting turns on, all three fingers
   save @m.{$core}.{$unit[1]}$n @m.{$core}.{$unit[2]}$p
   save @m.{$core}.{$unit[3]}$n @m.{$core}.{$unit[4]}$p
   save @m.{$core}.{$unit[5]}$n @m.{$core}.{$unit[6]}$p
@@ -87,7 +89,9 @@ foreach run 1 2 3 4
   let g_unit = g_unit + @m.{$core}.{$unit[3]}$n + @m.{$core}.{$unit[4]}$p
   let g_unit = g_unit + @m.{$core}.{$unit[5]}$n + @m.{$core}.{$unit[6]}$p
   let idd = -i(vdd)
-  wrdata startup_$case$ext g_unit v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n) v(narrow) v(narrowest) v(vdd_dig)
+  let i_rref = @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+  let v_rref = v(xdut.rep_bot) - v(xdut.xtuning.ref_top)
+  wrdata startup_$case$ext g_unit v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n) v(narrow) v(narrowest) v(vdd_dig) i_rref v_rref
   destroy all
 end
 .endc

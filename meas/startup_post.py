@@ -1,4 +1,4 @@
-"""Post script of the startup bench: settling of the unit conductance, vcm excursion and supply current."""
+"""Post script of the startup bench: settling of the unit conductance, its product with R_ref, vcm excursion and supply current."""
 import sys
 
 import numpy as np
@@ -15,6 +15,8 @@ CM_LIMIT_V = 0.05
 DIFF_LIMIT_V = 0.05
 AGREE_CONDUCTANCE = 2 * BAND  # between runs of one setting from different trapped states
 AGREE_OUTPUT_V = 0.02
+PRODUCT_LIMIT = 0.04  # one enabled unit against R_ref, so that a loop pinned in a range too narrow fails
+REFERENCE_MIN_A = 0.1e-6
 
 
 def output_state(table, case):
@@ -35,15 +37,31 @@ def output_state(table, case):
     return state
 
 
+def reference_product(table, case):
+    """The unit conductance times R_ref at the end of a run, R_ref from its own voltage and current."""
+    # a device current that was not saved comes back as its last value repeated on every row
+    current = table["i_rref"]
+    if np.ptp(current) == 0:
+        raise DataError(f"{case}: the R_ref current is one value throughout, so it was not saved")
+    if abs(current[-1]) < REFERENCE_MIN_A:
+        raise DataError(f"{case}: R_ref carries {current[-1] * 1e6:.4f} uA at the end of the run")
+    rref = table["v_rref"][-1] / current[-1]
+    if rref <= 0:
+        raise DataError(f"{case}: R_ref reads {rref:.4g} ohm")
+    product = table["g_unit"][-1] * rref
+    if abs(product - 1) > PRODUCT_LIMIT:
+        raise DataError(f"{case}: the unit conductance times R_ref ends at {product:.4f}, "
+                        f"more than {PRODUCT_LIMIT:.0%} from 1")
+    return product
+
+
 def check_agreement(finals):
-    """Runs of one setting from opposite trapped states must end in the same state."""
+    """Runs of one setting from opposite trapped states must end in the same state, in any range."""
     for setting in {case.split("_")[0] for case in finals}:
         runs = [finals[case] for case in finals if case.startswith(setting + "_")]
         for first, second in zip(runs, runs[1:]):
-            conductance_first, range_first, outputs_first = first
-            conductance_second, range_second, outputs_second = second
-            if range_first != range_second:
-                raise DataError(f"{setting}: runs end in ranges {range_first} and {range_second}")
+            conductance_first, outputs_first = first
+            conductance_second, outputs_second = second
             if abs(conductance_first / conductance_second - 1) > AGREE_CONDUCTANCE:
                 raise DataError(f"{setting}: runs end with unit conductances {conductance_first * 1e6:.3f} "
                                 f"and {conductance_second * 1e6:.3f} uS")
@@ -75,11 +93,13 @@ def measure(folder):
             raise DataError(f"{case}: not inside 1% of its last value for the last {HOLD_S * 1e6:g} us of the run, "
                             "so the run is too short to show a final value")
         outputs = output_state(table, case)
-        finals[case] = (conductance[-1], range_at_end(table), outputs)
+        product = reference_product(table, case)
+        finals[case] = (conductance[-1], outputs)
         after = time >= ENABLE_S
         lines.append(f"settle_us = {settled * 1e6:.2f}")
         lines.append(f"settle_us_{case} = {settled * 1e6:.2f}")
-        lines.append(f"range_{case} = {finals[case][1]}")
+        lines.append(f"range_{case} = {range_at_end(table)}")
+        lines.append(f"conductance_rref_{case} = {product:.4f}")
         lines.append(f"vcm_min_v_{case} = {table['v(vcm)'][after].min():.4f}")
         lines.append(f"vcm_max_v_{case} = {table['v(vcm)'][after].max():.4f}")
         for amp, (common, difference) in outputs.items():

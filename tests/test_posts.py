@@ -147,22 +147,30 @@ def test_thd_post_needs_the_tone(tmp_path, monkeypatch):
 
 
 STARTUP_HEADER = ("time g_unit v(vcm) idd v(xdut.rep_mid) v(xdut.a1_p) v(xdut.a1_n) v(vout_p) v(vout_n) "
-                  "v(narrow) v(narrowest) v(vdd_dig)")
+                  "v(narrow) v(narrowest) v(vdd_dig) i_rref v_rref")
 CASES_STARTUP = ("k1_low", "k1_high", "k4_low", "k4_high")
 
 
-def startup_table(time, conductance, outputs=(2.5, 2.5, 2.5, 2.5), narrowest=1.8):
+def reference_columns(time, rref):
+    """R_ref's current, off until the enable at 1 us and then 2.5 uA the ngspice way round, and its voltage."""
+    current = np.where(time < 1e-6, 0.0, -2.5e-6)
+    return [current, current * rref]
+
+
+def startup_table(time, conductance, outputs=(2.5, 2.5, 2.5, 2.5), narrowest=1.8, rref=1e5):
     columns = [time, conductance, np.full_like(time, 2.5), np.full_like(time, 1e-3), np.full_like(time, 2.5)]
     columns += [np.full_like(time, level) for level in outputs]
     columns += [np.zeros_like(time), np.full_like(time, narrowest), np.full_like(time, 1.8)]
+    columns += reference_columns(time, rref)
     return np.column_stack(columns)
 
 
-def write_startup(folder, conductances, outputs=None, narrowest=None):
+def write_startup(folder, conductances, outputs=None, narrowest=None, rref=None):
+    """Four runs; the conductances settle to 10 uS, so the default R_ref of 100 kohm gives a product of 1."""
     time = np.linspace(0, 61e-6, 6101)
     for number, case in enumerate(CASES_STARTUP):
         table = startup_table(time, conductances(time, number), (outputs or {}).get(case, (2.5, 2.5, 2.5, 2.5)),
-                              (narrowest or {}).get(case, 1.8))
+                              (narrowest or {}).get(case, 1.8), (rref or {}).get(case, 1e5))
         np.savetxt(folder / f"startup_{case}.txt", table, header=STARTUP_HEADER, comments="")
 
 
@@ -199,10 +207,50 @@ def test_startup_post_fails_when_runs_of_a_setting_disagree(tmp_path, monkeypatc
     assert startup_post.main() == 1
 
 
-def test_startup_post_fails_when_runs_of_a_setting_end_in_different_ranges(tmp_path, monkeypatch):
+def test_startup_post_passes_runs_of_a_setting_in_different_ranges_near_rref(tmp_path, monkeypatch, capsys):
     from meas import startup_post
 
-    write_startup(tmp_path, settling_conductance, narrowest={"k4_low": 0.0})
+    # k4_low ends wide and k4_high narrowest, both 3% over 1/R_ref and 1% apart
+    write_startup(tmp_path, settling_conductance, narrowest={"k4_low": 0.0},
+                  rref={"k4_low": 1.03e5, "k4_high": 1.02e5})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "range_k4_low = 0" in out and "range_k4_high = 2" in out
+    assert "conductance_rref_k4_low = 1.0300" in out
+    assert "conductance_rref_k4_high = 1.0200" in out
+    assert "conductance_rref_k1_low = 1.0000" in out
+
+
+@pytest.mark.parametrize("case", ["k1_high", "k4_low"])
+@pytest.mark.parametrize("factor", [0.9, 1.1, 0.955, 1.045])
+def test_startup_post_fails_on_a_run_off_rref(tmp_path, monkeypatch, case, factor):
+    from meas import startup_post
+
+    # the other run of the setting ends at the same conductance, so only the product can fail it
+    write_startup(tmp_path, settling_conductance, rref={case: factor * 1e5})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 1
+
+
+@pytest.mark.parametrize("factor", [0.965, 1.035])
+def test_startup_post_passes_a_run_inside_four_percent_of_rref(tmp_path, monkeypatch, factor):
+    from meas import startup_post
+
+    write_startup(tmp_path, settling_conductance, rref={"k1_high": factor * 1e5})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_post.main() == 0
+
+
+def test_startup_post_fails_on_an_unsaved_rref_current(tmp_path, monkeypatch):
+    from meas import startup_post
+
+    # an unsaved device current is written as its last value on every row
+    write_startup(tmp_path, settling_conductance)
+    path = tmp_path / "startup_k1_low.txt"
+    table = np.loadtxt(path, skiprows=1)
+    table[:, -2] = -2.5e-6
+    np.savetxt(path, table, header=STARTUP_HEADER, comments="")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_post.main() == 1
 
