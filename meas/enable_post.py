@@ -26,9 +26,12 @@ def measure(folder):
     start = enable_time(table)
 
     # final state
-    for flag in ("bias_good", "settled"):
-        if not logic_high(table, flag)[-1]:
-            raise DataError(f"{flag} is low at the end of the run")
+    low = [flag for flag in ("bias_good", "settled") if not logic_high(table, flag)[-1]]
+    if low:
+        falls = rises(time, ~logic_high(table, "settled"))
+        falls = falls[falls > start]
+        last = f", settled last fell {(falls[-1] - start) * 1e6:.2f} us after en" if falls.size else ""
+        raise DataError(f"{' and '.join(low)} low at the end of the run{last}")
     if conductance[-1] <= 0:
         raise DataError("the unit does not conduct at the end of the run")
     product = reference_product(table, "k2")
