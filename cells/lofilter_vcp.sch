@@ -806,7 +806,7 @@ C {devices/lab_pin.sym} 1240 1850 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1820 0 0 {name=l201 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1820 0 0 {name=M33
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -822,7 +822,7 @@ C {devices/lab_pin.sym} 1520 1850 0 1 {name=l202 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 1480 1820 0 0 {name=l203 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1520 1790 0 1 {name=l204 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 1520 1820 0 1 {name=l205 sig_type=std_logic lab=vdd}
-T {preset vctl to pre, so that vcn starts at vdd} 1440 1730 0 0 0.2 0.2 {}
+T {preset vctl to pre, so that vcn starts at vdd; w 4, because at 1 um the switch limited the charge to about 15 ua at ss and -40 c} 1440 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1760 1560 0 0 {name=R24
 L=400
 model=res_high_po_0p35
