@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias lofilter_vcm \
         lofilter_gate_switch lofilter_level_shifter lofilter_flag_bias lofilter_vt_ref \
-        lofilter_ceiling_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_flag_or lofilter_level_down
+        lofilter_ceiling_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_comp_win lofilter_flag_or lofilter_level_down
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -82,9 +82,14 @@ thd: netlist
 noise opamp_pm tune_pm startup: netlist
 	$(RUN) $@
 
-# outside the limits file: comparator trip points and bias-good over a supply ramp
+# outside the limits file: comparator trip points and bias-good over a supply ramp, the tuning loop's
+# lowest supply at slow, and the spread of the trips over FLAG_SAMPLES mismatch seeds at each corner
+FLAG_SAMPLES ?= 40
+
 flags: netlist
 	$(RUN) flags
+	$(PYTHON) benches/run.py flags_tune --process ss --vdd 4.5 --temp 105 --passive low --vdd-dig 1.62
+	$(PYTHON) -m meas.flags_spread --samples $(FLAG_SAMPLES)
 
 function: netlist ctrl
 	$(RUN) function

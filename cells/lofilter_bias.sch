@@ -321,24 +321,24 @@ C {devices/lab_pin.sym} 740 750 0 1 {name=l69 sig_type=std_logic lab=mid4}
 C {devices/lab_pin.sym} 700 780 0 0 {name=l70 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 740 810 0 1 {name=l71 sig_type=std_logic lab=ib_flags}
 C {devices/lab_pin.sym} 740 780 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1040 0 0 {name=M21 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1040 0 0 {name=M21 L=16 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1010 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 1040 0 0 {name=l74 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l75 sig_type=std_logic lab=mid5}
 C {devices/lab_pin.sym} 220 1040 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {supply detector: 1 ua of ibias against half the current of a diode-resistor-diode leg from vdd} 140 950 0 0 0.2 0.2 {}
-T {det falls once vdd exceeds the two diodes and 2 ua through rd (6 x 100 k)} 140 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 1040 0 0 {name=M22 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {supply detector: 2 ua of ibias against the current of a diode-resistor-diode leg from vdd} 140 950 0 0 0.2 0.2 {}
+T {det falls once vdd exceeds the two diodes and 2 ua through rd (6 x 100 k), about 4.1 v} 140 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 1040 0 0 {name=M22 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1010 0 1 {name=l77 sig_type=std_logic lab=mid5}
 C {devices/lab_pin.sym} 440 1040 0 0 {name=l78 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 480 1070 0 1 {name=l79 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 480 1040 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1040 0 0 {name=M26 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1040 0 0 {name=M26 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1010 0 1 {name=l81 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 700 1040 0 0 {name=l82 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1300 0 0 {name=M23 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1300 0 0 {name=M23 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1270 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l86 sig_type=std_logic lab=dp1}
 C {devices/lab_pin.sym} 220 1330 0 1 {name=l87 sig_type=std_logic lab=dp1}
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 1220 1300 0 0 {name=l114 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1260 1330 0 1 {name=l115 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 1260 1300 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {leg off with en} 1180 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 1560 0 0 {name=M25 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 1560 0 0 {name=M25 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1530 0 1 {name=l117 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 1220 1560 0 0 {name=l118 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 1260 1590 0 1 {name=l119 sig_type=std_logic lab=vss}
@@ -409,11 +409,11 @@ C {devices/lab_pin.sym} 1000 1790 0 1 {name=l141 sig_type=std_logic lab=bias_ok}
 C {devices/lab_pin.sym} 960 1820 0 0 {name=l142 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 1000 1850 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1000 1820 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {starved stays high until the host sink is met and ibias rises off vss} 140 1730 0 0 0.2 0.2 {}
+T {starved stays high until the bias mirrors carry about half their current} 140 1730 0 0 0.2 0.2 {}
 T {a passive pull-up, because every mirrored current is missing in that state} 140 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1820 0 0 {name=M33 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1820 0 0 {name=M33 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1790 0 1 {name=l145 sig_type=std_logic lab=starved}
-C {devices/lab_pin.sym} 180 1820 0 0 {name=l146 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 180 1820 0 0 {name=l146 sig_type=std_logic lab=fed}
 C {devices/lab_pin.sym} 220 1850 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 1820 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1820 0 0 {name=RS1 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -442,3 +442,22 @@ C {devices/lab_pin.sym} 700 1300 0 0 {name=l165 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 740 1330 0 1 {name=l166 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 740 1300 0 1 {name=l167 sig_type=std_logic lab=vss}
 T {nmos beside the pmos link: cold and slow at 4.5 v the pmos link's body effect left it off and starved the bias} 660 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1040 0 0 {name=M35 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1010 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 1040 0 0 {name=l201 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1520 1070 0 1 {name=l202 sig_type=std_logic lab=mid6}
+C {devices/lab_pin.sym} 1520 1040 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 1040 0 0 {name=M36 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1010 0 1 {name=l204 sig_type=std_logic lab=mid6}
+C {devices/lab_pin.sym} 1740 1040 0 0 {name=l205 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1780 1070 0 1 {name=l206 sig_type=std_logic lab=fed}
+C {devices/lab_pin.sym} 1780 1040 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 1300 0 0 {name=M37 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1270 0 1 {name=l208 sig_type=std_logic lab=fed}
+C {devices/lab_pin.sym} 1740 1300 0 0 {name=l209 sig_type=std_logic lab=fed}
+C {devices/lab_pin.sym} 1780 1330 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 1300 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {fed: 1 ua of the bias mirror into a diode, so it rises only with mirrored current} 1440 950 0 0 0.2 0.2 {}
+T {m33 is 4x the fed diode against about 4 ua of rs} 1440 980 0 0 0.2 0.2 {}
+T {m21 16/16: its match to m1 sets most of the trip's spread; cascode m22 small, so det is not slowed by its gate} 140 1110 0 0 0.2 0.2 {}
+T {m23, m25 and m26 4/20 sit near zero tempco at 2 ua, so the trip follows mostly rd and the poly corner} 140 1380 0 0 0.2 0.2 {}

@@ -33,8 +33,8 @@ xceil_mask ceiling_raw_b mask ceiling_masked ceiling_hv vdd vss lofilter_flag_or
 * each comparator asserts rep_top on the inner side of its edge, because its output is held low
 * while en is low; the mask and settled then wait after an enable until both have decided
 xwin ref_top rep_top ib_flags ref_low ref_lower rep_low rep_lower vdd vss lofilter_window
-xwin_lo rep_low ref_lower inside_low pb en_hv en_b vdd vss lofilter_comp_p
-xwin_hi ref_low rep_lower inside_high pb en_hv en_b vdd vss lofilter_comp_p
+xwin_lo rep_low ref_lower inside_low pb en_hv en_b vdd vss lofilter_comp_win
+xwin_hi ref_low rep_lower inside_high pb en_hv en_b vdd vss lofilter_comp_win
 xwin_lo_inv inside_low inside_low inside_low_buf mask vdd vss lofilter_flag_or
 xwin_hi_inv inside_high inside_high inside_high_buf outside_high vdd vss lofilter_flag_or
 xwin_or mask outside_high outside settled_hv vdd vss lofilter_flag_or
