@@ -459,5 +459,5 @@ C {devices/lab_pin.sym} 1780 1330 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 1300 0 1 {name=l211 sig_type=std_logic lab=vss}
 T {fed: 1 ua of the bias mirror into a diode, so it rises only with mirrored current} 1440 950 0 0 0.2 0.2 {}
 T {m33 is 4x the fed diode against about 4 ua of rs} 1440 980 0 0 0.2 0.2 {}
-T {m21 16/16: its match to m1 sets most of the trip's spread; cascode m22 small, so det is not slowed by its gate} 140 1110 0 0 0.2 0.2 {}
+T {m21 16/16 for a close match to m1 at 2 ua; cascode m22 small, so det is not slowed by its gate} 140 1110 0 0 0.2 0.2 {}
 T {m23, m25 and m26 4/20 sit near zero tempco at 2 ua, so the trip follows mostly rd and the poly corner} 140 1380 0 0 0.2 0.2 {}

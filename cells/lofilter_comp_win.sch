@@ -7,7 +7,8 @@ E {}
 T {window comparator, out high when inp > inn} 0 -180 0 0 0.2 0.2 {}
 T {0.5 ua tail from the 1 ua pb diode (w 8)} 0 -150 0 0 0.2 0.2 {}
 T {pair 40/4, about 1 mV of offset each, weak inversion for the most gm} 0 -120 0 0 0.2 0.2 {}
-T {second stage 2x the load's w/l so that it balances at 0.5 ua; small, because o1 swings volts} 800 -150 0 0 0.2 0.2 {}
+T {second stage 2x the load's w/l so that it balances at 0.5 ua} 800 -150 0 0 0.2 0.2 {}
+T {m6 4/4: o1 swings volts, so a larger gate slows the flag, and a smaller one let the enable surge on o1 flip it at slow} 800 -180 0 0 0.2 0.2 {}
 T {loads 4/8, 1.5 mV each at about half the pair's gm, small enough for a fast mirror pole} 300 120 0 0 0.2 0.2 {}
 T {o1 pulled low and out2 high when en is low, so out is low} 800 120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=inp}
