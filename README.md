@@ -250,8 +250,8 @@ Every flag is held low while en is low.
 |---|---|
 | floor | the weaker array device's overdrive at vcm is below 0.35 V |
 | ceiling | V_cn is within 0.30 V of vdd or V_cp within 0.30 V of vss, and rep_top is not under the settled window |
-| settled | rep_top is within about ±15 mV of ref_top, the tuning OTA's two inputs |
-| bias_good | en is high, the host's bias sink is met and vdd is above about 4 V |
+| settled | rep_top is within about ±17 mV of ref_top, the tuning OTA's two inputs (±15 mV at slow) |
+| bias_good | en is high, the bias mirrors carry current and vdd is above about 4.2 V |
 
 The ceiling is masked while rep_top is under the settled window, which means that the replica is more conductive than R_ref and the loop wants less drive.
 That is the state of the slew from the preset at vdd after every enable in a range that fits, so the flag then stays low.
@@ -262,35 +262,45 @@ The floor is read against a threshold reference, one array NMOS and one array PM
 The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA).
 The hysteresis switches of lofilter_vt_ref and lofilter_ceiling_ref are held at their trip side in lofilter_flags, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, and a range that has shown the ceiling is not entered again in the same enable.
 The ceiling levels are 6 × 79 kΩ of high-po at about 0.6 µA from each rail in lofilter_ceiling_ref, and the settled window is 24 kΩ at the same current in lofilter_window, so both move with the poly corner.
-The comparators, the reference and the window draw about 10 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
+Each window edge is decided by lofilter_comp_win, which has a 40/4 µm PMOS pair and 4/8 µm loads, behind the 20/10 µm followers and 8/16 µm sinks of lofilter_window, for about 2.5 mV of spread per edge (design failure note "Settled window narrower than its comparators' offset").
+The followers put 200 µm² of gate on each of ref_top and rep_top, against the 2000 µm² of the tuning OTA's own pair, and the followers' gain bootstraps most of it.
+The floor and ceiling comparators remain lofilter_comp_n and lofilter_comp_p.
+The comparators, the reference and the window draw about 10.5 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
 The up level shifters clear their latch while vdd_dig is absent, so that en_hv and the column enables stay low until the logic is powered.
 
-The figures below come from `make flags` on the schematic, run with the hysteresis still switched (the release rows no longer apply), at tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
-The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top at ref_top, and holds V_cn at its low end while rep_top crosses the window at 0.3 mV/µs, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
+bias_ok comes from lofilter_bias and is high while en is high, the supply detector has tripped and the starved node is low.
+The detector compares 2 µA of ibias, mirrored by a 16/16 µm PMOS, with the current of a leg from vdd of a 4/20 µm PMOS diode, 600 kΩ of high-po and a 4/20 µm NMOS diode, so it trips at the two diode drops plus about 1.2 V.
+Both diodes run near their zero-tempco current density, so the trip moves little with temperature, and mostly with the poly corner and the host's current (about 0.18 V for 10% of ibias).
+The starved node compares 1 µA of the same mirror, through an NMOS diode, with a resistor pull-up and falls at about 2 V, so it holds bias_ok low only while the mirrors are starved.
+The trip has no hysteresis (design failure note "Bias-good tripping at the minimum supply when cold").
+
+The figures below come from the nominal run of `make flags` (benches/flags.sp) on the schematic of commit c4333bb at tt (5.0 V, 27 °C), and from the same deck run with `benches/run.py flags` at slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
+The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top at ref_top, and holds V_cn at its low end while rep_top falls through the window at 0.3 mV/µs, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
+On that ramp the window comparators decide about 1.3 mV late, so both window edges read about 1.3 mV low against the spread run below, which averages a rising and a falling ramp.
 The mask run raises en at 2 µs with V_cn at vdd − 0.05 V and rep_top 100 mV under ref_top, slews both from 10 to 20 µs to V_cn = vdd − 0.8 V and rep_top at ref_top, steps V_cn back to vdd − 0.05 V with rep_top 60 mV over at 40 µs (a range too narrow), and holds V_cn at vdd − 0.15 V with rep_top at ref_top from 60 µs.
 The run fails unless the ceiling stays low until 40 µs and high from 62 µs, and settled stays low until 10 µs.
+The supply run ramps vdd from 0 to its corner value over 100 µs with en already high, about 50 mV/µs, so bias-good rises some 60 mV later than its static trip.
 
 | figure | tt | slow | fast | ff, 4.5 V, −40 °C | sf, 4.5 V, −40 °C | fs, 4.5 V, −40 °C |
 |---|---|---|---|---|---|---|
-| floor trip, overdrive | 0.349 V | 0.368 V | 0.338 V | 0.343 V | 0.335 V | 0.309 V |
-| floor release, overdrive | 0.402 V | 0.414 V | 0.401 V | 0.407 V | 0.395 V | 0.363 V |
-| floor trip, V_cn | 4.008 V | 3.680 V | 4.333 V | 3.783 V | 3.894 V | 3.826 V |
-| ceiling trip, vdd − V_cn | 0.313 V | 0.258 V | 0.389 V | 0.364 V | 0.348 V | 0.336 V |
-| ceiling release, vdd − V_cn | 0.365 V | 0.300 V | 0.450 V | 0.422 V | 0.405 V | 0.389 V |
-| settled window | −15.9 to +14.5 mV | −13.4 to +12.1 mV | −19.0 to +17.6 mV | −19.1 to +17.8 mV | −18.7 to +17.5 mV | −16.1 to +14.8 mV |
-| slowest flag edge | 0.33 µs | 0.36 µs | 0.33 µs | 0.32 µs | 0.34 µs | 0.30 µs |
-| mask run: raw ceiling released, from the start of the slew | 4.53 µs | 3.67 µs | 5.63 µs | 5.25 µs | 5.03 µs | 4.81 µs |
-| mask run: mask released, from the start of the slew | 9.08 µs | 9.29 µs | 8.71 µs | 8.70 µs | 8.74 µs | 9.02 µs |
-| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.4 µV | 3.4 µV | 1.3 µV | 0.9 µV |
-| mask run: ceiling rise once pinned | 0.066 µs | 0.072 µs | 0.060 µs | 0.067 µs | 0.063 µs | 0.069 µs |
-| mask run: lowest ceiling flag, settled near the ceiling | 1.80 V | 1.62 V | 1.98 V | 1.80 V | 1.80 V | 1.80 V |
-| vdd at which bias_good rises | 4.09 V | 3.96 V | 4.33 V | 4.32 V | 4.36 V | 4.40 V |
-| vcm − vdd/2 | −1.1 mV | −1.2 mV | −0.6 mV | −1.5 mV | 0.3 mV | −2.5 mV |
-| flags supply current | 10.4 µA | 9.9 µA | 11.2 µA | 10.6 µA | 10.7 µA | 9.7 µA |
+| floor trip, overdrive | 0.348 V | 0.368 V | 0.338 V | 0.343 V | 0.335 V | 0.309 V |
+| floor trip, V_cn | 4.008 V | 3.679 V | 4.333 V | 3.783 V | 3.894 V | 3.825 V |
+| ceiling trip, vdd − V_cn | 0.315 V | 0.258 V | 0.388 V | 0.364 V | 0.349 V | 0.335 V |
+| settled window | −18.7 to +15.8 mV | −17.1 to +13.9 mV | −20.1 to +17.6 mV | −20.3 to +17.8 mV | −18.7 to +16.1 mV | −22.3 to +19.7 mV |
+| slowest flag edge (settled) | 1.01 µs | 1.08 µs | 0.90 µs | 0.81 µs | 0.82 µs | 0.81 µs |
+| floor and ceiling edges | 0.07 to 0.11 µs | 0.07 to 0.11 µs | 0.06 to 0.10 µs | 0.07 to 0.10 µs | 0.07 to 0.11 µs | 0.07 to 0.11 µs |
+| mask run: raw ceiling released, from the start of the slew | 3.89 µs | 3.15 µs | 4.83 µs | 4.51 µs | 4.32 µs | 4.13 µs |
+| mask run: mask released, from the start of the slew | 9.59 µs | 9.88 µs | 9.32 µs | 9.33 µs | 9.51 µs | 9.18 µs |
+| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.4 µV | 3.2 µV | 1.7 µV | 1.0 µV |
+| mask run: ceiling rise once pinned | 0.067 µs | 0.072 µs | 0.060 µs | 0.069 µs | 0.076 µs | 0.074 µs |
+| mask run: lowest ceiling flag, settled near the ceiling | 1.80 V | 1.62 V | 1.98 V | 1.62 V | 1.62 V | 1.62 V |
+| vdd at which bias_good rises on the supply run | 4.22 V | 4.17 V | 4.25 V | 4.24 V | 4.35 V | 4.22 V |
+| vcm − vdd/2 | −1.1 mV | −1.1 mV | −0.6 mV | −1.4 mV | 0.3 mV | −2.4 mV |
+| flags supply current | 10.5 µA | 10.0 µA | 11.2 µA | 10.6 µA | 10.6 µA | 10.0 µA |
 
 The floor trips 0.04 V under and 0.02 V over its target of 0.35 V, lowest at fs, 4.5 V and −40 °C, where the PMOS diode of the threshold reference has the least overdrive of its own.
 The ceiling levels follow the poly corner and trip 0.26 to 0.39 V under vdd.
-At sf, 4.5 V and −40 °C the floor releases at V_cn = 3.954 V and the ceiling trips at 4.152 V.
+At sf, 4.5 V and −40 °C the floor trips at V_cn = 3.894 V and the ceiling at 4.152 V.
 The mask run drives V_cn and rep_top from sources, so it shows the logic of the mask and not the tuning loop's own start-up.
 The start-up deck with the flags saved, from the trapped state with the replica midpoint and the op-amp nodes at vss, was run once outside CI at tt, slow and fast in both ranges.
 In the legal cases the raw ceiling was set for the first 4.9 to 6.5 µs after the enable.
@@ -310,3 +320,63 @@ The control logic must therefore see the ceiling for more than 1.2 µs before it
 The up level shifters were shown low with vdd_dig at 0 V through 1 kΩ and floating on 1 MΩ, at most 1 µV once vdd passes 2 V.
 Below about 1.1 V of vdd their output follows vdd, because the detector's NMOS is not yet on.
 
+#### Spread across mismatch
+
+The mismatch run of `make flags` simulates lofilter_flags, lofilter_bias, lofilter_vcm and lofilter_vcp as transistors from their schematics, with the kit's mismatch models, for seeds 1 to 40 at each corner (benches/flags_spread.sp, two ngspice processes, about five minutes in all).
+`make flags FLAG_SAMPLES=10` cuts the count for a quick look.
+Each run is one transient of 1.9 ms, because the V_cn driver and V_cp stage together make every point of a DC sweep fall back on gmin stepping.
+It crosses each trip on a rising and on a falling ramp and takes the mean of the two, so that the comparators' delay on the ramp cancels.
+rep_top moves 40 mV either side of ref_top at 0.25 mV/µs, V_cn from 1 V over vcm up to vdd at about 5 mV/µs with V_cp mirrored about vcm, and vdd from 3.4 to 4.9 V at 10 mV/µs, once with the host's sink at 10 µA and once at 9 µA.
+The flags read V_cn and V_cp from sources through 1 kΩ, while the driver, on gate lines of its own, has vctl taken to vdd through 100 kΩ, and its highest V_cn and lowest V_cp are compared with the ceiling trips of the same sample.
+meas/flags_spread.py reads the runs and prints the table below, and it fails when a run is missing or garbled, when a figure was not measured, or when a requirement is missed.
+The requirements are 4σ from each window edge to rep_top = ref_top, a railed driver beyond both ceiling trips in every sample, bias-good 4σ under 4.5 V with either current at every corner, and at slow 4σ over the lowest supply at which the tuning loop still tunes there.
+The floor's margin is the 50 mV that `make window` asks of a legal range, counted in σ of the floor trip, and is shown without a requirement.
+The corners are those of the limits and one more, cold with low poly.
+
+| corner | process | vdd | temperature | poly and MIM | vdd_dig |
+|---|---|---|---|---|---|
+| tt | tt | 5.0 V | 27 °C | typical | 1.8 V |
+| slow | ss | 4.5 V | 105 °C | low | 1.62 V |
+| fast | ff | 5.5 V | −40 °C | high | 1.98 V |
+| cold | ss | 4.5 V | −40 °C | high | 1.62 V |
+| cold_low | ss | 4.5 V | −40 °C | low | 1.62 V |
+
+The table comes from the schematic, `make flags` on commit c4333bb, and gives the mean ± σ of each trip and its margin in σ.
+The window edges are rep_top − ref_top, the ceiling trips vdd − V_cn and V_cp, and the floor trips V_cn − vcm and vcm − V_cp.
+The ceiling's margin is the mean over σ of each sample's distance from its trip to its railed driver.
+
+| figure | tt | slow | fast | cold | cold_low |
+|---|---|---|---|---|---|
+| window lower edge | −17.41 ± 2.42 mV, 7.2σ | −15.59 ± 2.42 mV, 6.4σ | −18.95 ± 2.43 mV, 7.8σ | −19.33 ± 2.55 mV, 7.6σ | −14.54 ± 2.48 mV, 5.9σ |
+| window upper edge | 17.01 ± 2.86 mV, 5.9σ | 15.21 ± 2.85 mV, 5.3σ | 18.54 ± 2.93 mV, 6.3σ | 18.91 ± 3.05 mV, 6.2σ | 14.16 ± 2.99 mV, 4.7σ |
+| ceiling, vdd − V_cn | 0.256 ± 0.013 V, 19.4σ | 0.206 ± 0.011 V, 17.8σ | 0.325 ± 0.017 V, 18.9σ | 0.248 ± 0.014 V, 17.0σ | 0.187 ± 0.012 V, 14.9σ |
+| ceiling, V_cp | 0.318 ± 0.018 V, 16.8σ | 0.260 ± 0.014 V, 17.2σ | 0.394 ± 0.025 V, 15.3σ | 0.326 ± 0.022 V, 14.7σ | 0.245 ± 0.017 V, 13.8σ |
+| railed driver, vdd − V_cn | 0.006 ± 0.000 V | 0.008 ± 0.000 V | 0.005 ± 0.000 V | 0.005 ± 0.000 V | 0.006 ± 0.000 V |
+| railed driver, V_cp | 0.010 ± 0.006 V | 0.013 ± 0.006 V | 0.009 ± 0.007 V | 0.009 ± 0.006 V | 0.010 ± 0.006 V |
+| floor, V_cn − vcm | 1.514 ± 0.012 V, 4.2σ | 1.436 ± 0.011 V, 4.4σ | 1.588 ± 0.014 V, 3.5σ | 1.560 ± 0.013 V, 3.7σ | 1.523 ± 0.012 V, 4.2σ |
+| floor, vcm − V_cp | 1.479 ± 0.011 V, 4.5σ | 1.382 ± 0.009 V, 5.3σ | 1.562 ± 0.012 V, 4.1σ | 1.594 ± 0.012 V, 4.3σ | 1.556 ± 0.011 V, 4.7σ |
+| bias-good, 10 µA | 4.160 ± 0.021 V, 15.9σ | 4.109 ± 0.019 V, 20.3σ | 4.180 ± 0.027 V, 12.0σ | 4.267 ± 0.024 V, 9.6σ | 3.971 ± 0.021 V, 25.4σ |
+| bias-good, 9 µA | 3.976 ± 0.022 V, 23.6σ | 3.926 ± 0.020 V, 29.4σ | 3.997 ± 0.024 V, 20.6σ | 4.090 ± 0.024 V, 16.9σ | 3.825 ± 0.020 V, 34.4σ |
+| bias-good, 10 µA, over the tuning floor of 3.70 V | | 4.109 ± 0.019 V, 21.2σ | | | |
+| bias-good, 9 µA, over the tuning floor of 3.70 V | | 3.926 ± 0.020 V, 11.6σ | | | |
+
+Settled was high at rep_top = ref_top in every sample, and the railed driver passed both ceiling trips in every sample.
+The floor's spread of 9 to 14 mV leaves 3.5σ to 5.3σ in the 50 mV of a legal range, least at fast.
+The ceiling trips spread by 11 to 25 mV, against the 33 mV that the narrowest range keeps from the ceiling at ss, 4.5 V, −40 °C and high poly in the range table under Design, so there some samples will settle in the narrow range, which keeps 163 mV from the floor.
+At 9 µA the window current, and so the half-window, is 10% smaller, which leaves the upper edge at slow about 4.8σ.
+
+The tuning floor comes from benches/flags_tune.sp, which `make flags` runs at slow ahead of the mismatch run.
+It enables the analog with the wide range and k = 1 from sources, whatever bias-good says, and reads the loop 70 µs after the enable at each supply.
+A supply counts as tuned when the replica ends within 0.25% of R_ref, and the floor is the lowest supply from which every higher one tuned.
+
+| supply | replica against R_ref | rep_top − ref_top | vdd − V_cn |
+|---|---|---|---|
+| 4.5 V | −0.04% | −0.09 mV | 0.387 V |
+| 4.0 V | +0.03% | +0.07 mV | 0.161 V |
+| 3.8 V | +0.06% | +0.14 mV | 0.072 V |
+| 3.75 V | +0.07% | +0.16 mV | 0.049 V |
+| 3.7 V | +0.08% | +0.18 mV | 0.026 V |
+| 3.65 V | +0.93% | +2.05 mV | 0.010 V, railed |
+| 3.6 V | +3.46% | +7.66 mV | 0.009 V, railed |
+
+The ceiling flag is set from 4.0 V down, because the wide range crosses its trip at about 4.2 V at slow, and the loop keeps tuning under it until the driver rails at 3.65 V.
