@@ -396,3 +396,72 @@ The table compares tracking and THD of the CI run of commit ee7bdad, extracted c
      - −0.15 to +0.15%
      - −57.6 dB
      - −57.5 dB
+
+Review of the drawn core
+------------------------
+
+The landed design with its drawn core, coarse range, flags and control logic was reviewed by reading it against the specification, with the window comparators, the window and lofilter_bias simulated alone under the kit's mismatch models (40 fixed-seed samples each) and the slow start-up waveforms of a sign-off run read.
+The limits then gained the cold corner (ss, 4.5 V, −40 °C, high poly and MIM) for every row, and startup_mismatch, a normal enable through the logic judged across 10 mismatch samples at tt, slow and cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each settled-window edge spread with σ ≈ 9 to 11 mV against a half-window of 11 to 15 mV, so with rep_top at ref_top settled never rose in 5 of 40 samples at tt, 9 at slow and 7 at cold, and ready never rose.
+     - serious
+     - A window comparator of its own (40/4 µm pair, 4/8 µm loads), 20/10 µm followers and 8/16 µm sinks; each edge now spreads by 2.4 to 3.1 mV and keeps at least 4.7σ from rep_top = ref_top at tt, slow, fast, cold and cold with low poly.
+     - `make flags` (mismatch run, 40 samples a corner); startup_mismatch row (enable bench)
+   * - F2
+     - bias-good tripped at 4.415 V at cold, 4.433 ± 0.043 V across mismatch, and 4 to 5 of 40 samples stayed low at 4.5 V. One low clock of bias-good while running resets the range and the start count under a running loop.
+     - serious
+     - The detector leg runs near zero tempco and starved reads the bias mirror's own current; the trip at cold is 4.267 ± 0.024 V (9.6σ under 4.5 V) and 4.090 V with the bias 10% low, and 11.6σ over the 3.70 V at which the loop still tunes at slow. The logic's clean restart on a lost bias-good is not built yet.
+     - `make flags`; startup_mismatch row at cold; the logic bench is not built yet
+   * - F3
+     - The ceiling margin shrinks by about half of any drop in vdd, so a slow supply ramp with en high can fix a range found before vdd is up.
+     - serious in behaviour
+     - Not built yet: a second search once bias-good has held longer than the longest ramp, or a rule that en follows a settled supply.
+     - not built yet (logic bench and a 1 ms ramp run)
+   * - F4
+     - Start-up at slow took 42.9 to 43.9 µs against the 40 µs budget, because the tuning OTA wound up while V_cn was pinned in the two ranges that were too narrow. The startup post judged settling against each run's own last value, so a loop pinned in a range too narrow passed it. The watchdog restarts in silence, and rst_n is released without a synchroniser.
+     - minor
+     - An anti-windup clamp in lofilter_vcp holds vctl at the edge of the driver's saturation while V_cn is pinned; start-up at slow is 30.9 to 32.0 µs, and 31.3 to 32.9 µs across 10 mismatch samples. The startup and enable posts fail a run whose final conductance times R_ref is more than 4% from 1. The watchdog's sign and the reset synchroniser are not built yet.
+     - startup and startup_mismatch rows; pytest cases of both posts; logic items not built yet
+
+Cases found while closing the cold corner
+-----------------------------------------
+
+No case changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At cold 3 of 20 mismatch samples of the ac bench gave no operating point. The seeding transient raised en 10 µs after a start from zero, but the 1/0.5 µm PMOS that presets vctl charged its 59 pF at only about 15 µA at ss and −40 °C, so V_cn started near vss and the loop was still slewing when the transient ended. A normal enable 12 µs after the supply settled in 24.3 µs at cold for the same reason.
+     - serious
+     - The preset switch is 4/0.5 µm, so that the divider's own time constant of about 3.6 µs sets the preset; all 20 samples then solve, and the enable bench at cold settles in 16.7 µs.
+     - tracking_mismatch row at cold; startup_mismatch row at cold
+   * - G2
+     - A first anti-windup clamp without a current limit pulled vctl down by 0.9 V within 1.5 µs of the enable, and the loop fell into the equilibrium with the replica off.
+     - serious
+     - The clamp's sink is limited to 2 µA, twice what the OTA sources.
+     - startup and enable benches at every corner
+   * - G3
+     - The window comparator's first second stage (8/8 µm) took 2.6 µs to drop settled, and at 2/2 µm the enable surge through the large pair pulsed settled and the ceiling flag at slow.
+     - minor
+     - Second stage 4/4 µm; settled responds in 0.6 to 1.1 µs, and the mask run keeps both flags under 10 µV.
+     - `make flags` (nominal mask run at six corners)
+
+Case V5 of the changed plan, the OTA's windup while V_cn is held at vdd, is mended by the clamp of F4.
+The cold mismatch run of the ac bench and the enable bench across mismatch are the sign-off rows tracking_mismatch and startup_mismatch, whose figures are in the results table of the README.
