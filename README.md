@@ -344,29 +344,29 @@ The corners are those of the limits and one more, cold with low poly.
 | cold | ss | 4.5 V | −40 °C | high | 1.62 V |
 | cold_low | ss | 4.5 V | −40 °C | low | 1.62 V |
 
-The table comes from the schematic, `make flags` on commit c4333bb, and gives the mean ± σ of each trip and its margin in σ.
+The table comes from the schematic, `make flags` on commit 396bd05, and gives the mean ± σ of each trip and its margin in σ.
 The window edges are rep_top − ref_top, the ceiling trips vdd − V_cn and V_cp, and the floor trips V_cn − vcm and vcm − V_cp.
 The ceiling's margin is the mean over σ of each sample's distance from its trip to its railed driver.
 
 | figure | tt | slow | fast | cold | cold_low |
 |---|---|---|---|---|---|
-| window lower edge | −17.41 ± 2.42 mV, 7.2σ | −15.59 ± 2.42 mV, 6.4σ | −18.95 ± 2.43 mV, 7.8σ | −19.33 ± 2.55 mV, 7.6σ | −14.54 ± 2.48 mV, 5.9σ |
-| window upper edge | 17.01 ± 2.86 mV, 5.9σ | 15.21 ± 2.85 mV, 5.3σ | 18.54 ± 2.93 mV, 6.3σ | 18.91 ± 3.05 mV, 6.2σ | 14.16 ± 2.99 mV, 4.7σ |
-| ceiling, vdd − V_cn | 0.256 ± 0.013 V, 19.4σ | 0.206 ± 0.011 V, 17.8σ | 0.325 ± 0.017 V, 18.9σ | 0.248 ± 0.014 V, 17.0σ | 0.187 ± 0.012 V, 14.9σ |
-| ceiling, V_cp | 0.318 ± 0.018 V, 16.8σ | 0.260 ± 0.014 V, 17.2σ | 0.394 ± 0.025 V, 15.3σ | 0.326 ± 0.022 V, 14.7σ | 0.245 ± 0.017 V, 13.8σ |
+| window lower edge | −17.46 ± 2.53 mV, 6.9σ | −15.65 ± 2.53 mV, 6.2σ | −18.95 ± 2.55 mV, 7.4σ | −19.31 ± 2.62 mV, 7.4σ | −14.61 ± 2.63 mV, 5.6σ |
+| window upper edge | 16.86 ± 2.68 mV, 6.3σ | 15.05 ± 2.67 mV, 5.6σ | 18.34 ± 2.75 mV, 6.7σ | 18.71 ± 2.84 mV, 6.6σ | 14.00 ± 2.75 mV, 5.1σ |
+| ceiling, vdd − V_cn | 0.248 ± 0.014 V, 17.3σ | 0.198 ± 0.012 V, 15.6σ | 0.317 ± 0.019 V, 16.3σ | 0.239 ± 0.016 V, 14.5σ | 0.179 ± 0.014 V, 12.5σ |
+| ceiling, V_cp | 0.314 ± 0.014 V, 20.7σ | 0.257 ± 0.010 V, 21.9σ | 0.386 ± 0.021 V, 18.0σ | 0.320 ± 0.017 V, 17.9σ | 0.242 ± 0.013 V, 17.3σ |
 | railed driver, vdd − V_cn | 0.006 ± 0.000 V | 0.008 ± 0.000 V | 0.005 ± 0.000 V | 0.005 ± 0.000 V | 0.006 ± 0.000 V |
-| railed driver, V_cp | 0.010 ± 0.006 V | 0.013 ± 0.006 V | 0.009 ± 0.007 V | 0.009 ± 0.006 V | 0.010 ± 0.006 V |
-| floor, V_cn − vcm | 1.514 ± 0.012 V, 4.2σ | 1.436 ± 0.011 V, 4.4σ | 1.588 ± 0.014 V, 3.5σ | 1.560 ± 0.013 V, 3.7σ | 1.523 ± 0.012 V, 4.2σ |
-| floor, vcm − V_cp | 1.479 ± 0.011 V, 4.5σ | 1.382 ± 0.009 V, 5.3σ | 1.562 ± 0.012 V, 4.1σ | 1.594 ± 0.012 V, 4.3σ | 1.556 ± 0.011 V, 4.7σ |
-| bias-good, 10 µA | 4.160 ± 0.021 V, 15.9σ | 4.109 ± 0.019 V, 20.3σ | 4.180 ± 0.027 V, 12.0σ | 4.267 ± 0.024 V, 9.6σ | 3.971 ± 0.021 V, 25.4σ |
-| bias-good, 9 µA | 3.976 ± 0.022 V, 23.6σ | 3.926 ± 0.020 V, 29.4σ | 3.997 ± 0.024 V, 20.6σ | 4.090 ± 0.024 V, 16.9σ | 3.825 ± 0.020 V, 34.4σ |
-| bias-good, 10 µA, over the tuning floor of 3.70 V | | 4.109 ± 0.019 V, 21.2σ | | | |
-| bias-good, 9 µA, over the tuning floor of 3.70 V | | 3.926 ± 0.020 V, 11.6σ | | | |
+| railed driver, V_cp | 0.009 ± 0.006 V | 0.013 ± 0.006 V | 0.008 ± 0.006 V | 0.009 ± 0.006 V | 0.009 ± 0.006 V |
+| floor, V_cn − vcm | 1.507 ± 0.015 V, 3.4σ | 1.430 ± 0.014 V, 3.7σ | 1.580 ± 0.017 V, 3.0σ | 1.552 ± 0.016 V, 3.2σ | 1.516 ± 0.014 V, 3.6σ |
+| floor, vcm − V_cp | 1.482 ± 0.013 V, 4.0σ | 1.384 ± 0.011 V, 4.7σ | 1.565 ± 0.015 V, 3.4σ | 1.596 ± 0.014 V, 3.7σ | 1.559 ± 0.012 V, 4.3σ |
+| bias-good, 10 µA | 4.159 ± 0.022 V, 15.3σ | 4.108 ± 0.020 V, 19.7σ | 4.179 ± 0.026 V, 12.4σ | 4.268 ± 0.025 V, 9.4σ | 3.971 ± 0.021 V, 25.1σ |
+| bias-good, 9 µA | 3.976 ± 0.022 V, 23.8σ | 3.926 ± 0.019 V, 29.5σ | 3.997 ± 0.024 V, 20.6σ | 4.090 ± 0.024 V, 17.3σ | 3.825 ± 0.020 V, 34.0σ |
+| bias-good, 10 µA, over the tuning floor of 3.70 V |  | 4.108 ± 0.020 V, 20.6σ |  |  |  |
+| bias-good, 9 µA, over the tuning floor of 3.70 V |  | 3.926 ± 0.019 V, 11.6σ |  |  |  |
 
 Settled was high at rep_top = ref_top in every sample, and the railed driver passed both ceiling trips in every sample.
-The floor's spread of 9 to 14 mV leaves 3.5σ to 5.3σ in the 50 mV of a legal range, least at fast.
-The ceiling trips spread by 11 to 25 mV, against the 33 mV that the narrowest range keeps from the ceiling at ss, 4.5 V, −40 °C and high poly in the range table under Design, so there some samples will settle in the narrow range, which keeps 163 mV from the floor.
-At 9 µA the window current, and so the half-window, is 10% smaller, which leaves the upper edge at slow about 4.8σ.
+The floor's spread of 11 to 17 mV leaves 3.0σ to 4.7σ in the 50 mV of a legal range, least at fast.
+The ceiling trips spread by 10 to 21 mV, against the 33 mV that the narrowest range keeps from the ceiling at ss, 4.5 V, −40 °C and high poly in the range table under Design, so there some samples will settle in the narrow range, which keeps 163 mV from the floor.
+At 9 µA the window current, and so the half-window, is 10% smaller, which leaves the upper edge at slow about 5.1σ.
 
 The tuning floor comes from benches/flags_tune.sp, which `make flags` runs at slow ahead of the mismatch run.
 It enables the analog with the wide range and k = 1 from sources, whatever bias-good says, and reads the loop 70 µs after the enable at each supply.
