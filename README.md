@@ -136,7 +136,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make opamp_pm`, `make tune_pm`, `make startup`, `make enable`, `make function` | the other benches at the same settings |
 | `make function-late` | the function bench with vdd arriving 100 µs after vdd_dig, clk and en and ramping over 100 µs |
 | `make range` | the range bench at ss and fs, 4.5 V, −40 °C: the logic pushed one range wider and back through its flags |
-| `make flags` | trip and release points of the range comparators, the settled window, flag delays and bias-good over a supply ramp, outside the limits file |
+| `make flags` | trip points of the range comparators, the settled window, flag delays and bias-good over a supply ramp at tt, the lowest supply at which the loop tunes at slow, and the spread of every trip across 40 mismatch samples at five corners (FLAG_SAMPLES=10 for a quick look), outside the limits file |
 | `make window` | gate-drive window of the resistor unit in each of the three ranges at fourteen corners |
 | `make mismatch_split SAMPLES=10` | the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA, V_cn driver and V_cp stage) at the same settings, and the spread of each |
 | `make test` | pytest cases of the measurements |
@@ -156,7 +156,7 @@ Every run leaves its deck, log and data in build/runs/.
 | spice/ | the SPICE levels above the leaves: lofilter_caps, lofilter_biquad, lofilter_tuning and lofilter_analog, with estimated wire capacitance on their nets. lofilter_biquad and lofilter_tuning bring each feedback loop out as a pair of ports, which lofilter_analog joins, so that opamp_pm and tune_pm open the loops in the same netlists |
 | rtl/ | lofilter_ctrl.sv, the control logic |
 | benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, the corner header and run scripts behind the make targets, and the start-up of the static benches: start_range.spice and start_again.spice, which seed_nodes.py fills with each bench's nodes into build/seed/, and core_devices.py, which finds the device of each array finger in the extracted core for the benches that read its g_ds |
-| meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain) and the post scripts of the benches |
+| meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain, the flags' spread) and the post scripts of the benches |
 | layout/ | lofilter_rcore.tcl, the Magic script that draws the resistor core from the kit's device generators |
 | signoff/ | lofilter.toml and lofilter_rcore.toml, the copied limits and the pending list |
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
