@@ -24,33 +24,36 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit ee7bdad).
+Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit 0a6744d).
 The resistor core is simulated from its extracted layout (Magic, capacitance only) in every row, and every other block from its schematic, with estimated wire capacitance on the nets outside the core.
 signoff prints these rows as met on the schematic, because the blocks around the core have no layout.
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
-Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM) and fast (ff, 5.5 V, −40 °C, high poly and MIM).
-The logic reaches the narrowest range at tt and fast and the wide range at slow, and the static benches use the same ranges.
+Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM), fast (ff, 5.5 V, −40 °C, high poly and MIM) and cold (ss, 4.5 V, −40 °C, high poly and MIM).
+The logic reaches the narrowest range at tt, fast and cold and the wide range at slow, and the static benches use the same ranges.
+Across the enable bench's mismatch samples at cold, where the narrowest range keeps only 33 mV from the ceiling, some samples settle in the narrow range.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| tracking, k = 1 to 4 | ±4% | −0.003 to +0.36% | −0.23 to +0.45% | −0.15 to +0.15% | met |
-| tracking, 20 mismatch samples | ±4% | −0.92 to +0.86% | −0.59 to +0.94% | −1.66 to +0.95% | met |
-| THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −68.1 dB | −63.5 dB | −57.5 dB | met |
-| THD, stretch | ≤ −65 dB | −68.1 dB | −63.5 dB | −57.5 dB | met at tt only |
-| output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.9 µVrms | 31.5 µVrms | 25.8 µVrms | met |
-| op-amp phase margin, differential | ≥ 55° | 88.7° | 73.8° | 95.8° | met |
-| op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.9° | met |
-| tuning loop phase margin, V_cp stage included | ≥ 45° | 80.8° | 80.6° | 70.3° | met |
-| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.8° | 79.8° | 78.1° | met |
-| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 9.8 to 16.8 µs | 36.4 to 42.9 µs | 14.0 to 16.5 µs | met |
-| supply current, all units on | ≤ 1.2 mA | 0.974 mA | | | met |
-| function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.053 dB | 0.011 to 0.099 dB | −0.005 to 0.064 dB | met |
-| drawn core: each array against k times the replica, across the window (lofilter_rcore.toml) | ±4% | −1.21% | −1.39% | −0.99% | met |
-| model against transistors | ±3 dB | | | | not built yet |
-| logic bench and reset test | 0 | | | | not built yet |
-| flow violations and slack | 0, ≥ 0 ns | | | | not built yet |
+| row | limit | tt | slow | fast | cold | status |
+|---|---|---|---|---|---|---|
+| tracking, k = 1 to 4 | ±4% | −0.003 to +0.36% | −0.23 to +0.45% | −0.15 to +0.15% | −0.22 to +0.10% | met |
+| tracking, 20 mismatch samples | ±4% | −1.08 to +0.99% | −0.88 to +0.97% | −1.64 to +1.15% | −1.58 to +0.54% | met |
+| THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −68.1 dB | −63.5 dB | −57.5 dB | −62.5 dB | met |
+| THD, stretch | ≤ −65 dB | −68.1 dB | −63.5 dB | −57.5 dB | −62.5 dB | met at tt only |
+| output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.9 µVrms | 31.5 µVrms | 25.8 µVrms | 26.2 µVrms | met |
+| op-amp phase margin, differential | ≥ 55° | 88.7° | 73.8° | 95.8° | 98.2° | met |
+| op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.9° | 79.4° | met |
+| tuning loop phase margin, V_cp stage included | ≥ 45° | 80.7° | 80.5° | 69.9° | 75.6° | met |
+| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.8° | 79.8° | 78.1° | 78.5° | met |
+| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 8.6 to 16.5 µs | 31.8 to 32.0 µs | 13.9 to 16.1 µs | 12.0 to 14.0 µs | met |
+| start-up after a normal enable, 10 mismatch samples | ≤ 50 µs | 16.2 to 17.9 µs | 31.3 to 32.9 µs | | 16.1 to 24.9 µs | met |
+| supply current, all units on | ≤ 1.2 mA | 0.975 mA | | | | met |
+| function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.053 dB | 0.011 to 0.099 dB | −0.005 to 0.064 dB | 0.005 to 0.035 dB | met |
+| drawn core: each array against k times the replica, across the window (lofilter_rcore.toml) | ±4% | −1.21% | −1.39% | −0.99% | | met |
+| model against transistors | ±3 dB | | | | | not built yet |
+| logic bench and reset test | 0 | | | | | not built yet |
+| flow violations and slack | 0, ≥ 0 ns | | | | | not built yet |
 
-The run took 27.3 minutes: 26 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, which ended SIGNOFF OPEN.
+The run took 24.8 minutes: 19 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1321 s and which ended SIGNOFF OPEN.
+The drawn core's own limits have no cold corner.
 Every item that failed there stands on the pending list (the model, logic and flow rows, which are not built yet), and both planted circuit faults (the Miller capacitors at a quarter of their area, and a replica of three units in series, drawn as well as typed) were caught.
 The mismatch samples of the extracted core are not the schematic's samples, because the extraction numbers the devices afresh and each device takes its own draw.
 
