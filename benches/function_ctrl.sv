@@ -3,7 +3,7 @@
 // d_cosim wants one input and one output vector
 module function_ctrl (
     input  logic [8:0] pins_in,
-    output logic [6:0] pins_out
+    output logic [7:0] pins_out
 );
 
     lofilter_ctrl ctrl (
@@ -15,6 +15,7 @@ module function_ctrl (
         .floor       (pins_in[2]),
         .loop_settled(pins_in[1]),
         .bias_good   (pins_in[0]),
+        .fault       (pins_out[7]),
         .ready       (pins_out[6]),
         .analog_en   (pins_out[5]),
         .narrow      (pins_out[4]),

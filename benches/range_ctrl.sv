@@ -4,7 +4,7 @@
 // the range bench pushes the logic across a range boundary by adding a ceiling or a floor flag
 module range_ctrl (
     input  logic [10:0] pins_in,
-    output logic [6:0]  pins_out
+    output logic [7:0]  pins_out
 );
 
     lofilter_ctrl ctrl (
@@ -16,6 +16,7 @@ module range_ctrl (
         .floor       (pins_in[4] || pins_in[0]),
         .loop_settled(pins_in[3]),
         .bias_good   (pins_in[2]),
+        .fault       (pins_out[7]),
         .ready       (pins_out[6]),
         .analog_en   (pins_out[5]),
         .narrow      (pins_out[4]),

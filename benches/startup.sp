@@ -22,9 +22,9 @@ vsel0 fc_sel0 0 {fc * vdd_dig}
 abridge_in [clk rst_n en fc_sel1 fc_sel0 ceiling floor settled bias_good]
 + [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d] bridge_in
 actrl [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d]
-+ [ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d] ctrl
-abridge_out [ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d]
-+ [ready analog_en narrow narrowest unit_en3 unit_en2 unit_en1] bridge_out
++ [fault_d ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d] ctrl
+abridge_out [fault_d ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d]
++ [fault ready analog_en narrow narrowest unit_en3 unit_en2 unit_en1] bridge_out
 .model bridge_in adc_bridge(in_low = {0.5 * vdd_dig} in_high = {0.5 * vdd_dig})
 .model bridge_out dac_bridge(out_low = 0 out_high = {vdd_dig} t_rise = 2n t_fall = 2n)
 .model ctrl d_cosim simulation = "$ROOT/build/ctrl.so"

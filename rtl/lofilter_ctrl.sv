@@ -6,7 +6,10 @@ module lofilter_ctrl #(
     parameter int PERSIST_CYCLES = 4,
     parameter int RANGE_HOLD_CYCLES = 4,
     parameter int STALL_CYCLES = 48,
-    parameter int PRESET_CYCLES = 4
+    parameter int PRESET_CYCLES = 8,
+    parameter int BIAS_LOSS_CYCLES = 4,
+    parameter int RESTART_LIMIT = 3,
+    parameter int RESEARCH_CYCLES = 1024
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,14 +23,31 @@ module lofilter_ctrl #(
     output logic       analog_en,
     output logic [3:1] unit_en,
     output logic       narrow,
-    output logic       narrowest
+    output logic       narrowest,
+    output logic       fault
 );
 
     localparam int COUNT_BITS = $clog2(START_CYCLES + 1);
     localparam int PERSIST_BITS = $clog2(PERSIST_CYCLES + 1);
     localparam int HOLD_BITS = $clog2(RANGE_HOLD_CYCLES + 1);
-    localparam int STALL_BITS = $clog2(STALL_CYCLES + PRESET_CYCLES + 1);
+    localparam int STALL_BITS = $clog2(STALL_CYCLES + 1);
+    localparam int PRESET_BITS = $clog2(PRESET_CYCLES + 1);
+    localparam int LOSS_BITS = $clog2(BIAS_LOSS_CYCLES + 1);
+    localparam int RESTART_BITS = $clog2(RESTART_LIMIT + 1);
+    localparam int RESEARCH_BITS = $clog2(RESEARCH_CYCLES + 1);
 
+    // reset synchroniser
+    logic [1:0] rst_sync;
+    logic       rst_q_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rst_sync <= '0;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    end
+
+    assign rst_q_n = rst_sync[1];
+
+    // input synchronisers
     logic [1:0] en_sync;
     logic [1:0] sel_meta;
     logic [1:0] sel_sync;
@@ -37,12 +57,9 @@ module lofilter_ctrl #(
     logic [1:0] floor_sync;
     logic [1:0] settled_sync;
     logic [1:0] bias_sync;
-    logic [COUNT_BITS-1:0] wait_count;
-    logic       done;
 
-    // synchronisers
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
             en_sync      <= '0;
             sel_meta     <= '0;
             sel_sync     <= '0;
@@ -61,18 +78,17 @@ module lofilter_ctrl #(
         end
     end
 
-    // the bias-good flag needs the enabled bias, so it gates the count, the range and ready but not
-    // the analog enable; until it is set, no flag or count means anything
-    logic [STALL_BITS-1:0] stall;
-    logic                  restarting;
-    logic                  active;
+    logic en_s, ceiling_s, floor_s, settled_s, bias_s;
 
-    assign restarting = stall >= STALL_BITS'(STALL_CYCLES);
-    assign active = en_sync[1] && bias_sync[1] && !restarting;
+    assign en_s      = en_sync[1];
+    assign ceiling_s = ceiling_sync[1];
+    assign floor_s   = floor_sync[1];
+    assign settled_s = settled_sync[1];
+    assign bias_s    = bias_sync[1];
 
     // code taken after two equal samples, so that bits skewed across the synchroniser never pass a wrong value
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
             sel_last <= '0;
             code     <= '0;
         end else begin
@@ -84,47 +100,121 @@ module lofilter_ctrl #(
     logic change;
     assign change = (sel_sync == sel_last) && (sel_sync != code);
 
+    // start-up sequence
+    typedef enum logic [1:0] {OFF, BIAS, RUN, HALT} mode_t;
+
+    mode_t                    mode, mode_next;
+    logic [PRESET_BITS-1:0]   off_count;
+    logic [LOSS_BITS-1:0]     loss;
+    logic [RESTART_BITS-1:0]  restarts;
+    logic [RESEARCH_BITS-1:0] research;
+    logic [STALL_BITS-1:0]    stall;
+    logic                     armed;
+    logic                     stepping;
+    logic                     tracking;
+    logic                     lost;
+    logic                     stalled;
+    logic                     researching;
+
+    // the range search runs only in RUN with bias-good present; a bias-good gap shorter than
+    // BIAS_LOSS_CYCLES freezes it, so that a glitch never resets the range under a running loop
+    assign tracking    = mode == RUN && bias_s;
+    assign lost        = mode == RUN && !bias_s && loss == LOSS_BITS'(BIAS_LOSS_CYCLES - 1);
+    assign stalled     = tracking && !settled_s && !stepping && stall == STALL_BITS'(STALL_CYCLES - 1);
+    assign researching = tracking && armed && research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
+
+    logic [1:0] range_q;
+    localparam logic [1:0] WIDE = 2'd0, NARROW = 2'd1, NARROWEST = 2'd2;
+
+    always_comb begin
+        mode_next = mode;
+        if (!en_s)                                                        mode_next = OFF;
+        else case (mode)
+            OFF:  if (off_count == PRESET_BITS'(PRESET_CYCLES - 1))       mode_next = BIAS;
+            BIAS: if (bias_s)                                             mode_next = RUN;
+            RUN:  if (lost)                                               mode_next = OFF;
+                  else if (stalled && restarts == RESTART_BITS'(RESTART_LIMIT)) mode_next = HALT;
+                  else if (stalled)                                       mode_next = OFF;
+                  else if (researching && range_q != NARROWEST)           mode_next = OFF;
+            default: ;
+        endcase
+    end
+
+    logic done;
+
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
+            mode      <= OFF;
+            off_count <= PRESET_BITS'(PRESET_CYCLES - 1);
+            loss      <= '0;
+            restarts  <= '0;
+            research  <= '0;
+            armed     <= 1'b1;
+        end else begin
+            mode <= mode_next;
+
+            if (mode_next != OFF || mode != OFF)                      off_count <= '0;
+            else if (off_count != PRESET_BITS'(PRESET_CYCLES - 1))    off_count <= off_count + 1'b1;
+
+            if (mode == RUN && !bias_s && !lost) loss <= loss + 1'b1;
+            else                                 loss <= '0;
+
+            if (!en_s)                   restarts <= '0;
+            else if (stalled && restarts != RESTART_BITS'(RESTART_LIMIT)) restarts <= restarts + 1'b1;
+            else if (done)               restarts <= '0;
+
+            if (mode_next != RUN)        research <= '0;
+            else if (tracking && research != RESEARCH_BITS'(RESEARCH_CYCLES - 1)) research <= research + 1'b1;
+
+            // one more search once the supply has had time to finish its ramp
+            if (!en_s || lost)           armed <= 1'b1;
+            else if (researching)        armed <= 1'b0;
+        end
+    end
+
     // range
-    // every enable starts in the narrowest range, for the most overdrive, and steps wider while the
+    // every start is in the narrowest range, for the most overdrive, and steps wider while the
     // ceiling flag holds; the analog masks that flag while vcn slews down from its preset, so it
     // counts unsettled too, because a range that is too narrow never settles. the floor flag counts
     // only once the loop has settled, and both flags together hold the range
-    localparam logic [1:0] WIDE = 2'd0, NARROW = 2'd1, NARROWEST = 2'd2;
-
-    logic [1:0]              range_q;
+    logic                    restart;
+    logic                    frozen;
     logic [PERSIST_BITS-1:0] persist;
     logic [HOLD_BITS-1:0]    hold;
     logic                    want_wider;
     logic                    want_narrower;
     logic                    wanted_wider;
+    logic [2:0]              ceiling_seen;
+    logic                    range_wait;
 
-    assign want_wider    = active && hold == '0 && ceiling_sync[1] && !floor_sync[1] && range_q != WIDE;
-    // a range that has shown the ceiling is not entered again until the next enable, so that a
-    // ceiling trip in one range and a floor trip in the next cannot toggle between them
-    logic [2:0] ceiling_seen;
+    assign restart = mode_next != RUN;
+    assign frozen  = mode == RUN && !bias_s;
 
-    assign want_narrower = active && hold == '0 && floor_sync[1] && !ceiling_sync[1] && settled_sync[1]
+    assign want_wider    = tracking && hold == '0 && ceiling_s && !floor_s && range_q != WIDE;
+    // a range that has shown the ceiling is not entered again in the same run, so that a ceiling
+    // trip in one range and a floor trip in the next cannot toggle between them
+    assign want_narrower = tracking && hold == '0 && floor_s && !ceiling_s && settled_s
                            && range_q != NARROWEST && !ceiling_seen[range_q + 1'b1];
 
-    logic range_step;
-    assign range_step = (want_wider || want_narrower) && wanted_wider == want_wider
-                        && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
+    assign stepping = (want_wider || want_narrower) && wanted_wider == want_wider
+                      && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
             persist      <= '0;
             wanted_wider <= 1'b0;
             range_q      <= NARROWEST;
-        end else if (!active) begin
+        end else if (restart) begin
             persist      <= '0;
             wanted_wider <= 1'b0;
             range_q      <= NARROWEST;
+        end else if (frozen) begin
         end else if (!(want_wider || want_narrower)) begin
             persist <= '0;
         end else if (wanted_wider != want_wider) begin
             persist      <= PERSIST_BITS'(1);
             wanted_wider <= want_wider;
-        end else if (range_step) begin
+        end else if (stepping) begin
             persist <= '0;
             range_q <= want_wider ? range_q - 1'b1 : range_q + 1'b1;
         end else begin
@@ -132,72 +222,72 @@ module lofilter_ctrl #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                        ceiling_seen <= '0;
-        else if (!active)                  ceiling_seen <= '0;
-        else if (range_step && want_wider) ceiling_seen[range_q] <= 1'b1;
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n)                    ceiling_seen <= '0;
+        else if (restart)                ceiling_seen <= '0;
+        else if (stepping && want_wider) ceiling_seen[range_q] <= 1'b1;
     end
 
     // after a step the old settled flag is stale until the shifters and synchroniser have passed the new range
-    logic range_wait;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
             hold       <= '0;
             range_wait <= 1'b0;
-        end else if (!active) begin
+        end else if (restart) begin
             hold       <= '0;
             range_wait <= 1'b0;
-        end else if (range_step) begin
+        end else if (frozen) begin
+        end else if (stepping) begin
             hold       <= HOLD_BITS'(RANGE_HOLD_CYCLES);
             range_wait <= 1'b1;
         end else if (hold != '0) begin
             hold <= hold - 1'b1;
-        end else if (settled_sync[1]) begin
+        end else if (settled_s) begin
             range_wait <= 1'b0;
         end
     end
 
+    // watchdog
+    // with en already high while vdd ramps, the loop can start without its preset and rest with vcn
+    // low; a loop that has not settled for STALL_CYCLES since its last step is started again
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n)                                     stall <= '0;
+        else if (restart || (tracking && (settled_s || stepping))) stall <= '0;
+        else if (tracking)                                stall <= stall + 1'b1;
+    end
+
     // settling wait
-    // a setting change only ever lengthens the wait, so ready needs START_CYCLES since enable and
+    // a setting change only ever lengthens the wait, so ready needs START_CYCLES since the start and
     // CHANGE_CYCLES since the last change, whichever ends later
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    logic [COUNT_BITS-1:0] wait_count;
+
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
             wait_count <= COUNT_BITS'(START_CYCLES);
-        end else if (!active) begin
+        end else if (restart || mode != RUN) begin
             wait_count <= COUNT_BITS'(START_CYCLES);
         end else if (change && wait_count < COUNT_BITS'(CHANGE_CYCLES)) begin
             wait_count <= COUNT_BITS'(CHANGE_CYCLES);
-        end else if (wait_count != '0) begin
+        end else if (!frozen && wait_count != '0) begin
             wait_count <= wait_count - 1'b1;
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) done <= 1'b0;
-        else        done <= active && wait_count == '0 && !change && !range_wait && !range_step && settled_sync[1];
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n)     done <= 1'b0;
+        else if (restart) done <= 1'b0;
+        else if (frozen)  done <= done && !change;
+        else              done <= tracking && wait_count == '0 && !change && !range_wait && !stepping && settled_s;
     end
 
     // outputs
-    // start-up watchdog
-    // with en already high while vdd ramps, the loop can start without its preset and rest with vcn
-    // low; a loop that has not settled for STALL_CYCLES since its last step is disabled for
-    // PRESET_CYCLES, which presets vcn at vdd, and started again
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                                     stall <= '0;
-        else if (!en_sync[1])                           stall <= '0;
-        else if (restarting)                            stall <= stall == STALL_BITS'(STALL_CYCLES + PRESET_CYCLES - 1)
-                                                                 ? '0 : stall + 1'b1;
-        else if (!active || settled_sync[1] || range_step) stall <= '0;
-        else                                            stall <= stall + 1'b1;
-    end
-
-    assign analog_en  = en_sync[1] && !restarting;
-    assign unit_en[1] = en_sync[1] && code >= 2'd1;
-    assign unit_en[2] = en_sync[1] && code >= 2'd2;
-    assign unit_en[3] = en_sync[1] && code == 2'd3;
-    assign narrow     = en_sync[1] && range_q == NARROW;
-    assign narrowest  = en_sync[1] && range_q == NARROWEST;
+    assign analog_en  = en_s && (mode == BIAS || mode == RUN);
+    assign unit_en[1] = en_s && code >= 2'd1;
+    assign unit_en[2] = en_s && code >= 2'd2;
+    assign unit_en[3] = en_s && code == 2'd3;
+    assign narrow     = en_s && range_q == NARROW;
+    assign narrowest  = en_s && range_q == NARROWEST;
+    assign fault      = mode == HALT;
 
     // the raw pin clears ready at once, ahead of the synchroniser
     assign ready = done && en;

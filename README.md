@@ -107,13 +107,14 @@ The mismatch split by block, measured before finger c was added, is in doc/misma
 | en | input | vdd_dig | filter enable |
 | fc_sel[1:0] | input | vdd_dig | cutoff setting, k = fc_sel + 1 |
 | ready | output | vdd_dig | high once the cutoff has settled |
+| fault | output | vdd_dig | high when the tuning loop has not settled after three restarts; cleared by en low |
 
 The vcm pin comes straight from a res_high_po divider of its own with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF; the well biases come from a second divider.
-The analog blocks are enabled on the first clock after en is synchronised.
+The analog blocks are enabled one clock after en is synchronised.
 vdd and vdd_dig may come up in either order: the up level shifters hold the analog off while vdd_dig is absent, and while vdd ramps with en already high the logic holds its start count, its range steps and ready until the bias-good flag is set.
 While en is low, V_cn is held at vdd and vctl is preset from a divider in lofilter_vcp with a time constant of about 2.5 µs (3.6 µs at cold), so en should be low for about 12 µs after vdd is up for the fastest start.
 The enable bench starts exactly so, with en rising 12 µs after vdd is up.
-A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for four clocks and started again.
+A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for eight clocks and started again. After three such restarts without ready the logic holds the analog disabled and raises fault until en falls, so the host must then clear en and may set it again.
 ready rises once the loop has settled, 64 clocks after bias-good and 16 clocks after the last change of fc_sel, whichever is later; it falls during a range step until the loop has settled again, and it clears at once when en falls.
 While en is low the filter draws 64 µA at tt (an operating point of the ac deck with en low, schematic), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA) and the V_cp stage's resistors.
 
@@ -386,3 +387,65 @@ A supply counts as tuned when the replica ends within 0.25% of R_ref, and the fl
 | 3.6 V | +3.46% | +7.66 mV | 0.009 V, railed |
 
 The ceiling flag is set from 4.0 V down, because the wide range crosses its trip at about 4.2 V at slow, and the loop keeps tuning under it until the driver rails at 3.65 V.
+
+### Control logic
+
+lofilter_ctrl (rtl/lofilter_ctrl.sv) runs on clk at vdd_dig.
+rst_n clears every register at once and is released through two flops, so the logic acts from the third rising edge of clk after rst_n rises.
+en, ceiling, floor, loop_settled and bias_good each pass two flops, and the logic acts on the synchronised values (en_s and so on), which are those of two edges earlier.
+fc_sel passes two flops as well and is then taken as the code only when two successive synchronised samples agree, so skewed bits never give a wrong code.
+The code drives unit_en[3:1] as a thermometer (unit_en[i] high for code ≥ i, and only while en_s is high), and a change is the edge at which an agreed sample differs from the code.
+
+Every rule below reads the values that the registers hold before the clock edge in question.
+The logic is in one of four modes.
+
+| mode | analog_en | what it waits for |
+|---|---|---|
+| off | low | en_s high with the preset complete, then bias |
+| bias | high | bias_good synchronised, then run |
+| run | high | the range search and the settling wait; ready can rise only here |
+| halt | low | en_s low; fault is high |
+
+At any edge with en_s low the logic goes to off.
+Off leaves for bias at the first edge with en_s high that comes at least PRESET_CYCLES (8) edges after off was entered, so the analog enable stays low for at least eight clocks whenever it falls and V_cn gets its full preset.
+Reset leaves the count complete, so an enable after reset is not delayed.
+Bias goes to run at the first edge with bias_good synchronised.
+analog_en is en_s while the mode is bias or run, narrow and narrowest give the range while en_s is high, and fault is high exactly in halt.
+
+In run, an edge with bias_good synchronised low freezes the range search, the watchdog, the settling count and ready, so a short dip changes nothing, except that a change of fc_sel still reloads the settling count and clears ready.
+At the fourth successive such edge the logic restarts, which means it returns to off and starts again from the narrowest range with a full preset.
+The watchdog counts the edges in run with bias_good high at which the loop is unsettled and no range step is taken, and clears on a settled edge or a step.
+At the 48th such edge (STALL_CYCLES) it restarts the loop and counts one restart, and the fourth expiry without ready having risen in between goes to halt instead, so three restarts are tried (RESTART_LIMIT).
+The restart count clears at an edge at which ready's register is high, and whenever en_s is low.
+Once bias_good has been high for 1024 edges (RESEARCH_CYCLES) since run was last entered, the logic searches once more from the narrowest range if the range is then not the narrowest, by a restart that is not counted, and it does so once for each enable.
+The ceiling margin shrinks by about half of any drop in vdd, so a search made while vdd still ramps with en high can settle in a range wider than the settled supply needs, and the second search finds the range again once vdd is up.
+With en high, vdd must therefore reach its final value within 1 ms of crossing the bias-good trip (about 4.2 V at tt), and a loss of bias_good, which starts a new ramp, arms the second search again.
+At an edge at which both fall due, the watchdog's restart stands for the second search.
+
+At every edge that leaves run, and in every other mode, the range returns to narrowest, the persistence and hold counts to zero, the settling count to START_CYCLES (64), and ready's register to low.
+In run with bias_good high, the range steps as follows:
+
+| step | called at an edge when |
+|---|---|
+| one range wider | ceiling_s is high, floor_s low, the range is not wide, and the hold after the last step is over |
+| one range narrower | floor_s is high, ceiling_s low, loop_settled_s high, the range is not narrowest, the next narrower range has not shown the ceiling since the loop started, and the hold is over |
+
+A step is taken at the fourth successive edge that calls for the same direction (PERSIST_CYCLES). An edge that calls for nothing clears the run of calls, and a call for the other direction starts a new run.
+A step wider marks the range it leaves as having shown the ceiling.
+After a step, the next four edges (RANGE_HOLD_CYCLES) call for nothing, and the settled flag counts as stale until the first edge after them at which loop_settled_s is high.
+
+The settling count starts at 64 on entering run and falls by one at each edge with bias_good high, and a change reloads it with 16 (CHANGE_CYCLES) if it is below that.
+ready's register is set at an edge at which the count is zero, no change is seen, the settled flag is not stale, no step is taken and loop_settled_s is high, and it is cleared at any edge at which one of these fails.
+ready is that register gated by the raw en pin, so it falls at once with en.
+
+| parameter | value | clocks at 1 MHz |
+|---|---|---|
+| START_CYCLES | 64 | 64 µs from bias-good to the earliest ready |
+| CHANGE_CYCLES | 16 | after a change of fc_sel |
+| PERSIST_CYCLES | 4 | a flag's successive calls for one step |
+| RANGE_HOLD_CYCLES | 4 | after a step |
+| STALL_CYCLES | 48 | unsettled edges before a restart |
+| PRESET_CYCLES | 8 | least time with analog_en low |
+| BIAS_LOSS_CYCLES | 4 | edges without bias-good before a restart |
+| RESTART_LIMIT | 3 | restarts before halt |
+| RESEARCH_CYCLES | 1024 | edges of bias-good before the second search |
