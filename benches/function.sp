@@ -65,12 +65,12 @@ xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 na
 .control
 set wr_singlescale
 set wr_vecnames
-save vout_p vout_n vin_p vin_n ready vdd_dig vdd narrow narrowest change_us xdut.xtuning.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+save vout_p vout_n vin_p vin_n ready vdd_dig vdd narrow narrowest en analog_en fault change_us xdut.xtuning.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
 run
 let vout = v(vout_p) - v(vout_n)
 let vin = v(vin_p) - v(vin_n)
 let rref = (v(xdut.rep_bot) - v(xdut.xtuning.ref_top)) / @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
-wrdata function.txt vout vin rref v(ready) v(vdd_dig) v(vdd) v(narrow) v(narrowest)
+wrdata function.txt vout vin rref v(ready) v(vdd_dig) v(vdd) v(narrow) v(narrowest) v(en) v(analog_en) v(fault)
 let c1 = @c.xdut.xbiquad.xcaps.xc1p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc1p_3.c1[capacitance]
 let c2 = @c.xdut.xbiquad.xcaps.xc2p_0.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_1.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_2.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_3.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_4.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_5.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_6.c1[capacitance] + @c.xdut.xbiquad.xcaps.xc2p_7.c1[capacitance]
 let c_pf = sqrt(c1 * c2) * 1e12

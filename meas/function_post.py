@@ -45,7 +45,26 @@ def windows(table, change_s):
         raise DataError("ready is low throughout the first setting")
     if after.size == 0:
         raise DataError("ready is low from the setting change to the end of the run")
-    return [(before[0], before[0] + WINDOW_S), (after[0], after[0] + WINDOW_S)]
+    # the last rise before the change, because a restart or a second search drops ready again
+    return [(before[-1], before[-1] + WINDOW_S), (after[0], after[0] + WINDOW_S)]
+
+
+def steps_and_restarts(table):
+    """Each range step and each restart of the analog by the logic, and the state at the end."""
+    time = table["time"]
+    half = 0.5 * table["v(vdd_dig)"]
+    enabled = table["v(analog_en)"] > half
+    index = np.where(table["v(narrowest)"] > half, 2, np.where(table["v(narrow)"] > half, 1, 0))
+    # the range reads narrowest while the analog is off, so only steps with the analog on count
+    for edge in np.nonzero(index[1:] != index[:-1])[0] + 1:
+        if enabled[edge] and enabled[edge - 1]:
+            yield f"range_step_us = {time[edge] * 1e6:.2f}"
+            yield f"range_after_step = {int(index[edge])}"
+    on = table["v(en)"] > half
+    for edge in np.nonzero(enabled[:-1] & ~enabled[1:] & on[1:])[0] + 1:
+        yield f"restart_us = {time[edge] * 1e6:.2f}"
+    yield f"range_end = {int(index[-1])}"
+    yield f"fault_end = {int(table['v(fault)'][-1] > half[-1])}"
 
 
 def gain_errors_db(table, c_farad, change_s):
@@ -76,6 +95,7 @@ def measure(folder):
     half = 0.5 * table["v(vdd_dig)"]
     # 0 wide, 1 narrow, 2 narrowest
     index = np.where(table["v(narrowest)"] > half, 2, np.where(table["v(narrow)"] > half, 1, 0))
+    yield from steps_and_restarts(table)
     for k, frequency, cutoff, start, error in gain_errors_db(table, c_pf * 1e-12, change_us * 1e-6):
         position = np.searchsorted(table["time"], start)
         yield f"target_khz_k{k} = {cutoff / 1e3:.3f}"

@@ -121,7 +121,7 @@ module lofilter_ctrl #(
     assign tracking    = mode == RUN && bias_s;
     assign lost        = mode == RUN && !bias_s && loss == LOSS_BITS'(BIAS_LOSS_CYCLES - 1);
     assign stalled     = tracking && !settled_s && !stepping && stall == STALL_BITS'(STALL_CYCLES - 1);
-    assign researching = tracking && armed && research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
+    assign researching = bias_s && armed && research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
 
     logic [1:0] range_q;
     localparam logic [1:0] WIDE = 2'd0, NARROW = 2'd1, NARROWEST = 2'd2;
@@ -163,10 +163,11 @@ module lofilter_ctrl #(
             else if (stalled && restarts != RESTART_BITS'(RESTART_LIMIT)) restarts <= restarts + 1'b1;
             else if (done)               restarts <= '0;
 
-            if (mode_next != RUN)        research <= '0;
-            else if (tracking && research != RESEARCH_BITS'(RESEARCH_CYCLES - 1)) research <= research + 1'b1;
+            // one more search once the supply has had time to finish its ramp, counted over every
+            // edge with bias-good since the enable, so that watchdog restarts during the ramp do not delay it
+            if (!en_s || lost)                                                   research <= '0;
+            else if (bias_s && research != RESEARCH_BITS'(RESEARCH_CYCLES - 1)) research <= research + 1'b1;
 
-            // one more search once the supply has had time to finish its ramp
             if (!en_s || lost)           armed <= 1'b1;
             else if (researching)        armed <= 1'b0;
         end

@@ -100,6 +100,44 @@ def test_function_windows_start_where_ready_rises():
     assert second == pytest.approx(170e-6, abs=1e-8)
 
 
+def test_function_first_window_takes_the_last_rise_before_the_change():
+    table, _ = function_run(1.0)
+    time = table["time"]
+    table["v(ready)"][(time > 20e-6) & (time < 30e-6)] = 1.8
+    (first, _), _ = function_post.windows(table, CHANGE_S)
+    assert first == pytest.approx(82e-6, abs=1e-8)
+
+
+def logic_trace(time, *spans):
+    trace = np.zeros_like(time)
+    for start, stop in spans:
+        trace[(time >= start) & (time < stop)] = 1.8
+    return trace
+
+
+def test_function_steps_and_restarts():
+    time = np.linspace(0, 100e-6, 10001)
+    table = {"time": time, "v(vdd_dig)": np.full_like(time, 1.8),
+             "v(en)": logic_trace(time, (5e-6, 1)),
+             # enabled from 10 us, a restart at 40 us for 8 us, then on to the end
+             "v(analog_en)": logic_trace(time, (10e-6, 40e-6), (48e-6, 1)),
+             # narrowest, narrow from 20 us, narrowest at the restart, wide from 70 us
+             "v(narrowest)": logic_trace(time, (0, 20e-6), (40e-6, 70e-6)),
+             "v(narrow)": logic_trace(time, (20e-6, 40e-6)),
+             "v(fault)": np.zeros_like(time)}
+    lines = list(function_post.steps_and_restarts(table))
+    assert lines == ["range_step_us = 20.00", "range_after_step = 1", "range_step_us = 70.00",
+                     "range_after_step = 0", "restart_us = 40.00", "range_end = 0", "fault_end = 0"]
+
+
+def test_function_steps_need_the_enable_traces():
+    time = np.linspace(0, 100e-6, 101)
+    table = {"time": time, "v(vdd_dig)": np.full_like(time, 1.8), "v(narrow)": np.zeros_like(time),
+             "v(narrowest)": np.zeros_like(time), "v(fault)": np.zeros_like(time)}
+    with pytest.raises(KeyError):
+        list(function_post.steps_and_restarts(table))
+
+
 def test_function_gain_error_sign_at_cutoff():
     errors = errors_of(*function_run(1.05))
     assert errors[(2, 100e3)] > 0.3

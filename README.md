@@ -417,9 +417,10 @@ At the fourth successive such edge the logic restarts, which means it returns to
 The watchdog counts the edges in run with bias_good high at which the loop is unsettled and no range step is taken, and clears on a settled edge or a step.
 At the 48th such edge (STALL_CYCLES) it restarts the loop and counts one restart, and the fourth expiry without ready having risen in between goes to halt instead, so three restarts are tried (RESTART_LIMIT).
 The restart count clears at an edge at which ready's register is high, and whenever en_s is low.
-Once bias_good has been high for 1024 edges (RESEARCH_CYCLES) since run was last entered, the logic searches once more from the narrowest range if the range is then not the narrowest, by a restart that is not counted, and it does so once for each enable.
+The logic counts the edges with bias_good synchronised high since the enable, in every mode, and at the 1024th (RESEARCH_CYCLES) it searches once more from the narrowest range by a restart that is not counted, if it is then in run and not in the narrowest range.
+That edge is taken once for each enable, whatever the mode, and a restart already under way stands for the second search.
 The ceiling margin shrinks by about half of any drop in vdd, so a search made while vdd still ramps with en high can settle in a range wider than the settled supply needs, and the second search finds the range again once vdd is up.
-With en high, vdd must therefore reach its final value within 1 ms of crossing the bias-good trip (about 4.2 V at tt), and a loss of bias_good, which starts a new ramp, arms the second search again.
+With en high, vdd must therefore reach its final value within 1 ms of crossing the bias-good trip (about 4.2 V at tt), and a restart on a loss of bias_good, which starts a new ramp, clears the count and arms the second search again.
 At an edge at which both fall due, the watchdog's restart stands for the second search.
 
 At every edge that leaves run, and in every other mode, the range returns to narrowest, the persistence and hold counts to zero, the settling count to START_CYCLES (64), and ready's register to low.
