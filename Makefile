@@ -18,7 +18,7 @@ GDS = build/gds/lofilter_rcore.gds
 EXTRACTED = build/extracted/lofilter_rcore.spice
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late flags window range test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late function-ramp flags window range test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -106,6 +106,14 @@ range: netlist ctrl
 # vdd arrives 100 us after vdd_dig, clk and en and ramps over 100 us
 function-late: netlist ctrl
 	$(RUN) function --param vdd_delay=100u --param vdd_ramp=100u --param change=470u
+
+# vdd ramps over 1 ms from zero with en already high, at tt and at sf, 5.5 V, -40 C, high poly; the
+# setting changes after the second search that follows bias-good by 1024 clocks
+RAMP = --param vdd_ramp=1000u --param change=2050u
+
+function-ramp: netlist ctrl
+	$(PYTHON) benches/run.py function --process tt --vdd 5.0 --temp 27 --passive typ --vdd-dig 1.8 $(RAMP)
+	$(PYTHON) benches/run.py function --process sf --vdd 5.5 --temp -40 --passive high --vdd-dig 1.8 $(RAMP)
 
 # process, supply, temperature and passive corner of each window run
 WINDOW_CORNERS = "tt 5.0 27 typ" "ss 4.5 105 low" "ff 5.5 -40 high" \
