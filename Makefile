@@ -18,7 +18,7 @@ GDS = build/gds/lofilter_rcore.gds
 EXTRACTED = build/extracted/lofilter_rcore.spice
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late flags window range test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late flags window range logic test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -120,6 +120,10 @@ window: netlist
 	  $(PYTHON) benches/run.py --deck benches/window.sp --process $$1 --vdd $$2 --temp $$3 --passive $$4 > /dev/null || exit 1; \
 	done
 	$(PYTHON) -m meas.window $$(ls -d build/runs/window-*)
+
+# the self-checking bench of lofilter_ctrl against its model, and the reset test, in icarus
+logic:
+	$(PYTHON) -m meas.logic_bench
 
 test:
 	$(PYTHON) -m pytest -q tests

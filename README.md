@@ -141,6 +141,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make function-late` | the function bench with vdd arriving 100 µs after vdd_dig, clk and en and ramping over 100 µs |
 | `make range` | the range bench at ss and fs, 4.5 V, −40 °C: the logic pushed one range wider and back through its flags |
 | `make flags` | trip points of the range comparators, the settled window, flag delays and bias-good over a supply ramp at tt, the lowest supply at which the loop tunes at slow, and the spread of every trip across 40 mismatch samples at five corners (FLAG_SAMPLES=10 for a quick look), outside the limits file |
+| `make logic` | the self-checking Icarus bench of lofilter_ctrl against its reference model, and the reset test, built from source into build/logic/; it prints failures, the signal-cycles at which the two differ, and unknown_outputs, the output bits left unknown after reset |
 | `make window` | gate-drive window of the resistor unit in each of the three ranges at fourteen corners |
 | `make mismatch_split SAMPLES=10` | the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA, V_cn driver and V_cp stage) at the same settings, and the spread of each |
 | `make test` | pytest cases of the measurements |
@@ -164,6 +165,7 @@ Every run leaves its deck, log and data in build/runs/.
 | layout/ | lofilter_rcore.tcl, the Magic script that draws the resistor core from the kit's device generators |
 | signoff/ | lofilter.toml and lofilter_rcore.toml, the copied limits and the pending list |
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
+| tests/logic/ | the self-checking bench of lofilter_ctrl with its stand-in for the analog flags, the reference model of the logic written from the section Control logic below, and the reset test |
 | doc/ | the design review table, one note for each design failure, and the layout picture with plot_layout.py, which draws it from the GDS |
 
 Every unit, in the arrays and in the replica, is three fingers in parallel, each an nfet_g5v0d10v5 and a pfet_g5v0d10v5 with its own gate pair (KP ratio 3.14 at the unit's own bias, L = 11.8 µm).
