@@ -931,7 +931,15 @@ module logic_bench;
             if (pick(60) == 0) force_ceiling = pick(2);
             if (pick(80) == 0) force_floor = pick(2);
             if (pick(40) == 0) force_settled = pick(2);
-            if (pick(150) == 0 && analog_en === 1'b1) force_bias = 0;
+            if (pick(150) == 0) force_bias = 0;
+
+            // every flag low while the analog is off
+            if (analog_en !== 1'b1) begin
+                force_ceiling = -1;
+                force_floor = -1;
+                force_settled = -1;
+                force_bias = -1;
+            end
         end
         plant_defaults();
         end_sequence();
