@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN_SECONDS = 600
 
 # name: top module, sources, figure it prints
 RUNS = {
@@ -40,10 +39,9 @@ def finished(text):
 
 
 def run(command, log):
+    # the benches end themselves at a fixed simulated time, so no wall-clock limit is set
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{command[0]} ran past {RUN_SECONDS} s") from None
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         raise LogicError(f"{command[0]}: {error}") from None
     log.write_text(result.stdout + result.stderr)

@@ -176,57 +176,37 @@ module lofilter_ctrl #(
     // range
     // every start is in the narrowest range, for the most overdrive, and steps wider while the
     // ceiling flag holds; the analog masks that flag while vcn slews down from its preset, so it
-    // counts unsettled too, because a range that is too narrow never settles. the floor flag counts
-    // only once the loop has settled, and both flags together hold the range
+    // counts unsettled too, because a range that is too narrow never settles. the search never
+    // steps narrower within one run, so a ceiling trip in one range and a floor trip in the next
+    // cannot toggle, and the floor flag only holds the range
     logic                    restart;
     logic                    frozen;
     logic [PERSIST_BITS-1:0] persist;
     logic [HOLD_BITS-1:0]    hold;
     logic                    want_wider;
-    logic                    want_narrower;
-    logic                    wanted_wider;
-    logic [2:0]              ceiling_seen;
     logic                    range_wait;
 
-    assign restart = mode_next != RUN;
-    assign frozen  = mode == RUN && !bias_s;
-
-    assign want_wider    = tracking && hold == '0 && ceiling_s && !floor_s && range_q != WIDE;
-    // a range that has shown the ceiling is not entered again in the same run, so that a ceiling
-    // trip in one range and a floor trip in the next cannot toggle between them
-    assign want_narrower = tracking && hold == '0 && floor_s && !ceiling_s && settled_s
-                           && range_q != NARROWEST && !ceiling_seen[range_q + 1'b1];
-
-    assign stepping = (want_wider || want_narrower) && wanted_wider == want_wider
-                      && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
+    assign restart    = mode_next != RUN;
+    assign frozen     = mode == RUN && !bias_s;
+    assign want_wider = tracking && hold == '0 && ceiling_s && !floor_s && range_q != WIDE;
+    assign stepping   = want_wider && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n) begin
-            persist      <= '0;
-            wanted_wider <= 1'b0;
-            range_q      <= NARROWEST;
-        end else if (restart) begin
-            persist      <= '0;
-            wanted_wider <= 1'b0;
-            range_q      <= NARROWEST;
-        end else if (frozen) begin
-        end else if (!(want_wider || want_narrower)) begin
             persist <= '0;
-        end else if (wanted_wider != want_wider) begin
-            persist      <= PERSIST_BITS'(1);
-            wanted_wider <= want_wider;
+            range_q <= NARROWEST;
+        end else if (restart) begin
+            persist <= '0;
+            range_q <= NARROWEST;
+        end else if (frozen) begin
+        end else if (!want_wider) begin
+            persist <= '0;
         end else if (stepping) begin
             persist <= '0;
-            range_q <= want_wider ? range_q - 1'b1 : range_q + 1'b1;
+            range_q <= range_q - 1'b1;
         end else begin
             persist <= persist + 1'b1;
         end
-    end
-
-    always_ff @(posedge clk or negedge rst_q_n) begin
-        if (!rst_q_n)                    ceiling_seen <= '0;
-        else if (restart)                ceiling_seen <= '0;
-        else if (stepping && want_wider) ceiling_seen[range_q] <= 1'b1;
     end
 
     // after a step the old settled flag is stale until the shifters and synchroniser have passed the new range

@@ -34,9 +34,6 @@ module lofilter_ctrl_model #(
     localparam logic [1:0] NARROW = 2'd1;
     localparam logic [1:0] NARROWEST = 2'd2;
 
-    localparam logic UP = 1'b1;
-    localparam logic DOWN = 1'b0;
-
     // reset release
     logic reset_first, reset_done;
 
@@ -50,8 +47,6 @@ module lofilter_ctrl_model #(
     mode_t mode;
     int preset_count;
     logic [1:0] range_index;
-    logic shown_narrow, shown_narrowest;
-    logic persist_direction;
     int persist_count;
     int hold_count;
     logic stale;
@@ -85,8 +80,6 @@ module lofilter_ctrl_model #(
     mode_t mode_next;
     int preset_next;
     logic [1:0] range_next;
-    logic shown_narrow_next, shown_narrowest_next;
-    logic persist_direction_next;
     int persist_next;
     int hold_next;
     logic stale_next;
@@ -98,9 +91,7 @@ module lofilter_ctrl_model #(
     int research_next;
     logic armed_next;
 
-    logic hold_over, call_wider, call_narrower, step, expired, research_due;
-    logic [1:0] narrower_index;
-    logic narrower_shown;
+    logic hold_over, call_wider, step, expired, research_due;
 
     always_comb begin
         change = (fc_second == fc_previous) && (fc_second != code);
@@ -108,9 +99,6 @@ module lofilter_ctrl_model #(
         mode_next = mode;
         preset_next = preset_count;
         range_next = range_index;
-        shown_narrow_next = shown_narrow;
-        shown_narrowest_next = shown_narrowest;
-        persist_direction_next = persist_direction;
         persist_next = persist_count;
         hold_next = hold_count;
         stale_next = stale;
@@ -124,15 +112,23 @@ module lofilter_ctrl_model #(
 
         hold_over = 1'b0;
         call_wider = 1'b0;
-        call_narrower = 1'b0;
         step = 1'b0;
         expired = 1'b0;
         research_due = 1'b0;
-        narrower_index = (range_index == WIDE) ? NARROW : NARROWEST;
-        narrower_shown = (narrower_index == NARROW) ? shown_narrow : shown_narrowest;
 
         if (ready_held || !en_s) restart_next = 0;
         if (!en_s) armed_next = 1'b1;
+
+        // second search, counted over every edge with bias-good since the enable, in any mode
+        if (!en_s) begin
+            research_next = 0;
+        end else if (bias_s) begin
+            if (research_count < RESEARCH_CYCLES) research_next = research_count + 1;
+            if (research_armed && research_count + 1 == RESEARCH_CYCLES) begin
+                armed_next = 1'b0;
+                research_due = mode == RUN && range_index != NARROWEST;
+            end
+        end
 
         // mode
         if (!en_s) begin
@@ -158,6 +154,7 @@ module lofilter_ctrl_model #(
                             mode_next = OFF;
                             preset_next = 0;
                             armed_next = 1'b1;
+                            research_next = 0;
                         end else begin
                             bias_loss_next = bias_loss_count + 1;
                         end
@@ -168,29 +165,13 @@ module lofilter_ctrl_model #(
                         hold_over = (hold_count == 0);
                         if (!hold_over) hold_next = hold_count - 1;
                         call_wider = ceiling_s && !floor_s && range_index != WIDE && hold_over;
-                        call_narrower = floor_s && !ceiling_s && settled_s && range_index != NARROWEST
-                                        && !narrower_shown && hold_over;
-                        if (call_wider || call_narrower) begin
-                            if (persist_count > 0 && persist_direction == (call_wider ? UP : DOWN))
-                                persist_next = persist_count + 1;
-                            else
-                                persist_next = 1;
-                            persist_direction_next = call_wider ? UP : DOWN;
-                        end else begin
-                            persist_next = 0;
-                        end
+                        persist_next = call_wider ? persist_count + 1 : 0;
                         if (persist_next >= PERSIST_CYCLES) begin
                             step = 1'b1;
                             persist_next = 0;
                             hold_next = RANGE_HOLD_CYCLES;
                             stale_next = 1'b1;
-                            if (call_wider) begin
-                                range_next = range_index - 2'd1;
-                                if (range_index == NARROW) shown_narrow_next = 1'b1;
-                                if (range_index == NARROWEST) shown_narrowest_next = 1'b1;
-                            end else begin
-                                range_next = range_index + 2'd1;
-                            end
+                            range_next = range_index - 2'd1;
                         end else if (hold_over && stale && settled_s) begin
                             stale_next = 1'b0;
                         end
@@ -208,13 +189,6 @@ module lofilter_ctrl_model #(
                             stall_next = 0;
                         end else begin
                             stall_next = stall_count + 1;
-                        end
-
-                        // second search, due once whatever the range is then
-                        if (research_count < RESEARCH_CYCLES) research_next = research_count + 1;
-                        if (research_armed && research_count + 1 == RESEARCH_CYCLES) begin
-                            armed_next = 1'b0;
-                            research_due = range_index != NARROWEST;
                         end
 
                         if (expired) begin
@@ -237,8 +211,6 @@ module lofilter_ctrl_model #(
         // every mode but run, and the edge that leaves it
         if (mode != RUN || mode_next != RUN) begin
             range_next = NARROWEST;
-            shown_narrow_next = 1'b0;
-            shown_narrowest_next = 1'b0;
             persist_next = 0;
             hold_next = 0;
             stale_next = 1'b0;
@@ -246,7 +218,6 @@ module lofilter_ctrl_model #(
             ready_next = 1'b0;
             stall_next = 0;
             bias_loss_next = 0;
-            research_next = 0;
         end
     end
 
@@ -264,9 +235,6 @@ module lofilter_ctrl_model #(
             mode <= OFF;
             preset_count <= PRESET_CYCLES;
             range_index <= NARROWEST;
-            shown_narrow <= 1'b0;
-            shown_narrowest <= 1'b0;
-            persist_direction <= UP;
             persist_count <= 0;
             hold_count <= 0;
             stale <= 1'b0;
@@ -290,9 +258,6 @@ module lofilter_ctrl_model #(
             mode <= mode_next;
             preset_count <= preset_next;
             range_index <= range_next;
-            shown_narrow <= shown_narrow_next;
-            shown_narrowest <= shown_narrowest_next;
-            persist_direction <= persist_direction_next;
             persist_count <= persist_next;
             hold_count <= hold_next;
             stale <= stale_next;

@@ -600,6 +600,39 @@ module logic_bench;
         end_sequence();
     endtask
 
+    // watchdog restarts late in the ramp must not put the second search off
+    task automatic ramp_restarts();
+        int supply_cycle;
+        begin_sequence("ramp_restarts");
+        fc_sel = 2'd1;
+        supply_ok = 1'b0;
+        fit_range = 1;
+        en = 1'b1;
+        edges(100);
+
+        supply_ok = 1'b1;
+        supply_cycle = cycle;
+        wait_range(1, 100);
+        never_settles = 1'b1;
+        edges(60);
+        never_settles = 1'b0;
+        wait_range(1, 200);
+        wait_ready(200);
+
+        // due at the 1024th edge of bias-good since the supply came up; the restart's preset and
+        // bias wait, about twelve edges without bias-good, do not count
+        fit_range = 2;
+        wait_range(2, 1100);
+        if (cycle - supply_cycle > RESEARCH_CYCLES + 24) begin
+            $display("sequence %s: second search %0d cycles after the supply, later than %0d",
+                     sequence_name, cycle - supply_cycle, RESEARCH_CYCLES + 24);
+            failures++;
+            sequence_failures++;
+        end
+        wait_ready(200);
+        end_sequence();
+    endtask
+
     task automatic never_settles_loop();
         begin_sequence("never_settles");
         fc_sel = 2'd1;
@@ -962,6 +995,7 @@ module logic_bench;
         late_bias();
         bias_losses();
         slow_ramp();
+        ramp_restarts();
         never_settles_loop();
         short_enable_drops();
         dips_after_steps();
