@@ -18,7 +18,7 @@ GDS = build/gds/lofilter_rcore.gds
 EXTRACTED = build/extracted/lofilter_rcore.spice
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late flags window range test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late flags window range flow test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -120,6 +120,10 @@ window: netlist
 	  $(PYTHON) benches/run.py --deck benches/window.sp --process $$1 --vdd $$2 --temp $$3 --passive $$4 > /dev/null || exit 1; \
 	done
 	$(PYTHON) -m meas.window $$(ls -d build/runs/window-*)
+
+# the stock OpenROAD flow on lofilter_ctrl, from a clean build/flow/; NUM_CORES=N limits its threads
+flow:
+	$(PYTHON) flow/run.py
 
 test:
 	$(PYTHON) -m pytest -q tests

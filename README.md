@@ -147,6 +147,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make layout` | draws the resistor core from layout/lofilter_rcore.tcl into build/gds/lofilter_rcore.gds and prints its size |
 | `make lvs` | DRC and LVS of the drawn core, `signoff run signoff/lofilter_rcore.toml --only drc,lvs` |
 | `make pex` | the core's extracted netlist, build/extracted/lofilter_rcore.spice, which every bench and `make` target simulates |
+| `make flow` | the stock OpenROAD flow on lofilter_ctrl for sky130hd in build/flow/, from synthesis to the routed GDS, timed at the slow and fast Liberty corners with a 5% derate; it prints the routing and antenna violations and the worst setup or hold slack, and takes one to two minutes |
 | `make model-check` | not built yet; it exits with an error naming the pending row |
 
 Every run leaves its deck, log and data in build/runs/.
@@ -158,6 +159,7 @@ Every run leaves its deck, log and data in build/runs/.
 | cells/ | xschem leaf schematics, the source of each block. lofilter_rcore, a regular array, is typed out by lofilter_rcore.py beside it |
 | spice/ | the SPICE levels above the leaves: lofilter_caps, lofilter_biquad, lofilter_tuning and lofilter_analog, with estimated wire capacitance on their nets. lofilter_biquad and lofilter_tuning bring each feedback loop out as a pair of ports, which lofilter_analog joins, so that opamp_pm and tune_pm open the loops in the same netlists |
 | rtl/ | lofilter_ctrl.sv, the control logic |
+| flow/ | config.mk and constraint.sdc of the stock OpenROAD flow for lofilter_ctrl, run.py, which runs it from a clean build/flow/ and reads its reports, and corner_slack.tcl, which the flow runs last to report the slack at each corner |
 | benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, the corner header and run scripts behind the make targets, and the start-up of the static benches: start_range.spice and start_again.spice, which seed_nodes.py fills with each bench's nodes into build/seed/, and core_devices.py, which finds the device of each array finger in the extracted core for the benches that read its g_ds |
 | meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain, the flags' spread) and the post scripts of the benches |
 | layout/ | lofilter_rcore.tcl, the Magic script that draws the resistor core from the kit's device generators |
