@@ -18,5 +18,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION  = 30
 export NUM_CORES        ?= $(shell nproc)
 
+# tie cells padded before every legalisation
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/tie_padding.tcl
+export PRE_CTS_TCL          = $(FLOW_DIR)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/tie_padding.tcl
+
 # slack at each corner of the routed design
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

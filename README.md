@@ -159,7 +159,7 @@ Every run leaves its deck, log and data in build/runs/.
 | cells/ | xschem leaf schematics, the source of each block. lofilter_rcore, a regular array, is typed out by lofilter_rcore.py beside it |
 | spice/ | the SPICE levels above the leaves: lofilter_caps, lofilter_biquad, lofilter_tuning and lofilter_analog, with estimated wire capacitance on their nets. lofilter_biquad and lofilter_tuning bring each feedback loop out as a pair of ports, which lofilter_analog joins, so that opamp_pm and tune_pm open the loops in the same netlists |
 | rtl/ | lofilter_ctrl.sv, the control logic |
-| flow/ | config.mk and constraint.sdc of the stock OpenROAD flow for lofilter_ctrl, run.py, which runs it from a clean build/flow/ and reads its reports, and corner_slack.tcl, which the flow runs last to report the slack at each corner |
+| flow/ | config.mk and constraint.sdc of the stock OpenROAD flow for lofilter_ctrl, run.py, which runs it from a clean build/flow/ and reads its reports, and the two scripts that the flow sources: tie_padding.tcl, which keeps a free site beside each tie cell for npc.2, and corner_slack.tcl, which reports the slack at each corner |
 | benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, the corner header and run scripts behind the make targets, and the start-up of the static benches: start_range.spice and start_again.spice, which seed_nodes.py fills with each bench's nodes into build/seed/, and core_devices.py, which finds the device of each array finger in the extracted core for the benches that read its g_ds |
 | meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain, the flags' spread) and the post scripts of the benches |
 | layout/ | lofilter_rcore.tcl, the Magic script that draws the resistor core from the kit's device generators |
