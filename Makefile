@@ -18,7 +18,7 @@ GDS = build/gds/lofilter_rcore.gds
 EXTRACTED = build/extracted/lofilter_rcore.spice
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late function-ramp flags window range logic test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late function-ramp flags window range logic flow test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -132,6 +132,10 @@ window: netlist
 # the self-checking bench of lofilter_ctrl against its model, and the reset test, in icarus
 logic:
 	$(PYTHON) -m meas.logic_bench
+
+# the stock OpenROAD flow on lofilter_ctrl, from a clean build/flow/; NUM_CORES=N limits its threads
+flow:
+	$(PYTHON) flow/run.py
 
 test:
 	$(PYTHON) -m pytest -q tests
