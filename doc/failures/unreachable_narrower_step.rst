@@ -8,4 +8,4 @@ Every range wider than the narrowest is reached by a step wider from the next na
 No sequence of the bench, directed or random, could make the step narrower, and the range bench had always counted no change narrower.
 
 Fix: the step narrower, its direction register and the marks are removed from lofilter_ctrl, and the floor flag now only holds the range while both flags are set.
-The logic's behaviour at its ports is unchanged, which the logic bench shows with failures = 0 on both versions (`make logic`), and the range bench at ss and fs, 4.5 V, −40 °C still counts one change wider and none narrower (`make range`).
+The logic bench, run with the new reference model against the control logic before the change (commit 5fced77) and after it, counts failures = 0 for both, and the range bench at ss and fs, 4.5 V, −40 °C still counts one change wider and none narrower (`make range`).
