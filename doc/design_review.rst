@@ -420,18 +420,18 @@ The limits then gained the cold corner (ss, 4.5 V, −40 °C, high poly and MIM)
    * - F2
      - bias-good tripped at 4.415 V at cold, 4.433 ± 0.043 V across mismatch, and 4 to 5 of 40 samples stayed low at 4.5 V. One low clock of bias-good while running resets the range and the start count under a running loop.
      - serious
-     - The detector leg runs near zero tempco and starved reads the bias mirror's own current; the trip at cold is 4.267 ± 0.024 V (9.6σ under 4.5 V) and 4.090 V with the bias 10% low, and 11.6σ over the 3.70 V at which the loop still tunes at slow. The logic's clean restart on a lost bias-good is not built yet.
-     - `make flags`; startup_mismatch row at cold; the logic bench is not built yet
+     - The detector leg runs near zero tempco and starved reads the bias mirror's own current; the trip at cold is 4.267 ± 0.024 V (9.6σ under 4.5 V) and 4.090 V with the bias 10% low, and 11.6σ over the 3.70 V at which the loop still tunes at slow. In lofilter_ctrl a clock without bias-good freezes the search, and the fourth in a row is one clean restart from the narrowest range with a full preset.
+     - `make flags`; startup_mismatch row at cold; logic_bench row (sequences late_bias, bias_losses, dips_after_steps and restarts_midway)
    * - F3
      - The ceiling margin shrinks by about half of any drop in vdd, so a slow supply ramp with en high can fix a range found before vdd is up.
      - serious in behaviour
-     - Not built yet: a second search once bias-good has held longer than the longest ramp, or a rule that en follows a settled supply.
-     - not built yet (logic bench and a 1 ms ramp run)
+     - lofilter_ctrl searches once more from the narrowest range at the 1024th clock of bias-good after the enable if the range is not then the narrowest, and the datasheet allows en high during a ramp that ends within 1 ms of the bias-good trip. In the 1 ms ramp at tt the watchdog restarted the loop at 918.5 and 999.5 µs, and the logic ended in the narrowest range, as in the review's run.
+     - logic_bench row (sequences slow_ramp and ramp_restarts); `make function-ramp` at tt and at sf, 5.5 V, −40 °C
    * - F4
      - Start-up at slow took 42.9 to 43.9 µs against the 40 µs budget, because the tuning OTA wound up while V_cn was pinned in the two ranges that were too narrow. The startup post judged settling against each run's own last value, so a loop pinned in a range too narrow passed it. The watchdog restarts in silence, and rst_n is released without a synchroniser.
      - minor
-     - An anti-windup clamp in lofilter_vcp holds vctl at the edge of the driver's saturation while V_cn is pinned; start-up at slow is 30.9 to 32.0 µs, and 31.3 to 32.9 µs across 10 mismatch samples. The startup and enable posts fail a run whose final conductance times R_ref is more than 4% from 1. The watchdog's sign and the reset synchroniser are not built yet.
-     - startup and startup_mismatch rows; pytest cases of both posts; logic items not built yet
+     - An anti-windup clamp in lofilter_vcp holds vctl at the edge of the driver's saturation while V_cn is pinned; start-up at slow is 30.9 to 32.0 µs, and 31.3 to 32.9 µs across 10 mismatch samples. The startup and enable posts fail a run whose final conductance times R_ref is more than 4% from 1. The watchdog's fourth expiry without ready holds the analog disabled and raises the new fault pin until en falls, and rst_n is released through two flops.
+     - startup and startup_mismatch rows; pytest cases of both posts; logic_bench row (sequences never_settles, both_due_halt and reset_phases); logic_reset row
 
 Cases found while closing the cold corner
 -----------------------------------------
@@ -465,3 +465,34 @@ No case changed the plan.
 
 Case V5 of the changed plan, the OTA's windup while V_cn is held at vdd, is mended by the clamp of F4.
 The cold mismatch run of the ac bench and the enable bench across mismatch are the sign-off rows tracking_mismatch and startup_mismatch, whose figures are in the results table of the README.
+
+Cases found while building the control logic
+--------------------------------------------
+
+No case changed the plan.
+The fault pin is the plan's own choice of showing a start that never settles on a pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The step narrower could never be taken. Every range wider than the narrowest is reached by a step wider, which bars the range it leaves until a restart, and a restart returns the range to the narrowest.
+     - minor
+     - The step narrower is removed, and the floor flag only holds the range while both flags are set. The logic bench counts no failure against the logic before and after the change.
+     - logic_bench row; `make range`
+   * - H2
+     - In the 1 ms ramp at sf, 5.5 V, −40 °C, ready rose at 848.5 µs with vdd at 4.67 V, inside the supply range, and the function bench failed it against its rule of 90% of the final vdd.
+     - minor
+     - The rule is a parameter of the function deck, unchanged for the limits file, and 4.5 V in `make function-ramp`.
+     - `make function-ramp`; pytest cases of the function post
+   * - H3
+     - The reset synchroniser and the edge from off to bias delay the analog enable by two clocks after a reset, so start-up at slow takes 33.8 to 34.0 µs, up from 31.8 to 32.0 µs.
+     - minor
+     - None needed; it stays under the 40 µs of the start-up budget.
+     - startup row at slow
