@@ -120,7 +120,7 @@ While en is low the filter draws 64 µA at tt (an operating point of the ac deck
 
 ## Setting up and running
 
-The project needs ngspice, xschem, Magic and Netgen, Verilator (for the control logic in d_cosim, built by ngspice's vlnggen script) and the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace.
+The project needs ngspice, xschem, Magic and Netgen, Verilator (for the control logic in d_cosim, built by ngspice's vlnggen script), Icarus Verilog (the logic bench), the OpenROAD flow scripts under FLOW_HOME with Yosys, OpenROAD and KLayout (the flow), the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace.
 On a fresh clone, these two commands set up and run everything:
 
 ```
@@ -139,6 +139,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make noise` | integrated output noise from 1 to 100 kHz, an estimate from .noise |
 | `make opamp_pm`, `make tune_pm`, `make startup`, `make enable`, `make function` | the other benches at the same settings |
 | `make function-late` | the function bench with vdd arriving 100 µs after vdd_dig, clk and en and ramping over 100 µs |
+| `make function-ramp` | the function bench with vdd ramping from zero over 1 ms while en is high, at tt and at sf, 5.5 V, −40 °C, high poly; it prints the range steps, the restarts, the range at the end and each tone's gain error, with the setting changed at 2050 µs |
 | `make range` | the range bench at ss and fs, 4.5 V, −40 °C: the logic pushed one range wider and back through its flags |
 | `make flags` | trip points of the range comparators, the settled window, flag delays and bias-good over a supply ramp at tt, the lowest supply at which the loop tunes at slow, and the spread of every trip across 40 mismatch samples at five corners (FLAG_SAMPLES=10 for a quick look), outside the limits file |
 | `make logic` | the self-checking Icarus bench of lofilter_ctrl against its reference model, and the reset test, built from source into build/logic/; it prints failures, the signal-cycles at which the two differ, and unknown_outputs, the output bits left unknown after reset |
