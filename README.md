@@ -88,7 +88,7 @@ The op-amp latch from the trapped state with both op-amps at vdd and all four un
 After a supply ramp the loop no longer starts with vctl low, because vctl is preset from a divider of low resistance (design failure note "Tuning loop started with vctl low after the supply ramp").
 
 The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en) kept ready low until 302.5 µs and then met the tones within 0.05 dB in the narrowest range; with en already high the preset of vctl does not act, and the loop starts from vctl low (design failure note "Tuning loop started with vctl low after the supply ramp").
-The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, ready was low for 7 µs, and the forced floor did not take it back into the range that had shown the ceiling (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.42% at ss and −0.75% at fs (run on commit 926fc26; ready first rose at 69.5 µs at both).
+The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, ready was low for 8 µs at ss and 7 µs at fs, and the forced floor held the range (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, control logic of commit 135bc3f; ready first rose at 72.5 µs at both).
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
 ## Ports
