@@ -8,6 +8,7 @@ module lofilter_ctrl #(
     parameter int STALL_CYCLES = 48,
     parameter int PRESET_CYCLES = 8,
     parameter int BIAS_LOSS_CYCLES = 4,
+    parameter int BIAS_WAIT_CYCLES = 16,
     parameter int RESTART_LIMIT = 3,
     parameter int RESEARCH_CYCLES = 1024
 ) (
@@ -33,6 +34,7 @@ module lofilter_ctrl #(
     localparam int STALL_BITS = $clog2(STALL_CYCLES + 1);
     localparam int PRESET_BITS = $clog2(PRESET_CYCLES + 1);
     localparam int LOSS_BITS = $clog2(BIAS_LOSS_CYCLES + 1);
+    localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES + 1);
     localparam int RESTART_BITS = $clog2(RESTART_LIMIT + 1);
     localparam int RESEARCH_BITS = $clog2(RESEARCH_CYCLES + 1);
 
@@ -106,6 +108,7 @@ module lofilter_ctrl #(
     mode_t                    mode, mode_next;
     logic [PRESET_BITS-1:0]   off_count;
     logic [LOSS_BITS-1:0]     loss;
+    logic [WAIT_BITS-1:0]     bias_wait;
     logic [RESTART_BITS-1:0]  restarts;
     logic [RESEARCH_BITS-1:0] research;
     logic [STALL_BITS-1:0]    stall;
@@ -115,6 +118,8 @@ module lofilter_ctrl #(
     logic                     lost;
     logic                     stalled;
     logic                     researching;
+    logic                     late;
+    logic                     counted;
 
     // the range search runs only in RUN with bias-good present; a bias-good gap shorter than
     // BIAS_LOSS_CYCLES freezes it, so that a glitch never resets the range under a running loop
@@ -122,6 +127,14 @@ module lofilter_ctrl #(
     assign lost        = mode == RUN && !bias_s && loss == LOSS_BITS'(BIAS_LOSS_CYCLES - 1);
     assign stalled     = tracking && !settled_s && !stepping && stall == STALL_BITS'(STALL_CYCLES - 1);
     assign researching = bias_s && armed && research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
+
+    // bias-good arriving late means that vdd ramped with the analog enabled and vctl unpreset, where
+    // the loop can settle with vcn near vss, so the run starts from one more preset
+    assign late = bias_wait == WAIT_BITS'(BIAS_WAIT_CYCLES);
+
+    // watchdog restarts count towards halt only once the supply has had its longest ramp, because
+    // a loop that tracks a ramp can hover at the edge of the settled window until vdd is up
+    assign counted = research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
 
     logic [1:0] range_q;
     localparam logic [1:0] WIDE = 2'd0, NARROW = 2'd1, NARROWEST = 2'd2;
@@ -131,9 +144,10 @@ module lofilter_ctrl #(
         if (!en_s)                                                        mode_next = OFF;
         else case (mode)
             OFF:  if (off_count == PRESET_BITS'(PRESET_CYCLES - 1))       mode_next = BIAS;
-            BIAS: if (bias_s)                                             mode_next = RUN;
+            BIAS: if (bias_s && late)                                     mode_next = OFF;
+                  else if (bias_s)                                        mode_next = RUN;
             RUN:  if (lost)                                               mode_next = OFF;
-                  else if (stalled && restarts == RESTART_BITS'(RESTART_LIMIT)) mode_next = HALT;
+                  else if (stalled && counted && restarts == RESTART_BITS'(RESTART_LIMIT)) mode_next = HALT;
                   else if (stalled)                                       mode_next = OFF;
                   else if (researching && range_q != NARROWEST)           mode_next = OFF;
             default: ;
@@ -147,6 +161,7 @@ module lofilter_ctrl #(
             mode      <= OFF;
             off_count <= PRESET_BITS'(PRESET_CYCLES - 1);
             loss      <= '0;
+            bias_wait <= '0;
             restarts  <= '0;
             research  <= '0;
             armed     <= 1'b1;
@@ -159,8 +174,11 @@ module lofilter_ctrl #(
             if (mode == RUN && !bias_s && !lost) loss <= loss + 1'b1;
             else                                 loss <= '0;
 
+            if (mode != BIAS || mode_next != BIAS) bias_wait <= '0;
+            else if (!late)                        bias_wait <= bias_wait + 1'b1;
+
             if (!en_s)                   restarts <= '0;
-            else if (stalled && restarts != RESTART_BITS'(RESTART_LIMIT)) restarts <= restarts + 1'b1;
+            else if (stalled && counted && restarts != RESTART_BITS'(RESTART_LIMIT)) restarts <= restarts + 1'b1;
             else if (done)               restarts <= '0;
 
             // one more search once the supply has had time to finish its ramp, counted over every

@@ -8,6 +8,7 @@ module lofilter_ctrl_model #(
     parameter int STALL_CYCLES = 48,
     parameter int PRESET_CYCLES = 8,
     parameter int BIAS_LOSS_CYCLES = 4,
+    parameter int BIAS_WAIT_CYCLES = 16,
     parameter int RESTART_LIMIT = 3,
     parameter int RESEARCH_CYCLES = 1024
 ) (
@@ -55,6 +56,7 @@ module lofilter_ctrl_model #(
     int stall_count;
     int restart_count;
     int bias_loss_count;
+    int bias_wait_count;
     int research_count;
     logic research_armed;
 
@@ -88,10 +90,11 @@ module lofilter_ctrl_model #(
     int stall_next;
     int restart_next;
     int bias_loss_next;
+    int bias_wait_next;
     int research_next;
     logic armed_next;
 
-    logic hold_over, call_wider, step, expired, research_due;
+    logic hold_over, call_wider, step, expired, research_due, counted;
 
     always_comb begin
         change = (fc_second == fc_previous) && (fc_second != code);
@@ -107,6 +110,8 @@ module lofilter_ctrl_model #(
         stall_next = stall_count;
         restart_next = restart_count;
         bias_loss_next = bias_loss_count;
+        bias_wait_next = 0;
+        counted = research_count + 1 >= RESEARCH_CYCLES;
         research_next = research_count;
         armed_next = research_armed;
 
@@ -141,7 +146,17 @@ module lofilter_ctrl_model #(
                     if (preset_count + 1 >= PRESET_CYCLES) mode_next = BIAS;
                     if (preset_count < PRESET_CYCLES) preset_next = preset_count + 1;
                 end
-                BIAS: if (bias_s) mode_next = RUN;
+                // a late bias-good means a ramp without preset, so one more preset first
+                BIAS: begin
+                    if (bias_s && bias_wait_count >= BIAS_WAIT_CYCLES) begin
+                        mode_next = OFF;
+                        preset_next = 0;
+                    end else if (bias_s) begin
+                        mode_next = RUN;
+                    end else begin
+                        bias_wait_next = bias_wait_count < BIAS_WAIT_CYCLES ? bias_wait_count + 1 : bias_wait_count;
+                    end
+                end
                 HALT: ;
                 RUN: begin
                     if (!bias_s) begin
@@ -191,12 +206,13 @@ module lofilter_ctrl_model #(
                             stall_next = stall_count + 1;
                         end
 
+                        // restarts count only once the supply has had its longest ramp
                         if (expired) begin
-                            if (restart_count >= RESTART_LIMIT) begin
+                            if (counted && restart_count >= RESTART_LIMIT) begin
                                 mode_next = HALT;
                             end else begin
                                 mode_next = OFF;
-                                restart_next = restart_count + 1;
+                                if (counted) restart_next = restart_count + 1;
                             end
                             preset_next = 0;
                         end else if (research_due) begin
@@ -243,6 +259,7 @@ module lofilter_ctrl_model #(
             stall_count <= 0;
             restart_count <= 0;
             bias_loss_count <= 0;
+            bias_wait_count <= 0;
             research_count <= 0;
             research_armed <= 1'b1;
         end else begin
@@ -266,6 +283,7 @@ module lofilter_ctrl_model #(
             stall_count <= stall_next;
             restart_count <= restart_next;
             bias_loss_count <= bias_loss_next;
+            bias_wait_count <= bias_wait_next;
             research_count <= research_next;
             research_armed <= armed_next;
         end

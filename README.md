@@ -107,14 +107,14 @@ The mismatch split by block, measured before finger c was added, is in doc/misma
 | en | input | vdd_dig | filter enable |
 | fc_sel[1:0] | input | vdd_dig | cutoff setting, k = fc_sel + 1 |
 | ready | output | vdd_dig | high once the cutoff has settled |
-| fault | output | vdd_dig | high when the tuning loop has not settled after three restarts; cleared by en low |
+| fault | output | vdd_dig | high when the tuning loop has not settled after three counted restarts; cleared by en low |
 
 The vcm pin comes straight from a res_high_po divider of its own with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF; the well biases come from a second divider.
 The analog blocks are enabled one clock after en is synchronised.
-vdd and vdd_dig may come up in either order: the up level shifters hold the analog off while vdd_dig is absent, and while vdd ramps with en already high the logic holds its start count, its range steps and ready until the bias-good flag is set.
+vdd and vdd_dig may come up in either order: the up level shifters hold the analog off while vdd_dig is absent, and while vdd ramps with en already high the logic holds its start count, its range steps and ready until the bias-good flag is set, and then presets vctl once more before the loop starts.
 While en is low, V_cn is held at vdd and vctl is preset from a divider in lofilter_vcp with a time constant of about 2.5 µs (3.6 µs at cold), so en should be low for about 12 µs after vdd is up for the fastest start.
 The enable bench starts exactly so, with en rising 12 µs after vdd is up.
-A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for eight clocks and started again. After three such restarts without ready the logic holds the analog disabled and raises fault until en falls, so the host must then clear en and may set it again.
+A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for eight clocks and started again. Once bias-good has been up for 1024 clocks, three more such restarts without ready make the logic hold the analog disabled and raise fault until en falls, so the host must then clear en and may set it again.
 ready rises once the loop has settled, 64 clocks after bias-good and 16 clocks after the last change of fc_sel, whichever is later; it falls during a range step until the loop has settled again, and it clears at once when en falls.
 While en is low the filter draws 64 µA at tt (an operating point of the ac deck with en low, schematic), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA) and the V_cp stage's resistors.
 
@@ -407,20 +407,23 @@ The logic is in one of four modes.
 | mode | analog_en | what it waits for |
 |---|---|---|
 | off | low | en_s high with the preset complete, then bias |
-| bias | high | bias_good synchronised, then run |
+| bias | high | bias_good synchronised, then run, or off for one more preset if it comes late |
 | run | high | the range search and the settling wait; ready can rise only here |
 | halt | low | en_s low; fault is high |
 
 At any edge with en_s low the logic goes to off.
 Off leaves for bias at the first edge with en_s high that comes at least PRESET_CYCLES (8) edges after off was entered, so the analog enable stays low for at least eight clocks whenever it falls and V_cn gets its full preset.
 Reset leaves the count complete, so an enable after reset is not delayed.
-Bias goes to run at the first edge with bias_good synchronised.
+Bias goes to run at the first edge with bias_good synchronised, unless more than BIAS_WAIT_CYCLES (16) edges have passed in bias.
+bias_good that late means that vdd ramped with the analog enabled, so vctl was never preset and the loop can settle with V_cn near vss, and the logic then returns to off for one more preset, which is not counted as a restart.
 analog_en is en_s while the mode is bias or run, narrow and narrowest give the range while en_s is high, and fault is high exactly in halt.
 
 In run, an edge with bias_good synchronised low freezes the range search, the watchdog, the settling count and ready, so a short dip changes nothing, except that a change of fc_sel still reloads the settling count and clears ready.
 At the fourth successive such edge the logic restarts, which means it returns to off and starts again from the narrowest range with a full preset.
 The watchdog counts the edges in run with bias_good high at which the loop is unsettled and no range step is taken, and clears on a settled edge or a step.
-At the 48th such edge (STALL_CYCLES) it restarts the loop and counts one restart, and the fourth expiry without ready having risen in between goes to halt instead, so three restarts are tried (RESTART_LIMIT).
+At the 48th such edge (STALL_CYCLES) it restarts the loop.
+From the edge of the second search on (below), each expiry counts one restart, and the fourth counted expiry without ready having risen in between goes to halt instead, so three counted restarts are tried (RESTART_LIMIT).
+Earlier expiries restart the loop without counting, because a loop that tracks a supply ramp of 1 ms can sit at the edge of the settled window until vdd is up.
 The restart count clears at an edge at which ready's register is high, and whenever en_s is low.
 The logic counts the edges with bias_good synchronised high since the enable, in every mode, and at the 1024th (RESEARCH_CYCLES) it searches once more from the narrowest range by a restart that is not counted, if it is then in run and not in the narrowest range.
 That edge is taken once for each enable, whatever the mode, and a restart already under way stands for the second search.
@@ -453,5 +456,6 @@ ready is that register gated by the raw en pin, so it falls at once with en.
 | STALL_CYCLES | 48 | unsettled edges before a restart |
 | PRESET_CYCLES | 8 | least time with analog_en low |
 | BIAS_LOSS_CYCLES | 4 | edges without bias-good before a restart |
+| BIAS_WAIT_CYCLES | 16 | edges in bias after which bias-good counts as late |
 | RESTART_LIMIT | 3 | restarts before halt |
 | RESEARCH_CYCLES | 1024 | edges of bias-good before the second search |
