@@ -81,12 +81,17 @@ module lofilter_ctrl #(
     end
 
     logic en_s, ceiling_s, floor_s, settled_s, bias_s;
+    logic settled;
 
     assign en_s      = en_sync[1];
     assign ceiling_s = ceiling_sync[1];
     assign floor_s   = floor_sync[1];
     assign settled_s = settled_sync[1];
     assign bias_s    = bias_sync[1];
+
+    // in the equilibrium with the replica off both current legs starve alike, so the window can
+    // report settled with vcn near vss; the floor flag is then set, and the loop counts as unsettled
+    assign settled = settled_s && !floor_s;
 
     // code taken after two equal samples, so that bits skewed across the synchroniser never pass a wrong value
     always_ff @(posedge clk or negedge rst_q_n) begin
@@ -125,7 +130,7 @@ module lofilter_ctrl #(
     // BIAS_LOSS_CYCLES freezes it, so that a glitch never resets the range under a running loop
     assign tracking    = mode == RUN && bias_s;
     assign lost        = mode == RUN && !bias_s && loss == LOSS_BITS'(BIAS_LOSS_CYCLES - 1);
-    assign stalled     = tracking && !settled_s && !stepping && stall == STALL_BITS'(STALL_CYCLES - 1);
+    assign stalled     = tracking && !settled && !stepping && stall == STALL_BITS'(STALL_CYCLES - 1);
     assign researching = bias_s && armed && research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
 
     // bias-good arriving late means that vdd ramped with the analog enabled and vctl unpreset, where
@@ -241,7 +246,7 @@ module lofilter_ctrl #(
             range_wait <= 1'b1;
         end else if (hold != '0) begin
             hold <= hold - 1'b1;
-        end else if (settled_s) begin
+        end else if (settled) begin
             range_wait <= 1'b0;
         end
     end
@@ -251,7 +256,7 @@ module lofilter_ctrl #(
     // low; a loop that has not settled for STALL_CYCLES since its last step is started again
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n)                                     stall <= '0;
-        else if (restart || (tracking && (settled_s || stepping))) stall <= '0;
+        else if (restart || (tracking && (settled || stepping))) stall <= '0;
         else if (tracking)                                stall <= stall + 1'b1;
     end
 
@@ -276,7 +281,7 @@ module lofilter_ctrl #(
         if (!rst_q_n)     done <= 1'b0;
         else if (restart) done <= 1'b0;
         else if (frozen)  done <= done && !change;
-        else              done <= tracking && wait_count == '0 && !change && !range_wait && !stepping && settled_s;
+        else              done <= tracking && wait_count == '0 && !change && !range_wait && !stepping && settled;
     end
 
     // outputs

@@ -65,6 +65,10 @@ module lofilter_ctrl_model #(
     assign ceiling_s = ceiling_sync[1];
     assign floor_s = floor_sync[1];
     assign settled_s = settled_sync[1];
+
+    // settled counts only with the floor flag clear
+    logic settled;
+    assign settled = settled_s & ~floor_s;
     assign bias_s = bias_sync[1];
 
     // outputs
@@ -187,17 +191,17 @@ module lofilter_ctrl_model #(
                             hold_next = RANGE_HOLD_CYCLES;
                             stale_next = 1'b1;
                             range_next = range_index - 2'd1;
-                        end else if (hold_over && stale && settled_s) begin
+                        end else if (hold_over && stale && settled) begin
                             stale_next = 1'b0;
                         end
 
                         // settling count and ready
                         if (change && settle_count < CHANGE_CYCLES) settle_next = CHANGE_CYCLES;
                         else if (settle_count > 0) settle_next = settle_count - 1;
-                        ready_next = (settle_count == 0) && !change && !stale && !step && settled_s;
+                        ready_next = (settle_count == 0) && !change && !stale && !step && settled;
 
                         // watchdog
-                        if (step || settled_s) begin
+                        if (step || settled) begin
                             stall_next = 0;
                         end else if (stall_count + 1 >= STALL_CYCLES) begin
                             expired = 1'b1;

@@ -633,6 +633,36 @@ module logic_bench;
         end_sequence();
     endtask
 
+    // the equilibrium with the replica off: settled and floor both set, which must never give ready
+    task automatic replica_off_settle();
+        int restarts_seen;
+        bit ready_seen;
+        begin_sequence("replica_off_settle");
+        fc_sel = 2'd2;
+        force_settled = 1;
+        force_floor = 1;
+        en = 1'b1;
+        restarts_seen = 0;
+        ready_seen = 1'b0;
+        repeat (200) begin
+            logic was_enabled;
+            was_enabled = analog_en;
+            edges(1);
+            if (ready === 1'b1) ready_seen = 1'b1;
+            if (was_enabled === 1'b1 && analog_en === 1'b0) restarts_seen++;
+        end
+        if (ready_seen || restarts_seen < 2) begin
+            $display("sequence %s: ready %0s and %0d restarts in 200 cycles with settled and floor set",
+                     sequence_name, ready_seen ? "rose" : "stayed low", restarts_seen);
+            failures++;
+            sequence_failures++;
+        end
+        force_settled = -1;
+        force_floor = -1;
+        wait_ready(200);
+        end_sequence();
+    endtask
+
     task automatic never_settles_loop();
         begin_sequence("never_settles");
         fc_sel = 2'd1;
@@ -996,6 +1026,7 @@ module logic_bench;
         bias_losses();
         slow_ramp();
         ramp_restarts();
+        replica_off_settle();
         never_settles_loop();
         short_enable_drops();
         dips_after_steps();

@@ -189,7 +189,7 @@ The narrow and narrowest pins select the range: wide with both low, narrow with 
 The replica's fingers follow the range with their enable tied high, so the ratio of a unit to the replica does not change with the range.
 `make window` sweeps one unit in each range at fourteen corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
 The flags trip at V_cn within 0.30 V of vdd (ceiling) and at 0.35 V of overdrive on the weaker device (floor), and a range counts as legal when it keeps 50 mV from both.
-The logic starts every enable in the narrowest range, steps one range wider while the ceiling flag holds and one range narrower while the floor flag holds once the loop has settled, so the range it settles in is the narrowest one whose V_cn stays under the ceiling.
+The logic starts every enable in the narrowest range and steps one range wider while the ceiling flag holds, so the range it settles in is the narrowest one whose V_cn stays under the ceiling.
 `make window` counts a range as toggling when a wider step lands on a floor trip or a narrower step on a ceiling trip.
 No corner toggles, and every corner has a legal range.
 The table gives the range that the logic settles in at each corner, from `make window` on the schematic.
@@ -420,7 +420,9 @@ analog_en is en_s while the mode is bias or run, narrow and narrowest give the r
 
 In run, an edge with bias_good synchronised low freezes the range search, the watchdog, the settling count and ready, so a short dip changes nothing, except that a change of fc_sel still reloads the settling count and clears ready.
 At the fourth successive such edge the logic restarts, which means it returns to off and starts again from the narrowest range with a full preset.
-The watchdog counts the edges in run with bias_good high at which the loop is unsettled and no range step is taken, and clears on a settled edge or a step.
+The loop counts as settled at an edge at which loop_settled_s is high and floor_s is low.
+In the tuning loop's second equilibrium, with the replica off and V_cn near vss, both current legs starve alike and the window can report settled, while the floor flag then shows the missing overdrive.
+The watchdog counts the edges in run with bias_good high at which the loop does not count as settled and no range step is taken, and clears on a settled edge or a step.
 At the 48th such edge (STALL_CYCLES) it restarts the loop.
 From the edge of the second search on (below), each expiry counts one restart, and the fourth counted expiry without ready having risen in between goes to halt instead, so three counted restarts are tried (RESTART_LIMIT).
 Earlier expiries restart the loop without counting, because a loop that tracks a supply ramp of 1 ms can sit at the edge of the settled window until vdd is up.
@@ -432,28 +434,22 @@ With en high, vdd must therefore reach its final value within 1 ms of crossing t
 At an edge at which both fall due, the watchdog's restart stands for the second search.
 
 At every edge that leaves run, and in every other mode, the range returns to narrowest, the persistence and hold counts to zero, the settling count to START_CYCLES (64), and ready's register to low.
-In run with bias_good high, the range steps as follows:
-
-| step | called at an edge when |
-|---|---|
-| one range wider | ceiling_s is high, floor_s low, the range is not wide, and the hold after the last step is over |
-| one range narrower | floor_s is high, ceiling_s low, loop_settled_s high, the range is not narrowest, the next narrower range has not shown the ceiling since the loop started, and the hold is over |
-
-A step is taken at the fourth successive edge that calls for the same direction (PERSIST_CYCLES). An edge that calls for nothing clears the run of calls, and a call for the other direction starts a new run.
-A step wider marks the range it leaves as having shown the ceiling.
-After a step, the next four edges (RANGE_HOLD_CYCLES) call for nothing, and the settled flag counts as stale until the first edge after them at which loop_settled_s is high.
+In run with bias_good high, an edge calls for a step one range wider when ceiling_s is high, floor_s is low, the range is not wide, and the hold after the last step is over.
+The step is taken at the fourth successive edge that calls for it (PERSIST_CYCLES), and an edge that does not call for it starts the count again.
+The search never steps narrower within one run, so a ceiling trip in one range and a floor trip in the next cannot toggle, and with both flags set the range holds.
+After a step, the next four edges (RANGE_HOLD_CYCLES) call for nothing, and the settled flag counts as stale until the first edge after them at which the loop counts as settled.
 
 The settling count starts at 64 on entering run and falls by one at each edge with bias_good high, and a change reloads it with 16 (CHANGE_CYCLES) if it is below that.
-ready's register is set at an edge at which the count is zero, no change is seen, the settled flag is not stale, no step is taken and loop_settled_s is high, and it is cleared at any edge at which one of these fails.
+ready's register is set at an edge at which the count is zero, no change is seen, the settled flag is not stale, no step is taken and the loop counts as settled, and it is cleared at any edge at which one of these fails.
 ready is that register gated by the raw en pin, so it falls at once with en.
 
 | parameter | value | clocks at 1 MHz |
 |---|---|---|
 | START_CYCLES | 64 | 64 µs from bias-good to the earliest ready |
 | CHANGE_CYCLES | 16 | after a change of fc_sel |
-| PERSIST_CYCLES | 4 | a flag's successive calls for one step |
+| PERSIST_CYCLES | 4 | successive calls for one step |
 | RANGE_HOLD_CYCLES | 4 | after a step |
-| STALL_CYCLES | 48 | unsettled edges before a restart |
+| STALL_CYCLES | 48 | edges not settled before a restart |
 | PRESET_CYCLES | 8 | least time with analog_en low |
 | BIAS_LOSS_CYCLES | 4 | edges without bias-good before a restart |
 | BIAS_WAIT_CYCLES | 16 | edges in bias after which bias-good counts as late |
