@@ -1,0 +1,16 @@
+Settled reported in the equilibrium with the replica off
+========================================================
+
+The first run of `make function-ramp` at sf, 5.5 V, −40 °C and high poly (vdd ramping from zero over 1 ms with en high, control logic of commit b7800b6) raised ready at 848.5 µs with vdd at 4.67 V, dropped it at 880.5 µs, and restarted the loop through the watchdog at 927.5 and 1002.5 µs.
+The tones met the Butterworth within 0.05 dB once ready rose again at 1078.5 µs in the narrowest range.
+A copy of the deck with the tuning nodes saved up to 850 µs showed the cause.
+The logic enabled the analog at 24.5 µs, with vdd at 0.1 V, to wait for bias-good, so vctl was never preset.
+V_cn stayed near vss while vdd rose and was 0.50 V at 820 µs with V_cp at 4.0 V, so both replica devices were off and the servo had lost the replica's midpoint (1.60 V against vcm at 2.25 V).
+Both I_t legs then starved alike in their mirror's degeneration, rep_top and ref_top sat within 1 mV of each other at 3.89 V, and the settled window reported settled from 760.8 µs, while the floor flag was set from 379.5 µs on.
+The watchdog restarts only a loop that is not settled, so it waited until the rising supply moved the two tops apart.
+After the first restart the loop tracked the 5.5 V/ms ramp with rep_top 17.6 mV over ref_top, at the edge of the settled window, and the watchdog restarted it once more before vdd was up.
+
+Fix: lofilter_ctrl now counts the loop as settled only while the floor flag is clear, so this equilibrium never gives ready and the watchdog restarts it from a preset, whatever brought the loop there.
+bias-good that arrives more than 16 clocks after the analog enable means that vdd ramped with vctl unpreset, and the logic then presets once more before the run starts.
+Watchdog restarts count towards halt only from the edge of the second search on, 1024 clocks of bias-good after the enable, so the restarts of a loop that tracks a ramp cannot use up the three that are allowed.
+The logic bench covers the three rules with the sequences replica_off_settle, late_bias and never_settles.
