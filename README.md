@@ -87,8 +87,8 @@ With en high and no preset, the enabled circuit has a second DC equilibrium with
 The op-amp latch from the trapped state with both op-amps at vdd and all four units on, at slow and at sf, 4.5 V, −40 °C, is gone: vcm has a divider of its own, so the array well junctions lift only the wells (design failure note "Op-amps latched through the well junctions at slow").
 After a supply ramp the loop no longer starts with vctl low, because vctl is preset from a divider of low resistance (design failure note "Tuning loop started with vctl low after the supply ramp").
 
-The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en) kept ready low until 302.5 µs and then met the tones within 0.05 dB in the narrowest range; with en already high the preset of vctl does not act, and the loop starts from vctl low (design failure note "Tuning loop started with vctl low after the supply ramp").
-The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, ready was low for 8 µs at ss and 7 µs at fs, and the forced floor held the range (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, control logic of commit 135bc3f; ready first rose at 72.5 µs at both).
+The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en, control logic of commit c8d5916) kept ready low until 262.5 µs and then met the tones within 0.053 dB in the narrowest range. bias-good came late there, so the logic disabled the analog at 186.5 µs for one more preset of vctl before the loop started (design failure notes "Tuning loop started with vctl low after the supply ramp" and "Settled reported in the equilibrium with the replica off").
+The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, with ready low for 8 µs at ss and 7 µs at fs, and the forced floor held the range and kept ready low for its 10 µs, because the loop does not count as settled while the floor flag is set (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, control logic of commit c8d5916; ready first rose at 72.5 µs at both).
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
 ## Ports
@@ -272,7 +272,7 @@ Each window comparator asserts that rep_top is on the inner side of its edge, an
 
 The floor is read against a threshold reference, one array NMOS and one array PMOS of the unit's size, each diode-connected from vcm at 0.2 µA in its own well, so that it follows the thresholds across process and temperature.
 The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA).
-The hysteresis switches of lofilter_vt_ref and lofilter_ceiling_ref are held at their trip side in lofilter_flags, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, and a range that has shown the ceiling is not entered again in the same enable.
+The hysteresis switches of lofilter_vt_ref and lofilter_ceiling_ref are held at their trip side in lofilter_flags, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, and the search never steps narrower within one run.
 The ceiling levels are 6 × 79 kΩ of high-po at about 0.6 µA from each rail in lofilter_ceiling_ref, and the settled window is 24 kΩ at the same current in lofilter_window, so both move with the poly corner.
 Each window edge is decided by lofilter_comp_win, which has a 40/4 µm PMOS pair and 4/8 µm loads, behind the 20/10 µm followers and 8/16 µm sinks of lofilter_window, for about 2.5 mV of spread per edge (design failure note "Settled window narrower than its comparators' offset").
 The followers put 200 µm² of gate on each of ref_top and rep_top, against the 2000 µm² of the tuning OTA's own pair, and the followers' gain bootstraps most of it.
