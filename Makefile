@@ -109,7 +109,7 @@ function-late: netlist ctrl
 
 # vdd ramps over 1 ms from zero with en already high, at tt and at sf, 5.5 V, -40 C, high poly; the
 # setting changes after the second search that follows bias-good by 1024 clocks
-RAMP = --param vdd_ramp=1000u --param change=2050u --param ready_vdd_min=4.5
+RAMP = --param vdd_ramp=1000u --param change=2050u
 
 function-ramp: netlist ctrl
 	$(PYTHON) benches/run.py function --process tt --vdd 5.0 --temp 27 --passive typ --vdd-dig 1.8 $(RAMP)

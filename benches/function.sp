@@ -9,9 +9,6 @@ lofilter function with its control logic, power-up at k = 2, then k = 4
 .param vdd_delay=0 vdd_ramp=10u
 .param shift={vdd_delay + vdd_ramp - 10u}
 .param change={200u + shift}
-* ready must stay low below this supply; make function-ramp lowers it to the 4.5 V minimum, because
-* over a 1 ms ramp the loop settles at a legal supply before vdd is up
-.param ready_vdd_min={0.9 * vdd}
 vdd vdd 0 pwl(0 0 {vdd_delay} 0 {vdd_delay + vdd_ramp} {vdd})
 vdd_dig vdd_dig 0 pwl(0 0 10u {vdd_dig})
 
@@ -42,7 +39,6 @@ vsel1 fc_sel1 0 pwl(0 0 {change} 0 {change + 5n} {vdd_dig})
 vsel0 fc_sel0 0 pwl(0 0 1u 0 1.005u {vdd_dig})
 * the change time in microseconds, for the post script
 vchange change_us 0 {change * 1e6}
-vready_min ready_vdd_min 0 {ready_vdd_min}
 
 * lofilter_ctrl through verilator, one input and one output vector
 abridge_in [clk rst_n en fc_sel1 fc_sel0 ceiling floor settled bias_good]
@@ -69,7 +65,7 @@ xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 na
 .control
 set wr_singlescale
 set wr_vecnames
-save vout_p vout_n vin_p vin_n ready vdd_dig vdd narrow narrowest en analog_en fault change_us ready_vdd_min xdut.xtuning.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
+save vout_p vout_n vin_p vin_n ready vdd_dig vdd narrow narrowest en analog_en fault change_us xdut.xtuning.ref_top xdut.rep_bot @r.xdut.xtuning.xtune.xrref0.x0.rbody[i]
 run
 let vout = v(vout_p) - v(vout_n)
 let vin = v(vin_p) - v(vin_n)
@@ -81,7 +77,5 @@ let c_pf = sqrt(c1 * c2) * 1e12
 echo "c_pf = $&c_pf"
 let change_time = v(change_us)[0]
 echo "change_us = $&change_time"
-let ready_floor = v(ready_vdd_min)[0]
-echo "ready_vdd_min = $&ready_floor"
 .endc
 .end

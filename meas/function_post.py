@@ -15,6 +15,7 @@ SETTINGS = (
     (2, (20e3, 100e3)),
     (4, (20e3, 200e3)),
 )
+SUPPLY_UP = 0.9  # of the final vdd, below which ready must stay low
 
 
 def ready_high(table):
@@ -28,12 +29,12 @@ def rises(time, high):
     return time[edges]
 
 
-def windows(table, change_s, ready_vdd_min):
+def windows(table, change_s):
     """One window for each setting, starting where ready rises, the second after the setting change."""
     time = table["time"]
     high = ready_high(table)
     if "v(vdd)" in table:
-        ramping = table["v(vdd)"] < ready_vdd_min
+        ramping = table["v(vdd)"] < SUPPLY_UP * table["v(vdd)"][-1]
         if (high & ramping).any():
             at = time[np.argmax(high & ramping)]
             raise DataError(f"ready is high at {at * 1e6:.1f} us while vdd is still ramping")
@@ -66,9 +67,9 @@ def steps_and_restarts(table):
     yield f"fault_end = {int(table['v(fault)'][-1] > half[-1])}"
 
 
-def gain_errors_db(table, c_farad, change_s, ready_vdd_min):
+def gain_errors_db(table, c_farad, change_s):
     time = table["time"]
-    for (k, judged), (start, stop) in zip(SETTINGS, windows(table, change_s, ready_vdd_min)):
+    for (k, judged), (start, stop) in zip(SETTINGS, windows(table, change_s)):
         inside = (time >= start) & (time <= stop)
         if time[-1] < stop:
             raise DataError(f"the run ends before the k = {k} window")
@@ -87,7 +88,7 @@ def gain_errors_db(table, c_farad, change_s, ready_vdd_min):
 
 
 def measure(folder):
-    c_pf, change_us, ready_vdd_min = need(read_figures(folder / "run.log"), "c_pf", "change_us", "ready_vdd_min")
+    c_pf, change_us = need(read_figures(folder / "run.log"), "c_pf", "change_us")
     table = read_table(folder / "function.txt")
     for edge in rises(table["time"], ready_high(table)):
         yield f"ready_rise_us = {edge * 1e6:.2f}"
@@ -95,7 +96,7 @@ def measure(folder):
     # 0 wide, 1 narrow, 2 narrowest
     index = np.where(table["v(narrowest)"] > half, 2, np.where(table["v(narrow)"] > half, 1, 0))
     yield from steps_and_restarts(table)
-    for k, frequency, cutoff, start, error in gain_errors_db(table, c_pf * 1e-12, change_us * 1e-6, ready_vdd_min):
+    for k, frequency, cutoff, start, error in gain_errors_db(table, c_pf * 1e-12, change_us * 1e-6):
         position = np.searchsorted(table["time"], start)
         yield f"target_khz_k{k} = {cutoff / 1e3:.3f}"
         yield f"range_k{k} = {int(index[position])}"

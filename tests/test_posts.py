@@ -59,7 +59,6 @@ def test_noise_correction_needs_every_finger():
 
 
 CHANGE_S = 150e-6
-READY_VDD_MIN = 4.5
 
 
 def function_run(cutoff_scale, ready_low_at=None):
@@ -85,7 +84,7 @@ def function_run(cutoff_scale, ready_low_at=None):
 
 
 def errors_of(table, c_farad):
-    return {(k, f): error for k, f, _, _, error in function_post.gain_errors_db(table, c_farad, CHANGE_S, READY_VDD_MIN)}
+    return {(k, f): error for k, f, _, _, error in function_post.gain_errors_db(table, c_farad, CHANGE_S)}
 
 
 def test_function_gain_error_is_zero_on_target():
@@ -96,7 +95,7 @@ def test_function_gain_error_is_zero_on_target():
 
 def test_function_windows_start_where_ready_rises():
     table, _ = function_run(1.0)
-    (first, _), (second, _) = function_post.windows(table, CHANGE_S, READY_VDD_MIN)
+    (first, _), (second, _) = function_post.windows(table, CHANGE_S)
     assert first == pytest.approx(82e-6, abs=1e-8)
     assert second == pytest.approx(170e-6, abs=1e-8)
 
@@ -105,7 +104,7 @@ def test_function_first_window_takes_the_last_rise_before_the_change():
     table, _ = function_run(1.0)
     time = table["time"]
     table["v(ready)"][(time > 20e-6) & (time < 30e-6)] = 1.8
-    (first, _), _ = function_post.windows(table, CHANGE_S, READY_VDD_MIN)
+    (first, _), _ = function_post.windows(table, CHANGE_S)
     assert first == pytest.approx(82e-6, abs=1e-8)
 
 
@@ -170,16 +169,6 @@ def test_function_fails_when_ready_rises_while_vdd_ramps():
     table["v(vdd)"] = np.clip(table["time"] / 100e-6, 0, 1) * 5.0
     with pytest.raises(DataError, match="ramping"):
         errors_of(table, c_farad)
-
-
-def test_function_ready_floor_is_the_given_supply():
-    table, c_farad = function_run(1.0)
-    # vdd reaches 4.6 V at 82 us, where ready rises, and 5.5 V at the end
-    table["v(vdd)"] = np.clip(4.6 + (table["time"] - 82e-6) / 100e-6 * 0.9, 0, 5.5)
-    (first, _), _ = function_post.windows(table, CHANGE_S, 4.5)
-    assert first == pytest.approx(82e-6, abs=1e-8)
-    with pytest.raises(DataError, match="ramping"):
-        function_post.windows(table, CHANGE_S, 4.95)
 
 
 def test_thd_post_needs_the_tone(tmp_path, monkeypatch):
