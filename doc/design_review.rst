@@ -425,7 +425,7 @@ The limits then gained the cold corner (ss, 4.5 V, −40 °C, high poly and MIM)
    * - F3
      - The ceiling margin shrinks by about half of any drop in vdd, so a slow supply ramp with en high can fix a range found before vdd is up.
      - serious in behaviour
-     - lofilter_ctrl searches once more from the narrowest range at the 1024th clock of bias-good after the enable if the range is not then the narrowest, and the datasheet allows en high during a ramp that ends within 1 ms of the bias-good trip. In the 1 ms ramp at tt the watchdog restarted the loop at 918.5 and 999.5 µs, and the logic ended in the narrowest range, as in the review's run.
+     - lofilter_ctrl searches once more from the narrowest range at the 1024th clock of bias-good after the enable if the range is not then the narrowest, and the datasheet allows en high during a ramp that ends within 1 ms of the bias-good trip. In the 1 ms ramp at tt the logic preset once more when bias-good came at 835.5 µs, stepped wider while vdd rose, was restarted by the watchdog at 921.5 and 1000.5 µs, and ended in the narrowest range with ready at 1076.5 µs.
      - logic_bench row (sequences slow_ramp and ramp_restarts); `make function-ramp` at tt and at sf, 5.5 V, −40 °C
    * - F4
      - Start-up at slow took 42.9 to 43.9 µs against the 40 µs budget, because the tuning OTA wound up while V_cn was pinned in the two ranges that were too narrow. The startup post judged settling against each run's own last value, so a loop pinned in a range too narrow passed it. The watchdog restarts in silence, and rst_n is released without a synchroniser.
@@ -487,11 +487,16 @@ The fault pin is the plan's own choice of showing a start that never settles on 
      - The step narrower is removed, and the floor flag only holds the range while both flags are set. The logic bench counts no failure against the logic before and after the change.
      - logic_bench row; `make range`
    * - H2
-     - In the 1 ms ramp at sf, 5.5 V, −40 °C, ready rose at 848.5 µs with vdd at 4.67 V, inside the supply range, and the function bench failed it against its rule of 90% of the final vdd.
-     - minor
-     - The rule is a parameter of the function deck, unchanged for the limits file, and 4.5 V in `make function-ramp`.
-     - `make function-ramp`; pytest cases of the function post
+     - In the 1 ms ramp at sf, 5.5 V, −40 °C, the analog was enabled from 24.5 µs to wait for bias-good, so vctl was never preset, and the loop rested in the equilibrium with the replica off (V_cn at 0.50 V at 820 µs). Both I_t legs starved alike, the window reported settled from 760.8 µs with the floor flag set, and ready rose at 848.5 µs until the rising supply moved the two tops apart.
+     - serious
+     - The loop counts as settled only with the floor flag clear, so this equilibrium never gives ready and the watchdog restarts it, and bias-good more than 16 clocks after the enable brings one more preset before the run. The same run now presets at 783.5 µs and raises ready at 1069.5 µs in the narrowest range.
+     - logic_bench row (sequences replica_off_settle and late_bias); `make function-ramp`
    * - H3
+     - While vdd rose at 5.5 V/ms the loop tracked with rep_top about 17.6 mV over ref_top, at the edge of the settled window, so the watchdog restarted it three times before vdd was up. With every restart counted, one more would have halted the part on a legal ramp.
+     - serious
+     - Restarts count towards halt only from the edge of the second search on, 1024 clocks of bias-good after the enable.
+     - logic_bench row (sequences never_settles and restarts_midway); `make function-ramp` at sf
+   * - H4
      - The reset synchroniser and the edge from off to bias delay the analog enable by two clocks after a reset, so start-up at slow takes 33.8 to 34.0 µs, up from 31.8 to 32.0 µs.
      - minor
      - None needed; it stays under the 40 µs of the start-up budget.
