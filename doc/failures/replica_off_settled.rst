@@ -1,8 +1,8 @@
 Settled reported in the equilibrium with the replica off
 ========================================================
 
-The first run of `make function-ramp` at sf, 5.5 V, −40 °C and high poly (vdd ramping from zero over 1 ms with en high, control logic of commit b7800b6) raised ready at 848.5 µs with vdd at 4.67 V, dropped it at 880.5 µs, and restarted the loop through the watchdog at 927.5 and 1002.5 µs.
-The tones met the Butterworth within 0.05 dB once ready rose again at 1078.5 µs in the narrowest range.
+The first run of `make function-ramp` at sf, 5.5 V, −40 °C and high poly (vdd ramping from zero over 1 ms with en high, control logic of commit fc7b6ec) failed the function bench's check that ready stays low while vdd is under 90% of its final value, because ready rose at 848.5 µs with vdd at 4.67 V.
+A second run with that check lowered to 4.5 V, which was withdrawn once the cause was known, showed ready falling again at 880.5 µs and the watchdog restarting the loop at 927.5 and 1002.5 µs, and the tones met the Butterworth within 0.05 dB once ready rose again at 1078.5 µs in the narrowest range.
 A copy of the deck with the tuning nodes saved up to 850 µs showed the cause.
 The logic enabled the analog at 24.5 µs, with vdd at 0.1 V, to wait for bias-good, so vctl was never preset.
 V_cn stayed near vss while vdd rose and was 0.50 V at 820 µs with V_cp at 4.0 V, so both replica devices were off and the servo had lost the replica's midpoint (1.60 V against vcm at 2.25 V).
