@@ -24,7 +24,7 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit 0a6744d).
+Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit 952af5f).
 The resistor core is simulated from its extracted layout (Magic, capacitance only) in every row, and every other block from its schematic, with estimated wire capacitance on the nets outside the core.
 signoff prints these rows as met on the schematic, because the blocks around the core have no layout.
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
@@ -43,18 +43,20 @@ Across the enable bench's mismatch samples at cold, where the narrowest range ke
 | op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.9° | 79.4° | met |
 | tuning loop phase margin, V_cp stage included | ≥ 45° | 80.7° | 80.5° | 69.9° | 75.6° | met |
 | local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.8° | 79.8° | 78.1° | 78.5° | met |
-| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 8.6 to 16.5 µs | 31.8 to 32.0 µs | 13.9 to 16.1 µs | 12.0 to 14.0 µs | met |
-| start-up after a normal enable, 10 mismatch samples | ≤ 50 µs | 16.2 to 17.9 µs | 31.3 to 32.9 µs | | 16.1 to 24.9 µs | met |
+| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 10.7 to 18.4 µs | 33.8 to 34.0 µs | 15.8 to 17.7 µs | 13.9 to 15.6 µs | met |
+| start-up after a normal enable, 10 mismatch samples | ≤ 50 µs | 15.8 to 18.1 µs | 32.3 to 33.9 µs | | 15.5 to 23.9 µs | met |
 | supply current, all units on | ≤ 1.2 mA | 0.975 mA | | | | met |
 | function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.053 dB | 0.011 to 0.099 dB | −0.005 to 0.064 dB | 0.005 to 0.035 dB | met |
 | drawn core: each array against k times the replica, across the window (lofilter_rcore.toml) | ±4% | −1.21% | −1.39% | −0.99% | | met |
 | model against transistors | ±3 dB | | | | | not built yet |
-| logic bench and reset test | 0 | | | | | not built yet |
-| flow violations and slack | 0, ≥ 0 ns | | | | | not built yet |
+| logic bench failures and unknown outputs after reset (Icarus, no corner) | 0 | 0 and 0 | | | | met |
+| flow violations, and worst setup or hold slack at the flow's slow and fast corners | 0, ≥ 0 ns | 0, +0.180 ns | | | | met |
 
-The run took 24.8 minutes: 19 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1321 s and which ended SIGNOFF OPEN.
+The run took 23.0 minutes: 17 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1188 s and which ended SIGNOFF OPEN.
 The drawn core's own limits have no cold corner.
-Every item that failed there stands on the pending list (the model, logic and flow rows, which are not built yet), and both planted circuit faults (the Miller capacitors at a quarter of their area, and a replica of three units in series, drawn as well as typed) were caught.
+The only item that failed there, model_agreement, stands on the pending list, and all three planted faults (the Miller capacitors at a quarter of their area, a replica of three units in series, drawn as well as typed, and the unit_en thermometer off by one, which the logic bench caught with 18865 failures) were caught.
+The logic bench ran 29341 cycles. The flow took 150 s and left a setup slack of 157.8 ns at slow and 159.3 ns at fast and a hold slack of 0.408 ns at slow and 0.180 ns at fast, on an 800 ns clock with the derate.
+The startup row is about 2 µs slower than in the run of commit 0a6744d, because the reset synchroniser and the step from off to bias each add one clock after the bench's reset, and the enable bench, which raises en long after reset, moved by about 1 µs at slow.
 The mismatch samples of the extracted core are not the schematic's samples, because the extraction numbers the devices afresh and each device takes its own draw.
 
 The extraction moves tracking and THD little.
