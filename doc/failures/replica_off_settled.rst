@@ -14,3 +14,4 @@ Fix: lofilter_ctrl now counts the loop as settled only while the floor flag is c
 bias-good that arrives more than 16 clocks after the analog enable means that vdd ramped with vctl unpreset, and the logic then presets once more before the run starts.
 Watchdog restarts count towards halt only from the edge of the second search on, 1024 clocks of bias-good after the enable, so the restarts of a loop that tracks a ramp cannot use up the three that are allowed.
 The logic bench covers the three rules with the sequences replica_off_settle, late_bias and never_settles.
+On commit 952af5f the same run presets once more at 783.5 µs, is restarted by the watchdog, uncounted, at 842.5, 916.5 and 993.5 µs while vdd rises, and raises ready at 1069.5 µs in the narrowest range, with every tone within 0.051 dB (`make function-ramp`).

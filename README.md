@@ -90,6 +90,21 @@ The op-amp latch from the trapped state with both op-amps at vdd and all four un
 After a supply ramp the loop no longer starts with vctl low, because vctl is preset from a divider of low resistance (design failure note "Tuning loop started with vctl low after the supply ramp").
 
 The late-supply run (`make function-late`, tt, vdd from 100 to 200 µs after vdd_dig, clk and en, control logic of commit c8d5916) kept ready low until 262.5 µs and then met the tones within 0.053 dB in the narrowest range. bias-good came late there, so the logic disabled the analog at 186.5 µs for one more preset of vctl before the loop started (design failure notes "Tuning loop started with vctl low after the supply ramp" and "Settled reported in the equilibrium with the replica off").
+The ramp runs (`make function-ramp`, commit 952af5f) ramp vdd from zero over 1 ms with en high from 15 µs, and change the setting from k = 2 to k = 4 at 2050 µs.
+
+| figure | tt, 5.0 V, 27 °C | sf, 5.5 V, −40 °C, high poly |
+|---|---|---|
+| one more preset on the late bias-good | 835.5 µs | 783.5 µs |
+| range steps | narrow at 853.5 µs, wide at 861.5 µs, narrow at 937.5 µs | none |
+| watchdog restarts, not counted | 921.5 and 1000.5 µs | 842.5, 916.5 and 993.5 µs |
+| ready rises | 1076.5 µs | 1069.5 µs |
+| range at the end, fault | narrowest, low | narrowest, low |
+| gain error, k = 2, 20 and 100 kHz | 0.006 and 0.032 dB | 0.010 and 0.041 dB |
+| gain error, k = 4, 20 and 200 kHz | 0.001 and 0.053 dB | 0.000 and 0.051 dB |
+
+At both corners the loop tracked the rising supply with rep_top near the edge of the settled window, so the watchdog restarted it until vdd was up, and the last restart put it in the narrowest range before the second search fell due, which then did not act.
+The second search itself is shown by the logic bench, with the flags that a slower ramp gives (sequences slow_ramp and ramp_restarts).
+
 The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, with ready low for 8 µs at ss and 7 µs at fs, and the forced floor held the range and kept ready low for its 10 µs, because the loop does not count as settled while the floor flag is set (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, control logic of commit c8d5916; ready first rose at 72.5 µs at both).
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
