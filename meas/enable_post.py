@@ -1,16 +1,12 @@
 """Post script of the enable bench: settling of the unit conductance after a normal enable, and its final state."""
 import sys
 
-from meas.function_post import rises
+from meas.logic_trace import logic_high, rises
 from meas.settling import settle_time
 from meas.spicedata import DataError, read_table, run_post
 from meas.startup_post import BAND, range_at_end, reference_product
 
 HOLD_S = 10e-6  # in the band this long before the end, so that the last value is final
-
-
-def logic_high(table, name):
-    return table[f"v({name})"] > 0.5 * table["v(vdd_dig)"]
 
 
 def enable_time(table):

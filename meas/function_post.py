@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from meas.cutoff import target_hz
+from meas.logic_trace import logic_high, range_index, rises
 from meas.spicedata import DataError, need, read_figures, read_table, run_post
 from meas.tones import butterworth_gain, tone_amplitudes
 
@@ -18,21 +19,10 @@ SETTINGS = (
 SUPPLY_UP = 0.9  # of the final vdd, below which ready must stay low
 
 
-def ready_high(table):
-    """ready above half the logic supply, sample by sample."""
-    return table["v(ready)"] > 0.5 * table["v(vdd_dig)"]
-
-
-def rises(time, high):
-    """Times at which a logic trace goes from low to high."""
-    edges = np.nonzero(~high[:-1] & high[1:])[0] + 1
-    return time[edges]
-
-
 def windows(table, change_s):
     """One window for each setting, starting where ready rises, the second after the setting change."""
     time = table["time"]
-    high = ready_high(table)
+    high = logic_high(table, "ready")
     if "v(vdd)" in table:
         ramping = table["v(vdd)"] < SUPPLY_UP * table["v(vdd)"][-1]
         if (high & ramping).any():
@@ -52,19 +42,18 @@ def windows(table, change_s):
 def steps_and_restarts(table):
     """Each range step and each restart of the analog by the logic, and the state at the end."""
     time = table["time"]
-    half = 0.5 * table["v(vdd_dig)"]
-    enabled = table["v(analog_en)"] > half
-    index = np.where(table["v(narrowest)"] > half, 2, np.where(table["v(narrow)"] > half, 1, 0))
+    enabled = logic_high(table, "analog_en")
+    index = range_index(table)
     # the range reads narrowest while the analog is off, so only steps with the analog on count
     for edge in np.nonzero(index[1:] != index[:-1])[0] + 1:
         if enabled[edge] and enabled[edge - 1]:
             yield f"range_step_us = {time[edge] * 1e6:.2f}"
             yield f"range_after_step = {int(index[edge])}"
-    on = table["v(en)"] > half
+    on = logic_high(table, "en")
     for edge in np.nonzero(enabled[:-1] & ~enabled[1:] & on[1:])[0] + 1:
         yield f"restart_us = {time[edge] * 1e6:.2f}"
     yield f"range_end = {int(index[-1])}"
-    yield f"fault_end = {int(table['v(fault)'][-1] > half[-1])}"
+    yield f"fault_end = {int(logic_high(table, 'fault')[-1])}"
 
 
 def gain_errors_db(table, c_farad, change_s):
@@ -75,7 +64,7 @@ def gain_errors_db(table, c_farad, change_s):
             raise DataError(f"the run ends before the k = {k} window")
         if k == SETTINGS[0][0] and stop > change_s:
             raise DataError(f"ready rises at {start * 1e6:.1f} us, too late for a k = {k} window before the change")
-        if not ready_high(table)[inside].all():
+        if not logic_high(table, "ready")[inside].all():
             raise DataError(f"ready is low inside the k = {k} window")
         rref = float(np.mean(table["rref"][inside]))
         cutoff = target_hz(k, rref, c_farad)
@@ -90,11 +79,9 @@ def gain_errors_db(table, c_farad, change_s):
 def measure(folder):
     c_pf, change_us = need(read_figures(folder / "run.log"), "c_pf", "change_us")
     table = read_table(folder / "function.txt")
-    for edge in rises(table["time"], ready_high(table)):
+    for edge in rises(table["time"], logic_high(table, "ready")):
         yield f"ready_rise_us = {edge * 1e6:.2f}"
-    half = 0.5 * table["v(vdd_dig)"]
-    # 0 wide, 1 narrow, 2 narrowest
-    index = np.where(table["v(narrowest)"] > half, 2, np.where(table["v(narrow)"] > half, 1, 0))
+    index = range_index(table)
     yield from steps_and_restarts(table)
     for k, frequency, cutoff, start, error in gain_errors_db(table, c_pf * 1e-12, change_us * 1e-6):
         position = np.searchsorted(table["time"], start)

@@ -3,12 +3,8 @@ import sys
 
 import numpy as np
 
-from meas.function_post import rises
+from meas.logic_trace import logic_high, range_index, rises
 from meas.spicedata import DataError, read_table, run_post
-
-
-def logic_high(table, name):
-    return table[f"v({name})"] > 0.5 * table["v(vdd_dig)"]
 
 
 def low_spans(time, high, start):
@@ -29,8 +25,7 @@ def low_spans(time, high, start):
 def range_figures(table):
     time = table["time"]
     ready = logic_high(table, "ready")
-    # 0 wide, 1 narrow, 2 narrowest
-    index = np.where(logic_high(table, "narrowest"), 2, np.where(logic_high(table, "narrow"), 1, 0))
+    index = range_index(table)
     first = rises(time, ready)
     if first.size == 0:
         raise DataError("ready never rises")

@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+from meas.logic_trace import range_index
 from meas.settling import settle_time
 from meas.spicedata import DataError, read_table, run_post
 
@@ -74,10 +75,7 @@ def check_agreement(finals):
 
 def range_at_end(table):
     """0 for wide, 1 for narrow, 2 for narrowest, from the logic's range pins at the end of a run."""
-    half = 0.5 * table["v(vdd_dig)"][-1]
-    if table["v(narrowest)"][-1] > half:
-        return 2
-    return 1 if table["v(narrow)"][-1] > half else 0
+    return int(range_index(table)[-1])
 
 
 def measure(folder):
