@@ -199,6 +199,12 @@ module logic_bench;
     endtask
 
     // a stimulus that misses its state is a failure of the bench
+    task automatic miss(input string text);
+        $display("sequence %s: %s", sequence_name, text);
+        failures++;
+        sequence_failures++;
+    endtask
+
     task automatic wait_ready(input int limit);
         int waited;
         edges(4);
@@ -208,9 +214,7 @@ module logic_bench;
             waited++;
         end
         if (ready !== 1'b1) begin
-            $display("sequence %s: ready not reached within %0d cycles", sequence_name, limit);
-            failures++;
-            sequence_failures++;
+            miss($sformatf("ready not reached within %0d cycles", limit));
         end
     endtask
 
@@ -222,9 +226,7 @@ module logic_bench;
             waited++;
         end
         if (range_of(narrow, narrowest) != range_index) begin
-            $display("sequence %s: range %0d not reached within %0d cycles", sequence_name, range_index, limit);
-            failures++;
-            sequence_failures++;
+            miss($sformatf("range %0d not reached within %0d cycles", range_index, limit));
         end
     endtask
 
@@ -236,9 +238,7 @@ module logic_bench;
             waited++;
         end
         if (fault !== 1'b1) begin
-            $display("sequence %s: fault not raised within %0d cycles", sequence_name, limit);
-            failures++;
-            sequence_failures++;
+            miss($sformatf("fault not raised within %0d cycles", limit));
         end
     endtask
 
@@ -624,10 +624,7 @@ module logic_bench;
         fit_range = 2;
         wait_range(2, 1100);
         if (cycle - supply_cycle > RESEARCH_CYCLES + 24) begin
-            $display("sequence %s: second search %0d cycles after the supply, later than %0d",
-                     sequence_name, cycle - supply_cycle, RESEARCH_CYCLES + 24);
-            failures++;
-            sequence_failures++;
+            miss($sformatf("second search %0d cycles after the supply, later than %0d", cycle - supply_cycle, RESEARCH_CYCLES + 24));
         end
         wait_ready(200);
         end_sequence();
@@ -652,10 +649,7 @@ module logic_bench;
             if (was_enabled === 1'b1 && analog_en === 1'b0) restarts_seen++;
         end
         if (ready_seen || restarts_seen < 2) begin
-            $display("sequence %s: ready %0s and %0d restarts in 200 cycles with settled and floor set",
-                     sequence_name, ready_seen ? "rose" : "stayed low", restarts_seen);
-            failures++;
-            sequence_failures++;
+            miss($sformatf("ready %0s and %0d restarts in 200 cycles with settled and floor set", ready_seen ? "rose" : "stayed low", restarts_seen));
         end
         force_settled = -1;
         force_floor = -1;
@@ -763,9 +757,7 @@ module logic_bench;
             waited++;
         end
         if (model.research_count != target) begin
-            $display("sequence %s: count %0d not reached within %0d cycles", sequence_name, target, limit);
-            failures++;
-            sequence_failures++;
+            miss($sformatf("count %0d not reached within %0d cycles", target, limit));
         end
     endtask
 
