@@ -117,7 +117,6 @@ module lofilter_ctrl #(
     logic [RESTART_BITS-1:0]  restarts;
     logic [RESEARCH_BITS-1:0] research;
     logic [STALL_BITS-1:0]    stall;
-    logic                     armed;
     logic                     stepping;
     logic                     tracking;
     logic                     lost;
@@ -131,7 +130,8 @@ module lofilter_ctrl #(
     assign tracking    = mode == RUN && bias_s;
     assign lost        = mode == RUN && !bias_s && loss == LOSS_BITS'(BIAS_LOSS_CYCLES - 1);
     assign stalled     = tracking && !settled && !stepping && stall == STALL_BITS'(STALL_CYCLES - 1);
-    assign researching = bias_s && armed && research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
+    // the count runs one past RESEARCH_CYCLES - 1 and stops, so the second search falls due once
+    assign researching = bias_s && research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
 
     // bias-good arriving late means that vdd ramped with the analog enabled and vctl unpreset, where
     // the loop can settle with vcn near vss, so the run starts from one more preset
@@ -139,7 +139,7 @@ module lofilter_ctrl #(
 
     // watchdog restarts count towards halt only once the supply has had its longest ramp, because
     // a loop that tracks a ramp can hover at the edge of the settled window until vdd is up
-    assign counted = research == RESEARCH_BITS'(RESEARCH_CYCLES - 1);
+    assign counted = research >= RESEARCH_BITS'(RESEARCH_CYCLES - 1);
 
     logic [1:0] range_q;
     localparam logic [1:0] WIDE = 2'd0, NARROW = 2'd1, NARROWEST = 2'd2;
@@ -169,7 +169,6 @@ module lofilter_ctrl #(
             bias_wait <= '0;
             restarts  <= '0;
             research  <= '0;
-            armed     <= 1'b1;
         end else begin
             mode <= mode_next;
 
@@ -188,11 +187,8 @@ module lofilter_ctrl #(
 
             // one more search once the supply has had time to finish its ramp, counted over every
             // edge with bias-good since the enable, so that watchdog restarts during the ramp do not delay it
-            if (!en_s || lost)                                                   research <= '0;
-            else if (bias_s && research != RESEARCH_BITS'(RESEARCH_CYCLES - 1)) research <= research + 1'b1;
-
-            if (!en_s || lost)           armed <= 1'b1;
-            else if (researching)        armed <= 1'b0;
+            if (!en_s || lost)                                               research <= '0;
+            else if (bias_s && research != RESEARCH_BITS'(RESEARCH_CYCLES)) research <= research + 1'b1;
         end
     end
 
