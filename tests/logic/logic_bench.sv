@@ -25,38 +25,16 @@ module logic_bench;
     logic model_ready, model_analog_en, model_narrow, model_narrowest, model_fault;
     logic [3:1] model_unit_en;
 
-    lofilter_ctrl dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .en          (en),
-        .fc_sel      (fc_sel),
-        .ceiling     (ceiling),
-        .floor       (floor),
-        .loop_settled(loop_settled),
-        .bias_good   (bias_good),
-        .ready       (ready),
-        .analog_en   (analog_en),
-        .unit_en     (unit_en),
-        .narrow      (narrow),
-        .narrowest   (narrowest),
-        .fault       (fault)
-    );
+    lofilter_ctrl dut (.*);
 
     lofilter_ctrl_model model (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .en          (en),
-        .fc_sel      (fc_sel),
-        .ceiling     (ceiling),
-        .floor       (floor),
-        .loop_settled(loop_settled),
-        .bias_good   (bias_good),
-        .ready       (model_ready),
-        .analog_en   (model_analog_en),
-        .unit_en     (model_unit_en),
-        .narrow      (model_narrow),
-        .narrowest   (model_narrowest),
-        .fault       (model_fault)
+        .*,
+        .ready    (model_ready),
+        .analog_en(model_analog_en),
+        .unit_en  (model_unit_en),
+        .narrow   (model_narrow),
+        .narrowest(model_narrowest),
+        .fault    (model_fault)
     );
 
     // analog stand-in, driven from the rtl's outputs

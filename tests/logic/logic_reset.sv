@@ -16,22 +16,7 @@ module logic_reset;
     logic ready, analog_en, narrow, narrowest, fault;
     logic [3:1] unit_en;
 
-    lofilter_ctrl dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .en          (en),
-        .fc_sel      (fc_sel),
-        .ceiling     (ceiling),
-        .floor       (floor),
-        .loop_settled(loop_settled),
-        .bias_good   (bias_good),
-        .ready       (ready),
-        .analog_en   (analog_en),
-        .unit_en     (unit_en),
-        .narrow      (narrow),
-        .narrowest   (narrowest),
-        .fault       (fault)
-    );
+    lofilter_ctrl dut (.*);
 
     // inputs after reset: en, fc_sel, ceiling, floor, loop_settled, bias_good
     logic [6:0] known[TRIALS] = '{7'b0_00_0000, 7'b1_11_1111, 7'b1_10_0011, 7'b1_01_1001, 7'b0_11_1111, 7'b1_11_0111};
