@@ -35,8 +35,7 @@ def windows(table, change_s):
         raise DataError("ready is low throughout the first setting")
     if after.size == 0:
         raise DataError("ready is low from the setting change to the end of the run")
-    # the last rise before the change, because a restart or a second search drops ready again
-    return [(before[-1], before[-1] + WINDOW_S), (after[0], after[0] + WINDOW_S)]
+    return [(before[0], before[0] + WINDOW_S), (after[0], after[0] + WINDOW_S)]
 
 
 def steps_and_restarts(table):

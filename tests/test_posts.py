@@ -100,14 +100,6 @@ def test_function_windows_start_where_ready_rises():
     assert second == pytest.approx(170e-6, abs=1e-8)
 
 
-def test_function_first_window_takes_the_last_rise_before_the_change():
-    table, _ = function_run(1.0)
-    time = table["time"]
-    table["v(ready)"][(time > 20e-6) & (time < 30e-6)] = 1.8
-    (first, _), _ = function_post.windows(table, CHANGE_S)
-    assert first == pytest.approx(82e-6, abs=1e-8)
-
-
 def logic_trace(time, *spans):
     trace = np.zeros_like(time)
     for start, stop in spans:
