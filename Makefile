@@ -142,6 +142,7 @@ test:
 
 signoff: netlist ctrl
 	signoff run signoff/lofilter_rcore.toml
+	signoff run signoff/lofilter_crossings.toml
 	signoff run signoff/lofilter.toml
 
 # the drawn core; magic's "problems occurred" is a contact or layer it could not write to gds
@@ -169,13 +170,16 @@ model-check:
 clean:
 	rm -rf build
 
-# the pending list is printed whole ahead of the two sign-offs, the drawn core's first, so that the
-# whole filter's verdict stays the last line; a failed core does not stop the filter's run
+# the pending list is printed whole ahead of the three sign-offs, the drawn core's and the crossings'
+# first, so that the whole filter's verdict stays the last line; a failed one does not stop the next
 check: test netlist ctrl
 	@echo "pending (signoff/pending): every row missed or not built yet, with its reason"
 	@cat signoff/pending
 	@status=0; start=$$(date +%s); \
 	signoff run signoff/lofilter_rcore.toml || status=1; \
 	echo "lofilter_rcore sign-off: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	signoff run signoff/lofilter_crossings.toml || status=1; \
+	echo "lofilter_crossings sign-off: $$(( $$(date +%s) - start )) s"; \
 	signoff run signoff/lofilter.toml || status=1; \
 	exit $$status
