@@ -18,7 +18,7 @@ GDS = build/gds/lofilter_rcore.gds
 EXTRACTED = build/extracted/lofilter_rcore.spice
 RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passive $(PASSIVE) --vdd-dig $(VDD_DIG)
 
-.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late function-ramp flags window range logic flow test signoff layout lvs pex model-check clean
+.PHONY: check schematics all netlist ctrl ac mismatch_split thd noise opamp_pm tune_pm startup enable function function-late function-ramp flags crossings window range logic flow test signoff layout lvs pex model-check clean
 
 all: netlist ctrl
 
@@ -115,11 +115,18 @@ function-ramp: netlist ctrl
 	$(PYTHON) benches/run.py function --process tt --vdd 5.0 --temp 27 --passive typ --vdd-dig 1.8 $(RAMP)
 	$(PYTHON) benches/run.py function --process sf --vdd 5.5 --temp -40 --passive high --vdd-dig 1.8 $(RAMP)
 
+# tracking and thd of a fresh enable at every crossing of 4.5 and 5.5 V, -40 and 105 C, tt, ss and
+# ff, and low and high poly and MIM, and at sf and fs at -40 C with high poly, in the range that the
+# logic reaches at each
+crossings: netlist
+	$(PYTHON) benches/crossings.py
+
 # process, supply, temperature and passive corner of each window run
 WINDOW_CORNERS = "tt 5.0 27 typ" "ss 4.5 105 low" "ff 5.5 -40 high" \
                  "ff 4.5 -40 high" "ss 4.5 -40 high" "sf 4.5 -40 high" "fs 4.5 -40 high" \
                  "ff 4.5 -40 low" "ss 4.5 -40 low" "sf 4.5 -40 low" "fs 4.5 -40 low" \
-                 "sf 5.5 -40 high" "fs 5.5 -40 high" "ff 4.5 105 low"
+                 "sf 5.5 -40 high" "fs 5.5 -40 high" "ff 4.5 105 low" \
+                 "tt 4.5 105 high" "ss 4.5 105 high" "ff 4.5 105 high"
 
 window: netlist
 	@rm -rf build/runs/window-*

@@ -81,8 +81,8 @@ xref_pc vcm vcp vcm vwell_p sky130_fd_pr__pfet_g5v0d10v5 L=11.8 W=1.79 nf=1 ad=0
 
 .control
 * the sweep spans the gate-drive window that the range logic allows, from the floor trip (0.35 V of
-* overdrive on the weaker device of a unit at vcm) to the ceiling trip (V_cn at vdd - 0.30 V), as the
-* window bench judges a range. finger c sets the thresholds in the narrowest range and finger a in the others
+* overdrive on the weaker device of a unit at vcm) to the ceiling trip (V_cn at vdd / 30 under vdd),
+* as the window bench judges a range. finger c sets the thresholds in the narrowest range and finger a in the others
 op
 let vtn_a = @m.xref_na.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let vtp_a = abs(@m.xref_pa.msky130_fd_pr__pfet_g5v0d10v5[vth])
@@ -90,7 +90,7 @@ let vtn_c = @m.xref_nc.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let vtp_c = abs(@m.xref_pc.msky130_fd_pr__pfet_g5v0d10v5[vth])
 let floor_a = v(vcm) + (vtn_a + vtp_a + abs(vtn_a - vtp_a)) / 2 + 0.35
 let floor_c = v(vcm) + (vtn_c + vtp_c + abs(vtn_c - vtp_c)) / 2 + 0.35
-let ceiling = v(vdd) - 0.30
+let ceiling = v(vdd) * 29 / 30
 set floor_a = "$&floor_a"
 set floor_c = "$&floor_c"
 set ceiling = "$&ceiling"

@@ -33,9 +33,9 @@ vsweep sweep 0 pwl(0 {hi - step * (hi - lo)} 10u {hi - step * (hi - lo)} {t1} {l
 vstep steps 0 pwl(0 0 10u 0 10.01u {step * (hi - lo)} 30u {step * (hi - lo)} 30.01u 0)
 
 * mask run: from the preset at hi, a slew to a legal vcn between 10 and 20 us, hi again at 40 us as
-* in a range too narrow, and settled 0.15 v under vdd from 60 us
+* in a range too narrow, and settled 0.08 v under vdd, inside the ceiling trip, from 60 us
 .param legal={vdd - 0.8}
-vslew slew 0 pwl(0 {hi} 10u {hi} 20u {legal} 40u {legal} 40.01u {hi} 60u {hi} 60.01u {vdd - 0.15})
+vslew slew 0 pwl(0 {hi} 10u {hi} 20u {legal} 40u {legal} 40.01u {hi} 60u {hi} 60.01u {vdd - 0.08})
 esweep vcn_drive 0 vol='min((1 - mask) * (v(sweep) + v(steps)) + mask * v(slew), v(vdd) - 0.05)'
 rvcn vcn_drive vcn 1k
 evcp vcp_drive 0 vol='2 * v(vcm) - v(vcn_drive)'

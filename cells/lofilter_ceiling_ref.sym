@@ -10,14 +10,8 @@ E {}
 P 4 5 -100 -20 100 -20 100 200 -100 200 -100 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vcn dir=in}
 T {vcn} -95 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=pb dir=in}
-T {pb} -95 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=ib dir=in}
-T {ib} -95 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=hold dir=in}
-T {hold} -95 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=hold_b dir=in}
-T {hold_b} -95 74 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=ib dir=in}
+T {ib} -95 14 0 0 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=vcn_low dir=out}
 T {vcn_low} 95 94 0 1 0.2 0.2 {}
 B 5 97.5 117.5 102.5 122.5 {name=ceil_low dir=out}

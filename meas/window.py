@@ -60,7 +60,7 @@ def settle(flags):
     return RANGES[index], True
 
 
-def corner_window(folder, ceiling, floor):
+def corner_window(folder, ceiling_share, floor):
     figures = read_figures(folder / "run.log")
     rref_kohm, vcm, vdd = need(figures, "rref_kohm", "vcm_v", "vdd_v")
     target = 1e3 / rref_kohm
@@ -68,25 +68,25 @@ def corner_window(folder, ceiling, floor):
     for name in RANGES:
         table = read_table(folder / f"window_{name}.txt")
         point = operating_point(table["v-sweep"], table["g_us"], table["vtn"], table["vtp"], target, vcm)
-        result[name] = (point, margins(point, vdd, ceiling, floor))
+        result[name] = (point, margins(point, vdd, ceiling_share * vdd, floor))
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", type=Path)
-    parser.add_argument("--ceiling", type=float, default=0.30, help="ceiling trip, V under vdd")
+    parser.add_argument("--ceiling-ratio", type=float, default=30.0, help="the ceiling trips vdd / RATIO under vdd")
     parser.add_argument("--floor", type=float, default=0.35, help="floor trip, V of the weaker overdrive")
     parser.add_argument("--margin", type=float, default=0.05, help="V_cn margin that a legal range keeps")
     args = parser.parse_args(argv)
 
-    print(f"ceiling trip vdd - {args.ceiling:.2f} V, floor trip {args.floor:.2f} V, margin {args.margin * 1e3:.0f} mV")
+    print(f"ceiling trip vdd / {args.ceiling_ratio:g} under vdd, floor trip {args.floor:.2f} V, margin {args.margin * 1e3:.0f} mV")
     print(f"{'corner':24} {'range':9} {'vcn-vcm':>8} {'od_n':>7} {'od_p':>7} {'ceiling':>8} {'floor':>8}  legal")
     failures = []
     for folder in args.folders:
         name = folder.name.removeprefix("window-")
         try:
-            window = corner_window(folder, args.ceiling, args.floor)
+            window = corner_window(folder, 1 / args.ceiling_ratio, args.floor)
         except DataError as error:
             print(f"window: {name}: {error}", file=sys.stderr)
             return 1

@@ -15,12 +15,11 @@ xfloor_n floor_n vcn floor_a ib_flags en_hv vdd vss lofilter_comp_n
 xfloor_p vcp floor_p floor_c pb en_hv en_b vdd vss lofilter_comp_p
 xfloor_or floor_a floor_c floor_hv floor_b vdd vss lofilter_flag_or
 
-* ceiling: vcn near vdd or vcp near vss
-* its reference is held at the trip side, without hysteresis: vcn starts at vdd after every enable,
-* so a release point below the trip kept the flag set in a range that settles between the two,
-* and the latch stopped gmin stepping in the static benches; the logic's persistence and its
-* one-way range search stand in for the hysteresis
-xceil_ref vcn pb ib_flags vss vdd vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
+* ceiling: vcn within vdd/30 of vdd or vcp within vdd/30 of vss
+* no hysteresis: vcn starts at vdd after every enable, so a release point below the trip kept the
+* flag set in a range that settles between the two, and the latch stopped gmin stepping in the
+* static benches; the logic's persistence and its one-way range search stand in for it
+xceil_ref vcn ib_flags vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
 xceil_n vcn_low ceil_low ceiling_a ib_flags en_hv vdd vss lofilter_comp_n
 xceil_p ceil_p vcp ceiling_c pb en_hv en_b vdd vss lofilter_comp_p
 xceil_or ceiling_a ceiling_c ceiling_raw ceiling_raw_b vdd vss lofilter_flag_or

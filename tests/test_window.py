@@ -100,7 +100,7 @@ def write_corner(folder, rref_kohm="100.0"):
     folder.mkdir()
     (folder / "run.log").write_text(f"rref_kohm = {rref_kohm}\nvcm_v = 2.5\nvdd_v = 5.0\n")
     vcn, conductance, vtn, vtp = sweep()
-    for name, scale in (("wide", 1.0), ("narrow", 0.5), ("narrowest", 0.4)):
+    for name, scale in (("wide", 1.0), ("narrow", 0.5), ("narrowest", 0.36)):
         rows = [" v-sweep g_us vtn vtp"] + [f" {a:.6e} {b:.6e} {c:.6e} {d:.6e}"
                                             for a, b, c, d in zip(vcn, conductance * scale, vtn, vtp)]
         (folder / f"window_{name}.txt").write_text("\n".join(rows) + "\n")
@@ -110,11 +110,12 @@ def test_main_prints_a_corner(tmp_path, capsys):
     write_corner(tmp_path / "window-tt-5V-27C-typ", rref_kohm="10.0")
     assert window.main([str(tmp_path / "window-tt-5V-27C-typ")]) == 0
     out = capsys.readouterr().out
-    # 100 uS: 1.0 V of summed overdrive wide, 2.0 V narrow, 2.5 V narrowest, which trips the ceiling
+    # 100 uS: 1.0 V of summed overdrive wide, 2.0 V narrow, 2.78 V narrowest, which passes the
+    # ceiling trip of vdd / 30 under vdd, 4.833 V, by 106 mV
     assert "tt-5V-27C-typ            wide         1.550   0.550   0.450" in out
     assert "tt-5V-27C-typ            narrow       2.050   1.050   0.950" in out
-    assert "tt-5V-27C-typ            narrowest    2.300   1.300   1.200" in out
-    assert "logic     narrow" in out
+    assert "tt-5V-27C-typ            narrowest    2.439   1.439   1.339   -106mV" in out
+    assert "logic     narrow\n" in out
 
 
 def test_main_fails_without_a_legal_range(tmp_path):

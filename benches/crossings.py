@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Tracking and THD of a fresh enable at every crossing of the specification's ranges, outside sign-off."""
+import argparse
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+RANGES = ("wide", "narrow", "narrowest")
+THD_LIMIT_DB = -55
+TRACKING_LIMIT_PCT = 4
+
+PROCESSES = ("tt", "ss", "ff")
+SUPPLIES = (4.5, 5.5)
+TEMPERATURES = (-40, 105)
+PASSIVES = ("low", "high")
+# the skewed processes where the units have the least overdrive and the window is narrowest
+SKEWED = [(process, vdd, -40, "high") for process in ("sf", "fs") for vdd in SUPPLIES]
+VDD_DIG = {4.5: 1.62, 5.5: 1.98}
+
+
+def run(bench, process, vdd, temp, passive):
+    """Figures that one bench printed at one crossing, each name with all its values."""
+    command = [sys.executable, str(ROOT / "benches/run.py"), bench, "--process", process, "--vdd", str(vdd),
+               "--temp", str(temp), "--passive", passive, "--vdd-dig", str(VDD_DIG[vdd])]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            figures.setdefault(found[1], []).append(found[2])
+    if result.returncode != 0:
+        figures["error"] = [(result.stderr.strip().splitlines() or ["no message"])[-1]]
+    return figures
+
+
+def crossing_row(crossing, ac, thd):
+    process, vdd, temp, passive = crossing
+    name = f"{process}, {vdd:g} V, {temp} C, {passive} poly"
+    misses = []
+    try:
+        if "error" in ac or "error" in thd:
+            raise ValueError((ac.get("error") or thd.get("error"))[0])
+        ranges = {RANGES[int(value)] for value in ac["range"] + thd["range"]}
+        tracking = [float(value) for value in ac["track_err_pct"]]
+        (thd_db,) = [float(value) for value in thd["thd_db"]]
+        if len(tracking) != 4:
+            raise ValueError(f"{len(tracking)} tracking errors, not four")
+        if not all(math.isfinite(value) for value in tracking + [thd_db]):
+            raise ValueError("a figure is not finite")
+    except (KeyError, ValueError) as error:
+        return f"{name:30} not measured: {error}", [name]
+    if max(abs(value) for value in tracking) > TRACKING_LIMIT_PCT:
+        misses.append(f"{name} tracking")
+    if thd_db > THD_LIMIT_DB:
+        misses.append(f"{name} thd")
+    row = (f"{name:30} {', '.join(sorted(ranges, key=RANGES.index)):10} "
+           f"{min(tracking):+7.2f} to {max(tracking):+6.2f}%  {thd_db:7.2f} dB")
+    return row, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    args = parser.parse_args(argv)
+
+    crossings = list(itertools.product(PROCESSES, SUPPLIES, TEMPERATURES, PASSIVES)) + SKEWED
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        ac = pool.map(lambda crossing: run("ac", *crossing), crossings)
+        thd = pool.map(lambda crossing: run("thd", *crossing), crossings)
+        rows = [crossing_row(*row) for row in zip(crossings, ac, thd)]
+
+    print(f"{'crossing':30} {'range':10} {'tracking, k = 1 to 4':>21}  {'THD':>10}")
+    misses = []
+    for row, missed in rows:
+        print(row)
+        misses += missed
+    if misses:
+        print("crossings: missed or not measured: " + "; ".join(misses), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

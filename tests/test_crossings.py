@@ -1,0 +1,45 @@
+import pytest
+
+from benches import crossings
+
+CROSSING = ("ss", 4.5, 105, "high")
+
+
+def ac(*tracking, ranges=("1",)):
+    return {"range": list(ranges), "track_err_pct": [str(value) for value in tracking]}
+
+
+def test_row_of_a_met_crossing():
+    row, misses = crossings.crossing_row(CROSSING, ac(-0.2, 0.1, 0.3, 0.4), {"range": ["1"], "thd_db": ["-60.68"]})
+    assert row.startswith("ss, 4.5 V, 105 C, high poly")
+    assert "narrow " in row and "-0.20 to  +0.40%" in row and "-60.68 dB" in row
+    assert misses == []
+
+
+@pytest.mark.parametrize("thd_db, missed", [("-54.99", True), ("-55.00", False)])
+def test_thd_limit(thd_db, missed):
+    _, misses = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0), {"range": ["0"], "thd_db": [thd_db]})
+    assert bool(misses) == missed
+
+
+@pytest.mark.parametrize("tracking", [(4.1, 0, 0, 0), (0, 0, 0, -4.1)])
+def test_tracking_limit_either_sign(tracking):
+    _, misses = crossings.crossing_row(CROSSING, ac(*tracking), {"range": ["1"], "thd_db": ["-60"]})
+    assert misses == ["ss, 4.5 V, 105 C, high poly tracking"]
+
+
+def test_two_ranges_are_both_shown():
+    row, _ = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0, ranges=("2",)), {"range": ["1"], "thd_db": ["-60"]})
+    assert "narrow, narrowest" in row
+
+
+@pytest.mark.parametrize("ac_figures, thd_figures", [
+    (ac(0, 0, 0), {"range": ["1"], "thd_db": ["-60"]}),
+    (ac(0, 0, 0, 0), {"range": ["1"]}),
+    (ac(0, 0, 0, 0), {"range": ["1"], "thd_db": ["nan dB"]}),
+    (ac(0, "nan", 0, 0), {"range": ["1"], "thd_db": ["-60"]}),
+    ({"error": ["run: ngspice failed"]}, {"range": ["1"], "thd_db": ["-60"]}),
+])
+def test_missing_or_garbled_figures_fail(ac_figures, thd_figures):
+    row, misses = crossings.crossing_row(CROSSING, ac_figures, thd_figures)
+    assert "not measured" in row and misses == ["ss, 4.5 V, 105 C, high poly"]

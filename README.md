@@ -278,7 +278,7 @@ Every flag is held low while en is low.
 | flag | high when |
 |---|---|
 | floor | the weaker array device's overdrive at vcm is below 0.35 V |
-| ceiling | V_cn is within 0.30 V of vdd or V_cp within 0.30 V of vss, and rep_top is not under the settled window |
+| ceiling | V_cn is within vdd/30 of vdd or V_cp within vdd/30 of vss (0.15 V at 4.5 V), and rep_top is not under the settled window |
 | settled | rep_top is within about ±17 mV of ref_top, the tuning OTA's two inputs (±15 mV at slow) |
 | bias_good | en is high, the bias mirrors carry current and vdd is above about 4.2 V |
 
@@ -289,8 +289,9 @@ Each window comparator asserts that rep_top is on the inner side of its edge, an
 
 The floor is read against a threshold reference, one array NMOS and one array PMOS of the unit's size, each diode-connected from vcm at 0.2 µA in its own well, so that it follows the thresholds across process and temperature.
 The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA).
-The hysteresis switches of lofilter_vt_ref and lofilter_ceiling_ref are held at their trip side in lofilter_flags, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, and the search never steps narrower within one run.
-The ceiling levels are 6 × 79 kΩ of high-po at about 0.6 µA from each rail in lofilter_ceiling_ref, and the settled window is 24 kΩ at the same current in lofilter_window, so both move with the poly corner.
+The hysteresis switch of lofilter_vt_ref is held at its trip side in lofilter_flags, and lofilter_ceiling_ref has none, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, and the search never steps narrower within one run.
+The ceiling levels come from a res_high_po divider of vdd in lofilter_ceiling_ref, 79 kΩ from each rail and 2.2 MΩ between, so they follow neither the poly corner nor temperature (design failure note "THD at 4.5 V and 105 °C with high poly"). The divider draws about 2 µA, also while en is low.
+The settled window is 24 kΩ of high-po at a bias current in lofilter_window, so it moves with the poly corner.
 Each window edge is decided by lofilter_comp_win, which has a 40/4 µm PMOS pair and 4/8 µm loads, behind the 20/10 µm followers and 8/16 µm sinks of lofilter_window, for about 2.5 mV of spread per edge (design failure note "Settled window narrower than its comparators' offset").
 The followers put 200 µm² of gate on each of ref_top and rep_top, against the 2000 µm² of the tuning OTA's own pair, and the followers' gain bootstraps most of it.
 The floor and ceiling comparators remain lofilter_comp_n and lofilter_comp_p.
