@@ -115,9 +115,9 @@ function-ramp: netlist ctrl
 	$(PYTHON) benches/run.py function --process tt --vdd 5.0 --temp 27 --passive typ --vdd-dig 1.8 $(RAMP)
 	$(PYTHON) benches/run.py function --process sf --vdd 5.5 --temp -40 --passive high --vdd-dig 1.8 $(RAMP)
 
-# tracking and thd of a fresh enable at every crossing of 4.5 and 5.5 V, -40 and 105 C, tt, ss and
-# ff, and low and high poly and MIM, and at sf and fs at -40 C with high poly, in the range that the
-# logic reaches at each
+# tracking, thd and start-up of a fresh enable at every crossing of 4.5 and 5.5 V, -40 and 105 C, tt,
+# ss and ff, and low and high poly and MIM, at sf and fs at -40 C with high poly, and with each passive
+# corner against typical devices, in the range that the logic reaches at each
 crossings: netlist
 	$(PYTHON) benches/crossings.py
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tracking and THD of a fresh enable at every crossing of the specification's ranges, outside sign-off."""
+"""Tracking, THD and start-up of a fresh enable at every crossing of the specification's ranges, outside sign-off."""
 import argparse
 import itertools
 import math
@@ -15,6 +15,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 RANGES = ("wide", "narrow", "narrowest")
 THD_LIMIT_DB = -55
 TRACKING_LIMIT_PCT = 4
+STARTUP_LIMIT_US = 50
 
 PROCESSES = ("tt", "ss", "ff")
 SUPPLIES = (4.5, 5.5)
@@ -22,7 +23,10 @@ TEMPERATURES = (-40, 105)
 PASSIVES = ("low", "high")
 # the skewed processes where the units have the least overdrive and the window is narrowest
 SKEWED = [(process, vdd, -40, "high") for process in ("sf", "fs") for vdd in SUPPLIES]
-VDD_DIG = {4.5: 1.62, 5.5: 1.98}
+# the passive corners against typical devices, and typical poly where the hot crossings at the lowest
+# supply change range between low and high poly
+TYPICAL = [("tt", 5.0, 27, passive) for passive in PASSIVES] + [(process, 4.5, 105, "typ") for process in PROCESSES]
+VDD_DIG = {4.5: 1.62, 5.0: 1.8, 5.5: 1.98}
 
 
 def run(bench, process, vdd, temp, passive):
@@ -40,28 +44,35 @@ def run(bench, process, vdd, temp, passive):
     return figures
 
 
-def crossing_row(crossing, ac, thd):
+def crossing_row(crossing, ac, thd, startup):
     process, vdd, temp, passive = crossing
     name = f"{process}, {vdd:g} V, {temp} C, {passive} poly"
     misses = []
     try:
-        if "error" in ac or "error" in thd:
-            raise ValueError((ac.get("error") or thd.get("error"))[0])
-        ranges = {RANGES[int(value)] for value in ac["range"] + thd["range"]}
+        for figures in (ac, thd, startup):
+            if "error" in figures:
+                raise ValueError(figures["error"][0])
+        chosen = ac["range"] + thd["range"]
+        chosen += [value for key, values in startup.items() if key.startswith("range_") for value in values]
+        ranges = {RANGES[int(value)] for value in chosen}
         tracking = [float(value) for value in ac["track_err_pct"]]
         (thd_db,) = [float(value) for value in thd["thd_db"]]
-        if len(tracking) != 4:
-            raise ValueError(f"{len(tracking)} tracking errors, not four")
-        if not all(math.isfinite(value) for value in tracking + [thd_db]):
+        settling = [float(value) for value in startup["settle_us"]]
+        if len(tracking) != 4 or len(settling) != 4:
+            raise ValueError(f"{len(tracking)} tracking errors and {len(settling)} start-ups, not four each")
+        if not all(math.isfinite(value) for value in tracking + settling + [thd_db]):
             raise ValueError("a figure is not finite")
-    except (KeyError, ValueError) as error:
+    except (KeyError, ValueError, IndexError) as error:
         return f"{name:30} not measured: {error}", [name]
     if max(abs(value) for value in tracking) > TRACKING_LIMIT_PCT:
         misses.append(f"{name} tracking")
     if thd_db > THD_LIMIT_DB:
         misses.append(f"{name} thd")
+    if max(settling) > STARTUP_LIMIT_US:
+        misses.append(f"{name} start-up")
     row = (f"{name:30} {', '.join(sorted(ranges, key=RANGES.index)):10} "
-           f"{min(tracking):+7.2f} to {max(tracking):+6.2f}%  {thd_db:7.2f} dB")
+           f"{min(tracking):+7.2f} to {max(tracking):+6.2f}%  {thd_db:7.2f} dB  "
+           f"{min(settling):5.1f} to {max(settling):5.1f} us")
     return row, misses
 
 
@@ -70,13 +81,13 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
     args = parser.parse_args(argv)
 
-    crossings = list(itertools.product(PROCESSES, SUPPLIES, TEMPERATURES, PASSIVES)) + SKEWED
+    crossings = list(itertools.product(PROCESSES, SUPPLIES, TEMPERATURES, PASSIVES)) + SKEWED + TYPICAL
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        ac = pool.map(lambda crossing: run("ac", *crossing), crossings)
-        thd = pool.map(lambda crossing: run("thd", *crossing), crossings)
-        rows = [crossing_row(*row) for row in zip(crossings, ac, thd)]
+        runs = {bench: pool.map(lambda crossing, bench=bench: run(bench, *crossing), crossings)
+                for bench in ("ac", "thd", "startup")}
+        rows = [crossing_row(*row) for row in zip(crossings, runs["ac"], runs["thd"], runs["startup"])]
 
-    print(f"{'crossing':30} {'range':10} {'tracking, k = 1 to 4':>21}  {'THD':>10}")
+    print(f"{'crossing':30} {'range':10} {'tracking, k = 1 to 4':>21}  {'THD':>10}  {'start-up':>15}")
     misses = []
     for row, missed in rows:
         print(row)

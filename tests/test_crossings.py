@@ -9,28 +9,47 @@ def ac(*tracking, ranges=("1",)):
     return {"range": list(ranges), "track_err_pct": [str(value) for value in tracking]}
 
 
+def startup(*settling, range_k1="1"):
+    return {"settle_us": [str(value) for value in settling], "range_k1_low": [range_k1], "range_k4_low": ["1"]}
+
+
+STARTUP = startup(21.5, 23.2, 22.9, 23.1)
+
+
 def test_row_of_a_met_crossing():
-    row, misses = crossings.crossing_row(CROSSING, ac(-0.2, 0.1, 0.3, 0.4), {"range": ["1"], "thd_db": ["-60.68"]})
+    row, misses = crossings.crossing_row(CROSSING, ac(-0.2, 0.1, 0.3, 0.4), {"range": ["1"], "thd_db": ["-60.68"]}, STARTUP)
     assert row.startswith("ss, 4.5 V, 105 C, high poly")
-    assert "narrow " in row and "-0.20 to  +0.40%" in row and "-60.68 dB" in row
+    assert "narrow " in row and "-0.20 to  +0.40%" in row and "-60.68 dB" in row and "21.5 to  23.2 us" in row
     assert misses == []
 
 
 @pytest.mark.parametrize("thd_db, missed", [("-54.99", True), ("-55.00", False)])
 def test_thd_limit(thd_db, missed):
-    _, misses = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0), {"range": ["0"], "thd_db": [thd_db]})
+    _, misses = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0), {"range": ["0"], "thd_db": [thd_db]}, startup(20, 20, 20, 20, range_k1="0"))
     assert bool(misses) == missed
 
 
 @pytest.mark.parametrize("tracking", [(4.1, 0, 0, 0), (0, 0, 0, -4.1)])
 def test_tracking_limit_either_sign(tracking):
-    _, misses = crossings.crossing_row(CROSSING, ac(*tracking), {"range": ["1"], "thd_db": ["-60"]})
+    _, misses = crossings.crossing_row(CROSSING, ac(*tracking), {"range": ["1"], "thd_db": ["-60"]}, STARTUP)
     assert misses == ["ss, 4.5 V, 105 C, high poly tracking"]
 
 
 def test_two_ranges_are_both_shown():
-    row, _ = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0, ranges=("2",)), {"range": ["1"], "thd_db": ["-60"]})
+    row, _ = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0, ranges=("2",)), {"range": ["1"], "thd_db": ["-60"]}, STARTUP)
     assert "narrow, narrowest" in row
+
+
+def test_start_up_limit_on_the_slowest_state():
+    _, misses = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0), {"range": ["1"], "thd_db": ["-60"]},
+                                       startup(20, 50.1, 20, 20))
+    assert misses == ["ss, 4.5 V, 105 C, high poly start-up"]
+
+
+def test_a_range_that_only_start_up_reached_is_shown():
+    row, _ = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0), {"range": ["1"], "thd_db": ["-60"]},
+                                    startup(20, 20, 20, 20, range_k1="0"))
+    assert "wide, narrow " in row
 
 
 @pytest.mark.parametrize("ac_figures, thd_figures", [
@@ -41,5 +60,10 @@ def test_two_ranges_are_both_shown():
     ({"error": ["run: ngspice failed"]}, {"range": ["1"], "thd_db": ["-60"]}),
 ])
 def test_missing_or_garbled_figures_fail(ac_figures, thd_figures):
-    row, misses = crossings.crossing_row(CROSSING, ac_figures, thd_figures)
+    row, misses = crossings.crossing_row(CROSSING, ac_figures, thd_figures, STARTUP)
     assert "not measured" in row and misses == ["ss, 4.5 V, 105 C, high poly"]
+
+
+def test_missing_start_up_fails():
+    row, misses = crossings.crossing_row(CROSSING, ac(0, 0, 0, 0), {"range": ["1"], "thd_db": ["-60"]}, startup(20, 20, 20))
+    assert "not measured" in row and misses

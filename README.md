@@ -204,34 +204,36 @@ The n-well offset is the least that keeps the PMOS junctions 0.1 V reverse-biase
 
 The narrow and narrowest pins select the range: wide with both low, narrow with narrow alone high, and narrowest whenever narrowest is high.
 The replica's fingers follow the range with their enable tied high, so the ratio of a unit to the replica does not change with the range.
-`make window` sweeps one unit in each range at fourteen corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
-The flags trip at V_cn within 0.30 V of vdd (ceiling) and at 0.35 V of overdrive on the weaker device (floor), and a range counts as legal when it keeps 50 mV from both.
+`make window` sweeps one unit in each range at seventeen corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
+The flags trip at V_cn within vdd/30 of vdd (ceiling) and at 0.35 V of overdrive on the weaker device (floor), and a range counts as legal when it keeps 50 mV from both.
 The logic starts every enable in the narrowest range and steps one range wider while the ceiling flag holds, so the range it settles in is the narrowest one whose V_cn stays under the ceiling.
 `make window` counts a range as toggling when a wider step lands on a floor trip or a narrower step on a ceiling trip.
 No corner toggles, and every corner has a legal range.
-The table gives the range that the logic settles in at each corner, from `make window` on the schematic.
+The table gives the range that the logic settles in at each corner, from `make window` on the extracted core of commit cc6e7c7.
 
 | corner | range | V_cn − vcm | NMOS overdrive | PMOS overdrive | ceiling margin | floor margin |
 |---|---|---|---|---|---|---|
-| tt, 5.0 V, 27 °C | narrowest | 2.139 V | 0.982 V | 1.036 V | 62 mV | 632 mV |
-| slow (ss, 4.5 V, 105 °C, low poly) | wide | 1.862 V | 0.793 V | 0.871 V | 88 mV | 443 mV |
-| fast (ff, 5.5 V, −40 °C, high poly) | narrowest | 1.793 V | 0.554 V | 0.592 V | 657 mV | 204 mV |
-| ff, 4.5 V, −40 °C, high poly | narrowest | 1.750 V | 0.569 V | 0.573 V | 200 mV | 219 mV |
-| ss, 4.5 V, −40 °C, high poly | narrowest | 1.917 V | 0.683 V | 0.664 V | 33 mV | 314 mV |
-| sf, 4.5 V, −40 °C, high poly | narrowest | 1.837 V | 0.695 V | 0.545 V | 113 mV | 195 mV |
-| fs, 4.5 V, −40 °C, high poly | narrowest | 1.822 V | 0.549 V | 0.684 V | 128 mV | 199 mV |
-| ff, 4.5 V, −40 °C, low poly | narrow | 1.800 V | 0.610 V | 0.616 V | 150 mV | 260 mV |
-| ss, 4.5 V, −40 °C, low poly | wide | 1.694 V | 0.454 V | 0.433 V | 256 mV | 83 mV |
-| sf, 4.5 V, −40 °C, low poly | narrow | 1.885 V | 0.731 V | 0.585 V | 65 mV | 235 mV |
-| fs, 4.5 V, −40 °C, low poly | narrow | 1.866 V | 0.589 V | 0.721 V | 85 mV | 239 mV |
-| sf, 5.5 V, −40 °C, high poly | narrowest | 1.880 V | 0.680 V | 0.563 V | 571 mV | 213 mV |
-| fs, 5.5 V, −40 °C, high poly | narrowest | 1.865 V | 0.534 V | 0.703 V | 586 mV | 184 mV |
-| ff, 4.5 V, 105 °C, low poly | wide | 1.676 V | 0.655 V | 0.762 V | 274 mV | 305 mV |
+| tt, 5.0 V, 27 °C | narrowest | 2.137 V | 0.981 V | 1.034 V | 196 mV | 631 mV |
+| slow (ss, 4.5 V, 105 °C, low poly) | wide | 1.861 V | 0.793 V | 0.871 V | 239 mV | 443 mV |
+| fast (ff, 5.5 V, −40 °C, high poly) | narrowest | 1.793 V | 0.553 V | 0.591 V | 774 mV | 203 mV |
+| ff, 4.5 V, −40 °C, high poly | narrowest | 1.750 V | 0.568 V | 0.572 V | 351 mV | 218 mV |
+| ss, 4.5 V, −40 °C, high poly | narrowest | 1.916 V | 0.682 V | 0.663 V | 184 mV | 313 mV |
+| sf, 4.5 V, −40 °C, high poly | narrowest | 1.837 V | 0.694 V | 0.544 V | 264 mV | 194 mV |
+| fs, 4.5 V, −40 °C, high poly | narrowest | 1.821 V | 0.548 V | 0.683 V | 279 mV | 198 mV |
+| ff, 4.5 V, −40 °C, low poly | narrowest | 1.949 V | 0.768 V | 0.772 V | 151 mV | 418 mV |
+| ss, 4.5 V, −40 °C, low poly | narrow | 1.956 V | 0.715 V | 0.695 V | 144 mV | 345 mV |
+| sf, 4.5 V, −40 °C, low poly | narrowest | 2.055 V | 0.912 V | 0.763 V | 45 mV | 413 mV |
+| fs, 4.5 V, −40 °C, low poly | narrowest | 2.040 V | 0.767 V | 0.902 V | 60 mV | 417 mV |
+| sf, 5.5 V, −40 °C, high poly | narrowest | 1.879 V | 0.679 V | 0.562 V | 688 mV | 212 mV |
+| fs, 5.5 V, −40 °C, high poly | narrowest | 1.864 V | 0.534 V | 0.702 V | 703 mV | 184 mV |
+| ff, 4.5 V, 105 °C, low poly | wide | 1.675 V | 0.655 V | 0.762 V | 425 mV | 305 mV |
+| tt, 4.5 V, 105 °C, high poly | narrow | 1.923 V | 0.879 V | 0.971 V | 177 mV | 529 mV |
+| ss, 4.5 V, 105 °C, high poly | narrow | 2.022 V | 0.953 V | 1.031 V | 78 mV | 603 mV |
+| ff, 4.5 V, 105 °C, high poly | narrowest | 2.049 V | 1.041 V | 1.141 V | 51 mV | 691 mV |
 
-Two corners sit at a ceiling trip in a range narrower than the one in the table.
-At ff, 4.5 V, −40 °C and low poly the narrowest range is 1 mV past the trip, and at ss with low poly the narrow range is 7 mV past it, so the comparator's own offset decides whether the logic steps wider there.
-Both outcomes leave the loop in a working range, because the wider range keeps at least 83 mV from the floor.
-At ss, 4.5 V, −40 °C and high poly the narrowest range keeps only 33 mV from the ceiling, and a ceiling trip there moves the logic to the narrow range, which keeps 163 mV from the floor.
+At sf, 4.5 V, −40 °C and low poly the narrowest range keeps 45 mV from the ceiling, so the comparator's own offset decides whether the logic steps to the narrow range there, which keeps 234 mV from the floor.
+The hot corners with high poly need the least gate drive, and there the narrow range, or the narrowest at ff, settles 0.20 to 0.33 V under vdd.
+Hot devices need more overdrive than cold ones for the same distortion, and the wide range at tt, 4.5 V, 105 °C and high poly (0.52 V on the NMOS) reads −52.2 dB, so the ceiling sits at vdd/30, near enough to the rail that those corners settle in a narrower range (design failure note "THD at 4.5 V and 105 °C with high poly").
 The replica is sixteen units, four in series by four in parallel, fed with I_t = 2.5 µA, so that it spans vcm ± 0.125 V, and the midpoint servo holds its centre at vcm.
 The two I_t legs are degenerated by 0.6 V of res_high_po (0.54 V at slow), and the tuning OTA (lofilter_tune_ota, netlisted inside lofilter_tune) has a 100/20 µm NMOS pair and PMOS loads of two 4/20 µm in series, at 1 µA, for an input offset near 1 mV at 3σ.
 The V_cn driver in lofilter_vcp is a non-inverting gain stage of 7.7 about 0.6·vdd, so that the OTA's output sits near 3 V and the loop has at least 60 dB of DC gain at every corner.
@@ -304,49 +306,35 @@ Both diodes run near their zero-tempco current density, so the trip moves little
 The starved node compares 1 µA of the same mirror, through an NMOS diode, with a resistor pull-up and falls at about 2 V, so it holds bias_ok low only while the mirrors are starved.
 The trip has no hysteresis (design failure note "Bias-good tripping at the minimum supply when cold").
 
-The figures below come from the nominal run of `make flags` (benches/flags.sp) on the schematic of commit c4333bb at tt (5.0 V, 27 °C), and from the same deck run with `benches/run.py flags` at slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
+The figures below come from the nominal run of `make flags` (benches/flags.sp) on the schematic of commit cc6e7c7 at tt (5.0 V, 27 °C), and from the same deck run with `benches/run.py flags` at slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
 The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top at ref_top, and holds V_cn at its low end while rep_top falls through the window at 0.3 mV/µs, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
 On that ramp the window comparators decide about 1.3 mV late, so both window edges read about 1.3 mV low against the spread run below, which averages a rising and a falling ramp.
-The mask run raises en at 2 µs with V_cn at vdd − 0.05 V and rep_top 100 mV under ref_top, slews both from 10 to 20 µs to V_cn = vdd − 0.8 V and rep_top at ref_top, steps V_cn back to vdd − 0.05 V with rep_top 60 mV over at 40 µs (a range too narrow), and holds V_cn at vdd − 0.15 V with rep_top at ref_top from 60 µs.
+The mask run raises en at 2 µs with V_cn at vdd − 0.05 V and rep_top 100 mV under ref_top, slews both from 10 to 20 µs to V_cn = vdd − 0.8 V and rep_top at ref_top, steps V_cn back to vdd − 0.05 V with rep_top 60 mV over at 40 µs (a range too narrow), and holds V_cn at vdd − 0.08 V, inside the ceiling trip, with rep_top at ref_top from 60 µs.
 The run fails unless the ceiling stays low until 40 µs and high from 62 µs, and settled stays low until 10 µs.
 The supply run ramps vdd from 0 to its corner value over 100 µs with en already high, about 50 mV/µs, so bias-good rises some 60 mV later than its static trip.
 
 | figure | tt | slow | fast | ff, 4.5 V, −40 °C | sf, 4.5 V, −40 °C | fs, 4.5 V, −40 °C |
 |---|---|---|---|---|---|---|
 | floor trip, overdrive | 0.348 V | 0.368 V | 0.338 V | 0.343 V | 0.335 V | 0.309 V |
-| floor trip, V_cn | 4.008 V | 3.679 V | 4.333 V | 3.783 V | 3.894 V | 3.825 V |
-| ceiling trip, vdd − V_cn | 0.315 V | 0.258 V | 0.388 V | 0.364 V | 0.349 V | 0.335 V |
+| floor trip, V_cn | 4.008 V | 3.679 V | 4.332 V | 3.783 V | 3.894 V | 3.825 V |
+| ceiling trip, vdd − V_cn | 0.169 V | 0.152 V | 0.185 V | 0.153 V | 0.149 V | 0.154 V |
+| ceiling trip, V_cp | 0.167 V | 0.150 V | 0.183 V | 0.150 V | 0.150 V | 0.150 V |
 | settled window | −18.7 to +15.8 mV | −17.1 to +13.9 mV | −20.1 to +17.6 mV | −20.3 to +17.8 mV | −18.7 to +16.1 mV | −22.3 to +19.7 mV |
-| slowest flag edge (settled) | 1.01 µs | 1.08 µs | 0.90 µs | 0.81 µs | 0.82 µs | 0.81 µs |
-| floor and ceiling edges | 0.07 to 0.11 µs | 0.07 to 0.11 µs | 0.06 to 0.10 µs | 0.07 to 0.10 µs | 0.07 to 0.11 µs | 0.07 to 0.11 µs |
-| mask run: raw ceiling released, from the start of the slew | 3.89 µs | 3.15 µs | 4.83 µs | 4.51 µs | 4.32 µs | 4.13 µs |
-| mask run: mask released, from the start of the slew | 9.59 µs | 9.88 µs | 9.32 µs | 9.33 µs | 9.51 µs | 9.18 µs |
-| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.4 µV | 3.2 µV | 1.7 µV | 1.0 µV |
-| mask run: ceiling rise once pinned | 0.067 µs | 0.072 µs | 0.060 µs | 0.069 µs | 0.076 µs | 0.074 µs |
+| slowest flag edge (settled) | 1.00 µs | 1.08 µs | 0.91 µs | 0.80 µs | 0.83 µs | 0.81 µs |
+| floor and ceiling edges | 0.07 to 0.10 µs | 0.07 to 0.11 µs | 0.06 to 0.11 µs | 0.07 to 0.09 µs | 0.08 to 0.10 µs | 0.07 to 0.10 µs |
+| mask run: raw ceiling released, from the start of the slew | 1.94 µs | 1.75 µs | 2.13 µs | 1.71 µs | 1.67 µs | 1.73 µs |
+| mask run: mask released, from the start of the slew | 9.59 µs | 9.87 µs | 9.32 µs | 9.33 µs | 9.51 µs | 9.19 µs |
+| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.4 µV | 3.2 µV | 4.8 µV | 1.0 µV |
+| mask run: ceiling rise once pinned | 0.075 µs | 0.089 µs | 0.066 µs | 0.076 µs | 0.082 µs | 0.084 µs |
 | mask run: lowest ceiling flag, settled near the ceiling | 1.80 V | 1.62 V | 1.98 V | 1.62 V | 1.62 V | 1.62 V |
 | vdd at which bias_good rises on the supply run | 4.22 V | 4.17 V | 4.25 V | 4.24 V | 4.35 V | 4.22 V |
 | vcm − vdd/2 | −1.1 mV | −1.1 mV | −0.6 mV | −1.4 mV | 0.3 mV | −2.4 mV |
-| flags supply current | 10.5 µA | 10.0 µA | 11.2 µA | 10.6 µA | 10.6 µA | 10.0 µA |
+| flags supply current | 11.4 µA | 11.1 µA | 11.9 µA | 11.1 µA | 11.2 µA | 10.6 µA |
 
 The floor trips 0.04 V under and 0.02 V over its target of 0.35 V, lowest at fs, 4.5 V and −40 °C, where the PMOS diode of the threshold reference has the least overdrive of its own.
-The ceiling levels follow the poly corner and trip 0.26 to 0.39 V under vdd.
-At sf, 4.5 V and −40 °C the floor trips at V_cn = 3.894 V and the ceiling at 4.152 V.
+The ceiling trips 0.149 to 0.154 V from the rails at 4.5 V, 0.167 to 0.169 V at 5.0 V and 0.183 to 0.185 V at 5.5 V, within 4 mV of vdd/30 at every corner.
+At sf, 4.5 V and −40 °C the floor trips at V_cn = 3.894 V and the ceiling at 4.351 V.
 The mask run drives V_cn and rep_top from sources, so it shows the logic of the mask and not the tuning loop's own start-up.
-The start-up deck with the flags saved, from the trapped state with the replica midpoint and the op-amp nodes at vss, was run once outside CI at tt, slow and fast in both ranges.
-In the legal cases the raw ceiling was set for the first 4.9 to 6.5 µs after the enable.
-
-| start-up run | V_cn at 60 µs | flags at 60 µs | ceiling flag after the enable |
-|---|---|---|---|
-| tt, wide | 4.120 V | settled | under 4 µV |
-| tt, narrow | 4.424 V | settled | under 4 µV |
-| slow, wide | 4.103 V | settled | high from 5.4 to 6.5 µs |
-| slow, narrow (too narrow) | 4.445 V, pinned | ceiling | high from 1.9 µs on |
-| fast, wide | 4.255 V | settled, floor | under 9 µV |
-| fast, narrow | 4.435 V | settled | under 9 µV |
-
-The pulse at slow in the wide range comes from V_cp, not from the slew.
-There vcm is still 50 mV under its final value after rep_top has entered the window, so V_cp = 2·vcm − V_cn stays within 0.3 V of vss for another 1.2 µs.
-The control logic must therefore see the ceiling for more than 1.2 µs before it acts on it.
 The up level shifters were shown low with vdd_dig at 0 V through 1 kΩ and floating on 1 MΩ, at most 1 µV once vdd passes 2 V.
 Below about 1.1 V of vdd their output follows vdd, because the detector's NMOS is not yet on.
 
@@ -371,29 +359,29 @@ The corners are those of the limits and one more, cold with low poly.
 | cold | ss | 4.5 V | −40 °C | high | 1.62 V |
 | cold_low | ss | 4.5 V | −40 °C | low | 1.62 V |
 
-The table comes from the schematic, `make flags` on commit 396bd05, and gives the mean ± σ of each trip and its margin in σ.
+The table comes from the schematic, `make flags` on commit cc6e7c7, and gives the mean ± σ of each trip and its margin in σ.
 The window edges are rep_top − ref_top, the ceiling trips vdd − V_cn and V_cp, and the floor trips V_cn − vcm and vcm − V_cp.
 The ceiling's margin is the mean over σ of each sample's distance from its trip to its railed driver.
 
 | figure | tt | slow | fast | cold | cold_low |
 |---|---|---|---|---|---|
-| window lower edge | −17.46 ± 2.53 mV, 6.9σ | −15.65 ± 2.53 mV, 6.2σ | −18.95 ± 2.55 mV, 7.4σ | −19.31 ± 2.62 mV, 7.4σ | −14.61 ± 2.63 mV, 5.6σ |
-| window upper edge | 16.86 ± 2.68 mV, 6.3σ | 15.05 ± 2.67 mV, 5.6σ | 18.34 ± 2.75 mV, 6.7σ | 18.71 ± 2.84 mV, 6.6σ | 14.00 ± 2.75 mV, 5.1σ |
-| ceiling, vdd − V_cn | 0.248 ± 0.014 V, 17.3σ | 0.198 ± 0.012 V, 15.6σ | 0.317 ± 0.019 V, 16.3σ | 0.239 ± 0.016 V, 14.5σ | 0.179 ± 0.014 V, 12.5σ |
-| ceiling, V_cp | 0.314 ± 0.014 V, 20.7σ | 0.257 ± 0.010 V, 21.9σ | 0.386 ± 0.021 V, 18.0σ | 0.320 ± 0.017 V, 17.9σ | 0.242 ± 0.013 V, 17.3σ |
+| window lower edge | −17.41 ± 1.93 mV, 9.0σ | −15.60 ± 1.87 mV, 8.4σ | −18.90 ± 2.00 mV, 9.4σ | −19.31 ± 2.05 mV, 9.4σ | −14.57 ± 1.96 mV, 7.4σ |
+| window upper edge | 17.81 ± 2.66 mV, 6.7σ | 16.05 ± 2.62 mV, 6.1σ | 19.32 ± 2.73 mV, 7.1σ | 19.73 ± 2.83 mV, 7.0σ | 15.00 ± 2.78 mV, 5.4σ |
+| ceiling, vdd − V_cn | 0.167 ± 0.007 V, 23.1σ | 0.150 ± 0.007 V, 20.0σ | 0.183 ± 0.007 V, 27.4σ | 0.150 ± 0.007 V, 21.6σ | 0.150 ± 0.007 V, 21.6σ |
+| ceiling, V_cp | 0.168 ± 0.008 V, 17.3σ | 0.152 ± 0.007 V, 15.6σ | 0.185 ± 0.008 V, 19.0σ | 0.151 ± 0.008 V, 15.6σ | 0.151 ± 0.008 V, 14.7σ |
 | railed driver, vdd − V_cn | 0.006 ± 0.000 V | 0.008 ± 0.000 V | 0.005 ± 0.000 V | 0.005 ± 0.000 V | 0.006 ± 0.000 V |
-| railed driver, V_cp | 0.009 ± 0.006 V | 0.013 ± 0.006 V | 0.008 ± 0.006 V | 0.009 ± 0.006 V | 0.009 ± 0.006 V |
-| floor, V_cn − vcm | 1.507 ± 0.015 V, 3.4σ | 1.430 ± 0.014 V, 3.7σ | 1.580 ± 0.017 V, 3.0σ | 1.552 ± 0.016 V, 3.2σ | 1.516 ± 0.014 V, 3.6σ |
-| floor, vcm − V_cp | 1.482 ± 0.013 V, 4.0σ | 1.384 ± 0.011 V, 4.7σ | 1.565 ± 0.015 V, 3.4σ | 1.596 ± 0.014 V, 3.7σ | 1.559 ± 0.012 V, 4.3σ |
-| bias-good, 10 µA | 4.159 ± 0.022 V, 15.3σ | 4.108 ± 0.020 V, 19.7σ | 4.179 ± 0.026 V, 12.4σ | 4.268 ± 0.025 V, 9.4σ | 3.971 ± 0.021 V, 25.1σ |
-| bias-good, 9 µA | 3.976 ± 0.022 V, 23.8σ | 3.926 ± 0.019 V, 29.5σ | 3.997 ± 0.024 V, 20.6σ | 4.090 ± 0.024 V, 17.3σ | 3.825 ± 0.020 V, 34.0σ |
-| bias-good, 10 µA, over the tuning floor of 3.70 V |  | 4.108 ± 0.020 V, 20.6σ |  |  |  |
+| railed driver, V_cp | 0.009 ± 0.006 V | 0.013 ± 0.006 V | 0.008 ± 0.007 V | 0.009 ± 0.006 V | 0.009 ± 0.006 V |
+| floor, V_cn − vcm | 1.506 ± 0.014 V, 3.5σ | 1.429 ± 0.014 V, 3.6σ | 1.580 ± 0.017 V, 3.0σ | 1.552 ± 0.015 V, 3.4σ | 1.516 ± 0.014 V, 3.6σ |
+| floor, vcm − V_cp | 1.482 ± 0.012 V, 4.2σ | 1.384 ± 0.010 V, 4.8σ | 1.565 ± 0.014 V, 3.5σ | 1.596 ± 0.014 V, 3.6σ | 1.559 ± 0.012 V, 4.1σ |
+| bias-good, 10 µA | 4.159 ± 0.023 V, 15.1σ | 4.109 ± 0.019 V, 20.4σ | 4.180 ± 0.025 V, 12.6σ | 4.267 ± 0.024 V, 9.5σ | 3.971 ± 0.021 V, 25.0σ |
+| bias-good, 9 µA | 3.976 ± 0.022 V, 24.0σ | 3.926 ± 0.019 V, 29.5σ | 3.997 ± 0.024 V, 20.8σ | 4.090 ± 0.024 V, 17.3σ | 3.825 ± 0.020 V, 34.1σ |
+| bias-good, 10 µA, over the tuning floor of 3.70 V |  | 4.109 ± 0.019 V, 21.4σ |  |  |  |
 | bias-good, 9 µA, over the tuning floor of 3.70 V |  | 3.926 ± 0.019 V, 11.6σ |  |  |  |
 
 Settled was high at rep_top = ref_top in every sample, and the railed driver passed both ceiling trips in every sample.
-The floor's spread of 11 to 17 mV leaves 3.0σ to 4.7σ in the 50 mV of a legal range, least at fast.
-The ceiling trips spread by 10 to 21 mV, against the 33 mV that the narrowest range keeps from the ceiling at ss, 4.5 V, −40 °C and high poly in the range table under Design, so there some samples will settle in the narrow range, which keeps 163 mV from the floor.
-At 9 µA the window current, and so the half-window, is 10% smaller, which leaves the upper edge at slow about 5.1σ.
+The floor's spread of 10 to 17 mV leaves 3.0σ to 4.8σ in the 50 mV of a legal range, least at fast.
+The ceiling trips spread by 7 to 8 mV, mostly the offset of their comparators, since the divider's ratio holds to a fraction of a percent.
+At 9 µA the window current, and so the half-window, is 10% smaller, which leaves the upper edge at slow about 5.5σ.
 
 The tuning floor comes from benches/flags_tune.sp, which `make flags` runs at slow ahead of the mismatch run.
 It enables the analog with the wide range and k = 1 from sources, whatever bias-good says, and reads the loop 70 µs after the enable at each supply.
@@ -402,14 +390,14 @@ A supply counts as tuned when the replica ends within 0.25% of R_ref, and the fl
 | supply | replica against R_ref | rep_top − ref_top | vdd − V_cn |
 |---|---|---|---|
 | 4.5 V | −0.04% | −0.09 mV | 0.387 V |
-| 4.0 V | +0.03% | +0.07 mV | 0.161 V |
-| 3.8 V | +0.06% | +0.14 mV | 0.072 V |
+| 4.0 V | +0.03% | +0.08 mV | 0.161 V |
+| 3.8 V | +0.07% | +0.14 mV | 0.072 V |
 | 3.75 V | +0.07% | +0.16 mV | 0.049 V |
-| 3.7 V | +0.08% | +0.18 mV | 0.026 V |
-| 3.65 V | +0.93% | +2.05 mV | 0.010 V, railed |
-| 3.6 V | +3.46% | +7.66 mV | 0.009 V, railed |
+| 3.7 V | +0.09% | +0.19 mV | 0.026 V |
+| 3.65 V | +2.32% | +5.13 mV | 0.023 V, railed |
+| 3.6 V | +4.96% | +10.98 mV | 0.023 V, railed |
 
-The ceiling flag is set from 4.0 V down, because the wide range crosses its trip at about 4.2 V at slow, and the loop keeps tuning under it until the driver rails at 3.65 V.
+The ceiling flag is set from 3.8 V down, because the wide range crosses its trip, vdd/30 under vdd, between 4.0 and 3.8 V at slow, and the loop keeps tuning under it until the driver rails at 3.65 V.
 
 ### Control logic
 
