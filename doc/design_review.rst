@@ -501,3 +501,52 @@ The fault pin is the plan's own choice of showing a start that never settles on 
      - minor
      - None needed; it stays under the 40 µs of the start-up budget.
      - startup row at slow
+
+Cases found at the crossings
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - tt and ss, 4.5 V, 105 °C, high poly: the ceiling, 0.33 V under vdd, forced the wide range, and THD read −52.2 and −54.1 dB.
+     - serious
+     - Ceiling at vdd/30 from a divider; narrow range, −59.1 and −60.7 dB.
+     - thd_hot rows of lofilter_crossings.toml
+
+Review of the ceiling at vdd/30
+-------------------------------
+
+The changed plan was reviewed by reading alone, with the specification and the plan with the ceiling at vdd/30 from a res_high_po divider.
+Each finding was then run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With V_cn settled just under the trip, about 0.13 V under vdd at 105 °C, the V_cn driver and V_cp stage could lose the loop's 60 dB of gain and their phase margin.
+     - serious if shown
+     - None needed. At ss, 3.95 V, 105 °C, low poly, V_cn settles 0.139 V under vdd: loop gain 67.1 dB, margins 79.5° (loop) and 80.0° or more (local), tracking −0.30 to +0.39%. At tt, 4.5 V, 105 °C, typical poly (0.19 V): 66.8 dB, 81.2°, −0.24 to +0.18%.
+     - `benches/run.py ac` and `tune_pm` at both, circuit of commit cc6e7c7; flags_tune of `make flags` (replica within 0.09% down to 0.026 V of headroom at slow)
+   * - Y2
+     - At ss, 4.5 V, 105 °C, high poly the narrow range keeps 78 mV from the trip, and comparator offset or array mismatch could send a part to the wide range at −54.1 dB.
+     - serious if shown
+     - None needed. The ceiling trip spreads by 7 to 8 mV (1σ), and all ten mismatch samples settled in the narrow range at −60.9 to −60.6 dB.
+     - thd_hot_mismatch row of lofilter_crossings.toml; `make flags`
+   * - Y3
+     - A search from the narrowest range at slow would pin V_cn at vdd with the replica too resistive, never settle, and so never step wider.
+     - none
+     - None needed. The ceiling is masked only while the replica is more conductive than R_ref, and the logic steps wider on the ceiling flag without the settled flag.
+     - startup row at slow, where the logic steps from the narrowest range to the wide one

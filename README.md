@@ -133,7 +133,7 @@ While en is low, V_cn is held at vdd and vctl is preset from a divider in lofilt
 The enable bench starts exactly so, with en rising 12 µs after vdd is up.
 A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for eight clocks and started again. Once bias-good has been up for 1024 clocks, three more such restarts without ready make the logic hold the analog disabled and raise fault until en falls, so the host must then clear en and may set it again.
 ready rises once the loop has settled, 64 clocks after bias-good and 16 clocks after the last change of fc_sel, whichever is later; it falls during a range step until the loop has settled again, and it clears at once when en falls.
-While en is low the filter draws 64 µA at tt (an operating point of the ac deck with en low, schematic), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA) and the V_cp stage's resistors.
+While en is low the filter draws 66 µA at tt (an operating point of the ac deck's circuit with en low, extracted core, commit cc6e7c7), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA), the V_cp stage's resistors and the ceiling divider (2 µA).
 
 ## Setting up and running
 
@@ -145,7 +145,7 @@ bash .ci/run
 make ac
 ```
 
-`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function, startup and range benches, draws and extracts the core, prints the pending list whole and runs `signoff run signoff/lofilter_rcore.toml` and then `signoff run signoff/lofilter.toml`, whose verdict is the last line.
+`.ci/run` installs the Python packages and any missing system tools and runs the test command, `make check`, which runs the pytest cases of the measurements, netlists the cells, builds the control logic for the function, startup and range benches, draws and extracts the core, prints the pending list whole and runs `signoff run` on signoff/lofilter_rcore.toml, signoff/lofilter_crossings.toml and then signoff/lofilter.toml, whose verdict is the last line.
 Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row that is missed or not built yet with its best figure and reason.
 
@@ -160,7 +160,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make range` | the range bench at ss and fs, 4.5 V, −40 °C: the logic pushed one range wider and back through its flags |
 | `make flags` | trip points of the range comparators, the settled window, flag delays and bias-good over a supply ramp at tt, the lowest supply at which the loop tunes at slow, and the spread of every trip across 40 mismatch samples at five corners (FLAG_SAMPLES=10 for a quick look), outside the limits file |
 | `make logic` | the self-checking Icarus bench of lofilter_ctrl against its reference model, and the reset test, built from source into build/logic/; it prints failures, the signal-cycles at which the two differ, and unknown_outputs, the output bits left unknown after reset |
-| `make window` | gate-drive window of the resistor unit in each of the three ranges at fourteen corners |
+| `make window` | gate-drive window of the resistor unit in each of the three ranges at seventeen corners |
+| `make crossings` | tracking, THD and start-up of a fresh enable at the crossings of supply, temperature, process and passive corner that the limits leave out, outside the limits file; it fails on a missed or unmeasured figure and takes about 40 minutes on 8 cores |
 | `make mismatch_split SAMPLES=10` | the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA, V_cn driver and V_cp stage) at the same settings, and the spread of each |
 | `make test` | pytest cases of the measurements |
 | `make schematics` | types out lofilter_rcore.sch again from its script |
@@ -183,7 +184,7 @@ Every run leaves its deck, log and data in build/runs/.
 | benches/ | one ngspice deck for each transistor row, the fixture they share, the function bench's d_cosim wrapper, the corner header and run scripts behind the make targets, and the start-up of the static benches: start_range.spice and start_again.spice, which seed_nodes.py fills with each bench's nodes into build/seed/, and core_devices.py, which finds the device of each array finger in the extracted core for the benches that read its g_ds |
 | meas/ | the Python measurements (cutoff, THD, integrated noise, settling, tone gain, the flags' spread) and the post scripts of the benches |
 | layout/ | lofilter_rcore.tcl, the Magic script that draws the resistor core from the kit's device generators |
-| signoff/ | lofilter.toml and lofilter_rcore.toml, the copied limits and the pending list |
+| signoff/ | lofilter.toml and lofilter_rcore.toml with their copied limits, lofilter_crossings.toml with rows at crossings that the limits leave out, and the pending list |
 | tests/ | pytest cases, with the inputs that the project writes in tests/cases/ |
 | tests/logic/ | the self-checking bench of lofilter_ctrl with its stand-in for the analog flags, the reference model of the logic written from the section Control logic below, and the reset test |
 | doc/ | the design review table, one note for each design failure, and the layout picture with plot_layout.py, which draws it from the GDS |
@@ -297,7 +298,7 @@ The settled window is 24 kΩ of high-po at a bias current in lofilter_window, so
 Each window edge is decided by lofilter_comp_win, which has a 40/4 µm PMOS pair and 4/8 µm loads, behind the 20/10 µm followers and 8/16 µm sinks of lofilter_window, for about 2.5 mV of spread per edge (design failure note "Settled window narrower than its comparators' offset").
 The followers put 200 µm² of gate on each of ref_top and rep_top, against the 2000 µm² of the tuning OTA's own pair, and the followers' gain bootstraps most of it.
 The floor and ceiling comparators remain lofilter_comp_n and lofilter_comp_p.
-The comparators, the reference and the window draw about 10.5 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
+The comparators, the references, the window and the ceiling divider draw about 11.4 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
 The up level shifters clear their latch while vdd_dig is absent, so that en_hv and the column enables stay low until the logic is powered.
 
 bias_ok comes from lofilter_bias and is high while en is high, the supply detector has tripped and the starved node is low.
