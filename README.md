@@ -68,20 +68,46 @@ The table compares the rows of this run with the same decks on the schematic cor
 | slow | −0.27 to +0.40% | −0.23 to +0.45% | −63.6 dB | −63.5 dB |
 | fast | −0.17 to +0.12% | −0.15 to +0.15% | −57.6 dB | −57.5 dB |
 
-The crossings that the corners leave out were run outside CI with the make targets (`make ac`, `make thd`, `make startup` with CORNER, VDD, TEMP and PASSIVE), on the schematic of commit 926fc26, before the core was drawn, and have not been run again on the extracted core.
-Each bench takes the range that the logic reaches there; the start-up column is the settling of the four trapped states.
+The crossings that the corners leave out were run outside CI with `make crossings` on the extracted core of commit bd38174 (its circuit is that of cc6e7c7).
+Each bench takes the range that a fresh enable reaches there: ac and thd from their seeding start-up, and start-up from the logic in the loop, whose column is the settling of the four trapped states.
+Where the benches ended in different ranges, the table names both. Each of those crossings keeps its range under 60 mV from the ceiling trip (benches/window.sp run there on the same circuit), so the comparator's offset and the transient decide.
+At tt, 4.5 V, 105 °C and typical poly one start-up state ended in the wide range, where the thd bench with the wide range forced reads −56.37 dB (a copy of the deck without the range search, same commit).
 
-| run | range | tracking, k = 1 to 4 | THD | start-up |
+| crossing | range | tracking, k = 1 to 4 | THD | start-up |
 |---|---|---|---|---|
-| ss, 4.5 V, −40 °C, low poly | narrow | −0.14 to +0.34% | −66.5 dB | 16.7 to 22.0 µs |
-| ff, 4.5 V, 105 °C, low poly | wide | −0.44 to +0.19% | −59.8 dB | 28.3 to 31.4 µs |
-| ff, 4.5 V, −40 °C, high poly | narrowest | −0.36 to −0.06% | −57.0 dB | 10.2 to 13.3 µs |
-| sf, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.4 dB | 11.1 to 12.9 µs |
-| fs, 4.5 V, −40 °C, high poly | narrowest | −0.31 to −0.01% | −59.5 dB | 11.9 to 13.6 µs |
-| sf, 5.5 V, −40 °C, high poly | narrowest | −0.18 to +0.12% | −60.0 dB | 13.2 to 14.0 µs |
-| fs, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.14% | −60.1 dB | 15.7 to 17.0 µs |
-| tt, low poly | narrow | −0.01 to +0.48% | −67.6 dB | 20.9 to 25.7 µs |
-| tt, high poly | narrowest | −0.16 to +0.15% | −63.1 dB | 15.6 to 16.5 µs |
+| tt, 4.5 V, −40 °C, low poly | narrow, narrowest | +0.01 to +0.43% | −71.47 dB | 15.3 to 16.9 µs |
+| tt, 4.5 V, −40 °C, high poly | narrowest | −0.29 to +0.02% | −59.40 dB | 13.2 to 15.1 µs |
+| tt, 4.5 V, 105 °C, low poly | wide | −0.32 to +0.34% | −61.49 dB | 32.8 to 32.9 µs |
+| tt, 4.5 V, 105 °C, high poly | narrow | −0.40 to −0.04% | −59.09 dB | 23.2 to 28.4 µs |
+| tt, 5.5 V, −40 °C, low poly | narrowest | +0.19 to +0.60% | −72.89 dB | 15.5 to 17.0 µs |
+| tt, 5.5 V, −40 °C, high poly | narrowest | −0.14 to +0.16% | −60.05 dB | 15.9 to 17.2 µs |
+| tt, 5.5 V, 105 °C, low poly | narrow | +0.02 to +0.50% | −69.34 dB | 25.3 to 35.5 µs |
+| tt, 5.5 V, 105 °C, high poly | narrowest | −0.14 to +0.17% | −64.95 dB | 23.3 to 24.8 µs |
+| ss, 4.5 V, −40 °C, low poly | narrow | −0.10 to +0.38% | −66.39 dB | 18.4 to 26.1 µs |
+| ss, 4.5 V, −40 °C, high poly | narrowest | −0.22 to +0.10% | −62.50 dB | 13.9 to 15.6 µs |
+| ss, 4.5 V, 105 °C, low poly | wide | −0.23 to +0.45% | −63.54 dB | 33.8 to 34.0 µs |
+| ss, 4.5 V, 105 °C, high poly | narrow | −0.33 to +0.04% | −60.68 dB | 21.5 to 23.2 µs |
+| ss, 5.5 V, −40 °C, low poly | narrowest | +0.18 to +0.60% | −79.43 dB | 15.5 to 18.2 µs |
+| ss, 5.5 V, −40 °C, high poly | narrowest | −0.10 to +0.21% | −63.32 dB | 17.4 to 18.3 µs |
+| ss, 5.5 V, 105 °C, low poly | narrow | −0.00 to +0.50% | −71.28 dB | 25.0 to 29.5 µs |
+| ss, 5.5 V, 105 °C, high poly | narrowest | −0.15 to +0.17% | −67.58 dB | 22.3 to 25.9 µs |
+| ff, 4.5 V, −40 °C, low poly | narrowest | +0.03 to +0.43% | −67.85 dB | 13.1 to 14.6 µs |
+| ff, 4.5 V, −40 °C, high poly | narrowest | −0.33 to −0.03% | −56.91 dB | 12.3 to 14.9 µs |
+| ff, 4.5 V, 105 °C, low poly | wide | −0.40 to +0.23% | −59.70 dB | 31.2 to 31.3 µs |
+| ff, 4.5 V, 105 °C, high poly | narrow, narrowest | −0.27 to +0.03% | −62.10 dB | 12.4 to 21.9 µs |
+| ff, 5.5 V, −40 °C, low poly | narrowest | +0.24 to +0.64% | −68.89 dB | 14.7 to 15.8 µs |
+| ff, 5.5 V, −40 °C, high poly | narrowest | −0.15 to +0.15% | −57.47 dB | 15.8 to 17.7 µs |
+| ff, 5.5 V, 105 °C, low poly | narrow, narrowest | +0.08 to +0.48% | −73.21 dB | 16.2 to 27.3 µs |
+| ff, 5.5 V, 105 °C, high poly | narrowest | −0.17 to +0.13% | −62.80 dB | 22.7 to 23.3 µs |
+| sf, 4.5 V, −40 °C, high poly | narrowest | −0.29 to +0.02% | −59.21 dB | 13.3 to 14.7 µs |
+| sf, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.14% | −59.90 dB | 14.9 to 16.0 µs |
+| fs, 4.5 V, −40 °C, high poly | narrowest | −0.28 to +0.02% | −59.33 dB | 13.7 to 15.6 µs |
+| fs, 5.5 V, −40 °C, high poly | narrowest | −0.13 to +0.17% | −59.92 dB | 17.1 to 18.6 µs |
+| tt, 5.0 V, 27 °C, low poly | narrow | +0.03 to +0.52% | −67.53 dB | 22.6 to 39.8 µs |
+| tt, 5.0 V, 27 °C, high poly | narrowest | −0.13 to +0.19% | −62.95 dB | 16.1 to 18.6 µs |
+| tt, 4.5 V, 105 °C, typical poly | wide, narrow | −0.24 to +0.18% | −63.29 dB | 21.5 to 30.5 µs |
+| ss, 4.5 V, 105 °C, typical poly | wide | −0.48 to +0.09% | −58.30 dB | 32.8 to 32.8 µs |
+| ff, 4.5 V, 105 °C, typical poly | narrow | −0.28 to +0.12% | −61.78 dB | 22.5 to 29.3 µs |
 
 THD meets −55 dB at every corner and crossing that was run, with the narrowest range lifting the cold corners' weaker device to about 0.55 V of overdrive.
 Three problems of the corners were mended in the last changes.
