@@ -24,18 +24,18 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-25 (commit 952af5f).
+Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-26 (commit 59303ee).
 The resistor core is simulated from its extracted layout (Magic, capacitance only) in every row, and every other block from its schematic, with estimated wire capacitance on the nets outside the core.
 signoff prints these rows as met on the schematic, because the blocks around the core have no layout.
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
 Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM), fast (ff, 5.5 V, −40 °C, high poly and MIM) and cold (ss, 4.5 V, −40 °C, high poly and MIM).
 The logic reaches the narrowest range at tt, fast and cold and the wide range at slow, and the static benches use the same ranges.
-Across the enable bench's mismatch samples at cold, where the narrowest range keeps only 33 mV from the ceiling, some samples settle in the narrow range.
+Every enable bench mismatch sample settles in the same range as the nominal run at its corner.
 
 | row | limit | tt | slow | fast | cold | status |
 |---|---|---|---|---|---|---|
 | tracking, k = 1 to 4 | ±4% | −0.003 to +0.36% | −0.23 to +0.45% | −0.15 to +0.15% | −0.22 to +0.10% | met |
-| tracking, 20 mismatch samples | ±4% | −1.08 to +0.99% | −0.88 to +0.97% | −1.64 to +1.15% | −1.58 to +0.54% | met |
+| tracking, 20 mismatch samples | ±4% | −0.80 to +0.74% | −0.89 to +0.89% | −1.17 to +0.76% | −1.12 to +0.56% | met |
 | THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −68.1 dB | −63.5 dB | −57.5 dB | −62.5 dB | met |
 | THD, stretch | ≤ −65 dB | −68.1 dB | −63.5 dB | −57.5 dB | −62.5 dB | met at tt only |
 | output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.9 µVrms | 31.5 µVrms | 25.8 µVrms | 26.2 µVrms | met |
@@ -44,18 +44,20 @@ Across the enable bench's mismatch samples at cold, where the narrowest range ke
 | tuning loop phase margin, V_cp stage included | ≥ 45° | 80.7° | 80.5° | 69.9° | 75.6° | met |
 | local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.8° | 79.8° | 78.1° | 78.5° | met |
 | start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 10.7 to 18.4 µs | 33.8 to 34.0 µs | 15.8 to 17.7 µs | 13.9 to 15.6 µs | met |
-| start-up after a normal enable, 10 mismatch samples | ≤ 50 µs | 15.8 to 18.1 µs | 32.3 to 33.9 µs | | 15.5 to 23.9 µs | met |
-| supply current, all units on | ≤ 1.2 mA | 0.975 mA | | | | met |
+| start-up after a normal enable, 10 mismatch samples | ≤ 50 µs | 15.8 to 18.1 µs | 32.0 to 33.9 µs | | 15.5 to 17.3 µs | met |
+| supply current, all units on | ≤ 1.2 mA | 0.976 mA | | | | met |
 | function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.053 dB | 0.011 to 0.099 dB | −0.005 to 0.064 dB | 0.005 to 0.035 dB | met |
 | drawn core: each array against k times the replica, across the window (lofilter_rcore.toml) | ±4% | −1.21% | −1.39% | −0.99% | | met |
 | model against transistors | ±3 dB | | | | | not built yet |
 | logic bench failures and unknown outputs after reset (Icarus, no corner) | 0 | 0 and 0 | | | | met |
-| flow violations, and worst setup or hold slack at the flow's slow and fast corners | 0, ≥ 0 ns | 0, +0.180 ns | | | | met |
+| flow violations, and worst setup or hold slack at the flow's slow and fast corners | 0, ≥ 0 ns | 0, +0.134 ns | | | | met |
 
-The run took 23.0 minutes: 17 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1188 s and which ended SIGNOFF OPEN.
+The run took 29.8 minutes: 17 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, 221 s for `signoff run signoff/lofilter_crossings.toml`, which ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1358 s and which ended SIGNOFF OPEN.
+lofilter_crossings.toml judges THD at tt and ss, 4.5 V, 105 °C, high poly and MIM, where the tuning loop needs the least gate drive.
+Its mismatch row ran at tt alone in that run, and it now names both corners. Its own run on the next commit (`signoff run signoff/lofilter_crossings.toml`, 355 s, SIGNOFF PASS) read −59.09 dB at tt and −60.68 dB at ss, and −59.31 to −58.99 dB and −60.90 to −60.58 dB across ten mismatch samples at each, every run in the narrow range.
 The drawn core's own limits have no cold corner.
 The only item that failed there, model_agreement, stands on the pending list, and all three planted faults (the Miller capacitors at a quarter of their area, a replica of three units in series, drawn as well as typed, and the unit_en thermometer off by one, which the logic bench caught with 18865 failures) were caught.
-The logic bench ran 29341 cycles. The flow took 150 s and left a setup slack of 157.8 ns at slow and 159.3 ns at fast and a hold slack of 0.408 ns at slow and 0.180 ns at fast, on an 800 ns clock with the derate.
+The logic bench ran 29341 cycles. The flow took 170 s and left a setup slack of 157.8 ns at slow and 159.3 ns at fast and a hold slack of 0.315 ns at slow and 0.134 ns at fast, on an 800 ns clock with the derate.
 The startup row is about 2 µs slower than in the run of commit 0a6744d, because the reset synchroniser and the step from off to bias each add one clock after the bench's reset, and the enable bench, which raises en long after reset, moved by about 1 µs at slow.
 The mismatch samples of the extracted core are not the schematic's samples, because the extraction numbers the devices afresh and each device takes its own draw.
 
