@@ -54,7 +54,7 @@ Every enable bench mismatch sample settles in the same range as the nominal run 
 
 The run took 29.8 minutes: 17 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, 221 s for `signoff run signoff/lofilter_crossings.toml`, which ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1358 s and which ended SIGNOFF OPEN.
 lofilter_crossings.toml judges THD at tt and ss, 4.5 V, 105 °C, high poly and MIM, where the tuning loop needs the least gate drive.
-Its mismatch row ran at tt alone in that run, and it now names both corners. Its own run on the next commit (`signoff run signoff/lofilter_crossings.toml`, 355 s, SIGNOFF PASS) read −59.09 dB at tt and −60.68 dB at ss, and −59.31 to −58.99 dB and −60.90 to −60.58 dB across ten mismatch samples at each, every run in the narrow range.
+Its mismatch row ran at tt alone in that run, and it now names both corners. Its own run on commit c6ff974 (`signoff run signoff/lofilter_crossings.toml`, 355 s, SIGNOFF PASS) read −59.09 dB at tt and −60.68 dB at ss, and −59.31 to −58.99 dB and −60.90 to −60.58 dB across ten mismatch samples at each, every run in the narrow range.
 The drawn core's own limits have no cold corner.
 The only item that failed there, model_agreement, stands on the pending list, and all three planted faults (the Miller capacitors at a quarter of their area, a replica of three units in series, drawn as well as typed, and the unit_en thermometer off by one, which the logic bench caught with 18865 failures) were caught.
 The logic bench ran 29341 cycles. The flow took 170 s and left a setup slack of 157.8 ns at slow and 159.3 ns at fast and a hold slack of 0.315 ns at slow and 0.134 ns at fast, on an 800 ns clock with the derate.
