@@ -133,7 +133,7 @@ The ramp runs (`make function-ramp`, commit 952af5f) ramp vdd from zero over 1 m
 At both corners the loop tracked the rising supply with rep_top near the edge of the settled window, so the watchdog restarted it until vdd was up, and the last restart put it in the narrowest range before the second search fell due, which then did not act.
 The second search itself is shown by the logic bench, with the flags that a slower ramp gives (sequences slow_ramp and ramp_restarts).
 
-The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, with ready low for 8 µs at ss and 7 µs at fs, and the forced floor held the range and kept ready low for its 10 µs, because the loop does not count as settled while the floor flag is set (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, control logic of commit c8d5916; ready first rose at 72.5 µs at both).
+The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, with ready low for 8 µs at ss and 7 µs at fs, and the forced floor held the range and kept ready low for its 10 µs, because the loop does not count as settled while the floor flag is set (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, commit c6ff974; ready first rose at 72.5 µs at both).
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
 ## Ports
