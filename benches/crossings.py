@@ -54,6 +54,8 @@ def crossing_row(crossing, ac, thd, startup):
                 raise ValueError(figures["error"][0])
         chosen = ac["range"] + thd["range"]
         chosen += [value for key, values in startup.items() if key.startswith("range_") for value in values]
+        if not chosen or any(value not in ("0", "1", "2") for value in chosen):
+            raise ValueError(f"range {' '.join(chosen) or 'missing'} is not 0, 1 or 2")
         ranges = {RANGES[int(value)] for value in chosen}
         tracking = [float(value) for value in ac["track_err_pct"]]
         (thd_db,) = [float(value) for value in thd["thd_db"]]

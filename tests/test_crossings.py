@@ -58,6 +58,8 @@ def test_a_range_that_only_start_up_reached_is_shown():
     (ac(0, 0, 0, 0), {"range": ["1"], "thd_db": ["nan dB"]}),
     (ac(0, "nan", 0, 0), {"range": ["1"], "thd_db": ["-60"]}),
     ({"error": ["run: ngspice failed"]}, {"range": ["1"], "thd_db": ["-60"]}),
+    (ac(0, 0, 0, 0, ranges=("-1",)), {"range": ["1"], "thd_db": ["-60"]}),
+    (ac(0, 0, 0, 0, ranges=("3",)), {"range": ["1"], "thd_db": ["-60"]}),
 ])
 def test_missing_or_garbled_figures_fail(ac_figures, thd_figures):
     row, misses = crossings.crossing_row(CROSSING, ac_figures, thd_figures, STARTUP)
