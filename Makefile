@@ -22,8 +22,8 @@ RUN = $(PYTHON) benches/run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) -
 
 all: netlist ctrl
 
-STATIC_BENCHES = ac thd noise opamp_pm tune_pm
-SEEDS = $(foreach bench,$(STATIC_BENCHES),build/seed/$(bench)_nodesets.spice build/seed/$(bench)_range.spice build/seed/$(bench)_again.spice)
+STATIC_BENCHES = ac thd thd_cooled noise opamp_pm tune_pm
+SEEDS = $(foreach bench,$(STATIC_BENCHES),build/seed/$(bench)_nodesets.spice build/seed/$(bench)_range.spice build/seed/$(bench)_again.spice build/seed/$(bench)_cooled.spice)
 
 DEVICES = build/seed/core_devices.spice
 
@@ -35,7 +35,7 @@ $(DEVICES): $(NETLISTS) $(EXTRACTED) benches/core_devices.py benches/run.py sign
 
 # each static bench's nodeset on every node and its start-up, listed from the assembled deck (see benches/seed_nodes.py)
 $(SEEDS) &: $(NETLISTS) $(EXTRACTED) $(STATIC_BENCHES:%=benches/%.sp) benches/fixture.spice benches/start_range.spice \
-        benches/start_again.spice $(wildcard spice/*.spice) benches/seed_nodes.py benches/run.py benches/header.py
+        benches/start_again.spice benches/start_cooled.spice $(wildcard spice/*.spice) benches/seed_nodes.py benches/run.py benches/header.py
 	$(PYTHON) benches/seed_nodes.py $(STATIC_BENCHES)
 
 # the tuning OTA is netlisted inside lofilter_tune, so that its mismatch can be switched on its own

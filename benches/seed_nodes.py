@@ -8,12 +8,13 @@ the end of it before its operating points. ngspice sets nodesets only when it re
 node's nodeset is a parameter, and the control section sets the parameters with alterparam before a reset.
 
 For each bench named on its command line (the Makefile's STATIC_BENCHES), this script lists the nodes of its assembled deck with a two-step transient and writes
-three generated files, which are build products of make netlist and not committed:
+four generated files, which are build products of make netlist and not committed:
 
     build/seed/BENCH_nodesets.spice   a .param and a .nodeset line for each node, for the netlist
     build/seed/BENCH_range.spice      benches/start_range.spice with, in place of SEED, the lines that
                                       set each parameter from the last point of the start-up transient
     build/seed/BENCH_again.spice      benches/start_again.spice, filled in the same way
+    build/seed/BENCH_cooled.spice     benches/start_cooled.spice, filled in the same way
 """
 import re
 import subprocess
@@ -59,7 +60,7 @@ def main():
     folder = ROOT / "build/seed"
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    templates = {name: (ROOT / f"benches/start_{name}.spice").read_text() for name in ("range", "again")}
+    templates = {name: (ROOT / f"benches/start_{name}.spice").read_text() for name in ("range", "again", "cooled")}
     for bench in benches:
         nodes = list_nodes(bench, config, folder)
         nodesets, seeds = [NOTE], [NOTE]
