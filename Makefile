@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 CELLS = lofilter_opamp lofilter_rcore lofilter_tune lofilter_vcp lofilter_bias lofilter_vcm \
         lofilter_gate_switch lofilter_level_shifter lofilter_flag_bias lofilter_vt_ref \
-        lofilter_ceiling_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_comp_win lofilter_flag_or lofilter_level_down
+        lofilter_ceiling_ref lofilter_room_ref lofilter_window lofilter_comp_n lofilter_comp_p lofilter_comp_win lofilter_flag_or lofilter_level_down
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -126,7 +126,8 @@ WINDOW_CORNERS = "tt 5.0 27 typ" "ss 4.5 105 low" "ff 5.5 -40 high" \
                  "ff 4.5 -40 high" "ss 4.5 -40 high" "sf 4.5 -40 high" "fs 4.5 -40 high" \
                  "ff 4.5 -40 low" "ss 4.5 -40 low" "sf 4.5 -40 low" "fs 4.5 -40 low" \
                  "sf 5.5 -40 high" "fs 5.5 -40 high" "ff 4.5 105 low" \
-                 "tt 4.5 105 high" "ss 4.5 105 high" "ff 4.5 105 high"
+                 "tt 4.5 105 high" "ss 4.5 105 high" "ff 4.5 105 high" \
+                 "ff 4.5 27 low" "ss 4.5 27 low" "ff 5.5 105 low" "ss 5.5 105 low"
 
 window: netlist
 	@rm -rf build/runs/window-*

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Tracking, THD and start-up of a fresh enable at every crossing of the specification's ranges, outside sign-off."""
+"""Tracking, THD and start-up of a fresh enable at every crossing of the specification's ranges, and THD
+after a part enabled at 4.5 V and 105 C is moved there, outside sign-off."""
 import argparse
 import itertools
 import math
@@ -44,25 +45,32 @@ def run(bench, process, vdd, temp, passive):
     return figures
 
 
-def crossing_row(crossing, ac, thd, startup):
+def range_names(values):
+    if not values or any(value not in ("0", "1", "2") for value in values):
+        raise ValueError(f"range {' '.join(values) or 'missing'} is not 0, 1 or 2")
+    return [RANGES[int(value)] for value in values]
+
+
+def crossing_row(crossing, ac, thd, startup, moved):
     process, vdd, temp, passive = crossing
     name = f"{process}, {vdd:g} V, {temp} C, {passive} poly"
     misses = []
     try:
-        for figures in (ac, thd, startup):
+        for figures in (ac, thd, startup, moved):
             if "error" in figures:
                 raise ValueError(figures["error"][0])
         chosen = ac["range"] + thd["range"]
         chosen += [value for key, values in startup.items() if key.startswith("range_") for value in values]
-        if not chosen or any(value not in ("0", "1", "2") for value in chosen):
-            raise ValueError(f"range {' '.join(chosen) or 'missing'} is not 0, 1 or 2")
-        ranges = {RANGES[int(value)] for value in chosen}
+        ranges = set(range_names(chosen))
+        (hot_range,) = range_names(moved["range_hot"])
+        (moved_range,) = range_names(moved["range"])
+        (moved_db,) = [float(value) for value in moved["thd_db"]]
         tracking = [float(value) for value in ac["track_err_pct"]]
         (thd_db,) = [float(value) for value in thd["thd_db"]]
         settling = [float(value) for value in startup["settle_us"]]
         if len(tracking) != 4 or len(settling) != 4:
             raise ValueError(f"{len(tracking)} tracking errors and {len(settling)} start-ups, not four each")
-        if not all(math.isfinite(value) for value in tracking + settling + [thd_db]):
+        if not all(math.isfinite(value) for value in tracking + settling + [thd_db, moved_db]):
             raise ValueError("a figure is not finite")
     except (KeyError, ValueError, IndexError) as error:
         return f"{name:30} not measured: {error}", [name]
@@ -72,9 +80,12 @@ def crossing_row(crossing, ac, thd, startup):
         misses.append(f"{name} thd")
     if max(settling) > STARTUP_LIMIT_US:
         misses.append(f"{name} start-up")
+    if moved_db > THD_LIMIT_DB:
+        misses.append(f"{name} thd after the move")
     row = (f"{name:30} {', '.join(sorted(ranges, key=RANGES.index)):10} "
            f"{min(tracking):+7.2f} to {max(tracking):+6.2f}%  {thd_db:7.2f} dB  "
-           f"{min(settling):5.1f} to {max(settling):5.1f} us")
+           f"{min(settling):5.1f} to {max(settling):5.1f} us  "
+           f"{hot_range:>9} to {moved_range:9} {moved_db:7.2f} dB")
     return row, misses
 
 
@@ -86,10 +97,11 @@ def main(argv=None):
     crossings = list(itertools.product(PROCESSES, SUPPLIES, TEMPERATURES, PASSIVES)) + SKEWED + TYPICAL
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = {bench: pool.map(lambda crossing, bench=bench: run(bench, *crossing), crossings)
-                for bench in ("ac", "thd", "startup")}
-        rows = [crossing_row(*row) for row in zip(crossings, runs["ac"], runs["thd"], runs["startup"])]
+                for bench in ("ac", "thd", "startup", "thd_cooled")}
+        rows = [crossing_row(*row) for row in zip(crossings, runs["ac"], runs["thd"], runs["startup"], runs["thd_cooled"])]
 
-    print(f"{'crossing':30} {'range':10} {'tracking, k = 1 to 4':>21}  {'THD':>10}  {'start-up':>15}")
+    print(f"{'crossing':30} {'range':10} {'tracking, k = 1 to 4':>21}  {'THD':>10}  {'start-up':>15}  "
+          f"{'moved from 4.5 V, 105 C':>32}")
     misses = []
     for row, missed in rows:
         print(row)

@@ -32,9 +32,9 @@ vsel1 fc_sel1 0 0
 vsel0 fc_sel0 0 pwl(0 0 0.5u {vdd_dig})
 
 * lofilter_ctrl through verilator, one input and one output vector
-abridge_in [clk rst_n en fc_sel1 fc_sel0 ceiling floor settled bias_good]
-+ [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d] bridge_in
-actrl [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d settled_d bias_good_d]
+abridge_in [clk rst_n en fc_sel1 fc_sel0 ceiling floor room_narrow room_narrowest settled bias_good]
++ [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d room_narrow_d room_narrowest_d settled_d bias_good_d] bridge_in
+actrl [clk_d rst_d en_d sel1_d sel0_d ceiling_d floor_d room_narrow_d room_narrowest_d settled_d bias_good_d]
 + [fault_d ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d] ctrl
 abridge_out [fault_d ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d unit1_d]
 + [fault ready analog_en narrow narrowest unit_en3 unit_en2 unit_en1] bridge_out
@@ -45,11 +45,13 @@ abridge_out [fault_d ready_d analog_en_d narrow_d narrowest_d unit3_d unit2_d un
 * flag inputs of the logic
 cceiling ceiling 0 5f
 cfloor floor 0 5f
+croom_narrow room_narrow 0 5f
+croom_narrowest room_narrowest 0 5f
 csettled settled 0 5f
 cbias_good bias_good 0 5f
 
 xdut vin_p vin_n vout_p vout_n vcm ibias analog_en unit_en1 unit_en2 unit_en3 narrow narrowest
-+ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
++ ceiling floor room_narrow room_narrowest settled bias_good vdd vdd_dig 0 lofilter_analog
 
 .tran 20n 86u 0 20n
 .control

@@ -55,9 +55,11 @@ vwin_step win_step win_dc pwl(0 0 10u 0 10.01u {step * 0.05} 30u {step * 0.05} 3
 vwin_mask rep_top win_step pwl(0 {-0.1 * mask} 10u {-0.1 * mask} 20u 0 40u 0 40.01u {0.06 * mask} 60u {0.06 * mask} 60.01u 0)
 
 xflags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
-+ ceiling floor settled bias_good vdd_flags vdd_dig 0 lofilter_flags
++ ceiling floor room_narrow room_narrowest settled bias_good vdd_flags vdd_dig 0 lofilter_flags
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
+cl_room_narrow room_narrow 0 2p
+cl_room_narrowest room_narrowest 0 2p
 cl_settled settled 0 2p
 cl_bias_good bias_good 0 2p
 
@@ -77,10 +79,10 @@ cl_float out_float 0 50f
 set num_threads=1
 set vn = @m.xsn.msky130_fd_pr__nfet_g5v0d10v5[vth]
 set vp = @m.xsp.msky130_fd_pr__pfet_g5v0d10v5[vth]
-save vcn vcp vcm vdd vdd_dig floor ceiling settled bias_good out_off out_float i(vdd_flags) rep_top ref_top $vn $vp
+save vcn vcp vcm vdd vdd_dig floor ceiling room_narrow room_narrowest settled bias_good out_off out_float i(vdd_flags) rep_top ref_top $vn $vp
 
-* sweeps: on the way down the ceiling releases and the floor trips, on the way up the floor releases
-* and the ceiling trips, and rep_top falls through the window in between
+* sweeps: on the way down the ceiling releases, the room flags set and the floor trips, on the way up
+* the floor releases and the ceiling trips, and rep_top falls through the window in between
 tran 100n 2.1m 0 200n
 let half = v(vdd_dig)[0] / 2
 let supply = v(vdd)[0]
@@ -94,7 +96,8 @@ let ov_p = v(vcm) - v(vcp) - $vp
 let ov_weak = (ov_n + ov_p - abs(ov_n - ov_p)) / 2
 let headroom = v(vdd) - v(vcn)
 let window_mv = (v(rep_top) - v(ref_top)) * 1000
-foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
+let swing = v(vcn) - v(vcm)
+foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high t_room_narrow t_room_narrowest
   let $name = -999
 end
 meas tran t_ceiling_release when v(ceiling)=$&half fall=1 from=10u to=$&t1
@@ -103,7 +106,9 @@ meas tran t_floor_release when v(floor)=$&half fall=1 from=$&t2 to=$&t3
 meas tran t_ceiling_trip when v(ceiling)=$&half rise=1 from=$&t2 to=$&t3
 meas tran t_settled_high when v(settled)=$&half rise=1 from=$&tw1 to=$&tw2
 meas tran t_settled_low when v(settled)=$&half fall=1 from=$&tw1 to=$&tw2
-foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high
+meas tran t_room_narrowest when v(room_narrowest)=$&half rise=1 from=10u to=$&t1
+meas tran t_room_narrow when v(room_narrow)=$&half rise=1 from=10u to=$&t1
+foreach name t_floor_trip t_floor_release t_ceiling_trip t_ceiling_release t_settled_low t_settled_high t_room_narrow t_room_narrowest
   if $name = -999
     echo "Error: $name was not measured"
     quit 1
@@ -119,6 +124,8 @@ meas tran ceiling_trip_vcp find v(vcp) at=$&t_ceiling_trip
 meas tran ceiling_release_vcn find v(vcn) at=$&t_ceiling_release
 meas tran ceiling_release_v find headroom at=$&t_ceiling_release
 meas tran settled_low_mv find window_mv at=$&t_settled_low
+meas tran room_narrow_v find swing at=$&t_room_narrow
+meas tran room_narrowest_v find swing at=$&t_room_narrowest
 meas tran settled_high_mv find window_mv at=$&t_settled_high
 echo "floor_trip_vcn = $&floor_trip_vcn"
 echo "floor_trip_ov = $&floor_trip_ov"
@@ -130,6 +137,8 @@ echo "ceiling_trip_vcp = $&ceiling_trip_vcp"
 echo "ceiling_release_vcn = $&ceiling_release_vcn"
 echo "ceiling_release_v = $&ceiling_release_v"
 echo "settled_low_mv = $&settled_low_mv"
+echo "room_narrow_v = $&room_narrow_v"
+echo "room_narrowest_v = $&room_narrowest_v"
 echo "settled_high_mv = $&settled_high_mv"
 destroy all
 

@@ -5,7 +5,7 @@ lofilter flags and bias-good under mismatch: trip points of one sample from dc s
 * dc sweep to the next and every point falls back on gmin stepping; each trip is crossed up and down
 * and the two crossings are averaged, which takes out the comparators' delay on the ramp
 *   10 to 650 us     rep_top from 40 mv under ref_top to 40 mv over and back, for the settled window
-*   660 to 1260 us   vcn from 1 v over vcm to vdd and back, vcp mirrored, for the floor and ceiling
+*   660 to 1260 us   vcn from 1 v over vcm to vdd and back, vcp mirrored, for the floor, room and ceiling
 *   1270 to 1300 us  vctl at vdd, the V_cn driver and the V_cp stage railed
 *   1310 to 1610 us  vdd from 3.4 v to 4.9 v and back at 10 mv/us with the host's sink at 10 ua
 *   1620 to 1920 us  the same with 9 ua
@@ -50,9 +50,11 @@ vwin rep_src ref_src pwl(0 -0.04 10u -0.04 330u 0.04 650u -0.04)
 rrep rep_src rep_top 50k
 
 xflags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
-+ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_flags
++ ceiling floor room_narrow room_narrowest settled bias_good vdd vdd_dig 0 lofilter_flags
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
+cl_room_narrow room_narrow 0 2p
+cl_room_narrowest room_narrowest 0 2p
 cl_settled settled 0 2p
 cl_bias_good bias_good 0 2p
 
@@ -60,6 +62,7 @@ cl_bias_good bias_good 0 2p
 set num_threads=1
 save vdd vdd_dig vcm vcn vcp rep_top ref_top vcn_driver vcp_driver bias_good settled
 save xflags.inside_low xflags.inside_high xflags.ceiling_a xflags.ceiling_c xflags.floor_a xflags.floor_c
+save xflags.narrow_over_n xflags.narrow_over_p xflags.narrowest_over_n xflags.narrowest_over_p
 tran 1u 1920u 0 2u
 let half_hv = 0.5 * v(vdd)[0]
 let half_dig = 0.5 * v(vdd_dig)[0]
@@ -72,17 +75,17 @@ let vcp_under = v(vcm) - v(vcp)
 
 * each flip is found on the way up and on the way down, and the level there is averaged
 * name, signal, its flip on the way up, first and second ramp, and the level read
-set crossings = ( window_low_mv window_high_mv ceiling_vcn_v ceiling_vcp_v floor_vcn_v floor_vcp_v bias_good_vdd_10u bias_good_vdd_9u )
-set signals = ( xflags.inside_low xflags.inside_high xflags.ceiling_a xflags.ceiling_c xflags.floor_a xflags.floor_c bias_good bias_good )
-set edges = ( rise fall rise rise fall fall rise rise )
-set undoes = ( fall rise fall fall rise rise fall fall )
-set thresholds = ( $hv $hv $hv $hv $hv $hv $dig $dig )
-set starts = ( 10u 10u 660u 660u 660u 660u 1310u 1620u )
-set turns = ( 330u 330u 960u 960u 960u 960u 1460u 1770u )
-set ends = ( 650u 650u 1260u 1260u 1260u 1260u 1610u 1920u )
-set levels = ( offset_mv offset_mv headroom v(vcp) vcn_over vcp_under v(vdd) v(vdd) )
+set crossings = ( window_low_mv window_high_mv ceiling_vcn_v ceiling_vcp_v floor_vcn_v floor_vcp_v bias_good_vdd_10u bias_good_vdd_9u room_narrow_vcn_v room_narrow_vcp_v room_narrowest_vcn_v room_narrowest_vcp_v )
+set signals = ( xflags.inside_low xflags.inside_high xflags.ceiling_a xflags.ceiling_c xflags.floor_a xflags.floor_c bias_good bias_good xflags.narrow_over_n xflags.narrow_over_p xflags.narrowest_over_n xflags.narrowest_over_p )
+set edges = ( rise fall rise rise fall fall rise rise rise rise rise rise )
+set undoes = ( fall rise fall fall rise rise fall fall fall fall fall fall )
+set thresholds = ( $hv $hv $hv $hv $hv $hv $dig $dig $hv $hv $hv $hv )
+set starts = ( 10u 10u 660u 660u 660u 660u 1310u 1620u 660u 660u 660u 660u )
+set turns = ( 330u 330u 960u 960u 960u 960u 1460u 1770u 960u 960u 960u 960u )
+set ends = ( 650u 650u 1260u 1260u 1260u 1260u 1610u 1920u 1260u 1260u 1260u 1260u )
+set levels = ( offset_mv offset_mv headroom v(vcp) vcn_over vcp_under v(vdd) v(vdd) vcn_over vcp_under vcn_over vcp_under )
 let index = 1
-while index <= 8
+while index <= 12
   set name = $crossings[$&index]
   set signal = $signals[$&index]
   set edge = $edges[$&index]

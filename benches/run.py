@@ -12,7 +12,7 @@ from header import header
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
-OUTSIDE_POSTS = {"range": "python3 -m meas.range_post"}
+OUTSIDE_POSTS = {"range": "python3 -m meas.range_post", "thd_cooled": "python3 -m meas.thd"}
 
 
 def cells_text(config):

@@ -7,9 +7,11 @@ lofilter thd at 1 vpp, 100 khz setting
 .include benches/fixture.spice
 
 xdut vin_p vin_n vout_p vout_n vcm ibias en unit_en1 unit_en2 unit_en3 narrow narrowest
-+ ceiling floor settled bias_good vdd vdd_dig 0 lofilter_analog
++ ceiling floor room_narrow room_narrowest settled bias_good vdd vdd_dig 0 lofilter_analog
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
+cl_room_narrow room_narrow 0 2p
+cl_room_narrowest room_narrowest 0 2p
 cl_settled settled 0 2p
 cl_bias_good bias_good 0 2p
 

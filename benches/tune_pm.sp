@@ -25,9 +25,12 @@ xtuning ibias en unit_en1 unit_en2 unit_en3 narrow narrowest vcm vwell_p vwell_n
 + vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b
 + vcn_0c vcn_1c vcn_2c vcn_3c vcp_0c vcp_1c vcp_2c vcp_3c
 + vcn vcp vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot
-+ ib_a1 ib_a2 en_hv vctl_ota vctl_buf mid_servo vcn_sense vcp_sense ceiling floor settled bias_good vdd vdd_dig 0 lofilter_tuning
++ ib_a1 ib_a2 en_hv vctl_ota vctl_buf mid_servo vcn_sense vcp_sense ceiling floor room_narrow room_narrowest
++ settled bias_good vdd vdd_dig 0 lofilter_tuning
 cl_ceiling ceiling 0 2p
 cl_floor floor 0 2p
+cl_room_narrow room_narrow 0 2p
+cl_room_narrowest room_narrowest 0 2p
 cl_settled settled 0 2p
 cl_bias_good bias_good 0 2p
 xbiquad vin_p vin_n vout_p vout_n

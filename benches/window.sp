@@ -14,6 +14,9 @@ xrref1 rr2 rr1 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
 xrref2 rr3 rr2 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
 xrref3 ref_bot rr3 0 sky130_fd_pr__res_high_po_0p69 L=52 mult=1
 
+* room levels, read on the strings; the followers are left unbiased
+xroom vcm vwell_p vwell_n 0 narrow_low narrowest_low narrow_p narrowest_p vdd 0 lofilter_room_ref
+
 * column 0 on, 1 mV across rin_p, every other end at vcm
 vunit rin_p1 vcm dc 1m
 vcn vcn 0 {vdd}
@@ -60,7 +63,15 @@ foreach index 0 1 2
   let start = vcm_v + 0.3
   let stop = v(vdd)
   let vdd_v = v(vdd)
+  let room_narrow_n_v = v(xroom.narrow_n) - vcm_v
+  let room_narrow_p_v = vcm_v - v(narrow_p)
+  let room_narrowest_n_v = v(xroom.narrowest_n) - vcm_v
+  let room_narrowest_p_v = vcm_v - v(narrowest_p)
   echo "vdd_v = $&vdd_v"
+  echo "room_narrow_n_v = $&room_narrow_n_v"
+  echo "room_narrow_p_v = $&room_narrow_p_v"
+  echo "room_narrowest_n_v = $&room_narrowest_n_v"
+  echo "room_narrowest_p_v = $&room_narrowest_p_v"
   echo "rref_kohm = $&rref_kohm"
   echo "vcm_v = $&vcm_v"
   echo "vwell_p_v = $&vwell_p_v"

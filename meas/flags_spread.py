@@ -26,13 +26,17 @@ CORNERS = {
     "cold_low": ("ss", 4.5, -40, "low", 1.62),
 }
 FIGURES = ("window_low_mv", "window_high_mv", "settled_centre", "ceiling_vcn_v", "ceiling_vcp_v",
-           "railed_vcn_v", "railed_vcp_v", "floor_vcn_v", "floor_vcp_v", "bias_good_vdd_10u", "bias_good_vdd_9u")
+           "railed_vcn_v", "railed_vcp_v", "floor_vcn_v", "floor_vcp_v", "bias_good_vdd_10u", "bias_good_vdd_9u",
+           "room_narrow_vcn_v", "room_narrow_vcp_v", "room_narrowest_vcn_v", "room_narrowest_vcp_v")
 LOWEST_SUPPLY = 4.5
 MARGIN_SIGMA = 4.0
 # a supply counts as tuned when the replica ends within this of r_ref
 TUNED_PCT = 0.25
 # make window counts a range as legal when it keeps this from the floor trip
 FLOOR_ALLOWANCE_V = 0.05
+# the room levels sit this much under the ceiling, in the V_cn of the next narrower range, at the
+# corner of make window where they sit closest to it
+ROOM_ALLOWANCE_V = 0.05
 TUNE_RUN = "build/runs/flags_tune-ss-4.5V-105C-low/run.log"
 TUNE_FIGURE = re.compile(r"^tune_replica_pct_(\d+)$")
 
@@ -136,6 +140,15 @@ def summarize(data, vdd_dig, floor=None):
     for name, label in (("floor_vcn_v", "floor, V_cn - vcm"), ("floor_vcp_v", "floor, vcm - V_cp")):
         mean, sigma = spread(data[name])
         rows.append((label, "V", mean, sigma, sigmas(FLOOR_ALLOWANCE_V, sigma)))
+
+    for name, label in (("room_narrow_vcn_v", "room for narrow, V_cn - vcm"), ("room_narrow_vcp_v", "room for narrow, vcm - V_cp"),
+                        ("room_narrowest_vcn_v", "room for narrowest, V_cn - vcm"),
+                        ("room_narrowest_vcp_v", "room for narrowest, vcm - V_cp")):
+        mean, sigma = spread(data[name])
+        margin = sigmas(ROOM_ALLOWANCE_V, sigma)
+        rows.append((label, "V", mean, sigma, margin))
+        if margin < MARGIN_SIGMA:
+            failures.append(f"{label}: {ROOM_ALLOWANCE_V * 1e3:.0f} mV is only {margin:.1f} sigma")
 
     for name, label in (("bias_good_vdd_10u", "bias-good, 10 uA"), ("bias_good_vdd_9u", "bias-good, 9 uA")):
         mean, sigma = spread(data[name])

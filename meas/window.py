@@ -34,41 +34,60 @@ def operating_point(vcn, conductance, vtn, vtp, target, vcm):
     return {"vcn": gate, "swing": gate - vcm, "od_n": gate - vcm - threshold_n, "od_p": gate - vcm - threshold_p}
 
 
-def margins(point, vdd, ceiling, floor):
-    """Distances in V_cn to the ceiling and floor trip points, positive while the flag stays clear."""
-    if point is None:
-        return {"ceiling": -np.inf, "floor": np.inf}
-    return {"ceiling": vdd - ceiling - point["vcn"], "floor": min(point["od_n"], point["od_p"]) - floor}
+def margins(point, vdd, ceiling, floor, room=None):
+    """Distances in V_cn to the ceiling, floor and room trip points, positive while the flag stays clear.
 
-
-def settle(flags):
-    """Range that the logic ends in from the narrowest range at enable, and whether it toggles.
-
-    flags maps each range to its (floor, ceiling) flags. The logic moves wider on ceiling alone,
-    narrower on floor alone, and holds when both or neither are set.
+    room is the V_cn - vcm level under which the next narrower range counts as fitting, None in
+    the narrowest range.
     """
-    index, seen = len(RANGES) - 1, []
+    if point is None:
+        return {"ceiling": -np.inf, "floor": np.inf, "room": np.inf}
+    return {"ceiling": vdd - ceiling - point["vcn"], "floor": min(point["od_n"], point["od_p"]) - floor,
+            "room": np.inf if room is None else point["swing"] - room}
+
+
+def settle(flags, start=len(RANGES) - 1):
+    """Range that the logic ends in from start (the narrowest at enable), and whether it toggles.
+
+    flags maps each range to its (floor, ceiling, room) flags. The logic moves wider on the ceiling
+    without the floor, and narrower on its range's room flag with neither. Under the floor the loop
+    counts as unsettled, so the watchdog starts the search again from the narrowest range, where
+    the floor holds. A narrower step that lands on a ceiling trip toggles.
+    """
+    narrowest = len(RANGES) - 1
+    index, seen = start, []
     while index not in seen:
         seen.append(index)
-        floor, ceiling = flags[RANGES[index]]
-        if ceiling and not floor and index > 0:
+        floor, ceiling, room = flags[RANGES[index]]
+        if floor and index != narrowest:
+            index = narrowest
+        elif ceiling and not floor and index > 0:
             index -= 1
-        elif floor and not ceiling and index < len(RANGES) - 1:
+        elif room and not ceiling and not floor and index < narrowest:
             index += 1
         else:
             return RANGES[index], False
     return RANGES[index], True
 
 
+def holds(flags):
+    """Every range that the logic can end in, from whichever range a part brings from elsewhere."""
+    ends = {settle(flags, start) for start in range(len(RANGES))}
+    return [name for name in RANGES if (name, False) in ends], any(toggles for _, toggles in ends)
+
+
 def corner_window(folder, ceiling_share, floor):
     figures = read_figures(folder / "run.log")
     rref_kohm, vcm, vdd = need(figures, "rref_kohm", "vcm_v", "vdd_v")
+    levels = need(figures, "room_narrow_n_v", "room_narrow_p_v", "room_narrowest_n_v", "room_narrowest_p_v")
+    # room needs both devices' levels clear, so the lower one counts
+    rooms = {"wide": min(levels[:2]), "narrow": min(levels[2:]), "narrowest": None}
     target = 1e3 / rref_kohm
     result = {}
     for name in RANGES:
         table = read_table(folder / f"window_{name}.txt")
         point = operating_point(table["v-sweep"], table["g_us"], table["vtn"], table["vtp"], target, vcm)
-        result[name] = (point, margins(point, vdd, ceiling_share * vdd, floor))
+        result[name] = (point, margins(point, vdd, ceiling_share * vdd, floor, rooms[name]))
     return result
 
 
@@ -81,7 +100,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     print(f"ceiling trip vdd / {args.ceiling_ratio:g} under vdd, floor trip {args.floor:.2f} V, margin {args.margin * 1e3:.0f} mV")
-    print(f"{'corner':24} {'range':9} {'vcn-vcm':>8} {'od_n':>7} {'od_p':>7} {'ceiling':>8} {'floor':>8}  legal")
+    print(f"{'corner':24} {'range':9} {'vcn-vcm':>8} {'od_n':>7} {'od_p':>7} {'ceiling':>8} {'floor':>8} {'room':>8}  legal")
     failures = []
     for folder in args.folders:
         name = folder.name.removeprefix("window-")
@@ -93,22 +112,24 @@ def main(argv=None):
         flags, legal = {}, {}
         for range_name in RANGES:
             point, margin = window[range_name]
-            flags[range_name] = (margin["floor"] < 0, margin["ceiling"] < 0)
+            flags[range_name] = (margin["floor"] < 0, margin["ceiling"] < 0, margin["room"] < 0)
             legal[range_name] = margin["floor"] >= args.margin and margin["ceiling"] >= args.margin
             if point is None:
                 print(f"{name:24} {range_name:9} {'above vdd':>8}")
                 continue
+            room = "" if np.isinf(margin["room"]) else f"{margin['room'] * 1e3:6.0f}mV"
             print(f"{name:24} {range_name:9} {point['swing']:8.3f} {point['od_n']:7.3f} {point['od_p']:7.3f} "
-                  f"{margin['ceiling'] * 1e3:6.0f}mV {margin['floor'] * 1e3:6.0f}mV  {'yes' if legal[range_name] else 'no'}")
+                  f"{margin['ceiling'] * 1e3:6.0f}mV {margin['floor'] * 1e3:6.0f}mV {room:>8}  {'yes' if legal[range_name] else 'no'}")
         chosen, toggles = settle(flags)
-        if toggles:
+        held, held_toggles = holds(flags)
+        if toggles or held_toggles:
             verdict = "toggles"
         elif legal[chosen]:
             verdict = chosen
         else:
             verdict = f"{chosen}, inside the margin of a trip point"
-        print(f"{name:24} logic     {verdict}")
-        if toggles or not any(legal.values()):
+        print(f"{name:24} logic     {verdict}; holds {' '.join(held)}")
+        if toggles or held_toggles or not any(legal.values()):
             failures.append(name)
     if failures:
         print("window: no legal range with margin, or a toggling range, at " + ", ".join(failures), file=sys.stderr)

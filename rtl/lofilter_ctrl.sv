@@ -10,7 +10,10 @@ module lofilter_ctrl #(
     parameter int BIAS_LOSS_CYCLES = 4,
     parameter int BIAS_WAIT_CYCLES = 16,
     parameter int RESTART_LIMIT = 3,
-    parameter int RESEARCH_CYCLES = 1024
+    parameter int RESEARCH_CYCLES = 1024,
+    parameter int ROOM_PERSIST_CYCLES = 16,
+    parameter int BOUNCE_WINDOW_CYCLES = 64,
+    parameter int BOUNCE_BLOCK_CYCLES = 1048576
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,6 +21,8 @@ module lofilter_ctrl #(
     input  logic [1:0] fc_sel,
     input  logic       ceiling,
     input  logic       floor,
+    input  logic       room_narrow,
+    input  logic       room_narrowest,
     input  logic       loop_settled,
     input  logic       bias_good,
     output logic       ready,
@@ -37,6 +42,9 @@ module lofilter_ctrl #(
     localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES + 1);
     localparam int RESTART_BITS = $clog2(RESTART_LIMIT + 1);
     localparam int RESEARCH_BITS = $clog2(RESEARCH_CYCLES + 1);
+    localparam int ROOM_BITS = $clog2(ROOM_PERSIST_CYCLES + 1);
+    localparam int WINDOW_BITS = $clog2(BOUNCE_WINDOW_CYCLES + 1);
+    localparam int BLOCK_BITS = $clog2(BOUNCE_BLOCK_CYCLES + 1);
 
     // reset synchroniser
     logic [1:0] rst_sync;
@@ -57,6 +65,8 @@ module lofilter_ctrl #(
     logic [1:0] code;
     logic [1:0] ceiling_sync;
     logic [1:0] floor_sync;
+    logic [1:0] room_narrow_sync;
+    logic [1:0] room_narrowest_sync;
     logic [1:0] settled_sync;
     logic [1:0] bias_sync;
 
@@ -67,6 +77,8 @@ module lofilter_ctrl #(
             sel_sync     <= '0;
             ceiling_sync <= '0;
             floor_sync   <= '0;
+            room_narrow_sync    <= '0;
+            room_narrowest_sync <= '0;
             settled_sync <= '0;
             bias_sync    <= '0;
         end else begin
@@ -75,17 +87,21 @@ module lofilter_ctrl #(
             sel_sync     <= sel_meta;
             ceiling_sync <= {ceiling_sync[0], ceiling};
             floor_sync   <= {floor_sync[0], floor};
+            room_narrow_sync    <= {room_narrow_sync[0], room_narrow};
+            room_narrowest_sync <= {room_narrowest_sync[0], room_narrowest};
             settled_sync <= {settled_sync[0], loop_settled};
             bias_sync    <= {bias_sync[0], bias_good};
         end
     end
 
-    logic en_s, ceiling_s, floor_s, settled_s, bias_s;
+    logic en_s, ceiling_s, floor_s, room_narrow_s, room_narrowest_s, settled_s, bias_s;
     logic settled;
 
     assign en_s      = en_sync[1];
     assign ceiling_s = ceiling_sync[1];
     assign floor_s   = floor_sync[1];
+    assign room_narrow_s    = room_narrow_sync[1];
+    assign room_narrowest_s = room_narrowest_sync[1];
     assign settled_s = settled_sync[1];
     assign bias_s    = bias_sync[1];
 
@@ -195,36 +211,72 @@ module lofilter_ctrl #(
     // range
     // every start is in the narrowest range, for the most overdrive, and steps wider while the
     // ceiling flag holds; the analog masks that flag while vcn slews down from its preset, so it
-    // counts unsettled too, because a range that is too narrow never settles. the search never
-    // steps narrower within one run, so a ceiling trip in one range and a floor trip in the next
-    // cannot toggle, and the floor flag only holds the range
+    // counts unsettled too, because a range that is too narrow never settles. the floor flag only
+    // holds the range
+    // once ready, the loop steps one range narrower while the room flag of its range holds, so that
+    // a part that cools or sees its supply rise keeps the overdrive of a fresh enable. the room
+    // levels sit about 70 mV under the ceiling, and a wider step within BOUNCE_WINDOW_CYCLES of a
+    // narrower one blocks narrower steps for BOUNCE_BLOCK_CYCLES, because the loop can settle just
+    // over the ceiling trip and raise ready before the ceiling has persisted
     logic                    restart;
     logic                    frozen;
     logic [PERSIST_BITS-1:0] persist;
+    logic [ROOM_BITS-1:0]    room_persist;
     logic [HOLD_BITS-1:0]    hold;
+    logic [BLOCK_BITS-1:0]   blocked;
+    logic                    room;
     logic                    want_wider;
+    logic                    want_narrower;
+    logic                    narrowing;
+    logic [WINDOW_BITS-1:0]  narrowed;
     logic                    range_wait;
 
-    assign restart    = mode_next != RUN;
-    assign frozen     = mode == RUN && !bias_s;
-    assign want_wider = tracking && hold == '0 && ceiling_s && !floor_s && range_q != WIDE;
-    assign stepping   = want_wider && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
+    assign restart       = mode_next != RUN;
+    assign frozen        = mode == RUN && !bias_s;
+    assign room          = range_q == WIDE ? room_narrow_s : range_q == NARROW && room_narrowest_s;
+    assign want_wider    = tracking && hold == '0 && ceiling_s && !floor_s && range_q != WIDE;
+    assign want_narrower = tracking && hold == '0 && done && room && !ceiling_s && !floor_s && blocked == '0;
+    assign stepping      = want_wider && persist == PERSIST_BITS'(PERSIST_CYCLES - 1);
+    assign narrowing     = want_narrower && room_persist == ROOM_BITS'(ROOM_PERSIST_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n) begin
-            persist <= '0;
-            range_q <= NARROWEST;
+            persist      <= '0;
+            room_persist <= '0;
+            range_q      <= NARROWEST;
         end else if (restart) begin
-            persist <= '0;
-            range_q <= NARROWEST;
+            persist      <= '0;
+            room_persist <= '0;
+            range_q      <= NARROWEST;
         end else if (frozen) begin
-        end else if (!want_wider) begin
-            persist <= '0;
-        end else if (stepping) begin
-            persist <= '0;
-            range_q <= range_q - 1'b1;
         end else begin
-            persist <= persist + 1'b1;
+            if (!want_wider || stepping) persist <= '0;
+            else                         persist <= persist + 1'b1;
+
+            if (!want_narrower || narrowing) room_persist <= '0;
+            else                             room_persist <= room_persist + 1'b1;
+
+            if (stepping)       range_q <= range_q - 1'b1;
+            else if (narrowing) range_q <= range_q + 1'b1;
+        end
+    end
+
+    // bounce guard
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) begin
+            narrowed <= '0;
+            blocked  <= '0;
+        end else if (restart) begin
+            narrowed <= '0;
+            blocked  <= '0;
+        end else if (frozen) begin
+        end else begin
+            if (narrowing)           narrowed <= WINDOW_BITS'(BOUNCE_WINDOW_CYCLES);
+            else if (stepping)       narrowed <= '0;
+            else if (narrowed != '0) narrowed <= narrowed - 1'b1;
+
+            if (stepping && narrowed != '0) blocked <= BLOCK_BITS'(BOUNCE_BLOCK_CYCLES);
+            else if (blocked != '0)         blocked <= blocked - 1'b1;
         end
     end
 
@@ -237,7 +289,7 @@ module lofilter_ctrl #(
             hold       <= '0;
             range_wait <= 1'b0;
         end else if (frozen) begin
-        end else if (stepping) begin
+        end else if (stepping || narrowing) begin
             hold       <= HOLD_BITS'(RANGE_HOLD_CYCLES);
             range_wait <= 1'b1;
         end else if (hold != '0) begin
@@ -252,7 +304,7 @@ module lofilter_ctrl #(
     // low; a loop that has not settled for STALL_CYCLES since its last step is started again
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n)                                     stall <= '0;
-        else if (restart || (tracking && (settled || stepping))) stall <= '0;
+        else if (restart || (tracking && (settled || stepping || narrowing))) stall <= '0;
         else if (tracking)                                stall <= stall + 1'b1;
     end
 
@@ -277,7 +329,7 @@ module lofilter_ctrl #(
         if (!rst_q_n)     done <= 1'b0;
         else if (restart) done <= 1'b0;
         else if (frozen)  done <= done && !change;
-        else              done <= tracking && wait_count == '0 && !change && !range_wait && !stepping && settled;
+        else              done <= tracking && wait_count == '0 && !change && !range_wait && !stepping && !narrowing && settled;
     end
 
     // outputs

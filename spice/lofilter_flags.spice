@@ -1,15 +1,15 @@
 * lofilter_flags
-* range comparators, settled window and bias-good, level-shifted down to vdd_dig
+* range comparators, room comparators, settled window and bias-good, level-shifted down to vdd_dig
 
 .subckt lofilter_flags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
-+ ceiling floor settled bias_good vdd vdd_dig vss
++ ceiling floor room_narrow room_narrowest settled bias_good vdd vdd_dig vss
 
 xbias ib_flags en_hv pb en_b vdd vss lofilter_flag_bias
 
 * floor: either array device's overdrive at vcm against the threshold reference
 * its reference is held at the trip side, without hysteresis, because the latch stopped gmin
 * stepping in the static benches at fast; the logic counts the floor only once settled and for
-* four clocks, and never steps into a range that has shown the ceiling
+* four clocks
 xref vcm vwell_p vwell_n pb ib_flags vss vdd floor_n floor_p vdd vss lofilter_vt_ref
 xfloor_n floor_n vcn floor_a ib_flags en_hv vdd vss lofilter_comp_n
 xfloor_p vcp floor_p floor_c pb en_hv en_b vdd vss lofilter_comp_p
@@ -18,7 +18,7 @@ xfloor_or floor_a floor_c floor_hv floor_b vdd vss lofilter_flag_or
 * ceiling: vcn within vdd/30 of vdd or vcp within vdd/30 of vss
 * no hysteresis: vcn starts at vdd after every enable, so a release point below the trip kept the
 * flag set in a range that settles between the two, and the latch stopped gmin stepping in the
-* static benches; the logic's persistence and its one-way range search stand in for it
+* static benches; the logic's persistence and the room levels' distance under the trip stand in for it
 xceil_ref vcn ib_flags vcn_low ceil_low ceil_p vdd vss lofilter_ceiling_ref
 xceil_n vcn_low ceil_low ceiling_a ib_flags en_hv vdd vss lofilter_comp_n
 xceil_p ceil_p vcp ceiling_c pb en_hv en_b vdd vss lofilter_comp_p
@@ -27,6 +27,16 @@ xceil_or ceiling_a ceiling_c ceiling_raw ceiling_raw_b vdd vss lofilter_flag_or
 * vcn starts at vdd after every enable, so the raw ceiling is also set while it slews down in a
 * legal range; it is masked while the replica is more conductive than r_ref (mask)
 xceil_mask ceiling_raw_b mask ceiling_masked ceiling_hv vdd vss lofilter_flag_or
+
+* room: vcn far enough under the ceiling that the next narrower range would settle under it,
+* predicted from each device's own threshold, so room needs both sides clear
+xroom_ref vcm vwell_p vwell_n ib_flags narrow_low narrowest_low narrow_p narrowest_p vdd vss lofilter_room_ref
+xroom_wn vcn_low narrow_low narrow_over_n ib_flags en_hv vdd vss lofilter_comp_n
+xroom_wp narrow_p vcp narrow_over_p pb en_hv en_b vdd vss lofilter_comp_p
+xroom_w narrow_over_n narrow_over_p narrow_over room_narrow_hv vdd vss lofilter_flag_or
+xroom_nn vcn_low narrowest_low narrowest_over_n ib_flags en_hv vdd vss lofilter_comp_n
+xroom_np narrowest_p vcp narrowest_over_p pb en_hv en_b vdd vss lofilter_comp_p
+xroom_n narrowest_over_n narrowest_over_p narrowest_over room_narrowest_hv vdd vss lofilter_flag_or
 
 * settled: rep_top within the window about ref_top
 * each comparator asserts rep_top on the inner side of its edge, because its output is held low
@@ -41,6 +51,8 @@ xwin_or mask outside_high outside settled_hv vdd vss lofilter_flag_or
 * down to vdd_dig, low while en is low
 xls_ceiling ceiling_hv en_hv ceiling vdd_dig vss lofilter_level_down
 xls_floor floor_hv en_hv floor vdd_dig vss lofilter_level_down
+xls_room_narrow room_narrow_hv en_hv room_narrow vdd_dig vss lofilter_level_down
+xls_room_narrowest room_narrowest_hv en_hv room_narrowest vdd_dig vss lofilter_level_down
 xls_settled settled_hv en_hv settled vdd_dig vss lofilter_level_down
 xls_bias bias_ok en_hv bias_good vdd_dig vss lofilter_level_down
 
@@ -52,6 +64,12 @@ cw_floor_p floor_p vss 10f
 cw_ceil_low ceil_low vss 10f
 cw_vcn_low vcn_low vss 10f
 cw_ceil_p ceil_p vss 10f
+cw_narrow_low narrow_low vss 10f
+cw_narrowest_low narrowest_low vss 10f
+cw_narrow_p narrow_p vss 10f
+cw_narrowest_p narrowest_p vss 10f
+cw_room_narrow_hv room_narrow_hv vss 10f
+cw_room_narrowest_hv room_narrowest_hv vss 10f
 cw_ref_low ref_low vss 10f
 cw_rep_low rep_low vss 10f
 cw_ref_lower ref_lower vss 10f

@@ -7,8 +7,8 @@
 + vcn_0b vcn_1b vcn_2b vcn_3b vcp_0b vcp_1b vcp_2b vcp_3b
 + vcn_0c vcn_1c vcn_2c vcn_3c vcp_0c vcp_1c vcp_2c vcp_3c
 + vcn vcp vcn_ra vcp_ra vcn_rb vcp_rb vcn_rc vcp_rc rep_top rep_mid rep_bot
-+ ib_a1 ib_a2 en_hv vctl_ota vctl_buf servo_mid vcn_sense vcp_sense ceiling floor settled bias_good
-+ vdd vdd_dig vss
++ ib_a1 ib_a2 en_hv vctl_ota vctl_buf servo_mid vcn_sense vcp_sense ceiling floor room_narrow room_narrowest
++ settled bias_good vdd vdd_dig vss
 
 * level shifters
 xls_en en en_hv vdd_dig vdd vss lofilter_level_shifter
@@ -28,7 +28,7 @@ xvcp vctl_buf vcn vcn_sense vcp vcp_sense vcm ib_vcp en_hv vdd vss lofilter_vcp
 
 * range, settled and bias-good flags at vdd_dig levels
 xflags vcn vcp vcm vwell_p vwell_n rep_top ref_top ib_flags bias_ok en_hv
-+ ceiling floor settled bias_good vdd vdd_dig vss lofilter_flags
++ ceiling floor room_narrow room_narrowest settled bias_good vdd vdd_dig vss lofilter_flags
 
 * column gates, column 0 follows en
 xsw_0 en_hv narrow_hv narrowest_hv vcn vcp vcn_0a vcp_0a vcn_0b vcp_0b vcn_0c vcp_0c vdd vss lofilter_gate_switch

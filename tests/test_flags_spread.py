@@ -25,6 +25,10 @@ def corner(**changes):
         "floor_vcp_v": np.array([1.46, 1.48]),
         "bias_good_vdd_10u": np.array([4.16, 4.18]),
         "bias_good_vdd_9u": np.array([3.98, 4.00]),
+        "room_narrow_vcn_v": np.array([1.815, 1.825]),
+        "room_narrow_vcp_v": np.array([1.79, 1.80]),
+        "room_narrowest_vcn_v": np.array([2.01, 2.02]),
+        "room_narrowest_vcp_v": np.array([1.99, 2.00]),
     }
     data.update({name: np.array(values, dtype=float) for name, values in changes.items()})
     return data
@@ -124,6 +128,19 @@ def test_bias_good_over_the_tuning_floor():
     assert row(rows, "bias-good, 9 uA, over the tuning floor of 3.70 V")[4] == pytest.approx(0.05 / (0.05 * math.sqrt(2)))
     assert any("9 uA keeps 0.7 sigma over the tuning floor" in item for item in failures)
     assert not any("10 uA" in item for item in failures)
+
+
+def test_room_margin_in_sigma():
+    rows, failures = flags_spread.summarize(corner(), 1.8)
+    # 10 mV apart is a sigma of 7.07 mV, and 50 mV of allowance is 7.1 sigma
+    assert row(rows, "room for narrow, V_cn - vcm")[4] == pytest.approx(7.07, abs=0.01)
+    assert failures == []
+
+
+def test_room_spread_wider_than_the_allowance_fails():
+    rows, failures = flags_spread.summarize(corner(room_narrowest_vcp_v=[1.97, 2.00]), 1.8)
+    assert row(rows, "room for narrowest, vcm - V_cp")[4] == pytest.approx(2.36, abs=0.01)
+    assert any("room for narrowest, vcm - V_cp" in item for item in failures)
 
 
 def test_tune_floor_known_answer():

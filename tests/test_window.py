@@ -64,7 +64,8 @@ def flags_of(wide, narrow, narrowest):
     return {"wide": wide, "narrow": narrow, "narrowest": narrowest}
 
 
-CLEAR, FLOOR, CEILING, BOTH = (False, False), (True, False), (False, True), (True, True)
+CLEAR, FLOOR, CEILING, BOTH = (False, False, False), (True, False, False), (False, True, False), (True, True, False)
+ROOM, ROOM_CEILING = (False, False, True), (False, True, True)
 
 
 def test_logic_starts_in_the_narrowest_range():
@@ -76,29 +77,49 @@ def test_logic_moves_wider_on_ceiling():
     assert window.settle(flags_of(CLEAR, CEILING, CEILING)) == ("wide", False)
 
 
-def test_floor_after_a_wider_step_toggles():
-    # a step wider needs a ceiling in the range below, so a floor above it sends the logic back
-    assert window.settle(flags_of(FLOOR, CEILING, CLEAR)) == ("narrowest", False)
-    assert window.settle(flags_of(FLOOR, CEILING, CEILING)) == ("narrow", True)
+def test_floor_starts_the_search_again():
+    assert window.settle(flags_of(FLOOR, CLEAR, CLEAR), start=0) == ("narrowest", False)
+    assert window.settle(flags_of(FLOOR, CLEAR, CEILING), start=0) == ("narrow", False)
+    assert window.settle(flags_of(FLOOR, FLOOR, CEILING), start=0)[1]
 
 
-def test_logic_holds_when_both_or_neither():
-    assert window.settle(flags_of(CLEAR, CLEAR, BOTH)) == ("narrowest", False)
-    assert window.settle(flags_of(CLEAR, BOTH, CEILING)) == ("narrow", False)
+def test_floor_holds_the_narrowest_range():
+    assert window.settle(flags_of(CLEAR, CLEAR, FLOOR)) == ("narrowest", False)
+
+
+def test_room_steps_narrower_from_a_wider_start():
+    assert window.settle(flags_of(ROOM, ROOM, CLEAR), start=0) == ("narrowest", False)
+    assert window.settle(flags_of(ROOM, CLEAR, CEILING), start=0) == ("narrow", False)
+    assert window.settle(flags_of(CLEAR, ROOM, CLEAR), start=0) == ("wide", False)
+
+
+def test_room_needs_the_ceiling_clear():
+    assert window.settle(flags_of(CLEAR, ROOM_CEILING, CEILING), start=1) == ("wide", False)
+
+
+def test_room_onto_a_ceiling_toggles():
+    assert window.settle(flags_of(CLEAR, ROOM, CEILING)) == ("narrowest", True)
+    assert window.settle(flags_of(ROOM, CEILING, CEILING))[1]
 
 
 def test_logic_holds_the_wide_range_on_ceiling():
     assert window.settle(flags_of(CEILING, CEILING, CEILING)) == ("wide", False)
 
 
-def test_logic_toggle_is_caught():
-    assert window.settle(flags_of(CLEAR, FLOOR, CEILING)) == ("narrowest", True)
-    assert not window.settle(flags_of(CLEAR, CEILING, CEILING))[1]
+def test_holds_lists_every_end():
+    assert window.holds(flags_of(CLEAR, CLEAR, CLEAR)) == (["wide", "narrow", "narrowest"], False)
+    assert window.holds(flags_of(ROOM, ROOM, CLEAR)) == (["narrowest"], False)
+    assert window.holds(flags_of(ROOM, CLEAR, CEILING)) == (["narrow"], False)
+    assert window.holds(flags_of(CLEAR, ROOM, CEILING)) == (["wide"], True)
+    assert window.holds(flags_of(FLOOR, CLEAR, CLEAR)) == (["narrow", "narrowest"], False)
 
 
-def write_corner(folder, rref_kohm="100.0"):
+ROOM_LEVELS = "room_narrow_n_v = 1.80\nroom_narrow_p_v = 1.90\nroom_narrowest_n_v = 2.10\nroom_narrowest_p_v = 2.00\n"
+
+
+def write_corner(folder, rref_kohm="100.0", room=ROOM_LEVELS):
     folder.mkdir()
-    (folder / "run.log").write_text(f"rref_kohm = {rref_kohm}\nvcm_v = 2.5\nvdd_v = 5.0\n")
+    (folder / "run.log").write_text(f"rref_kohm = {rref_kohm}\nvcm_v = 2.5\nvdd_v = 5.0\n{room}")
     vcn, conductance, vtn, vtp = sweep()
     for name, scale in (("wide", 1.0), ("narrow", 0.5), ("narrowest", 0.36)):
         rows = [" v-sweep g_us vtn vtp"] + [f" {a:.6e} {b:.6e} {c:.6e} {d:.6e}"
@@ -112,10 +133,13 @@ def test_main_prints_a_corner(tmp_path, capsys):
     out = capsys.readouterr().out
     # 100 uS: 1.0 V of summed overdrive wide, 2.0 V narrow, 2.78 V narrowest, which passes the
     # ceiling trip of vdd / 30 under vdd, 4.833 V, by 106 mV
+    # the wide range sits 250 mV under the lower of its room levels, so it steps narrower, and the
+    # narrow range 50 mV over its lower level, so it holds
     assert "tt-5V-27C-typ            wide         1.550   0.550   0.450" in out
     assert "tt-5V-27C-typ            narrow       2.050   1.050   0.950" in out
     assert "tt-5V-27C-typ            narrowest    2.439   1.439   1.339   -106mV" in out
-    assert "logic     narrow\n" in out
+    assert "  -250mV  yes" in out and "    50mV  yes" in out
+    assert "logic     narrow; holds narrow\n" in out
 
 
 def test_main_fails_without_a_legal_range(tmp_path):
@@ -132,6 +156,11 @@ def test_main_fails_on_a_missing_table(tmp_path):
 def test_main_fails_on_a_garbled_table(tmp_path):
     write_corner(tmp_path / "window-sf")
     shutil.copy(os.path.join(CASES, "garbled_ac.txt"), tmp_path / "window-sf" / "window_wide.txt")
+    assert window.main([str(tmp_path / "window-sf")]) == 1
+
+
+def test_main_fails_on_a_missing_room_level(tmp_path):
+    write_corner(tmp_path / "window-sf", room="room_narrow_n_v = 1.80\n")
     assert window.main([str(tmp_path / "window-sf")]) == 1
 
 

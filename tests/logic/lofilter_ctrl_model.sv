@@ -10,7 +10,10 @@ module lofilter_ctrl_model #(
     parameter int BIAS_LOSS_CYCLES = 4,
     parameter int BIAS_WAIT_CYCLES = 16,
     parameter int RESTART_LIMIT = 3,
-    parameter int RESEARCH_CYCLES = 1024
+    parameter int RESEARCH_CYCLES = 1024,
+    parameter int ROOM_PERSIST_CYCLES = 16,
+    parameter int BOUNCE_WINDOW_CYCLES = 64,
+    parameter int BOUNCE_BLOCK_CYCLES = 1048576
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,6 +21,8 @@ module lofilter_ctrl_model #(
     input  logic [1:0] fc_sel,
     input  logic       ceiling,
     input  logic       floor,
+    input  logic       room_narrow,
+    input  logic       room_narrowest,
     input  logic       loop_settled,
     input  logic       bias_good,
     output logic       ready,
@@ -43,12 +48,15 @@ module lofilter_ctrl_model #(
         else {reset_done, reset_first} <= {reset_first, 1'b1};
 
     // state
-    logic [1:0] en_sync, ceiling_sync, floor_sync, settled_sync, bias_sync;
+    logic [1:0] en_sync, ceiling_sync, floor_sync, room_narrow_sync, room_narrowest_sync, settled_sync, bias_sync;
     logic [1:0] fc_first, fc_second, fc_previous, code;
     mode_t mode;
     int preset_count;
     logic [1:0] range_index;
     int persist_count;
+    int room_count;
+    int narrower_age;
+    int block_count;
     int hold_count;
     logic stale;
     int settle_count;
@@ -60,10 +68,12 @@ module lofilter_ctrl_model #(
     int research_count;
     logic research_armed;
 
-    logic en_s, ceiling_s, floor_s, settled_s, bias_s;
+    logic en_s, ceiling_s, floor_s, room_narrow_s, room_narrowest_s, settled_s, bias_s;
     assign en_s = en_sync[1];
     assign ceiling_s = ceiling_sync[1];
     assign floor_s = floor_sync[1];
+    assign room_narrow_s = room_narrow_sync[1];
+    assign room_narrowest_s = room_narrowest_sync[1];
     assign settled_s = settled_sync[1];
 
     // settled counts only with the floor flag clear
@@ -87,6 +97,9 @@ module lofilter_ctrl_model #(
     int preset_next;
     logic [1:0] range_next;
     int persist_next;
+    int room_next;
+    int age_next;
+    int block_next;
     int hold_next;
     logic stale_next;
     int settle_next;
@@ -99,6 +112,7 @@ module lofilter_ctrl_model #(
     logic armed_next;
 
     logic hold_over, call_wider, step, expired, research_due, counted;
+    logic room_flag, call_narrower, step_narrower;
 
     always_comb begin
         change = (fc_second == fc_previous) && (fc_second != code);
@@ -107,6 +121,9 @@ module lofilter_ctrl_model #(
         preset_next = preset_count;
         range_next = range_index;
         persist_next = persist_count;
+        room_next = room_count;
+        age_next = narrower_age;
+        block_next = block_count;
         hold_next = hold_count;
         stale_next = stale;
         settle_next = settle_count;
@@ -122,6 +139,9 @@ module lofilter_ctrl_model #(
         hold_over = 1'b0;
         call_wider = 1'b0;
         step = 1'b0;
+        room_flag = 1'b0;
+        call_narrower = 1'b0;
+        step_narrower = 1'b0;
         expired = 1'b0;
         research_due = 1'b0;
 
@@ -185,23 +205,49 @@ module lofilter_ctrl_model #(
                         if (!hold_over) hold_next = hold_count - 1;
                         call_wider = ceiling_s && !floor_s && range_index != WIDE && hold_over;
                         persist_next = call_wider ? persist_count + 1 : 0;
+
+                        // narrower only from ready, on the room flag of the range in use
+                        case (range_index)
+                            WIDE: room_flag = room_narrow_s;
+                            NARROW: room_flag = room_narrowest_s;
+                            default: room_flag = 1'b0;
+                        endcase
+                        call_narrower = ready_held && room_flag && !ceiling_s && !floor_s && hold_over
+                                        && block_count == 0;
+                        room_next = call_narrower ? room_count + 1 : 0;
+
                         if (persist_next >= PERSIST_CYCLES) begin
                             step = 1'b1;
                             persist_next = 0;
                             hold_next = RANGE_HOLD_CYCLES;
                             stale_next = 1'b1;
                             range_next = range_index - 2'd1;
+                        end else if (room_next >= ROOM_PERSIST_CYCLES) begin
+                            step_narrower = 1'b1;
+                            room_next = 0;
+                            hold_next = RANGE_HOLD_CYCLES;
+                            stale_next = 1'b1;
+                            range_next = range_index + 2'd1;
                         end else if (hold_over && stale && settled) begin
                             stale_next = 1'b0;
                         end
 
+                        // bounce guard
+                        // the age counts edges since the last narrower step and stops at the window, where a
+                        // wider step or a restart also puts it
+                        if (step_narrower) age_next = 0;
+                        else if (step) age_next = BOUNCE_WINDOW_CYCLES;
+                        else if (narrower_age < BOUNCE_WINDOW_CYCLES) age_next = narrower_age + 1;
+                        if (step && narrower_age < BOUNCE_WINDOW_CYCLES) block_next = BOUNCE_BLOCK_CYCLES;
+                        else if (block_count > 0) block_next = block_count - 1;
+
                         // settling count and ready
                         if (change && settle_count < CHANGE_CYCLES) settle_next = CHANGE_CYCLES;
                         else if (settle_count > 0) settle_next = settle_count - 1;
-                        ready_next = (settle_count == 0) && !change && !stale && !step && settled;
+                        ready_next = (settle_count == 0) && !change && !stale && !step && !step_narrower && settled;
 
                         // watchdog
-                        if (step || settled) begin
+                        if (step || step_narrower || settled) begin
                             stall_next = 0;
                         end else if (stall_count + 1 >= STALL_CYCLES) begin
                             expired = 1'b1;
@@ -232,6 +278,9 @@ module lofilter_ctrl_model #(
         if (mode != RUN || mode_next != RUN) begin
             range_next = NARROWEST;
             persist_next = 0;
+            room_next = 0;
+            age_next = BOUNCE_WINDOW_CYCLES;
+            block_next = 0;
             hold_next = 0;
             stale_next = 1'b0;
             settle_next = START_CYCLES;
@@ -246,6 +295,8 @@ module lofilter_ctrl_model #(
             en_sync <= '0;
             ceiling_sync <= '0;
             floor_sync <= '0;
+            room_narrow_sync <= '0;
+            room_narrowest_sync <= '0;
             settled_sync <= '0;
             bias_sync <= '0;
             fc_first <= '0;
@@ -256,6 +307,9 @@ module lofilter_ctrl_model #(
             preset_count <= PRESET_CYCLES;
             range_index <= NARROWEST;
             persist_count <= 0;
+            room_count <= 0;
+            narrower_age <= BOUNCE_WINDOW_CYCLES;
+            block_count <= 0;
             hold_count <= 0;
             stale <= 1'b0;
             settle_count <= START_CYCLES;
@@ -270,6 +324,8 @@ module lofilter_ctrl_model #(
             en_sync <= {en_sync[0], en};
             ceiling_sync <= {ceiling_sync[0], ceiling};
             floor_sync <= {floor_sync[0], floor};
+            room_narrow_sync <= {room_narrow_sync[0], room_narrow};
+            room_narrowest_sync <= {room_narrowest_sync[0], room_narrowest};
             settled_sync <= {settled_sync[0], loop_settled};
             bias_sync <= {bias_sync[0], bias_good};
             fc_first <= fc_sel;
@@ -280,6 +336,9 @@ module lofilter_ctrl_model #(
             preset_count <= preset_next;
             range_index <= range_next;
             persist_count <= persist_next;
+            room_count <= room_next;
+            narrower_age <= age_next;
+            block_count <= block_next;
             hold_count <= hold_next;
             stale <= stale_next;
             settle_count <= settle_next;

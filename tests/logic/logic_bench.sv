@@ -7,15 +7,18 @@ module logic_bench;
     localparam int DRIVE = 300;
     localparam int MESSAGE_LIMIT = 4;
     localparam int RANDOM_SEED = 20261225;
-    localparam longint TIME_LIMIT = 64'd40_000_000;
+    localparam longint TIME_LIMIT = 64'd2_000_000_000;
     localparam int STALL_CYCLES = 48;
     localparam int RESEARCH_CYCLES = 1024;
+    localparam int ROOM_PERSIST_CYCLES = 16;
+    localparam int BOUNCE_WINDOW_CYCLES = 64;
+    localparam int BOUNCE_BLOCK_CYCLES = 1048576;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic en = 1'b0;
     logic [1:0] fc_sel = 2'd0;
-    logic ceiling, floor, loop_settled, bias_good;
+    logic ceiling, floor, room_narrow, room_narrowest, loop_settled, bias_good;
 
     always #HALF clk = ~clk;
 
@@ -45,16 +48,21 @@ module logic_bench;
     int ceiling_delay;
     bit supply_ok;
     bit never_settles;
+    bit settles_over_ceiling;
     int plant_offset;
     int on_cycles, range_cycles, tune_cycles;
     logic [5:0] last_setting;
     logic plant_ceiling = 1'b0, plant_floor = 1'b0, plant_settled = 1'b0, plant_bias = 1'b0;
+    logic plant_room_narrow = 1'b0, plant_room_narrowest = 1'b0;
 
     // -1 leaves a flag to the stand-in
     int force_ceiling, force_floor, force_settled, force_bias;
+    int force_room_narrow, force_room_narrowest;
 
     assign ceiling = force_ceiling < 0 ? plant_ceiling : force_ceiling[0];
     assign floor = force_floor < 0 ? plant_floor : force_floor[0];
+    assign room_narrow = force_room_narrow < 0 ? plant_room_narrow : force_room_narrow[0];
+    assign room_narrowest = force_room_narrowest < 0 ? plant_room_narrowest : force_room_narrowest[0];
     assign loop_settled = force_settled < 0 ? plant_settled : force_settled[0];
     assign bias_good = force_bias < 0 ? plant_bias : force_bias[0];
 
@@ -72,11 +80,14 @@ module logic_bench;
         ceiling_delay = 3;
         supply_ok = 1'b1;
         never_settles = 1'b0;
+        settles_over_ceiling = 1'b0;
         plant_offset = 200;
         force_ceiling = -1;
         force_floor = -1;
         force_settled = -1;
         force_bias = -1;
+        force_room_narrow = -1;
+        force_room_narrowest = -1;
     endtask
 
     initial plant_defaults();
@@ -92,13 +103,23 @@ module logic_bench;
         plant_bias = analog_en === 1'b1 && supply_ok && on_cycles >= bias_delay;
         if (plant_bias && range_cycles > 0) tune_cycles++;
         else tune_cycles = 0;
-        plant_settled = tune_cycles >= settle_delay && range_of(narrow, narrowest) <= fit_range
-                        && !never_settles;
+        plant_settled = tune_cycles >= settle_delay && !never_settles
+                        && (range_of(narrow, narrowest) <= fit_range
+                            || settles_over_ceiling && range_of(narrow, narrowest) == fit_range + 1);
         plant_ceiling = analog_en === 1'b1 && range_of(narrow, narrowest) > fit_range
                         && range_cycles >= ceiling_delay && on_cycles >= ceiling_delay;
         plant_floor = analog_en === 1'b1 && range_of(narrow, narrowest) < floor_index
                       && tune_cycles >= settle_delay;
+        plant_room_narrow = analog_en === 1'b1 && range_of(narrow, narrowest) == 0 && fit_range >= 1
+                            && range_cycles >= ceiling_delay && on_cycles >= ceiling_delay;
+        plant_room_narrowest = analog_en === 1'b1 && range_of(narrow, narrowest) == 1 && fit_range >= 2
+                               && range_cycles >= ceiling_delay && on_cycles >= ceiling_delay;
     end
+
+    // restarts seen from outside
+    int enable_drops = 0;
+
+    always @(negedge analog_en) if (analog_en === 1'b0) enable_drops++;
 
     // comparison, just before and just after each rising edge
     int failures = 0;
@@ -890,6 +911,449 @@ module logic_bench;
         end_sequence();
     endtask
 
+    // one range narrower, ready falling and rising again in it, without a restart
+    task automatic step_narrower(input int range_index, input int limit);
+        int drops;
+        drops = enable_drops;
+        if (range_of(narrow, narrowest) != range_index - 1) begin
+            miss($sformatf("narrower step to range %0d asked from range %0d", range_index, range_of(narrow, narrowest)));
+        end
+        wait_range(range_index, limit);
+        if (ready !== 1'b0) begin
+            miss($sformatf("ready still high after the narrower step to range %0d", range_index));
+        end
+        wait_ready(200);
+        if (range_of(narrow, narrowest) != range_index) begin
+            miss($sformatf("range %0d left before ready rose in it", range_index));
+        end
+        if (enable_drops != drops) begin
+            miss($sformatf("restart during the narrower step to range %0d", range_index));
+        end
+    endtask
+
+    task automatic keep_range(input int count);
+        int range_index;
+        range_index = range_of(narrow, narrowest);
+        for (int index = 0; index < count; index++) begin
+            edges(1);
+            if (range_of(narrow, narrowest) != range_index) begin
+                miss($sformatf("range %0d left for %0d after %0d of %0d cycles", range_index,
+                               range_of(narrow, narrowest), index + 1, count));
+                return;
+            end
+        end
+    endtask
+
+    task automatic cooling();
+        int drops;
+        begin_sequence("cooling");
+        fc_sel = 2'd2;
+        fit_range = 0;
+        en = 1'b1;
+        wait_range(0, 200);
+        wait_ready(200);
+        edges(20);
+
+        // the narrowest range fits again
+        drops = enable_drops;
+        fit_range = 2;
+        step_narrower(1, 100);
+        step_narrower(2, 100);
+        edges(20);
+
+        // warmer and cooler again, with the second search used up
+        edges(1100);
+        fit_range = 0;
+        wait_range(0, 200);
+        wait_ready(200);
+        fit_range = 1;
+        step_narrower(1, 100);
+        keep_range(100);
+        fit_range = 2;
+        step_narrower(2, 100);
+        if (enable_drops != drops) begin
+            miss($sformatf("%0d restarts while cooling", enable_drops - drops));
+        end
+
+        // room before ready waits for it
+        en = 1'b0;
+        fit_range = 0;
+        edges(12);
+        en = 1'b1;
+        wait_range(2, 20);
+        wait_range(0, 200);
+        fit_range = 2;
+        while (ready !== 1'b1) begin
+            edges(1);
+            if (range_of(narrow, narrowest) != 0) begin
+                miss("narrower step before ready");
+                break;
+            end
+        end
+        step_narrower(1, 100);
+        step_narrower(2, 100);
+        end_sequence();
+    endtask
+
+    task automatic supply_rise();
+        int drops;
+        begin_sequence("supply_rise");
+        fc_sel = 2'd1;
+        fit_range = 1;
+        en = 1'b1;
+        wait_range(1, 200);
+        wait_ready(200);
+        edges(10);
+
+        // up, down again after the window with no block, and up again
+        drops = enable_drops;
+        fit_range = 2;
+        step_narrower(2, 100);
+        keep_range(BOUNCE_WINDOW_CYCLES);
+        fit_range = 1;
+        wait_range(1, 100);
+        wait_ready(200);
+        fit_range = 2;
+        step_narrower(2, 100);
+        keep_range(BOUNCE_WINDOW_CYCLES);
+
+        // short losses of bias-good freeze the room count
+        fit_range = 1;
+        wait_range(1, 100);
+        wait_ready(200);
+        fit_range = 2;
+        edges(8);
+        force_bias = 0;
+        edges(2);
+        force_bias = -1;
+        edges(4);
+        force_bias = 0;
+        edges(3);
+        force_bias = -1;
+        step_narrower(2, 100);
+        keep_range(BOUNCE_WINDOW_CYCLES);
+
+        // a setting change inside the hold after the step
+        fit_range = 1;
+        wait_range(1, 100);
+        wait_ready(200);
+        fit_range = 2;
+        wait_range(2, 100);
+        edges(1);
+        fc_sel = 2'd3;
+        wait_ready(200);
+        if (enable_drops != drops) begin
+            miss($sformatf("%0d restarts with the supply rising", enable_drops - drops));
+        end
+        keep_range(BOUNCE_WINDOW_CYCLES);
+
+        // room while a setting change holds ready low
+        fit_range = 1;
+        wait_range(1, 100);
+        wait_ready(200);
+        fc_sel = 2'd0;
+        edges(3);
+        fit_range = 2;
+        while (ready !== 1'b1) begin
+            edges(1);
+            if (range_of(narrow, narrowest) != 1) begin
+                miss("narrower step inside the settling wait of a change");
+                break;
+            end
+        end
+        step_narrower(2, 100);
+
+        // the second search falls due in the narrowest range
+        edges(1100);
+        if (enable_drops != drops) begin
+            miss($sformatf("%0d restarts with the supply rising", enable_drops - drops));
+        end
+        end_sequence();
+    endtask
+
+    // a narrower step that the ceiling undoes
+    task automatic bounce();
+        int widened_cycle;
+        int delay;
+        begin_sequence("bounce");
+        fc_sel = 2'd3;
+        fit_range = 0;
+        en = 1'b1;
+        wait_range(0, 200);
+        wait_ready(200);
+        edges(1100);
+        wait_range(0, 200);
+        wait_ready(200);
+
+        // room although the narrow range does not fit
+        force_room_narrow = 1;
+        wait_range(1, 100);
+        wait_range(0, 100);
+        widened_cycle = cycle;
+        wait_ready(200);
+
+        // blocked, counting only with bias-good
+        edges(1000);
+        force_bias = 0;
+        edges(2);
+        force_bias = -1;
+        while (range_of(narrow, narrowest) == 0 && cycle - widened_cycle < BOUNCE_BLOCK_CYCLES + 200) edges(1);
+        delay = cycle - widened_cycle;
+        if (range_of(narrow, narrowest) == 0) begin
+            miss($sformatf("no narrower step within %0d cycles of the bounce", delay));
+        end else if (delay < BOUNCE_BLOCK_CYCLES + ROOM_PERSIST_CYCLES + 2) begin
+            miss($sformatf("narrower step %0d cycles after the bounce, inside the block", delay));
+        end else if (delay > BOUNCE_BLOCK_CYCLES + ROOM_PERSIST_CYCLES + 10) begin
+            miss($sformatf("narrower step %0d cycles after the bounce, later than the room count", delay));
+        end
+
+        // the retry bounces too, and the block holds the true room off
+        wait_range(0, 100);
+        force_room_narrow = -1;
+        wait_ready(200);
+        fit_range = 1;
+        keep_range(2000);
+
+        // a restart clears the block
+        force_bias = 0;
+        edges(6);
+        force_bias = -1;
+        wait_range(1, 200);
+        wait_ready(200);
+        fit_range = 2;
+        step_narrower(2, 100);
+        keep_range(BOUNCE_WINDOW_CYCLES);
+
+        // through the second range
+        fit_range = 1;
+        wait_range(1, 100);
+        wait_ready(200);
+        force_room_narrowest = 1;
+        wait_range(2, 100);
+        wait_range(1, 100);
+        wait_ready(200);
+        keep_range(300);
+        force_room_narrowest = -1;
+        en = 1'b0;
+        edges(12);
+        end_sequence();
+    endtask
+
+    // a loop that settles just over the ceiling trip and raises ready before the ceiling has persisted
+    task automatic late_ceiling_bounce(input int range_index);
+        int narrowed_cycle;
+        bit ready_seen;
+        settles_over_ceiling = 1'b1;
+        settle_delay = 2;
+        ceiling_delay = 40;
+        if (range_index == 1) force_room_narrow = 1;
+        else force_room_narrowest = 1;
+        wait_range(range_index, 100);
+        narrowed_cycle = cycle;
+        ready_seen = 1'b0;
+        while (range_of(narrow, narrowest) == range_index && cycle - narrowed_cycle < 2 * BOUNCE_WINDOW_CYCLES) begin
+            if (ready === 1'b1) ready_seen = 1'b1;
+            edges(1);
+        end
+        if (range_of(narrow, narrowest) != range_index - 1) begin
+            miss($sformatf("no wider step within %0d cycles of the narrower step to range %0d",
+                           cycle - narrowed_cycle, range_index));
+        end else if (!ready_seen) begin
+            miss($sformatf("ready did not rise in range %0d before the wider step", range_index));
+        end else if (cycle - narrowed_cycle > BOUNCE_WINDOW_CYCLES) begin
+            miss($sformatf("wider step %0d cycles after the narrower one, outside the window", cycle - narrowed_cycle));
+        end
+
+        // blocked with the room flag still set
+        wait_ready(200);
+        keep_range(4096);
+        force_room_narrow = -1;
+        force_room_narrowest = -1;
+        settles_over_ceiling = 1'b0;
+        settle_delay = 10;
+        ceiling_delay = 3;
+    endtask
+
+    task automatic bounce_after_ready();
+        begin_sequence("bounce_after_ready");
+        fc_sel = 2'd2;
+        fit_range = 0;
+        en = 1'b1;
+        wait_range(0, 200);
+        wait_ready(200);
+        edges(1100);
+        wait_range(0, 200);
+        wait_ready(200);
+        late_ceiling_bounce(1);
+
+        // the second range, after a restart has cleared the block
+        en = 1'b0;
+        fit_range = 1;
+        edges(12);
+        en = 1'b1;
+        wait_range(1, 200);
+        wait_ready(200);
+        edges(1100);
+        wait_range(1, 200);
+        wait_ready(200);
+        late_ceiling_bounce(2);
+        en = 1'b0;
+        edges(12);
+        end_sequence();
+    endtask
+
+    // true heating on either side of the end of the window
+    task automatic bounce_window();
+        int narrowed_cycle;
+        int distance;
+        int steps_inside;
+        int steps_outside;
+        bit blocked;
+        begin_sequence("bounce_window");
+        fc_sel = 2'd1;
+        steps_inside = 0;
+        steps_outside = 0;
+
+        // the wider step follows the fit by about seven edges, so these leads straddle the end
+        for (int lead = BOUNCE_WINDOW_CYCLES - 10; lead <= BOUNCE_WINDOW_CYCLES - 5; lead++) begin
+            en = 1'b0;
+            fit_range = 0;
+            edges(12);
+            en = 1'b1;
+            wait_range(0, 200);
+            wait_ready(200);
+            edges(1100);
+            wait_range(0, 200);
+            wait_ready(200);
+
+            fit_range = 1;
+            wait_range(1, 100);
+            narrowed_cycle = cycle;
+            edges(lead);
+            fit_range = 0;
+            wait_range(0, 20);
+            distance = cycle - narrowed_cycle;
+            if (distance <= BOUNCE_WINDOW_CYCLES) steps_inside++;
+            else steps_outside++;
+
+            // cooler again
+            fit_range = 1;
+            wait_ready(200);
+            blocked = 1'b1;
+            for (int index = 0; index < 100 && blocked; index++) begin
+                edges(1);
+                blocked = range_of(narrow, narrowest) == 0;
+            end
+            if (blocked != (distance <= BOUNCE_WINDOW_CYCLES)) begin
+                miss($sformatf("wider step %0d cycles after the narrower one %0s", distance,
+                               blocked ? "blocked the next narrower step" : "left the next narrower step free"));
+            end
+        end
+        if (steps_inside == 0 || steps_outside == 0) begin
+            miss($sformatf("%0d wider steps inside the window and %0d outside", steps_inside, steps_outside));
+        end
+        en = 1'b0;
+        edges(12);
+        end_sequence();
+    endtask
+
+    task automatic room_chattering();
+        begin_sequence("room_chattering");
+        fc_sel = 2'd2;
+        fit_range = 0;
+        en = 1'b1;
+        wait_range(0, 200);
+        wait_ready(200);
+        edges(1100);
+        wait_range(0, 200);
+        wait_ready(200);
+
+        // never sixteen clocks alone
+        for (int burst = 1; burst < ROOM_PERSIST_CYCLES; burst += 7) begin
+            repeat (4) begin
+                force_room_narrow = 1;
+                edges(burst);
+                force_room_narrow = 0;
+                edges(1);
+            end
+        end
+        force_room_narrow = -1;
+        keep_range(4);
+
+        // every clock at another phase
+        for (int index = 0; index < 24; index++) begin
+            at_fraction(0.05 + 0.04 * index);
+            force_room_narrow = index % 2;
+        end
+        force_room_narrow = -1;
+        keep_range(4);
+
+        // ceiling, floor and settled interrupting the count
+        force_room_narrow = 1;
+        for (int index = 0; index < 3; index++) begin
+            edges(12);
+            force_ceiling = 1;
+            edges(1);
+            force_ceiling = -1;
+        end
+        for (int index = 0; index < 3; index++) begin
+            edges(12);
+            force_floor = 1;
+            edges(1);
+            force_floor = -1;
+        end
+        edges(12);
+        force_settled = 0;
+        edges(1);
+        force_settled = -1;
+        edges(6);
+        force_ceiling = 1;
+        keep_range(40);
+        force_ceiling = -1;
+        force_room_narrow = -1;
+        if (range_of(narrow, narrowest) != 0) miss("narrower step on an interrupted room flag");
+        wait_ready(200);
+
+        // the flag of the other range does nothing
+        force_room_narrowest = 1;
+        keep_range(40);
+        force_room_narrowest = -1;
+
+        // chattering with losses of bias-good, on a true room
+        fit_range = 1;
+        force_room_narrow = 1;
+        for (int index = 0; index < 6; index++) begin
+            edges(3);
+            force_bias = 0;
+            edges(1 + index % 3);
+            force_bias = -1;
+        end
+        force_room_narrow = -1;
+        wait_range(1, 100);
+        wait_ready(200);
+        force_room_narrow = 1;
+        keep_range(40);
+        force_room_narrow = -1;
+
+        // chattering in the narrow range
+        fit_range = 2;
+        for (int index = 0; index < 20; index++) begin
+            at_fraction(0.1 + 0.04 * index);
+            force_room_narrowest = (index % 5) != 4;
+        end
+        force_room_narrowest = -1;
+        wait_range(2, 100);
+        wait_ready(200);
+
+        // nothing narrower than narrowest
+        force_room_narrow = 1;
+        force_room_narrowest = 1;
+        keep_range(60);
+        force_room_narrow = -1;
+        force_room_narrowest = -1;
+        end_sequence();
+    endtask
+
     // random sequences
     int seed = RANDOM_SEED;
 
@@ -911,7 +1375,7 @@ module logic_bench;
         return 20 + pick(PERIOD - 40);
     endfunction
 
-    task automatic random_sequence(input string name, input int cycles);
+    task automatic random_sequence(input string name, input int cycles, input bit room_glitches);
         int offset;
         int skew;
         logic [1:0] target;
@@ -965,6 +1429,12 @@ module logic_bench;
             if (pick(80) == 0) force_floor = pick(2);
             if (pick(40) == 0) force_settled = pick(2);
             if (pick(150) == 0) force_bias = 0;
+            if (room_glitches) begin
+                force_room_narrow = (force_room_narrow >= 0 && pick(3) != 0) ? force_room_narrow : -1;
+                force_room_narrowest = (force_room_narrowest >= 0 && pick(3) != 0) ? force_room_narrowest : -1;
+                if (pick(70) == 0) force_room_narrow = pick(2);
+                if (pick(70) == 0) force_room_narrowest = pick(2);
+            end
 
             // every flag low while the analog is off
             if (analog_en !== 1'b1) begin
@@ -972,6 +1442,8 @@ module logic_bench;
                 force_floor = -1;
                 force_settled = -1;
                 force_bias = -1;
+                force_room_narrow = -1;
+                force_room_narrowest = -1;
             end
         end
         plant_defaults();
@@ -1004,8 +1476,15 @@ module logic_bench;
         second_search_rules();
         both_due();
         changes_at_count();
-        random_sequence("random_first", 2500);
-        random_sequence("random_second", 2500);
+        cooling();
+        supply_rise();
+        bounce();
+        bounce_after_ready();
+        bounce_window();
+        room_chattering();
+        random_sequence("random_first", 2500, 1'b0);
+        random_sequence("random_second", 2500, 1'b0);
+        random_sequence("random_room", 4000, 1'b1);
         $display("logic bench ran %0d cycles", cycle);
         $display("failures = %0d", failures);
         $finish;

@@ -11,15 +11,17 @@ module logic_reset;
     logic rst_n = 1'bx;
     logic en = 1'bx;
     logic [1:0] fc_sel = 2'bxx;
-    logic ceiling = 1'bx, floor = 1'bx, loop_settled = 1'bx, bias_good = 1'bx;
+    logic ceiling = 1'bx, floor = 1'bx, room_narrow = 1'bx, room_narrowest = 1'bx;
+    logic loop_settled = 1'bx, bias_good = 1'bx;
 
     logic ready, analog_en, narrow, narrowest, fault;
     logic [3:1] unit_en;
 
     lofilter_ctrl dut (.*);
 
-    // inputs after reset: en, fc_sel, ceiling, floor, loop_settled, bias_good
-    logic [6:0] known[TRIALS] = '{7'b0_00_0000, 7'b1_11_1111, 7'b1_10_0011, 7'b1_01_1001, 7'b0_11_1111, 7'b1_11_0111};
+    // inputs after reset: en, fc_sel, ceiling, floor, room_narrow, room_narrowest, loop_settled, bias_good
+    logic [8:0] known[TRIALS] = '{9'b0_00_00_00_00, 9'b1_11_11_11_11, 9'b1_10_00_11_11, 9'b1_01_10_01_01,
+                                  9'b0_11_11_11_11, 9'b1_11_01_10_11};
     real release_fraction[TRIALS] = '{0.1, 0.3, 0.5, 0.7, 0.9, 0.45};
 
     int unknown_outputs = 0;
@@ -62,6 +64,8 @@ module logic_reset;
         fc_sel = 2'bxx;
         ceiling = 1'bx;
         floor = 1'bx;
+        room_narrow = 1'bx;
+        room_narrowest = 1'bx;
         loop_settled = 1'bx;
         bias_good = 1'bx;
     endtask
@@ -93,7 +97,7 @@ module logic_reset;
             #(300);
 
             // inputs known, reset still held
-            {en, fc_sel, ceiling, floor, loop_settled, bias_good} = known[trial];
+            {en, fc_sel, ceiling, floor, room_narrow, room_narrowest, loop_settled, bias_good} = known[trial];
             repeat (2) @(posedge clk);
             #(release_fraction[trial] * PERIOD);
             rst_n = 1'b1;
