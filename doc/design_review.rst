@@ -302,10 +302,10 @@ The changed plan (three ranges, the narrowest first, the masked ceiling, bias-go
      - A range that has shown the ceiling is not entered again until the next enable.
      - lofilter_ctrl; make range
    * - V3
-     - The floor (0.35 V) is far below the overdrive that THD needs, so a part enabled hot and cooled to −40 °C stays in the wide range at 0.375 V.
+     - A part enabled hot keeps its wide range when cooled; at ff, 4.5 V, −40 °C, low poly THD read −53.9 dB.
      - serious
-     - None in this design; the range is chosen afresh at every enable.
-     - not covered by a run; stated in the datasheet
+     - Room flags; the logic steps narrower once ready.
+     - thd_cooled row of lofilter_crossings.toml; `make range`
    * - V4
      - With en high while vdd ramps, the loop can settle and the logic step before vdd is up; on a fast ramp the OTA winds up and ready could rise while V_cn still sits at vdd.
      - serious
@@ -550,3 +550,44 @@ Each finding was then run on the extracted core.
      - none
      - None needed. The ceiling is masked only while the replica is more conductive than R_ref, and the logic steps wider on the ceiling flag without the settled flag.
      - startup row at slow, where the logic steps from the narrowest range to the wide one
+
+Review of the room flags
+------------------------
+
+The plan with the room flags and the narrower step was reviewed by reading alone, with the specification and the changed plan.
+Each finding was then run or answered from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - At sf and fs, 4.5 V, a part cooling in the wide range can reach the floor trip before its room flag, and the floor blocks the narrower step.
+     - serious if shown
+     - None needed. Under the floor the loop counts as unsettled, so the watchdog starts the search again from the narrowest range after 48 clocks, which ends in the range of a fresh enable. At sf and fs, −40 °C the wide range has both flags set and ends in the narrowest range.
+     - `make window`, which follows a floor trip to a new search; thd_cooled, whose cold start-up does the same
+   * - Z2
+     - The loop can settle just over the ceiling trip, so ready rises before the ceiling has persisted, and a block armed only until ready lets the range toggle about every 44 µs.
+     - serious
+     - A wider step within 64 clocks of a narrower one arms the block, whatever ready does.
+     - logic bench (bounce sequences, with the loop settling before the ceiling persists)
+   * - Z3
+     - With r up to 1.67 and comparator offsets of about 8 mV, the 70 mV that a narrower step keeps from the ceiling covers only about 3σ, and a part held at one temperature would bounce every 65 ms.
+     - minor
+     - The block is 1,048,576 clocks (1.05 s), so a part past the margin bounces at most once a second. The margin at the trip, with the ratio that `make window` reads at each corner, is 51 mV at least (ss, 4.5 V, −40 °C, low poly, where the narrow range sits 85 mV over its room level), against 8 to 10 mV (1σ) for the room trips and 6 to 8 mV for the ceiling.
+     - `make window` (room margins); spread of the room trips in `make flags`
+   * - Z4
+     - The two strings balance only while the NMOS and PMOS diodes match, so vcm does carry a DC load at sf and fs.
+     - minor
+     - None needed. vcm − vdd/2 moves by at most 4 mV against the circuit without the strings (sf and fs, 4.5 V, −40 °C).
+     - flags bench at six corners (vcm − vdd/2)
+   * - Z5
+     - At ff, 4.5 V, −40 °C, a part cooled in the narrow range may not reach the narrowest range.
+     - none
+     - None needed. The narrow range there sits 45 mV under its room level, and the cooled part ends in the narrowest range at −67.9 dB.
+     - `make window`; thd_cooled at ff_cold_low

@@ -55,6 +55,7 @@ Every enable bench mismatch sample settles in the same range as the nominal run 
 The run took 29.8 minutes: 17 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, 221 s for `signoff run signoff/lofilter_crossings.toml`, which ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1358 s and which ended SIGNOFF OPEN.
 lofilter_crossings.toml judges THD at tt and ss, 4.5 V, 105 °C, high poly and MIM, where the tuning loop needs the least gate drive.
 Its mismatch row ran at tt alone in that run, and it now names both corners. Its own run on commit c6ff974 (`signoff run signoff/lofilter_crossings.toml`, 355 s, SIGNOFF PASS) read −59.09 dB at tt and −60.68 dB at ss, and −59.31 to −58.99 dB and −60.90 to −60.58 dB across ten mismatch samples at each, every run in the narrow range.
+It also judges THD at ff, −40 °C, 4.5 and 5.5 V, with low and with high poly, in a part enabled at 4.5 V and 105 °C and moved there without a new enable (thd_cooled), where the wide range of the hot enable must give way to a narrower one. `benches/run.py thd_cooled` on commit 2b87288 read −67.86 dB at 4.5 V and −68.89 dB at 5.5 V with low poly, both moved from the wide range to the narrowest, and −56.91 dB at 4.5 V with high poly, which the hot enable already leaves in the narrowest range (design failure note "THD after a move from the range chosen hot").
 The drawn core's own limits have no cold corner.
 The only item that failed there, model_agreement, stands on the pending list, and all three planted faults (the Miller capacitors at a quarter of their area, a replica of three units in series, drawn as well as typed, and the unit_en thermometer off by one, which the logic bench caught with 18865 failures) were caught.
 The logic bench ran 29341 cycles. The flow took 170 s and left a setup slack of 157.8 ns at slow and 159.3 ns at fast and a hold slack of 0.315 ns at slow and 0.134 ns at fast, on an 800 ns clock with the derate.
@@ -133,7 +134,7 @@ The ramp runs (`make function-ramp`, commit 952af5f) ramp vdd from zero over 1 m
 At both corners the loop tracked the rising supply with rep_top near the edge of the settled window, so the watchdog restarted it until vdd was up, and the last restart put it in the narrowest range before the second search fell due, which then did not act.
 The second search itself is shown by the logic bench, with the flags that a slower ramp gives (sequences slow_ramp and ramp_restarts).
 
-The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, with ready low for 8 µs at ss and 7 µs at fs, and the forced floor held the range and kept ready low for its 10 µs, because the loop does not count as settled while the floor flag is set (one change wider, none narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, commit c6ff974; ready first rose at 72.5 µs at both).
+The range bench (`make range`, ss and fs at 4.5 V, −40 °C, high poly) forces a ceiling flag into the logic from 120 to 130 µs and a floor flag from 220 to 230 µs. At both corners the logic stepped one range wider, with ready low for 8 µs at ss and 7 µs at fs, and then, with the flags of the analog alone, its room flag took it back to the narrowest range 16 clocks after ready had risen, with ready low for 7 µs at both. The forced floor held the range and kept ready low for its 10 µs, because the loop does not count as settled while the floor flag is set (one change wider and one narrower, counted from the first rise of ready). The largest tracking error while ready was high, taken as the enabled unit's conductance times R_ref less one, was −0.54% at ss and −0.86% at fs (extracted core, commit 2b87288; ready first rose at 72.5 µs at both).
 The mismatch split by block, measured before finger c was added, is in doc/mismatch_split.rst (`make mismatch_split`, ten samples): at fast the arrays and replica give 0.66% (1σ) at k = 1 and the OTA 0.11%, and at slow the OTA gives 0.16%.
 
 ## Ports
@@ -161,7 +162,7 @@ While en is low, V_cn is held at vdd and vctl is preset from a divider in lofilt
 The enable bench starts exactly so, with en rising 12 µs after vdd is up.
 A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for eight clocks and started again. Once bias-good has been up for 1024 clocks, three more such restarts without ready make the logic hold the analog disabled and raise fault until en falls, so the host must then clear en and may set it again.
 ready rises once the loop has settled, 64 clocks after bias-good and 16 clocks after the last change of fc_sel, whichever is later; it falls during a range step until the loop has settled again, and it clears at once when en falls.
-While en is low the filter draws 66 µA at tt (an operating point of the ac deck's circuit with en low, extracted core, commit cc6e7c7), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA), the V_cp stage's resistors and the ceiling divider (2 µA).
+While en is low the filter draws 66 µA at tt (an operating point of the ac deck's circuit with en low, extracted core, commit 2b87288), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA), the V_cp stage's resistors, the ceiling divider (2 µA) and the two room strings (about 0.25 µA each).
 
 ## Setting up and running
 
@@ -188,8 +189,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make range` | the range bench at ss and fs, 4.5 V, −40 °C: the logic pushed one range wider and back through its flags |
 | `make flags` | trip points of the range comparators, the settled window, flag delays and bias-good over a supply ramp at tt, the lowest supply at which the loop tunes at slow, and the spread of every trip across 40 mismatch samples at five corners (FLAG_SAMPLES=10 for a quick look), outside the limits file |
 | `make logic` | the self-checking Icarus bench of lofilter_ctrl against its reference model, and the reset test, built from source into build/logic/; it prints failures, the signal-cycles at which the two differ, and unknown_outputs, the output bits left unknown after reset |
-| `make window` | gate-drive window of the resistor unit in each of the three ranges at seventeen corners |
-| `make crossings` | tracking, THD and start-up of a fresh enable at the crossings of supply, temperature, process and passive corner that the limits leave out, outside the limits file; it fails on a missed or unmeasured figure and takes about 40 minutes on 8 cores |
+| `make window` | gate-drive window of the resistor unit in each of the three ranges at twenty-one corners, with the room margins and the ranges that a moved part can hold |
+| `make crossings` | tracking, THD and start-up of a fresh enable at the crossings of supply, temperature, process and passive corner that the limits leave out, and THD there after a part enabled at 4.5 V and 105 °C has been moved there, outside the limits file; it fails on a missed or unmeasured figure and takes about CROSSINGS_MIN minutes on 8 cores |
 | `make mismatch_split SAMPLES=10` | the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA, V_cn driver and V_cp stage) at the same settings, and the spread of each |
 | `make test` | pytest cases of the measurements |
 | `make schematics` | types out lofilter_rcore.sch again from its script |
@@ -233,34 +234,43 @@ The n-well offset is the least that keeps the PMOS junctions 0.1 V reverse-biase
 
 The narrow and narrowest pins select the range: wide with both low, narrow with narrow alone high, and narrowest whenever narrowest is high.
 The replica's fingers follow the range with their enable tied high, so the ratio of a unit to the replica does not change with the range.
-`make window` sweeps one unit in each range at seventeen corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
+`make window` sweeps one unit in each range at twenty-one corners and prints V_cn − vcm, each device's overdrive at vcm and the margin to each flag's trip point, with the range the control logic would settle in.
 The flags trip at V_cn within vdd/30 of vdd (ceiling) and at 0.35 V of overdrive on the weaker device (floor), and a range counts as legal when it keeps 50 mV from both.
 The logic starts every enable in the narrowest range and steps one range wider while the ceiling flag holds, so the range it settles in is the narrowest one whose V_cn stays under the ceiling.
-`make window` counts a range as toggling when a wider step lands on a floor trip or a narrower step on a ceiling trip.
+Once ready, it steps one range narrower while the room flag of its range holds, so a part moved to another temperature or supply without a new enable ends, from whatever range it brings, in a range whose room flag is clear.
+The room margin is V_cn − vcm less the room level of the range, the lower of the NMOS and PMOS levels read on the strings of lofilter_room_ref, and a negative margin means a narrower step.
+`make window` follows the logic from each range as a start, with a floor trip starting the search again, lists the ranges in which it can end, and counts a corner as toggling when a wider step lands on a floor trip or a narrower step on a ceiling trip.
 No corner toggles, and every corner has a legal range.
-The table gives the range that the logic settles in at each corner, from `make window` on the extracted core of commit cc6e7c7.
+The table gives the range that the logic settles in at each corner and the ranges that a moved part can hold there, from `make window` on the extracted core of commit 2b87288.
 
-| corner | range | V_cn − vcm | NMOS overdrive | PMOS overdrive | ceiling margin | floor margin |
-|---|---|---|---|---|---|---|
-| tt, 5.0 V, 27 °C | narrowest | 2.137 V | 0.981 V | 1.034 V | 196 mV | 631 mV |
-| slow (ss, 4.5 V, 105 °C, low poly) | wide | 1.861 V | 0.793 V | 0.871 V | 239 mV | 443 mV |
-| fast (ff, 5.5 V, −40 °C, high poly) | narrowest | 1.793 V | 0.553 V | 0.591 V | 774 mV | 203 mV |
-| ff, 4.5 V, −40 °C, high poly | narrowest | 1.750 V | 0.568 V | 0.572 V | 351 mV | 218 mV |
-| ss, 4.5 V, −40 °C, high poly | narrowest | 1.916 V | 0.682 V | 0.663 V | 184 mV | 313 mV |
-| sf, 4.5 V, −40 °C, high poly | narrowest | 1.837 V | 0.694 V | 0.544 V | 264 mV | 194 mV |
-| fs, 4.5 V, −40 °C, high poly | narrowest | 1.821 V | 0.548 V | 0.683 V | 279 mV | 198 mV |
-| ff, 4.5 V, −40 °C, low poly | narrowest | 1.949 V | 0.768 V | 0.772 V | 151 mV | 418 mV |
-| ss, 4.5 V, −40 °C, low poly | narrow | 1.956 V | 0.715 V | 0.695 V | 144 mV | 345 mV |
-| sf, 4.5 V, −40 °C, low poly | narrowest | 2.055 V | 0.912 V | 0.763 V | 45 mV | 413 mV |
-| fs, 4.5 V, −40 °C, low poly | narrowest | 2.040 V | 0.767 V | 0.902 V | 60 mV | 417 mV |
-| sf, 5.5 V, −40 °C, high poly | narrowest | 1.879 V | 0.679 V | 0.562 V | 688 mV | 212 mV |
-| fs, 5.5 V, −40 °C, high poly | narrowest | 1.864 V | 0.534 V | 0.702 V | 703 mV | 184 mV |
-| ff, 4.5 V, 105 °C, low poly | wide | 1.675 V | 0.655 V | 0.762 V | 425 mV | 305 mV |
-| tt, 4.5 V, 105 °C, high poly | narrow | 1.923 V | 0.879 V | 0.971 V | 177 mV | 529 mV |
-| ss, 4.5 V, 105 °C, high poly | narrow | 2.022 V | 0.953 V | 1.031 V | 78 mV | 603 mV |
-| ff, 4.5 V, 105 °C, high poly | narrowest | 2.049 V | 1.041 V | 1.141 V | 51 mV | 691 mV |
+| corner | range | V_cn − vcm | NMOS overdrive | PMOS overdrive | ceiling margin | floor margin | room margin | a moved part holds |
+|---|---|---|---|---|---|---|---|---|
+| tt, 5.0 V, 27 °C | narrowest | 2.137 V | 0.981 V | 1.034 V | 197 mV | 631 mV | | narrowest |
+| slow (ss, 4.5 V, 105 °C, low poly) | wide | 1.861 V | 0.793 V | 0.870 V | 241 mV | 443 mV | 216 mV | wide |
+| fast (ff, 5.5 V, −40 °C, high poly) | narrowest | 1.793 V | 0.554 V | 0.591 V | 775 mV | 204 mV | | narrowest |
+| ff, 4.5 V, −40 °C, high poly | narrowest | 1.750 V | 0.568 V | 0.572 V | 350 mV | 218 mV | | narrowest |
+| ss, 4.5 V, −40 °C, high poly | narrowest | 1.916 V | 0.682 V | 0.664 V | 183 mV | 314 mV | | narrowest |
+| sf, 4.5 V, −40 °C, high poly | narrowest | 1.836 V | 0.692 V | 0.545 V | 260 mV | 195 mV | | narrowest |
+| fs, 4.5 V, −40 °C, high poly | narrowest | 1.821 V | 0.549 V | 0.683 V | 282 mV | 199 mV | | narrowest |
+| ff, 4.5 V, −40 °C, low poly | narrowest | 1.949 V | 0.767 V | 0.772 V | 151 mV | 417 mV | | narrowest |
+| ss, 4.5 V, −40 °C, low poly | narrow | 1.956 V | 0.715 V | 0.695 V | 143 mV | 345 mV | 84 mV | narrow |
+| sf, 4.5 V, −40 °C, low poly | narrowest | 2.055 V | 0.911 V | 0.764 V | 41 mV | 414 mV | | narrow, narrowest |
+| fs, 4.5 V, −40 °C, low poly | narrowest | 2.040 V | 0.767 V | 0.902 V | 63 mV | 417 mV | | narrow, narrowest |
+| sf, 5.5 V, −40 °C, high poly | narrowest | 1.879 V | 0.678 V | 0.563 V | 685 mV | 213 mV | | narrowest |
+| fs, 5.5 V, −40 °C, high poly | narrowest | 1.864 V | 0.535 V | 0.701 V | 707 mV | 185 mV | | narrowest |
+| ff, 4.5 V, 105 °C, low poly | wide | 1.676 V | 0.656 V | 0.761 V | 427 mV | 306 mV | 83 mV | wide |
+| tt, 4.5 V, 105 °C, high poly | narrow | 1.924 V | 0.879 V | 0.971 V | 179 mV | 529 mV | 154 mV | narrow |
+| ss, 4.5 V, 105 °C, high poly | narrow | 2.022 V | 0.954 V | 1.031 V | 80 mV | 604 mV | 233 mV | wide, narrow |
+| ff, 4.5 V, 105 °C, high poly | narrowest | 2.049 V | 1.041 V | 1.140 V | 53 mV | 691 mV | | narrow, narrowest |
+| ff, 4.5 V, 27 °C, low poly | narrow | 1.956 V | 0.844 V | 0.896 V | 145 mV | 494 mV | 146 mV | narrow |
+| ss, 4.5 V, 27 °C, low poly | wide | 1.770 V | 0.609 V | 0.634 V | 331 mV | 259 mV | 66 mV | wide |
+| ff, 5.5 V, 105 °C, low poly | narrowest | 2.513 V | 1.447 V | 1.579 V | 57 mV | 1097 mV | | narrow, narrowest |
+| ss, 5.5 V, 105 °C, low poly | narrow | 2.443 V | 1.316 V | 1.427 V | 127 mV | 966 mV | 332 mV | wide, narrow |
 
-At sf, 4.5 V, −40 °C and low poly the narrowest range keeps 45 mV from the ceiling, so the comparator's own offset decides whether the logic steps to the narrow range there, which keeps 234 mV from the floor.
+At sf, 4.5 V, −40 °C and low poly the narrowest range keeps 41 mV from the ceiling, so the comparator's own offset decides whether the logic steps to the narrow range there, which keeps 235 mV from the floor.
+Where a moved part can hold a range wider than a fresh enable's, the next narrower range keeps less than about 70 mV from the ceiling there, and the held range has at least 0.57 V on the weaker device.
+The narrow range at sf and fs, 4.5 V, −40 °C, low poly reads −63.99 and −63.89 dB (a copy of the thd deck with that range forced, commit 2b87288).
+At ss, 4.5 V, 105 °C, high poly the wide range (0.57 V) read −54.06 dB before the ceiling moved to vdd/30 (design failure note "THD at 4.5 V and 105 °C with high poly"), but a part reaches it only through a ceiling trip in the narrow range, which keeps 80 mV from the trip there and 326 mV at −40 °C.
 The hot corners with high poly need the least gate drive, and there the narrow range, or the narrowest at ff, settles 0.20 to 0.33 V under vdd.
 Hot devices need more overdrive than cold ones for the same distortion, and the wide range at tt, 4.5 V, 105 °C and high poly (0.52 V on the NMOS) reads −52.2 dB, so the ceiling sits at vdd/30, near enough to the rail that those corners settle in a narrower range (design failure note "THD at 4.5 V and 105 °C with high poly").
 The replica is sixteen units, four in series by four in parallel, fed with I_t = 2.5 µA, so that it spans vcm ± 0.125 V, and the midpoint servo holds its centre at vcm.
@@ -303,13 +313,15 @@ The extraction gives 6,968 fF of wiring capacitance in all, mostly in the wells 
 
 ### Flags
 
-lofilter_flags (spice/lofilter_flags.spice) tells the control logic where the tuning loop sits, at vdd_dig levels, and lofilter_analog brings its four outputs out after unit_en3.
+lofilter_flags (spice/lofilter_flags.spice) tells the control logic where the tuning loop sits, at vdd_dig levels, and lofilter_analog brings its six outputs out after unit_en3.
 Every flag is held low while en is low.
 
 | flag | high when |
 |---|---|
 | floor | the weaker array device's overdrive at vcm is below 0.35 V |
 | ceiling | V_cn is within vdd/30 of vdd or V_cp within vdd/30 of vss (0.15 V at 4.5 V), and rep_top is not under the settled window |
+| room_narrow | V_cn is under, and V_cp over, the level at which the narrow range would settle about 70 mV inside the ceiling trip, read from the wide range |
+| room_narrowest | the same for the narrowest range, read from the narrow range |
 | settled | rep_top is within about ±17 mV of ref_top, the tuning OTA's two inputs (±15 mV at slow) |
 | bias_good | en is high, the bias mirrors carry current and vdd is above about 4.2 V |
 
@@ -320,13 +332,18 @@ Each window comparator asserts that rep_top is on the inner side of its edge, an
 
 The floor is read against a threshold reference, one array NMOS and one array PMOS of the unit's size, each diode-connected from vcm at 0.2 µA in its own well, so that it follows the thresholds across process and temperature.
 The floor level is set in lofilter_vt_ref by the six RF segments (the diode's own overdrive of about 0.2 V plus 6 × 130 kΩ at 0.19 µA).
-The hysteresis switch of lofilter_vt_ref is held at its trip side in lofilter_flags, and lofilter_ceiling_ref has none, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, and the search never steps narrower within one run.
+The hysteresis switch of lofilter_vt_ref is held at its trip side in lofilter_flags, and lofilter_ceiling_ref has none, so neither flag has hysteresis (design failure note "Flag hysteresis and the operating point"). The control logic stands in for it: a flag counts only after four clocks alone, a room flag after sixteen and only once ready, and the room levels keep the range after a narrower step about 70 mV under the ceiling trip.
 The ceiling levels come from a res_high_po divider of vdd in lofilter_ceiling_ref, 79 kΩ from each rail and 2.2 MΩ between, so they follow neither the poly corner nor temperature (design failure note "THD at 4.5 V and 105 °C with high poly"). The divider draws about 2 µA, also while en is low.
+In the next narrower range the loop needs 1.59 (from wide) or 1.25 (from narrow) times the conductance per volt, so V_cn settles at about V_t + r·(V_cn − vcm − V_t) over vcm, with r between 1.58 and 1.67 or 1.23 and 1.29 as `make window` reads it, because the mobility falls with overdrive.
+lofilter_room_ref makes the room levels as taps on a string of nine res_high_po segments (about 4 MΩ) from vdd into an array NMOS diode-connected to vcm in the array's p-well, 0.36 of the string's drop above the diode for room_narrow and 0.53 for room_narrowest, and on the mirrored string from an array PMOS diode below vcm to vss for V_cp.
+A fixed fraction of the way from a threshold to vdd follows both the threshold and the supply, as the next range's V_cn does, and the diode's own overdrive of about 0.2 V is taken into the fraction.
+Each string carries about 0.25 µA, and the NMOS string sources into vcm what the PMOS string sinks from it.
+The NMOS levels reach their comparators through followers matched to the ceiling's V_cn follower, and each room flag is the NOR of its two comparators, so it is set only while both devices' sides are clear and the prediction takes the lower of the two thresholds at sf and fs.
 The settled window is 24 kΩ of high-po at a bias current in lofilter_window, so it moves with the poly corner.
 Each window edge is decided by lofilter_comp_win, which has a 40/4 µm PMOS pair and 4/8 µm loads, behind the 20/10 µm followers and 8/16 µm sinks of lofilter_window, for about 2.5 mV of spread per edge (design failure note "Settled window narrower than its comparators' offset").
 The followers put 200 µm² of gate on each of ref_top and rep_top, against the 2000 µm² of the tuning OTA's own pair, and the followers' gain bootstraps most of it.
-The floor and ceiling comparators remain lofilter_comp_n and lofilter_comp_p.
-The comparators, the references, the window and the ceiling divider draw about 11.4 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
+The floor, ceiling and room comparators are lofilter_comp_n and lofilter_comp_p.
+The comparators, the references, the window, the ceiling divider and the room strings draw about 16 µA from vdd at tt, and lofilter_bias feeds them 2 µA on ib_flags.
 The up level shifters clear their latch while vdd_dig is absent, so that en_hv and the column enables stay low until the logic is powered.
 
 bias_ok comes from lofilter_bias and is high while en is high, the supply detector has tripped and the starved node is low.
@@ -344,25 +361,27 @@ The supply run ramps vdd from 0 to its corner value over 100 µs with en already
 
 | figure | tt | slow | fast | ff, 4.5 V, −40 °C | sf, 4.5 V, −40 °C | fs, 4.5 V, −40 °C |
 |---|---|---|---|---|---|---|
-| floor trip, overdrive | 0.348 V | 0.368 V | 0.338 V | 0.343 V | 0.335 V | 0.309 V |
-| floor trip, V_cn | 4.008 V | 3.679 V | 4.332 V | 3.783 V | 3.894 V | 3.825 V |
-| ceiling trip, vdd − V_cn | 0.169 V | 0.152 V | 0.185 V | 0.153 V | 0.149 V | 0.154 V |
-| ceiling trip, V_cp | 0.167 V | 0.150 V | 0.183 V | 0.150 V | 0.150 V | 0.150 V |
+| floor trip, overdrive | 0.349 V | 0.368 V | 0.339 V | 0.343 V | 0.335 V | 0.309 V |
+| floor trip, V_cn | 4.007 V | 3.677 V | 4.332 V | 3.783 V | 3.897 V | 3.821 V |
+| room_narrow trip, V_cn − vcm | 1.779 V | 1.643 V | 1.905 V | 1.679 V | 1.664 V | 1.660 V |
+| room_narrowest trip, V_cn − vcm | 1.969 V | 1.803 V | 2.129 V | 1.831 V | 1.818 V | 1.815 V |
+| ceiling trip, vdd − V_cn | 0.171 V | 0.155 V | 0.186 V | 0.152 V | 0.149 V | 0.160 V |
+| ceiling trip, V_cp | 0.166 V | 0.150 V | 0.183 V | 0.150 V | 0.157 V | 0.150 V |
 | settled window | −18.7 to +15.8 mV | −17.1 to +13.9 mV | −20.1 to +17.6 mV | −20.3 to +17.8 mV | −18.7 to +16.1 mV | −22.3 to +19.7 mV |
-| slowest flag edge (settled) | 1.00 µs | 1.08 µs | 0.91 µs | 0.80 µs | 0.83 µs | 0.81 µs |
-| floor and ceiling edges | 0.07 to 0.10 µs | 0.07 to 0.11 µs | 0.06 to 0.11 µs | 0.07 to 0.09 µs | 0.08 to 0.10 µs | 0.07 to 0.10 µs |
-| mask run: raw ceiling released, from the start of the slew | 1.94 µs | 1.75 µs | 2.13 µs | 1.71 µs | 1.67 µs | 1.73 µs |
-| mask run: mask released, from the start of the slew | 9.59 µs | 9.87 µs | 9.32 µs | 9.33 µs | 9.51 µs | 9.19 µs |
-| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.4 µV | 3.2 µV | 4.8 µV | 1.0 µV |
-| mask run: ceiling rise once pinned | 0.075 µs | 0.089 µs | 0.066 µs | 0.076 µs | 0.082 µs | 0.084 µs |
+| slowest flag edge (settled) | 1.00 µs | 1.07 µs | 0.90 µs | 0.80 µs | 0.83 µs | 0.80 µs |
+| floor and ceiling edges | 0.07 to 0.10 µs | 0.08 to 0.11 µs | 0.06 to 0.10 µs | 0.07 to 0.09 µs | 0.07 to 0.09 µs | 0.08 to 0.10 µs |
+| mask run: raw ceiling released, from the start of the slew | 1.97 µs | 1.79 µs | 2.15 µs | 1.69 µs | 1.61 µs | 1.81 µs |
+| mask run: mask released, from the start of the slew | 9.59 µs | 9.87 µs | 9.32 µs | 9.33 µs | 9.50 µs | 9.19 µs |
+| mask run: highest ceiling and settled flags, enable and slew | 2.0 µV | 9.3 µV | 1.3 µV | 1.3 µV | 4.7 µV | 1.0 µV |
+| mask run: ceiling rise once pinned | 0.072 µs | 0.082 µs | 0.062 µs | 0.074 µs | 0.081 µs | 0.080 µs |
 | mask run: lowest ceiling flag, settled near the ceiling | 1.80 V | 1.62 V | 1.98 V | 1.62 V | 1.62 V | 1.62 V |
 | vdd at which bias_good rises on the supply run | 4.22 V | 4.17 V | 4.25 V | 4.24 V | 4.35 V | 4.22 V |
-| vcm − vdd/2 | −1.1 mV | −1.1 mV | −0.6 mV | −1.4 mV | 0.3 mV | −2.4 mV |
-| flags supply current | 11.4 µA | 11.1 µA | 11.9 µA | 11.1 µA | 11.2 µA | 10.6 µA |
+| vcm − vdd/2 | −2.1 mV | −2.8 mV | −1.2 mV | −1.2 mV | 4.3 mV | −5.4 mV |
+| flags supply current | 16.0 µA | 15.4 µA | 16.9 µA | 15.7 µA | 15.8 µA | 14.7 µA |
 
 The floor trips 0.04 V under and 0.02 V over its target of 0.35 V, lowest at fs, 4.5 V and −40 °C, where the PMOS diode of the threshold reference has the least overdrive of its own.
 The ceiling trips 0.149 to 0.154 V from the rails at 4.5 V, 0.167 to 0.169 V at 5.0 V and 0.183 to 0.185 V at 5.5 V, within 4 mV of vdd/30 at every corner.
-At sf, 4.5 V and −40 °C the floor trips at V_cn = 3.894 V and the ceiling at 4.351 V.
+At sf, 4.5 V and −40 °C the floor trips at V_cn = 3.897 V and the ceiling at 4.351 V.
 The mask run drives V_cn and rep_top from sources, so it shows the logic of the mask and not the tuning loop's own start-up.
 The up level shifters were shown low with vdd_dig at 0 V through 1 kΩ and floating on 1 MΩ, at most 1 µV once vdd passes 2 V.
 Below about 1.1 V of vdd their output follows vdd, because the detector's NMOS is not yet on.
@@ -432,7 +451,7 @@ The ceiling flag is set from 3.8 V down, because the wide range crosses its trip
 
 lofilter_ctrl (rtl/lofilter_ctrl.sv) runs on clk at vdd_dig.
 rst_n clears every register at once and is released through two flops, so the logic acts from the third rising edge of clk after rst_n rises.
-en, ceiling, floor, loop_settled and bias_good each pass two flops, and the logic acts on the synchronised values (en_s and so on), which are those of two edges earlier.
+en, ceiling, floor, room_narrow, room_narrowest, loop_settled and bias_good each pass two flops, and the logic acts on the synchronised values (en_s and so on), which are those of two edges earlier.
 fc_sel passes two flops as well and is then taken as the code only when two successive synchronised samples agree, so skewed bits never give a wrong code.
 The code drives unit_en[3:1] as a thermometer (unit_en[i] high for code ≥ i, and only while en_s is high), and a change is the edge at which an agreed sample differs from the code.
 
@@ -457,7 +476,7 @@ In run, an edge with bias_good synchronised low freezes the range search, the wa
 At the fourth successive such edge the logic restarts, which means it returns to off and starts again from the narrowest range with a full preset.
 The loop counts as settled at an edge at which loop_settled_s is high and floor_s is low.
 In the tuning loop's second equilibrium, with the replica off and V_cn near vss, both current legs starve alike and the window can report settled, while the floor flag then shows the missing overdrive.
-The watchdog counts the edges in run with bias_good high at which the loop does not count as settled and no range step is taken, and clears on a settled edge or a step.
+The watchdog counts the edges in run with bias_good high at which the loop does not count as settled and no range step is taken either way, and clears on a settled edge or a step.
 At the 48th such edge (STALL_CYCLES) it restarts the loop.
 From the edge of the second search on (below), each expiry counts one restart, and the fourth counted expiry without ready having risen in between goes to halt instead, so three counted restarts are tried (RESTART_LIMIT).
 Earlier expiries restart the loop without counting, because a loop that tracks a supply ramp of 1 ms can sit at the edge of the settled window until vdd is up.
@@ -468,14 +487,18 @@ The ceiling margin shrinks by about half of any drop in vdd, so a search made wh
 With en high, vdd must therefore reach its final value within 1 ms of crossing the bias-good trip (about 4.2 V at tt), and a restart on a loss of bias_good, which starts a new ramp, clears the count and arms the second search again.
 At an edge at which both fall due, the watchdog's restart stands for the second search.
 
-At every edge that leaves run, and in every other mode, the range returns to narrowest, the persistence and hold counts to zero, the settling count to START_CYCLES (64), and ready's register to low.
+At every edge that leaves run, and in every other mode, the range returns to narrowest, the persistence, hold, window and block counts to zero, the settling count to START_CYCLES (64), and ready's register to low.
 In run with bias_good high, an edge calls for a step one range wider when ceiling_s is high, floor_s is low, the range is not wide, and the hold after the last step is over.
 The step is taken at the fourth successive edge that calls for it (PERSIST_CYCLES), and an edge that does not call for it starts the count again.
-The search never steps narrower within one run, so a ceiling trip in one range and a floor trip in the next cannot toggle, and with both flags set the range holds.
-After a step, the next four edges (RANGE_HOLD_CYCLES) call for nothing, and the settled flag counts as stale until the first edge after them at which the loop counts as settled.
+In run with bias_good high and ready's register high, an edge calls for a step one range narrower when the room flag of the range is high (room_narrow_s in wide, room_narrowest_s in narrow), ceiling_s and floor_s are low, the hold after the last step is over and no block is counting.
+That step is taken at the sixteenth successive edge that calls for it (ROOM_PERSIST_CYCLES).
+A narrower step opens a window of BOUNCE_WINDOW_CYCLES (64) edges with bias_good high, and a step wider taken inside it loads a block count with BOUNCE_BLOCK_CYCLES (1048576), which falls by one at each edge with bias_good high, and no narrower step is called for while it counts.
+The window does not wait for ready, because the loop can settle just over the ceiling trip before the ceiling flag has persisted.
+With both the ceiling and the floor set the range holds.
+After a step either way, the next four edges (RANGE_HOLD_CYCLES) call for nothing, and the settled flag counts as stale until the first edge after them at which the loop counts as settled.
 
 The settling count starts at 64 on entering run and falls by one at each edge with bias_good high, and a change reloads it with 16 (CHANGE_CYCLES) if it is below that.
-ready's register is set at an edge at which the count is zero, no change is seen, the settled flag is not stale, no step is taken and the loop counts as settled, and it is cleared at any edge at which one of these fails.
+ready's register is set at an edge at which the count is zero, no change is seen, the settled flag is not stale, no step either way is taken and the loop counts as settled, and it is cleared at any edge at which one of these fails.
 ready is that register gated by the raw en pin, so it falls at once with en.
 
 | parameter | value | clocks at 1 MHz |
@@ -490,3 +513,6 @@ ready is that register gated by the raw en pin, so it falls at once with en.
 | BIAS_WAIT_CYCLES | 16 | edges in bias after which bias-good counts as late |
 | RESTART_LIMIT | 3 | restarts before halt |
 | RESEARCH_CYCLES | 1024 | edges of bias-good before the second search |
+| ROOM_PERSIST_CYCLES | 16 | successive calls for one narrower step |
+| BOUNCE_WINDOW_CYCLES | 64 | after a narrower step, in which a wider step counts as a bounce |
+| BOUNCE_BLOCK_CYCLES | 1048576 | 1.05 s without narrower steps after a bounce |
