@@ -352,7 +352,7 @@ Both diodes run near their zero-tempco current density, so the trip moves little
 The starved node compares 1 µA of the same mirror, through an NMOS diode, with a resistor pull-up and falls at about 2 V, so it holds bias_ok low only while the mirrors are starved.
 The trip has no hysteresis (design failure note "Bias-good tripping at the minimum supply when cold").
 
-The figures below come from the nominal run of `make flags` (benches/flags.sp) on the schematic of commit cc6e7c7 at tt (5.0 V, 27 °C), and from the same deck run with `benches/run.py flags` at slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
+The figures below come from the nominal run of `make flags` (benches/flags.sp) on the schematic of commit 2b87288 at tt (5.0 V, 27 °C), and from the same deck run with `benches/run.py flags` at slow (ss, 4.5 V, 105 °C, low poly, vdd_dig 1.62 V), fast (ff, 5.5 V, −40 °C, high poly, vdd_dig 1.98 V) and at ff, sf and fs at 4.5 V, −40 °C and high poly.
 The sweep drives V_cn at 2.5 mV/µs and V_cp as 2·vcm − V_cn, with rep_top at ref_top, and holds V_cn at its low end while rep_top falls through the window at 0.3 mV/µs, and the overdrive is that of an array unit at vcm as the kit reports its threshold.
 On that ramp the window comparators decide about 1.3 mV late, so both window edges read about 1.3 mV low against the spread run below, which averages a rising and a falling ramp.
 The mask run raises en at 2 µs with V_cn at vdd − 0.05 V and rep_top 100 mV under ref_top, slews both from 10 to 20 µs to V_cn = vdd − 0.8 V and rep_top at ref_top, steps V_cn back to vdd − 0.05 V with rep_top 60 mV over at 40 µs (a range too narrow), and holds V_cn at vdd − 0.08 V, inside the ceiling trip, with rep_top at ref_top from 60 µs.
@@ -395,8 +395,9 @@ It crosses each trip on a rising and on a falling ramp and takes the mean of the
 rep_top moves 40 mV either side of ref_top at 0.25 mV/µs, V_cn from 1 V over vcm up to vdd at about 5 mV/µs with V_cp mirrored about vcm, and vdd from 3.4 to 4.9 V at 10 mV/µs, once with the host's sink at 10 µA and once at 9 µA.
 The flags read V_cn and V_cp from sources through 1 kΩ, while the driver, on gate lines of its own, has vctl taken to vdd through 100 kΩ, and its highest V_cn and lowest V_cp are compared with the ceiling trips of the same sample.
 meas/flags_spread.py reads the runs and prints the table below, and it fails when a run is missing or garbled, when a figure was not measured, or when a requirement is missed.
-The requirements are 4σ from each window edge to rep_top = ref_top, a railed driver beyond both ceiling trips in every sample, bias-good 4σ under 4.5 V with either current at every corner, and at slow 4σ over the lowest supply at which the tuning loop still tunes there.
+The requirements are 4σ from each window edge to rep_top = ref_top, 4σ of each room trip in 50 mV, a railed driver beyond both ceiling trips in every sample, bias-good 4σ under 4.5 V with either current at every corner, and at slow 4σ over the lowest supply at which the tuning loop still tunes there.
 The floor's margin is the 50 mV that `make window` asks of a legal range, counted in σ of the floor trip, and is shown without a requirement.
+Each room trip's margin is 50 mV counted in σ of that trip, and it must be 4σ, because `make window` puts the least distance from a narrower step to the ceiling trip at 51 mV.
 The corners are those of the limits and one more, cold with low poly.
 
 | corner | process | vdd | temperature | poly and MIM | vdd_dig |
@@ -407,27 +408,32 @@ The corners are those of the limits and one more, cold with low poly.
 | cold | ss | 4.5 V | −40 °C | high | 1.62 V |
 | cold_low | ss | 4.5 V | −40 °C | low | 1.62 V |
 
-The table comes from the schematic, `make flags` on commit cc6e7c7, and gives the mean ± σ of each trip and its margin in σ.
+The table comes from the schematic, `make flags` on commit 2b87288, and gives the mean ± σ of each trip and its margin in σ.
 The window edges are rep_top − ref_top, the ceiling trips vdd − V_cn and V_cp, and the floor trips V_cn − vcm and vcm − V_cp.
 The ceiling's margin is the mean over σ of each sample's distance from its trip to its railed driver.
 
 | figure | tt | slow | fast | cold | cold_low |
 |---|---|---|---|---|---|
-| window lower edge | −17.41 ± 1.93 mV, 9.0σ | −15.60 ± 1.87 mV, 8.4σ | −18.90 ± 2.00 mV, 9.4σ | −19.31 ± 2.05 mV, 9.4σ | −14.57 ± 1.96 mV, 7.4σ |
-| window upper edge | 17.81 ± 2.66 mV, 6.7σ | 16.05 ± 2.62 mV, 6.1σ | 19.32 ± 2.73 mV, 7.1σ | 19.73 ± 2.83 mV, 7.0σ | 15.00 ± 2.78 mV, 5.4σ |
-| ceiling, vdd − V_cn | 0.167 ± 0.007 V, 23.1σ | 0.150 ± 0.007 V, 20.0σ | 0.183 ± 0.007 V, 27.4σ | 0.150 ± 0.007 V, 21.6σ | 0.150 ± 0.007 V, 21.6σ |
-| ceiling, V_cp | 0.168 ± 0.008 V, 17.3σ | 0.152 ± 0.007 V, 15.6σ | 0.185 ± 0.008 V, 19.0σ | 0.151 ± 0.008 V, 15.6σ | 0.151 ± 0.008 V, 14.7σ |
+| window lower edge | −17.55 ± 2.73 mV, 6.4σ | −15.77 ± 2.67 mV, 5.9σ | −19.03 ± 2.81 mV, 6.8σ | −19.39 ± 2.88 mV, 6.7σ | −14.67 ± 2.77 mV, 5.3σ |
+| window upper edge | 17.20 ± 2.52 mV, 6.8σ | 15.43 ± 2.48 mV, 6.2σ | 18.71 ± 2.58 mV, 7.3σ | 19.08 ± 2.67 mV, 7.1σ | 14.33 ± 2.65 mV, 5.4σ |
+| ceiling, vdd − V_cn | 0.166 ± 0.007 V, 23.5σ | 0.150 ± 0.008 V, 18.0σ | 0.184 ± 0.006 V, 28.5σ | 0.150 ± 0.006 V, 22.6σ | 0.150 ± 0.007 V, 20.7σ |
+| ceiling, V_cp | 0.168 ± 0.008 V, 18.3σ | 0.152 ± 0.008 V, 15.5σ | 0.185 ± 0.008 V, 18.8σ | 0.151 ± 0.008 V, 14.7σ | 0.151 ± 0.008 V, 14.1σ |
 | railed driver, vdd − V_cn | 0.006 ± 0.000 V | 0.008 ± 0.000 V | 0.005 ± 0.000 V | 0.005 ± 0.000 V | 0.006 ± 0.000 V |
-| railed driver, V_cp | 0.009 ± 0.006 V | 0.013 ± 0.006 V | 0.008 ± 0.007 V | 0.009 ± 0.006 V | 0.009 ± 0.006 V |
-| floor, V_cn − vcm | 1.506 ± 0.014 V, 3.5σ | 1.429 ± 0.014 V, 3.6σ | 1.580 ± 0.017 V, 3.0σ | 1.552 ± 0.015 V, 3.4σ | 1.516 ± 0.014 V, 3.6σ |
-| floor, vcm − V_cp | 1.482 ± 0.012 V, 4.2σ | 1.384 ± 0.010 V, 4.8σ | 1.565 ± 0.014 V, 3.5σ | 1.596 ± 0.014 V, 3.6σ | 1.559 ± 0.012 V, 4.1σ |
-| bias-good, 10 µA | 4.159 ± 0.023 V, 15.1σ | 4.109 ± 0.019 V, 20.4σ | 4.180 ± 0.025 V, 12.6σ | 4.267 ± 0.024 V, 9.5σ | 3.971 ± 0.021 V, 25.0σ |
-| bias-good, 9 µA | 3.976 ± 0.022 V, 24.0σ | 3.926 ± 0.019 V, 29.5σ | 3.997 ± 0.024 V, 20.8σ | 4.090 ± 0.024 V, 17.3σ | 3.825 ± 0.020 V, 34.1σ |
-| bias-good, 10 µA, over the tuning floor of 3.70 V |  | 4.109 ± 0.019 V, 21.4σ |  |  |  |
+| railed driver, V_cp | 0.008 ± 0.005 V | 0.011 ± 0.005 V | 0.008 ± 0.006 V | 0.009 ± 0.006 V | 0.010 ± 0.006 V |
+| floor, V_cn − vcm | 1.506 ± 0.015 V, 3.4σ | 1.429 ± 0.013 V, 3.7σ | 1.580 ± 0.016 V, 3.0σ | 1.552 ± 0.015 V, 3.3σ | 1.516 ± 0.014 V, 3.7σ |
+| floor, vcm − V_cp | 1.482 ± 0.012 V, 4.2σ | 1.385 ± 0.010 V, 4.9σ | 1.566 ± 0.014 V, 3.5σ | 1.596 ± 0.014 V, 3.6σ | 1.559 ± 0.012 V, 4.1σ |
+| room for narrow, V_cn − vcm | 1.807 ± 0.010 V, 5.0σ | 1.685 ± 0.010 V, 4.9σ | 1.921 ± 0.009 V, 5.6σ | 1.716 ± 0.009 V, 5.4σ | 1.734 ± 0.009 V, 5.5σ |
+| room for narrow, vcm − V_cp | 1.782 ± 0.008 V, 6.1σ | 1.646 ± 0.008 V, 6.7σ | 1.907 ± 0.008 V, 6.3σ | 1.736 ± 0.008 V, 6.2σ | 1.754 ± 0.008 V, 6.1σ |
+| room for narrowest, V_cn − vcm | 1.992 ± 0.009 V, 5.7σ | 1.837 ± 0.009 V, 5.4σ | 2.142 ± 0.009 V, 5.6σ | 1.859 ± 0.008 V, 5.9σ | 1.872 ± 0.008 V, 5.9σ |
+| room for narrowest, vcm − V_cp | 1.969 ± 0.009 V, 5.8σ | 1.803 ± 0.008 V, 6.1σ | 2.128 ± 0.009 V, 5.8σ | 1.870 ± 0.009 V, 5.7σ | 1.882 ± 0.009 V, 5.7σ |
+| bias-good, 10 µA | 4.159 ± 0.022 V, 15.6σ | 4.109 ± 0.019 V, 20.1σ | 4.179 ± 0.026 V, 12.2σ | 4.267 ± 0.025 V, 9.4σ | 3.971 ± 0.021 V, 25.7σ |
+| bias-good, 9 µA | 3.976 ± 0.022 V, 24.3σ | 3.926 ± 0.019 V, 29.6σ | 3.997 ± 0.024 V, 20.6σ | 4.091 ± 0.024 V, 17.3σ | 3.826 ± 0.020 V, 34.1σ |
+| bias-good, 10 µA, over the tuning floor of 3.70 V |  | 4.109 ± 0.019 V, 21.0σ |  |  |  |
 | bias-good, 9 µA, over the tuning floor of 3.70 V |  | 3.926 ± 0.019 V, 11.6σ |  |  |  |
 
 Settled was high at rep_top = ref_top in every sample, and the railed driver passed both ceiling trips in every sample.
-The floor's spread of 10 to 17 mV leaves 3.0σ to 4.8σ in the 50 mV of a legal range, least at fast.
+The floor's spread of 10 to 16 mV leaves 3.0σ to 4.9σ in the 50 mV of a legal range, least at fast.
+The room trips spread by 8 to 10 mV, which leaves 4.9σ or more, and the NMOS side trips 15 to 38 mV higher than the PMOS side at tt, slow and fast and 11 to 20 mV lower when cold, so the lower of the two sets each flag.
 The ceiling trips spread by 7 to 8 mV, mostly the offset of their comparators, since the divider's ratio holds to a fraction of a percent.
 At 9 µA the window current, and so the half-window, is 10% smaller, which leaves the upper edge at slow about 5.5σ.
 
