@@ -12,7 +12,8 @@ from header import header
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
-OUTSIDE_POSTS = {"range": "python3 -m meas.range_post", "thd_cooled": "python3 -m meas.thd"}
+OUTSIDE_POSTS = {"range": "python3 -m meas.range_post", "thd_cooled": "python3 -m meas.thd",
+                 "enable_early": "python3 -m meas.enable_post", "enable_held": "python3 -m meas.enable_post"}
 
 
 def cells_text(config):
