@@ -71,46 +71,47 @@ The table compares the rows of this run with the same decks on the schematic cor
 | slow | −0.27 to +0.40% | −0.23 to +0.45% | −63.6 dB | −63.5 dB |
 | fast | −0.17 to +0.12% | −0.15 to +0.15% | −57.6 dB | −57.5 dB |
 
-The crossings that the corners leave out were run outside CI with `make crossings` on the extracted core of commit bd38174 (its circuit is that of cc6e7c7).
+The crossings that the corners leave out were run outside CI with `make crossings` on the extracted core of commit 2b87288 (seven ngspice runs at once, 53 minutes).
 Each bench takes the range that a fresh enable reaches there: ac and thd from their seeding start-up, and start-up from the logic in the loop, whose column is the settling of the four trapped states.
+The last two columns come from thd_cooled, which finds the range of a fresh enable at 4.5 V and 105 °C, starts the loop in it at the crossing and follows the room, ceiling and floor flags as the logic does, and measures THD in the range where that ends.
 Where the benches ended in different ranges, the table names both. Each of those crossings keeps its range under 60 mV from the ceiling trip (benches/window.sp run there on the same circuit), so the comparator's offset and the transient decide.
 At tt, 4.5 V, 105 °C and typical poly one start-up state ended in the wide range, where the thd bench with the wide range forced reads −56.37 dB (a copy of the deck without the range search, same commit).
 
-| crossing | range | tracking, k = 1 to 4 | THD | start-up |
-|---|---|---|---|---|
-| tt, 4.5 V, −40 °C, low poly | narrow, narrowest | +0.01 to +0.43% | −71.47 dB | 15.3 to 16.9 µs |
-| tt, 4.5 V, −40 °C, high poly | narrowest | −0.29 to +0.02% | −59.40 dB | 13.2 to 15.1 µs |
-| tt, 4.5 V, 105 °C, low poly | wide | −0.32 to +0.34% | −61.49 dB | 32.8 to 32.9 µs |
-| tt, 4.5 V, 105 °C, high poly | narrow | −0.40 to −0.04% | −59.09 dB | 23.2 to 28.4 µs |
-| tt, 5.5 V, −40 °C, low poly | narrowest | +0.19 to +0.60% | −72.89 dB | 15.5 to 17.0 µs |
-| tt, 5.5 V, −40 °C, high poly | narrowest | −0.14 to +0.16% | −60.05 dB | 15.9 to 17.2 µs |
-| tt, 5.5 V, 105 °C, low poly | narrow | +0.02 to +0.50% | −69.34 dB | 25.3 to 35.5 µs |
-| tt, 5.5 V, 105 °C, high poly | narrowest | −0.14 to +0.17% | −64.95 dB | 23.3 to 24.8 µs |
-| ss, 4.5 V, −40 °C, low poly | narrow | −0.10 to +0.38% | −66.39 dB | 18.4 to 26.1 µs |
-| ss, 4.5 V, −40 °C, high poly | narrowest | −0.22 to +0.10% | −62.50 dB | 13.9 to 15.6 µs |
-| ss, 4.5 V, 105 °C, low poly | wide | −0.23 to +0.45% | −63.54 dB | 33.8 to 34.0 µs |
-| ss, 4.5 V, 105 °C, high poly | narrow | −0.33 to +0.04% | −60.68 dB | 21.5 to 23.2 µs |
-| ss, 5.5 V, −40 °C, low poly | narrowest | +0.18 to +0.60% | −79.43 dB | 15.5 to 18.2 µs |
-| ss, 5.5 V, −40 °C, high poly | narrowest | −0.10 to +0.21% | −63.32 dB | 17.4 to 18.3 µs |
-| ss, 5.5 V, 105 °C, low poly | narrow | −0.00 to +0.50% | −71.28 dB | 25.0 to 29.5 µs |
-| ss, 5.5 V, 105 °C, high poly | narrowest | −0.15 to +0.17% | −67.58 dB | 22.3 to 25.9 µs |
-| ff, 4.5 V, −40 °C, low poly | narrowest | +0.03 to +0.43% | −67.85 dB | 13.1 to 14.6 µs |
-| ff, 4.5 V, −40 °C, high poly | narrowest | −0.33 to −0.03% | −56.91 dB | 12.3 to 14.9 µs |
-| ff, 4.5 V, 105 °C, low poly | wide | −0.40 to +0.23% | −59.70 dB | 31.2 to 31.3 µs |
-| ff, 4.5 V, 105 °C, high poly | narrow, narrowest | −0.27 to +0.03% | −62.10 dB | 12.4 to 21.9 µs |
-| ff, 5.5 V, −40 °C, low poly | narrowest | +0.24 to +0.64% | −68.89 dB | 14.7 to 15.8 µs |
-| ff, 5.5 V, −40 °C, high poly | narrowest | −0.15 to +0.15% | −57.47 dB | 15.8 to 17.7 µs |
-| ff, 5.5 V, 105 °C, low poly | narrow, narrowest | +0.08 to +0.48% | −73.21 dB | 16.2 to 27.3 µs |
-| ff, 5.5 V, 105 °C, high poly | narrowest | −0.17 to +0.13% | −62.80 dB | 22.7 to 23.3 µs |
-| sf, 4.5 V, −40 °C, high poly | narrowest | −0.29 to +0.02% | −59.21 dB | 13.3 to 14.7 µs |
-| sf, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.14% | −59.90 dB | 14.9 to 16.0 µs |
-| fs, 4.5 V, −40 °C, high poly | narrowest | −0.28 to +0.02% | −59.33 dB | 13.7 to 15.6 µs |
-| fs, 5.5 V, −40 °C, high poly | narrowest | −0.13 to +0.17% | −59.92 dB | 17.1 to 18.6 µs |
-| tt, 5.0 V, 27 °C, low poly | narrow | +0.03 to +0.52% | −67.53 dB | 22.6 to 39.8 µs |
-| tt, 5.0 V, 27 °C, high poly | narrowest | −0.13 to +0.19% | −62.95 dB | 16.1 to 18.6 µs |
-| tt, 4.5 V, 105 °C, typical poly | wide, narrow | −0.24 to +0.18% | −63.29 dB | 21.5 to 30.5 µs |
-| ss, 4.5 V, 105 °C, typical poly | wide | −0.48 to +0.09% | −58.30 dB | 32.8 to 32.8 µs |
-| ff, 4.5 V, 105 °C, typical poly | narrow | −0.28 to +0.12% | −61.78 dB | 22.5 to 29.3 µs |
+| crossing | range | tracking, k = 1 to 4 | THD | start-up | range after a move from 4.5 V, 105 °C | THD after the move |
+|---|---|---|---|---|---|---|
+| tt, 4.5 V, −40 °C, low poly | narrow, narrowest | +0.01 to +0.43% | −71.47 dB | 15.3 to 16.9 µs | wide to narrow | −64.03 dB |
+| tt, 4.5 V, −40 °C, high poly | narrowest | −0.29 to +0.02% | −59.40 dB | 13.2 to 15.2 µs | narrow to narrowest | −59.40 dB |
+| tt, 4.5 V, 105 °C, low poly | wide | −0.32 to +0.34% | −61.49 dB | 32.8 to 32.9 µs | wide | −61.49 dB |
+| tt, 4.5 V, 105 °C, high poly | narrow | −0.40 to −0.04% | −59.09 dB | 23.3 to 28.4 µs | narrow | −59.09 dB |
+| tt, 5.5 V, −40 °C, low poly | narrowest | +0.19 to +0.60% | −72.89 dB | 15.5 to 17.0 µs | wide to narrowest | −72.89 dB |
+| tt, 5.5 V, −40 °C, high poly | narrowest | −0.14 to +0.16% | −60.05 dB | 15.9 to 17.3 µs | narrow to narrowest | −60.05 dB |
+| tt, 5.5 V, 105 °C, low poly | narrow | +0.02 to +0.51% | −69.34 dB | 25.3 to 34.4 µs | wide to narrow | −69.34 dB |
+| tt, 5.5 V, 105 °C, high poly | narrowest | −0.14 to +0.17% | −64.95 dB | 23.3 to 24.9 µs | narrow to narrowest | −64.95 dB |
+| ss, 4.5 V, −40 °C, low poly | narrow | −0.10 to +0.38% | −66.39 dB | 18.4 to 26.1 µs | wide to narrow | −66.39 dB |
+| ss, 4.5 V, −40 °C, high poly | narrowest | −0.22 to +0.10% | −62.50 dB | 13.9 to 15.6 µs | narrow to narrowest | −62.50 dB |
+| ss, 4.5 V, 105 °C, low poly | wide | −0.23 to +0.45% | −63.54 dB | 33.8 to 34.0 µs | wide | −63.54 dB |
+| ss, 4.5 V, 105 °C, high poly | narrow | −0.33 to +0.04% | −60.68 dB | 21.4 to 23.2 µs | narrow | −60.68 dB |
+| ss, 5.5 V, −40 °C, low poly | narrowest | +0.18 to +0.60% | −79.43 dB | 15.4 to 18.2 µs | wide to narrowest | −79.43 dB |
+| ss, 5.5 V, −40 °C, high poly | narrowest | −0.10 to +0.21% | −63.32 dB | 17.4 to 18.3 µs | narrow to narrowest | −63.32 dB |
+| ss, 5.5 V, 105 °C, low poly | narrow | −0.00 to +0.50% | −71.28 dB | 25.0 to 29.6 µs | wide | −64.12 dB |
+| ss, 5.5 V, 105 °C, high poly | narrowest | −0.15 to +0.17% | −67.58 dB | 22.2 to 26.0 µs | narrow to narrowest | −67.58 dB |
+| ff, 4.5 V, −40 °C, low poly | narrowest | +0.03 to +0.43% | −67.86 dB | 13.1 to 14.7 µs | wide to narrowest | −67.86 dB |
+| ff, 4.5 V, −40 °C, high poly | narrowest | −0.33 to −0.03% | −56.91 dB | 12.3 to 14.9 µs | narrowest | −56.91 dB |
+| ff, 4.5 V, 105 °C, low poly | wide | −0.40 to +0.23% | −59.70 dB | 31.2 to 31.3 µs | wide | −59.70 dB |
+| ff, 4.5 V, 105 °C, high poly | narrow, narrowest | −0.27 to +0.04% | −62.10 dB | 12.2 to 22.0 µs | narrowest | −62.10 dB |
+| ff, 5.5 V, −40 °C, low poly | narrowest | +0.24 to +0.64% | −68.89 dB | 14.6 to 15.8 µs | wide to narrowest | −68.89 dB |
+| ff, 5.5 V, −40 °C, high poly | narrowest | −0.15 to +0.15% | −57.48 dB | 15.8 to 17.7 µs | narrowest | −57.48 dB |
+| ff, 5.5 V, 105 °C, low poly | narrow, narrowest | +0.08 to +0.48% | −73.21 dB | 15.9 to 27.4 µs | wide to narrow | −67.69 dB |
+| ff, 5.5 V, 105 °C, high poly | narrowest | −0.17 to +0.13% | −62.81 dB | 22.7 to 23.4 µs | narrowest | −62.81 dB |
+| sf, 4.5 V, −40 °C, high poly | narrowest | −0.29 to +0.02% | −59.21 dB | 13.3 to 14.7 µs | narrow to narrowest | −59.21 dB |
+| sf, 5.5 V, −40 °C, high poly | narrowest | −0.16 to +0.14% | −59.90 dB | 14.9 to 16.1 µs | narrow to narrowest | −59.90 dB |
+| fs, 4.5 V, −40 °C, high poly | narrowest | −0.28 to +0.02% | −59.33 dB | 13.7 to 15.6 µs | narrow to narrowest | −59.33 dB |
+| fs, 5.5 V, −40 °C, high poly | narrowest | −0.13 to +0.17% | −59.93 dB | 17.2 to 18.7 µs | narrow to narrowest | −59.93 dB |
+| tt, 5.0 V, 27 °C, low poly | narrow | +0.03 to +0.52% | −67.53 dB | 22.6 to 38.8 µs | wide to narrow | −67.53 dB |
+| tt, 5.0 V, 27 °C, high poly | narrowest | −0.13 to +0.19% | −62.95 dB | 16.1 to 18.6 µs | narrow to narrowest | −62.95 dB |
+| tt, 4.5 V, 105 °C, typical poly | wide, narrow | −0.24 to +0.18% | −63.29 dB | 21.6 to 30.5 µs | narrow | −63.29 dB |
+| ss, 4.5 V, 105 °C, typical poly | wide | −0.48 to +0.09% | −58.30 dB | 32.7 to 32.8 µs | wide | −58.30 dB |
+| ff, 4.5 V, 105 °C, typical poly | narrow | −0.28 to +0.12% | −61.78 dB | 22.5 to 29.3 µs | narrow | −61.78 dB |
 
 THD meets −55 dB at every corner and crossing that was run, with the narrowest range lifting the cold corners' weaker device to about 0.55 V of overdrive.
 Three problems of the corners were mended in the last changes.
@@ -190,7 +191,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, signoff/p
 | `make flags` | trip points of the range comparators, the settled window, flag delays and bias-good over a supply ramp at tt, the lowest supply at which the loop tunes at slow, and the spread of every trip across 40 mismatch samples at five corners (FLAG_SAMPLES=10 for a quick look), outside the limits file |
 | `make logic` | the self-checking Icarus bench of lofilter_ctrl against its reference model, and the reset test, built from source into build/logic/; it prints failures, the signal-cycles at which the two differ, and unknown_outputs, the output bits left unknown after reset |
 | `make window` | gate-drive window of the resistor unit in each of the three ranges at twenty-one corners, with the room margins and the ranges that a moved part can hold |
-| `make crossings` | tracking, THD and start-up of a fresh enable at the crossings of supply, temperature, process and passive corner that the limits leave out, and THD there after a part enabled at 4.5 V and 105 °C has been moved there, outside the limits file; it fails on a missed or unmeasured figure and takes about CROSSINGS_MIN minutes on 8 cores |
+| `make crossings` | tracking, THD and start-up of a fresh enable at the crossings of supply, temperature, process and passive corner that the limits leave out, and THD there after a part enabled at 4.5 V and 105 °C has been moved there, outside the limits file; it fails on a missed or unmeasured figure and takes about an hour on 8 cores |
 | `make mismatch_split SAMPLES=10` | the ac bench with mismatch in one block at a time (arrays and replica, I_t mirror and servo, OTA, V_cn driver and V_cp stage) at the same settings, and the spread of each |
 | `make test` | pytest cases of the measurements |
 | `make schematics` | types out lofilter_rcore.sch again from its script |
