@@ -806,7 +806,7 @@ C {devices/lab_pin.sym} 1240 1850 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1820 0 0 {name=l201 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1820 0 0 {name=M33
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -822,7 +822,7 @@ C {devices/lab_pin.sym} 1520 1850 0 1 {name=l202 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 1480 1820 0 0 {name=l203 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1520 1790 0 1 {name=l204 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 1520 1820 0 1 {name=l205 sig_type=std_logic lab=vdd}
-T {preset vctl to pre, so that vcn starts at vdd; w 4, because at 1 um the switch limited the charge to about 15 ua at ss and -40 c} 1440 1730 0 0 0.2 0.2 {}
+T {preset vctl to pre, so that vcn starts at vdd; w 8, so that the switch adds little to the divider's time constant at ss and -40 c} 1440 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1760 1560 0 0 {name=R24
 L=400
 model=res_high_po_0p35
@@ -843,9 +843,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1820 0 0 {name=C3 model=cap_mim_m3_1 W=4 
 C {devices/lab_pin.sym} 2020 1790 0 0 {name=l212 sig_type=std_logic lab=vcn_sense}
 C {devices/lab_pin.sym} 2020 1850 0 0 {name=l213 sig_type=std_logic lab=fb}
 T {cancels the divider's own pole} 1960 1730 0 0 0.2 0.2 {}
-T {preset divider, on while disabled: the ratio of the gain stage's feedback with vcn at vdd (0.64 : 1.2 mohm) at a tenth of its resistance, so that 59 pf on vctl charges with 2.5 us in place of 25 us} 140 1990 0 0 0.2 0.2 {}
+T {preset divider, on while disabled: the ratio of the gain stage's feedback with vcn at vdd (0.64 : 1.2 mohm) at a twentieth of its resistance, so that 59 pf on vctl is preset within about 8 us of vdd, the logic's first preset after reset} 140 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 2100 0 0 {name=R26
-L=64
+L=32
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -853,14 +853,14 @@ C {devices/lab_pin.sym} 200 2070 0 0 {name=l214 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 2130 0 0 {name=l215 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 180 2100 0 0 {name=l216 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 460 2100 0 0 {name=R27
-L=120
+L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 460 2070 0 0 {name=l217 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 460 2130 0 0 {name=l218 sig_type=std_logic lab=pdn}
 C {devices/lab_pin.sym} 440 2100 0 0 {name=l219 sig_type=std_logic lab=vss}
-T {cuts the preset divider's 27 ua when enabled} 660 1990 0 0 0.2 0.2 {}
+T {cuts the preset divider's 54 ua when enabled} 660 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 2100 0 0 {name=M34
 L=0.5
 W=2

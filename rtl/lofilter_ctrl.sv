@@ -180,7 +180,8 @@ module lofilter_ctrl #(
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n) begin
             mode      <= OFF;
-            off_count <= PRESET_BITS'(PRESET_CYCLES - 1);
+            // rst_n is released as vdd comes up, so the first enable waits for a full preset too
+            off_count <= '0;
             loss      <= '0;
             bias_wait <= '0;
             restarts  <= '0;

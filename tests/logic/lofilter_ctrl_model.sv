@@ -304,7 +304,7 @@ module lofilter_ctrl_model #(
             fc_previous <= '0;
             code <= '0;
             mode <= OFF;
-            preset_count <= PRESET_CYCLES;
+            preset_count <= 0;
             range_index <= NARROWEST;
             persist_count <= 0;
             room_count <= 0;

@@ -9,6 +9,7 @@ module logic_bench;
     localparam int RANDOM_SEED = 20261225;
     localparam longint TIME_LIMIT = 64'd2_000_000_000;
     localparam int STALL_CYCLES = 48;
+    localparam int PRESET_CYCLES = 8;
     localparam int RESEARCH_CYCLES = 1024;
     localparam int ROOM_PERSIST_CYCLES = 16;
     localparam int BOUNCE_WINDOW_CYCLES = 64;
@@ -241,6 +242,42 @@ module logic_bench;
         end
     endtask
 
+    task automatic wait_enable(input int limit);
+        int waited;
+        waited = 0;
+        while (analog_en !== 1'b1 && waited < limit) begin
+            edges(1);
+            waited++;
+        end
+        if (analog_en !== 1'b1) begin
+            miss($sformatf("analog_en not raised within %0d cycles", limit));
+        end
+    endtask
+
+    // analog_en rising at an exact edge
+    task automatic expect_enable(input int expected, input string after);
+        int waited;
+        bit low_seen;
+        waited = 0;
+        low_seen = analog_en !== 1'b1;
+        while (!(low_seen && analog_en === 1'b1) && waited < expected + 20) begin
+            edges(1);
+            waited++;
+            if (analog_en !== 1'b1) low_seen = 1'b1;
+        end
+        if (!(low_seen && analog_en === 1'b1)) begin
+            miss($sformatf("analog_en not raised within %0d edges of %s", waited, after));
+        end else if (waited != expected) begin
+            miss($sformatf("analog_en raised %0d edges after %s, not %0d", waited, after, expected));
+        end
+    endtask
+
+    task automatic reset_pulse(input int length);
+        rst_n = 1'b0;
+        edges(length);
+        rst_n = 1'b1;
+    endtask
+
     // directed sequences
     task automatic enable_and_disable();
         begin_sequence("enable_disable");
@@ -289,8 +326,14 @@ module logic_bench;
                 rst_n = 1'b1;
                 #(PERIOD / 2);
                 // the reset lands in run, in the preset and in bias
-                if (shift == 0) wait_ready(200);
-                else edges(shift == 1 ? 4 + index : 12 + index);
+                if (shift == 0) begin
+                    wait_ready(200);
+                end else if (shift == 1) begin
+                    edges(4 + index);
+                end else begin
+                    wait_enable(40);
+                    edges(index % 3);
+                end
             end
         end
 
@@ -309,10 +352,87 @@ module logic_bench;
         end_sequence();
     endtask
 
+    // analog_en rises two edges through the reset synchroniser plus the preset count after the release,
+    // and three edges after en once the count is over. a reset anywhere starts the count again
+    task automatic reset_preset();
+        int leads[5] = '{2, 6, 7, 8, 20};
+        int lows[6] = '{1, 2, 4, 8, 9, 16};
+        int drops;
+        begin_sequence("reset_preset");
+        fc_sel = 2'd2;
+
+        // en high through the release
+        en = 1'b1;
+        reset_pulse(2);
+        expect_enable(2 + PRESET_CYCLES, "the release with en high");
+        wait_ready(200);
+
+        // en raised after the release
+        for (int index = 0; index < 5; index++) begin
+            en = 1'b0;
+            reset_pulse(2);
+            edges(leads[index]);
+            en = 1'b1;
+            expect_enable(leads[index] < PRESET_CYCLES - 1 ? 2 + PRESET_CYCLES - leads[index] : 3,
+                          $sformatf("en raised %0d edges after the release", leads[index]));
+            wait_ready(200);
+        end
+
+        // later falls of en
+        for (int index = 0; index < 6; index++) begin
+            edges(5);
+            en = 1'b0;
+            edges(lows[index]);
+            en = 1'b1;
+            expect_enable(lows[index] < PRESET_CYCLES ? 3 + PRESET_CYCLES - lows[index] : 3,
+                          $sformatf("en low for %0d edges", lows[index]));
+            wait_ready(200);
+        end
+
+        // bias-good loss restart
+        drops = enable_drops;
+        force_bias = 0;
+        while (enable_drops == drops) edges(1);
+        force_bias = -1;
+        expect_enable(PRESET_CYCLES, "the restart on a loss of bias-good");
+        wait_ready(200);
+
+        // resets in run and presets
+        reset_pulse(1);
+        expect_enable(2 + PRESET_CYCLES, "a reset in run");
+        wait_ready(200);
+        en = 1'b0;
+        edges(2);
+        en = 1'b1;
+        edges(4);
+        reset_pulse(1);
+        expect_enable(2 + PRESET_CYCLES, "a reset in the preset after a fall of en");
+        wait_ready(200);
+        reset_pulse(1);
+        edges(8);
+        reset_pulse(3);
+        expect_enable(2 + PRESET_CYCLES, "a reset in the count after a reset");
+        wait_ready(200);
+
+        // start ended in bias
+        supply_ok = 1'b0;
+        reset_pulse(1);
+        expect_enable(2 + PRESET_CYCLES, "a reset with bias-good low");
+        edges(2);
+        en = 1'b0;
+        edges(2);
+        en = 1'b1;
+        expect_enable(1 + PRESET_CYCLES, "en low for 2 edges in bias");
+        supply_ok = 1'b1;
+        wait_ready(200);
+        end_sequence();
+    endtask
+
     task automatic setting_changes();
         begin_sequence("setting_changes");
         en = 1'b1;
-        edges(6);
+        wait_enable(40);
+        edges(3);
         fc_sel = 2'd1;
         edges(20);
         fc_sel = 2'd3;
@@ -1460,6 +1580,7 @@ module logic_bench;
         #100;
         enable_and_disable();
         reset_phases();
+        reset_preset();
         setting_changes();
         skewed_settings();
         chattering_flags();
