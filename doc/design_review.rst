@@ -519,6 +519,11 @@ Cases found at the crossings
      - serious
      - Ceiling at vdd/30 from a divider; narrow range, −59.1 and −60.7 dB.
      - thd_hot rows of lofilter_crossings.toml
+   * - X2
+     - en 1 µs after vdd, rst_n released with vdd: the analog was enabled before vctl's preset, and start-up took 75 µs at tt.
+     - serious
+     - Reset clears the preset count, and the preset divider is twice as fast.
+     - startup_early and startup_held rows
 
 Review of the ceiling at vdd/30
 -------------------------------
@@ -591,3 +596,38 @@ Each finding was then run or answered from the runs named.
      - none
      - None needed. The narrow range there sits 45 mV under its room level, and the cooled part ends in the narrowest range at −67.9 dB.
      - `make window`; thd_cooled at ff_cold_low
+
+Review of the preset after reset
+--------------------------------
+
+The plan with the preset count cleared at reset and the faster preset divider was reviewed by reading alone, with the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With the logic powered and rst_n high, vdd switched off for 100 µs: the count runs out with vdd absent, and en 1 µs after vdd returns enables the analog about 3.5 µs after vdd, as before the change.
+     - serious
+     - Host rule: rst_n goes low while vdd is absent and is released once vdd is up. The logic cannot see vdd while the analog is disabled, because bias-good is held low then.
+     - README, section Ports
+   * - W2
+     - rst_n released before vdd with en high: a vdd that arrives within 16 clocks of the analog enable starts the loop without a preset, and so does a vdd dropout of 10 to 20 µs with en and rst_n high.
+     - serious
+     - The same host rule; the README states that a supply rising that fast after the count is not covered.
+     - README, section Ports; late-supply and ramp benches for slower ramps
+   * - W3
+     - The plan says both that the logic holds the analog enable low until bias-good and that it enables the analog and waits for bias-good.
+     - minor
+     - None in the design. The logic enables the analog in its bias mode and waits there for bias-good, which needs the analog enabled, as the README's section Control logic states.
+     - logic bench (late_bias, slow_ramp)
+   * - W4
+     - ready could rise 64 clocks after en although a watchdog restart has not settled yet.
+     - none
+     - None needed. Every restart leaves the run mode, which reloads the settling count with 64 clocks, and ready needs it at zero.
+     - logic bench (never_settles, restarts_midway)

@@ -24,46 +24,45 @@ A replica of sixteen such units is servoed to a res_high_po reference resistor, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lofilter.toml` as `make check` runs it, in the run of `.ci/run` on a clean clone of 2026-12-26 (commit 59303ee).
+Every figure below comes from `signoff run signoff/lofilter.toml`, as `make check` runs it, on commit 21db755 (the circuit and logic of the current head).
 The resistor core is simulated from its extracted layout (Magic, capacitance only) in every row, and every other block from its schematic, with estimated wire capacitance on the nets outside the core.
 signoff prints these rows as met on the schematic, because the blocks around the core have no layout.
 Each cell gives the worst value of its row at that corner, or its range where a row prints several values.
 Corners are tt (5.0 V, 27 °C), slow (ss, 4.5 V, 105 °C, low poly and MIM), fast (ff, 5.5 V, −40 °C, high poly and MIM) and cold (ss, 4.5 V, −40 °C, high poly and MIM).
 The logic reaches the narrowest range at tt, fast and cold and the wide range at slow, and the static benches use the same ranges.
-Every enable bench mismatch sample settles in the same range as the nominal run at its corner.
 
 | row | limit | tt | slow | fast | cold | status |
 |---|---|---|---|---|---|---|
 | tracking, k = 1 to 4 | ±4% | −0.003 to +0.36% | −0.23 to +0.45% | −0.15 to +0.15% | −0.22 to +0.10% | met |
-| tracking, 20 mismatch samples | ±4% | −0.80 to +0.74% | −0.89 to +0.89% | −1.17 to +0.76% | −1.12 to +0.56% | met |
+| tracking, 20 mismatch samples | ±4% | −0.79 to +1.08% | −1.27 to +1.01% | −1.58 to +1.10% | −1.39 to +0.96% | met |
 | THD, 1 Vpp, 10 kHz, k = 2 | ≤ −55 dB | −68.1 dB | −63.5 dB | −57.5 dB | −62.5 dB | met |
 | THD, stretch | ≤ −65 dB | −68.1 dB | −63.5 dB | −57.5 dB | −62.5 dB | met at tt only |
 | output noise, 1 to 100 kHz, k = 2 (estimate from .noise) | ≤ 80 µVrms | 28.9 µVrms | 31.5 µVrms | 25.8 µVrms | 26.2 µVrms | met |
 | op-amp phase margin, differential | ≥ 55° | 88.7° | 73.8° | 95.8° | 98.2° | met |
 | op-amp phase margin, common mode | ≥ 55° | 73.6° | 67.0° | 80.9° | 79.4° | met |
 | tuning loop phase margin, V_cp stage included | ≥ 45° | 80.7° | 80.5° | 69.9° | 75.6° | met |
-| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.8° | 79.8° | 78.1° | 78.5° | met |
-| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 10.7 to 18.4 µs | 33.8 to 34.0 µs | 15.8 to 17.7 µs | 13.9 to 15.6 µs | met |
-| start-up after a normal enable, 10 mismatch samples | ≤ 50 µs | 15.8 to 18.1 µs | 32.0 to 33.9 µs | | 15.5 to 17.3 µs | met |
-| supply current, all units on | ≤ 1.2 mA | 0.976 mA | | | | met |
-| function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.053 dB | 0.011 to 0.099 dB | −0.005 to 0.064 dB | 0.005 to 0.035 dB | met |
+| local loops: V_cn driver, V_cp stage, servo | ≥ 45° | 79.8° | 79.6° | 78.1° | 78.5° | met |
+| start-up to 1% of the unit conductance, logic in the loop | ≤ 50 µs | 15.6 to 23.1 µs | 38.8 to 39.0 µs | 20.7 to 22.5 µs | 18.7 to 20.2 µs | met |
+| start-up after a normal enable, 10 mismatch samples | ≤ 50 µs | 9.7 to 14.4 µs | 32.0 to 33.9 µs | | 13.9 to 14.9 µs | met |
+| supply current, all units on | ≤ 1.2 mA | 0.981 mA | | | | met |
+| function, gain error with the logic in the loop | ±0.5 dB | 0.001 to 0.053 dB | 0.011 to 0.099 dB | −0.005 to 0.064 dB | 0.005 to 0.034 dB | met |
 | drawn core: each array against k times the replica, across the window (lofilter_rcore.toml) | ±4% | −1.21% | −1.39% | −0.99% | | met |
 | model against transistors | ±3 dB | | | | | not built yet |
 | logic bench failures and unknown outputs after reset (Icarus, no corner) | 0 | 0 and 0 | | | | met |
-| flow violations, and worst setup or hold slack at the flow's slow and fast corners | 0, ≥ 0 ns | 0, +0.134 ns | | | | met |
+| flow violations, and worst setup or hold slack at the flow's slow and fast corners | 0, ≥ 0 ns | 0, +0.178 ns | | | | met |
 
-The run took 29.8 minutes: 17 s for `signoff run signoff/lofilter_rcore.toml`, which passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, 221 s for `signoff run signoff/lofilter_crossings.toml`, which ended SIGNOFF PASS, and the rest for `signoff run signoff/lofilter.toml`, whose spec check took 1358 s and which ended SIGNOFF OPEN.
-lofilter_crossings.toml judges THD at tt and ss, 4.5 V, 105 °C, high poly and MIM, where the tuning loop needs the least gate drive.
-Its mismatch row ran at tt alone in that run, and it now names both corners. Its own run on commit c6ff974 (`signoff run signoff/lofilter_crossings.toml`, 355 s, SIGNOFF PASS) read −59.09 dB at tt and −60.68 dB at ss, and −59.31 to −58.99 dB and −60.90 to −60.58 dB across ten mismatch samples at each, every run in the narrow range.
-It also judges THD at ff, −40 °C, 4.5 and 5.5 V, with low and with high poly, in a part enabled at 4.5 V and 105 °C and moved there without a new enable (thd_cooled), where the wide range of the hot enable must give way to a narrower one. `benches/run.py thd_cooled` on commit 2b87288 read −67.86 dB at 4.5 V and −68.89 dB at 5.5 V with low poly, both moved from the wide range to the narrowest, and −56.91 dB at 4.5 V with high poly, which the hot enable already leaves in the narrowest range (design failure note "THD after a move from the range chosen hot").
+`signoff run signoff/lofilter.toml` took 1481 s for its spec check and 179 s for the planted faults, and ended SIGNOFF OPEN, `signoff run signoff/lofilter_rcore.toml` passed DRC, LVS, extraction, array_ratio and its layout fault and ended SIGNOFF PASS, and `signoff run signoff/lofilter_crossings.toml` took 590 s for its spec check on the same circuit, with every row met.
+lofilter_crossings.toml judges THD at tt and ss, 4.5 V, 105 °C, high poly and MIM, where the tuning loop needs the least gate drive: −59.09 dB at tt and −60.68 dB at ss, and −60.87 to −59.00 dB across ten mismatch samples at each, every run in the narrow range.
+It also judges THD at ff, −40 °C, 4.5 and 5.5 V, with low and with high poly, in a part enabled at 4.5 V and 105 °C and moved there without a new enable (thd_cooled), where the wide range of the hot enable must give way to a narrower one: −67.86 dB at 4.5 V and −68.89 dB at 5.5 V with low poly, both moved from the wide range to the narrowest, and −56.91 and −57.48 dB with high poly, which the hot enable already leaves in the narrowest range (design failure note "THD after a move from the range chosen hot").
+Its start-up rows take the enable bench with en 1 µs after vdd is up and with en high while vdd comes up, rst_n released as vdd reaches its value (design failure note "Start-up with en soon after vdd").
 The drawn core's own limits have no cold corner.
-The only item that failed there, model_agreement, stands on the pending list, and all three planted faults (the Miller capacitors at a quarter of their area, a replica of three units in series, drawn as well as typed, and the unit_en thermometer off by one, which the logic bench caught with 18865 failures) were caught.
-The logic bench ran 29341 cycles. The flow took 170 s and left a setup slack of 157.8 ns at slow and 159.3 ns at fast and a hold slack of 0.315 ns at slow and 0.134 ns at fast, on an 800 ns clock with the derate.
-The startup row is about 2 µs slower than in the run of commit 0a6744d, because the reset synchroniser and the step from off to bias each add one clock after the bench's reset, and the enable bench, which raises en long after reset, moved by about 1 µs at slow.
-The mismatch samples of the extracted core are not the schematic's samples, because the extraction numbers the devices afresh and each device takes its own draw.
+The only item that failed in lofilter.toml, model_agreement, stands on the pending list, and all three planted faults (the Miller capacitors at a quarter of their area, a replica of three units in series, drawn as well as typed, and the unit_en thermometer off by one, which the logic bench caught with 46552 failures) were caught.
+The logic bench ran 1108333 cycles, most of them in the wait after a bounce of the range search.
+The start-up rows move with the preset: the startup bench releases rst_n at 0.2 µs and raises en at 1 µs, so its first enable now waits for the 8-clock preset, about 5 µs more than before at slow, while the enable bench, which raises en 12 µs after vdd, starts from a preset that the faster divider has completed and settles sooner.
+The tracking mismatch samples differ from those of earlier runs, because the room comparators added devices and each device takes its own draw, and so do the samples of the extracted core against the schematic's, because the extraction numbers the devices afresh.
 
 The extraction moves tracking and THD little.
-The table compares the rows of this run with the same decks on the schematic core (`signoff sim signoff/lofilter.toml ac` and `thd` with `--schematic`, no mismatch, run on the same benches before the CI run).
+The table compares the extracted rows above with the same decks on the schematic core (`signoff sim signoff/lofilter.toml ac` and `thd` with `--schematic`, no mismatch), run before the clean-clone run of commit 59303ee, whose extracted figures are those of the run above to the digits shown.
 
 | corner | tracking, schematic | tracking, extracted | THD, schematic | THD, extracted |
 |---|---|---|---|---|
@@ -73,6 +72,7 @@ The table compares the rows of this run with the same decks on the schematic cor
 
 The crossings that the corners leave out were run outside CI with `make crossings` on the extracted core of commit 2b87288 (seven ngspice runs at once, 53 minutes).
 Each bench takes the range that a fresh enable reaches there: ac and thd from their seeding start-up, and start-up from the logic in the loop, whose column is the settling of the four trapped states.
+The start-up column predates the preset after reset: with the logic and preset divider of commit 21db755 the startup bench at tt, 5.0 V, 27 °C, low poly, the slowest crossing, reads 27.40 to 43.78 µs and at slow 24.48 to 39.00 µs (`benches/run.py startup` with that logic).
 The last two columns come from thd_cooled, which finds the range of a fresh enable at 4.5 V and 105 °C, starts the loop in it at the crossing and follows the room, ceiling and floor flags as the logic does, and measures THD in the range where that ends.
 Where the benches ended in different ranges, the table names both. Each of those crossings keeps its range under 60 mV from the ceiling trip (benches/window.sp run there on the same circuit), so the comparator's offset and the transient decide.
 At tt, 4.5 V, 105 °C and typical poly one start-up state ended in the wide range, where the thd bench with the wide range forced reads −56.37 dB (a copy of the deck without the range search, same commit).
@@ -158,12 +158,16 @@ The mismatch split by block, measured before finger c was added, is in doc/misma
 
 The vcm pin comes straight from a res_high_po divider of its own with about 125 kΩ of source resistance, so it must carry no DC load and at most 10 pF; the well biases come from a second divider.
 The analog blocks are enabled one clock after en is synchronised.
-vdd and vdd_dig may come up in either order: the up level shifters hold the analog off while vdd_dig is absent, and while vdd ramps with en already high the logic holds its start count, its range steps and ready until the bias-good flag is set, and then presets vctl once more before the loop starts.
-While en is low, V_cn is held at vdd and vctl is preset from a divider in lofilter_vcp with a time constant of about 2.5 µs (3.6 µs at cold), so en should be low for about 12 µs after vdd is up for the fastest start.
-The enable bench starts exactly so, with en rising 12 µs after vdd is up.
+While the analog is disabled, V_cn is held at vdd and vctl is preset from a divider in lofilter_vcp with a time constant of about 1.4 µs, and the preset is within 1% about 8 µs after vdd is up (7.5 µs at tt, 8.3 µs at ss, 4.5 V, −40 °C, high poly, from a deck of lofilter_vcp and lofilter_vcm with 59 pF on vctl, commit 21db755).
+Every enable, the first one after reset included, keeps the analog disabled for at least 8 clocks, which the first one counts from the release of rst_n.
+rst_n must therefore be held low while vdd is absent and released once vdd has reached its value, or later, and en may then rise at any time, or be high already.
+If vdd is switched off while the logic stays powered, rst_n must go low with it, because the count also runs out with vdd absent.
+With rst_n released as vdd reaches its value, the cutoff settled within 38.94 µs of en with en rising 1 µs later, and within 40.64 µs with en high throughout, both at slow (startup_early and startup_held rows of lofilter_crossings.toml at tt, slow and cold, `signoff run` on commit 21db755; 20.2 to 22.4 µs at tt and cold).
+vdd_dig may come up before or after vdd, because the up level shifters hold the analog off while vdd_dig is absent.
+Where rst_n is released before vdd is up and en is already high, the logic holds its start count, its range steps and ready until the bias-good flag is set, and a bias-good that comes more than 16 clocks after the analog enable, as on the supply ramps of the late-supply and ramp benches, brings one more preset before the loop starts; a supply that rises faster than that after the count is not covered.
 A loop that has not settled 48 clocks after its last range step, as after a start without that preset, is disabled for eight clocks and started again. Once bias-good has been up for 1024 clocks, three more such restarts without ready make the logic hold the analog disabled and raise fault until en falls, so the host must then clear en and may set it again.
 ready rises once the loop has settled, 64 clocks after bias-good and 16 clocks after the last change of fc_sel, whichever is later; it falls during a range step until the loop has settled again, and it clears at once when en falls.
-While en is low the filter draws 66 µA at tt (an operating point of the ac deck's circuit with en low, extracted core, commit 2b87288), mostly in the two dividers of lofilter_vcm, the preset divider (27 µA), the V_cp stage's resistors, the ceiling divider (2 µA) and the two room strings (about 0.25 µA each).
+While en is low the filter draws 92 µA at tt (an operating point of the ac deck's circuit with en low, extracted core, commit 21db755), mostly in the two dividers of lofilter_vcm, the preset divider (54 µA), the V_cp stage's resistors, the ceiling divider (2 µA) and the two room strings (about 0.25 µA each).
 
 ## Setting up and running
 
@@ -474,7 +478,7 @@ The logic is in one of four modes.
 
 At any edge with en_s low the logic goes to off.
 Off leaves for bias at the first edge with en_s high that comes at least PRESET_CYCLES (8) edges after off was entered, so the analog enable stays low for at least eight clocks whenever it falls and V_cn gets its full preset.
-Reset leaves the count complete, so an enable after reset is not delayed.
+Reset clears the count, so the first enable after reset also waits for the full preset, counted from the release of rst_n.
 Bias goes to run at the first edge with bias_good synchronised, unless more than BIAS_WAIT_CYCLES (16) edges have passed in bias.
 bias_good that late means that vdd ramped with the analog enabled, so vctl was never preset and the loop can settle with V_cn near vss, and the logic then returns to off for one more preset, which is not counted as a restart.
 analog_en is en_s while the mode is bias or run, narrow and narrowest give the range while en_s is high, and fault is high exactly in halt.
