@@ -98,7 +98,7 @@ Second review
    * - S4
      - The vcm divider has about 125 kΩ of source resistance, so a large decoupling capacitor or a DC load on the pin stalls start-up or shifts vcm.
      - serious
-     - The pin is specified for at most 10 pF and no DC load, with the analog enable no earlier than 12 µs after vdd is up.
+     - The pin is specified for at most 10 pF and no DC load, with the analog enable no earlier than 12 µs after vdd is up. Since case X2 the host releases rst_n once vdd is up, and the first enable waits for the 8-clock preset.
      - startup and function benches load vcm with 10 pF
    * - S5
      - The loop cannot correct skewed NMOS and PMOS thresholds, and no run covers sf or fs, where one device loses overdrive.
@@ -269,7 +269,7 @@ Cases found while closing the corners
    * - E9
      - In the function bench at every corner the first enable after the supply ramp rested with V_cn at 0.08 V and the replica off, and ready rose only after the watchdog restarted the analog, 121 µs after the enable.
      - serious
-     - The preset of vctl took 25 µs through the gain stage's 400 kΩ feedback node, and vdd was up only 11.5 µs before the analog enable. lofilter_vcp presets vctl from a divider of its own at a tenth of that resistance (2.5 µs), switched off when enabled; the watchdog stays for a supply that arrives while en is high. Design failure note "Tuning loop started with vctl low after the supply ramp".
+     - The preset of vctl took 25 µs through the gain stage's 400 kΩ feedback node, and vdd was up only 11.5 µs before the analog enable. lofilter_vcp presets vctl from a divider of its own at a tenth of that resistance (2.5 µs; a twentieth since case X2), switched off when enabled; the watchdog stays for a supply that arrives while en is high. Design failure note "Tuning loop started with vctl low after the supply ramp".
      - function bench at every corner (ready rose at 88.5 µs at tt); make function-late
    * - E10
      - At fast with mismatch (8 of 20 samples) and at three crossings, the ac bench's operating point was not the settled loop: Newton from ngspice's zero start either failed gmin and source stepping, and the 10 µs transient that ngspice falls back on ended with V_cn low, or converged directly on a second equilibrium with V_cn at 0.06 V, the replica off, its top at 4.49 V and the wells lifted 0.33 V. With en high from the start there is no preset to choose the basin, as there is in the circuit.
@@ -450,7 +450,7 @@ No case changed the plan.
    * - G1
      - At cold 3 of 20 mismatch samples of the ac bench gave no operating point. The seeding transient raised en 10 µs after a start from zero, but the 1/0.5 µm PMOS that presets vctl charged its 59 pF at only about 15 µA at ss and −40 °C, so V_cn started near vss and the loop was still slewing when the transient ended. A normal enable 12 µs after the supply settled in 24.3 µs at cold for the same reason.
      - serious
-     - The preset switch is 4/0.5 µm, so that the divider's own time constant of about 3.6 µs sets the preset; all 20 samples then solve, and the enable bench at cold settles in 16.7 µs.
+     - The preset switch is 4/0.5 µm, so that the divider's own time constant of about 3.6 µs sets the preset; all 20 samples then solve, and the enable bench at cold settles in 16.7 µs. Since case X2 the switch is 8/0.5 µm and the divider's time constant about 1.4 µs.
      - tracking_mismatch row at cold; startup_mismatch row at cold
    * - G2
      - A first anti-windup clamp without a current limit pulled vctl down by 0.9 V within 1.5 µs of the enable, and the loop fell into the equilibrium with the replica off.
